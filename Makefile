@@ -1,0 +1,63 @@
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+BENCHES := tb_op tb_sp
+DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd
+
+.PHONY: all venv netlist devices layout guardring signoff test clean
+
+all: signoff
+
+# PYTHON ENVIRONMENT
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet "klayout>=0.30" "numpy>=1.26" "pytest>=8"
+	touch $@
+
+venv: $(VENV)/.done
+
+# NETLISTS
+build/xhome/.xschem:
+	mkdir -p $@
+
+build/netlist/lna_core.spice: xschem/lna_core.sch xschem/xschemrc | build/xhome/.xschem
+	mkdir -p build/netlist
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N lna_core.spice $< </dev/null
+	grep -q '^\.subckt lna_core ' $@
+
+build/netlist/tb_%.spice: xschem/tb_%.sch xschem/lna_core.sym xschem/xschemrc | build/xhome/.xschem
+	mkdir -p build/netlist
+	$(XSCHEM) -o build/netlist -N tb_$*.spice $< </dev/null
+	grep -q '^x1 .* lna_core$$' $@
+
+netlist: build/netlist/lna_core.spice $(BENCHES:%=build/netlist/%.spice)
+
+# DEVICES AND LAYOUT
+build/devices/.done: magic/devices.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) magic/devices.tcl </dev/null > build/devices.log 2>&1 || (cat build/devices.log; false)
+	for device in $(DEVICES); do test -s build/devices/$$device.gds || exit 1; done
+	touch $@
+
+devices: build/devices/.done
+
+build/gds/lna_core.gds: build/devices/.done codtank/layout/lna_core.py codtank/layout/geometry.py $(VENV)/.done
+	$(PYTHON) -m codtank.layout.lna_core --devices build/devices --output $@
+
+layout: build/gds/lna_core.gds
+
+guardring: build/gds/lna_core.gds $(VENV)/.done
+	$(PYTHON) -m codtank.checks.guardring build/gds/lna_core.gds --top lna_core
+
+# SIGN-OFF
+signoff: netlist layout guardring
+	signoff run signoff/lna.toml
+
+# TESTS
+test: $(VENV)/.done netlist
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,236 @@
+Design review
+=============
+
+The block is the fully differential shunt positive-feedback common-gate LNA of
+"A 0.13 μm CMOS Front-End, for DCS1800/UMTS/802.11b-g With Multiband Positive
+Feedback Low-Noise Amplifier" (Sections II and III.A), sized for IHP SG13G2 as
+set out in codtank architecture. Before any design work, Design review of the
+LNA plan worked failing cases through the plan, and the plan was changed where a
+case showed a fault. A second review, made by reading the plan and the
+specification without simulation, added four cases. We keep both sets here with
+their identifiers and the figure names used by the benches.
+
+So far only the core cell ``lna_core`` exists. It contains M1A, M1B, M2, CC and
+RB on each side, and its op and sp testbenches run under signoff at tt, ss_hot
+and ff_cold in the 2.1 GHz high-gain setting. These benches feed ideal bias
+currents to replica devices and use one bench-level capacitor in place of the
+banks. Where the covering test or run does not exist yet, the row says so and
+has a matching entry on the pending list.
+
+.. list-table:: Findings of Design review of the LNA plan
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - At tt, low gain as first planned (M1B off, loop open) stepped the gain
+       by only 3.8, 4.4 and 4.8 dB in the three bands. The hand-run deck gave
+       20.1 dB against 15.5 dB at 2.10 GHz, a step of 4.6 dB (3.7 dB at
+       2.025 GHz). The output conductance of M1 (gm·ro ≈ 28) loads a tank of
+       about 300 Ω, and turning M1B off only halves that load.
+     - serious
+     - Low gain also switches the differential rppd shunt RL (pin att) across
+       the tank pins. The engine sizes RL from its nodal model, gds included,
+       for at least 6 dB at every band edge. The common-gate reference keeps
+       RL off. The switch must be a PMOS (SR4).
+     - step_18, step_21 and step_24 at every corner, and the engine's step
+       against the sp bench at tt. Not built yet (pending).
+   * - DR2
+     - With the locked series-R tank and capacitive tuning, Rp is about 257,
+       333 and 449 Ω, so a single gm2 puts gm2·Rp anywhere from 0.38 to 0.68.
+       At tt s11_24_hi reads −7.6 to −8.1 dB and gain_18_hi 16.3 to 17.1 dB
+       before the bank and corner allowances. With the input open, the loop
+       gain reaches 0.82 at the highest code, low MIM and ff_cold.
+     - serious
+     - The band select also sets the M2 bias current, which holds gm2·Rp near
+       0.5 in each band. The engine solves gm1, gm2 per band, L and the
+       capacitances over all bands and corners at once. L is the largest that
+       the smallest capacitance at 2.44 GHz allows.
+     - s11_21_hi and gain_21_hi run on ``lna_core`` at tt, ss_hot and ff_cold
+       with a fixed M2 current. The 1.8 and 2.4 GHz rows, the stab bench over
+       every band and trim code, and the engine test that gm2·Rp lies between
+       0.45 and 0.55 in every band at tt are not built yet (pending).
+   * - DR3
+     - Eight codes spanning three bands and ±10 % MIM give a step of about
+       0.24 pF and leave up to ±85 MHz at 2.4 GHz. With ±0.12 pF of residual
+       at tt, s11_21_hi is −8.8 dB and s11_24_hi −7.0 dB. With a code grid
+       straddling 2.14 GHz, the largest-gain rule picked the code at −9.5 dB
+       over the one at −12.6 dB.
+     - serious
+     - A coarse band bank is selected by band0 and band1, and a 4-bit trim
+       bank with a step of about 40 fF leaves at most ±20 MHz in every band.
+       The S11 and gain budgets carry that residual.
+     - The band-search test with a code grid straddling the band centre, and
+       the s11 rows at ss_hot and ff_cold with the banks in place. Not built
+       yet (pending).
+   * - DR4
+     - A lumped series R of 2π·2.1 GHz·L/30 is 44 Ω for the 100 nH choke of
+       the hand run. With the gate voltage held, M1 falls from 3.29 to 1.28 mA
+       per side, gm1 drops by 30 % or more and S11 fails.
+     - serious
+     - The locked choke is a parallel loss resistance at 2.1 GHz (choke_q),
+       a 1 Ω DC resistance (choke_rdc_ohm) and 50 fF across it
+       (choke_cpar_ff). The engine puts the DC drop into the operating point
+       and picks the smallest choke that holds S11. Every source and port is
+       AC-coupled in the same way.
+     - idd_hi_ma from the op bench of ``lna_core`` at tt, ss_hot and ff_cold.
+       The engine's operating-point test against ngspice .op is not built yet
+       (pending).
+   * - DR5
+     - Tones at the 2.4 GHz band centre (2441.75 and 2451.75 MHz) in a 100 ns
+       window leak −64.7 dBc of their negative-frequency images into the IM3
+       bin. The IM3 is about −59 dBc, so IIP3 reads 2 to 3 dB wrong against a
+       4 dB margin.
+     - serious
+     - The tones sit on a 10 MHz grid (1.84, 2.14 and 2.44 GHz, each with a
+       second tone 10 MHz above). The post-processing refuses a record in
+       which any tone or product is not a whole number of cycles.
+     - A post-processing test on a synthetic record with a known cubic term,
+       and a test that an off-grid record is refused. Not built yet
+       (pending).
+   * - DR6
+     - On the plan's numbers tt draws 7.18 mA and the fast corner 8.18 mA.
+       The constant-gm reference holds gm1 against temperature, so the current
+       peaks at the ff_hot_low crossing at about 9.2 mA in all (4.28 mA per
+       side).
+     - serious
+     - M1 is sized for the worst crossing (about 390 µm per side at 2.9 mA at
+       tt). The budget is 6.6 mA at tt and 7.8 mA at the worst corner or
+       crossing, computed from the sized design. SR2 adds a crossing at
+       1.26 V.
+     - idd_hi_ma runs on ``lna_core`` at tt, ss_hot and ff_cold with ideal
+       bias currents, so it cannot show the constant-gm peak. idd_lo_ma and
+       the crossings run with the bias generator are not built yet (pending).
+   * - DR7
+     - Halving M1 raises the high-gain Zin by only about 1.6 times. With
+       gm2 = 0.75 mS, s11_21_hi reads −12.0 dB and the fault passes.
+     - serious
+     - The fault names s11_21_lo. With the loop open in low gain, the same
+       patch moves S11 from −19.5 to −8.5 dB.
+     - The M1-halved fault entry on s11_21_lo, and a test that holds the
+       engine's faulted s11_21_lo above −10 dB with at least 1 dB of margin.
+       Not built yet (pending).
+   * - DR8
+     - The bench runs, samples and fault copies are independent, so two cores
+       take four times as long as eight, not twice. The 25 minutes first
+       planned becomes about 68 minutes.
+     - serious
+     - The budget is 15 minutes on eight cores, set from measured times. The
+       benches use the shortest exact windows and keep the M2 gate coupling
+       (RB·CC) to a few ns. Where the budget is exceeded, the costliest bench
+       is shortened, never its samples or corners.
+     - The stage times printed in the CI log, once every bench is in. One
+       RC-extracted transient timed before iip3 and iip2 are sized is not
+       built yet (pending).
+   * - DR9
+     - The low-gain pull-down held vg1b at vss, and a resistor from the
+       replica gate to vg1b drew about VGS/R (24 µA of 110 µA at 20 kΩ). M1A
+       then dropped by 22 %.
+     - minor
+     - vg1b is fed from vg1 through the gain-step switch alone.
+     - idd_lo_ma from the op bench, and the engine's low-gain operating point.
+       Not built yet (pending).
+   * - DR10
+     - At tt a diode replica carries 1/1.60 (NMOS) and 1/1.67 (PMOS) of the
+       current density of M1 and M2 at a drain voltage of 1.2 V.
+     - minor
+     - The engine takes the mirror ratio from the tables at the real drain
+       voltages.
+     - The engine's operating-point test. Not built yet (pending).
+   * - DR11
+     - At the kit's overdrive (0.064 V, θ = 1.6 V⁻¹) the paper's eq. 8 gives
+       +2.9 dBm, where the hand run shows −5.4 dBm.
+     - minor
+     - The engine reports the closed form beside the two-tone figures, and no
+       budget rests on it. The IIP3 budget comes from two-tone runs in every
+       band and corner.
+     - iip3_18_hi, iip3_21_hi and iip3_24_hi at every corner. Not built yet
+       (pending).
+   * - DR12
+     - The rppd corners move gm1 by −9 % and +11 % through the constant-gm
+       reference, more than the 5 % agreement allows if the engine leaves the
+       reference out.
+     - minor
+     - The engine models the reference with its rppd corner. Where it still
+       misses 5 %, the miss is listed.
+     - The agreement test at tt, ss_hot and ff_cold. Not built yet (pending).
+   * - DR13
+     - The largest loop gain is at the highest band with trim code 0, low MIM
+       and the fast corner, not at 2.1 GHz where the stability budget was
+       first taken.
+     - minor
+     - The stab bench covers every band and trim code with the input open.
+     - The stable row (growth_db) at every corner. Not built yet (pending).
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 32 8 26 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - SR1
+     - Each bank switch joins two MIM bottom plates, and nothing else sets
+       their DC level. With band 0 selected and vdd ramped from 0, the outputs
+       rise to 1.2 V and the floating plates follow to about 1 V. The switch
+       then sees VGS ≈ 0.2 V and stays off until junction leakage (about
+       1 pA) discharges the plates, around a second later. Meanwhile the tank
+       sits far above 1.8 GHz. A later change to band 0 fails in the same way.
+       The .op solution puts the plates near 0 V, so the sp, noise, iip3 and
+       stab benches all pass.
+     - serious
+     - Every bank bottom plate gets a DC path to vss through a high-value
+       rppd or a small NMOS.
+     - The startup bench, which also checks the tank resonance after the
+       supply ramp and after a band change. Not built yet (pending).
+     - Not built yet
+   * - SR2
+     - The worst-current crossing (fast, hot, low rppd) runs at 1.14 V,
+       although vdd may reach 1.26 V. With gds of about 1.5 mS per side, the
+       extra 0.12 V adds about 0.18 mA per side, so 7.8 mA becomes 8.16 mA
+       against the 8 mA limit. The op bench also names no band, while M2
+       draws most in band 0 (gm2 of 1.9 mS against 1.1 mS in band 2).
+     - serious
+     - A crossing at mos_ff, 85 °C, 1.26 V and rppd bcs is added, and M1 is
+       sized for it. idd_hi_ma and idd_lo_ma are reported as the largest
+       value over the three bands.
+     - That crossing of the op bench on the full block. Not built yet
+       (pending).
+     - Not built yet. The crossing is listed as a pending row until the bias
+       generator and the bands exist, because the present op bench uses
+       ideal bias currents.
+   * - SR3
+     - The sp bench picks the trim code again at each corner's own temperature
+       and supply, so each row sees only the residual of one capacitance
+       value. At 2.44 GHz a 40 fF step in 1.7 pF moves the tank by 29 MHz,
+       and other dice sit up to 14 MHz off, with drift on top. With
+       gm1 = 40 mS, gm2·Rp = 0.5, Rp = 450 Ω and L = 2.5 nH, S11 is −15.3 dB
+       at 42 MHz offset and −13.1 dB at 62 MHz. A block reading −11 dB in
+       every corner passes, while dice between codes reach about −9 dB.
+     - serious
+     - Each process corner's code is chosen at 27 °C and 1.2 V and then held
+       at that corner's temperature and supply. The worst S11, gain and step
+       are also reported with the tank detuned by half a trim step each way.
+     - The s11, gain and step rows of the sp bench with the held code and
+       the detuned tank. Not built yet (pending).
+     - Not built yet
+   * - SR4
+     - The case holds as stated. The external inductors hold out_p and out_n
+       at vdd, so the source and drain of an NMOS switch across them sit at
+       1.2 V. With att asserted its gate is also at 1.2 V, VGS = 0 and the
+       switch stays off in every corner. RL never loads the tank, and low
+       gain falls back to the 3 to 5 dB step of DR1.
+     - serious
+     - The RL switch is an sg13_lv_pmos with its n-well at vdd and its gate
+       driven by the inverse of att. Its off capacitance is carried in the
+       tank budget.
+     - step_18, step_21 and step_24 at every corner. Not built yet
+       (pending).
+     - Not built yet
