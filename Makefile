@@ -6,7 +6,7 @@ XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile 
 BENCHES := tb_op tb_sp
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd
 
-.PHONY: all venv netlist devices layout guardring signoff test clean
+.PHONY: all venv netlist devices layout guardring signoff test studies clean
 
 all: signoff
 
@@ -61,3 +61,9 @@ test: $(VENV)/.done netlist
 
 clean:
 	rm -rf build
+
+# DESIGN-REVIEW STUDIES, OUTSIDE CI
+studies:
+	mkdir -p build/studies
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	for deck in studies/*.sp; do cp $$deck build/studies/ && (cd build/studies && PDK=ihp-sg13g2 ngspice -b $$(basename $$deck)) | grep -E '^[a-z0-9_(). ]+ *= '; done

@@ -190,7 +190,10 @@ has a matching entry on the pending list.
        rppd or a small NMOS.
      - The startup bench, which also checks the tank resonance after the
        supply ramp and after a band change. Not built yet (pending).
-     - Not built yet
+     - Shown by the study deck review_sr1 (tt, two 29.4 µm MIMs from the
+       tank pins to floating plates joined by a 40 µm switch, vdd and band
+       ramped in 1 µs): 2 µs after the start the plate sits at 1.19 V and the
+       switch sees VGS = 6.7 mV. The case holds. Not built yet.
    * - SR2
      - The worst-current crossing (fast, hot, low rppd) runs at 1.14 V,
        although vdd may reach 1.26 V. With gds of about 1.5 mS per side, the
@@ -203,9 +206,11 @@ has a matching entry on the pending list.
        value over the three bands.
      - That crossing of the op bench on the full block. Not built yet
        (pending).
-     - Not built yet. The crossing is listed as a pending row until the bias
-       generator and the bands exist, because the present op bench uses
-       ideal bias currents.
+     - Still open. The crossing ff_hot_high is in the crossings variant of
+       the configuration and was run on lna_core outside CI: 6.70 mA against
+       5.96 mA at tt. That bench feeds ideal bias currents, so it cannot show
+       the constant-gm peak, and the row stays pending until the bias
+       generator and the bands exist.
    * - SR3
      - The sp bench picks the trim code again at each corner's own temperature
        and supply, so each row sees only the residual of one capacitance
@@ -220,7 +225,11 @@ has a matching entry on the pending list.
        are also reported with the tank detuned by half a trim step each way.
      - The s11, gain and step rows of the sp bench with the held code and
        the detuned tank. Not built yet (pending).
-     - Not built yet
+     - Not built yet. As a first look at 2.1 GHz, the sp bench of lna_core
+       also prints s11_21_hi_ctank_low_db and s11_21_hi_ctank_high_db, with
+       its tank capacitor moved by −20 fF and +20 fF (half a 40 fF step).
+       These figures are printed in every CI run and judged by no row. The
+       2.4 GHz band of the case is not built.
    * - SR4
      - The case holds as stated. The external inductors hold out_p and out_n
        at vdd, so the source and drain of an NMOS switch across them sit at
@@ -233,4 +242,7 @@ has a matching entry on the pending list.
        tank budget.
      - step_18, step_21 and step_24 at every corner. Not built yet
        (pending).
-     - Not built yet
+     - Shown by the study deck review_sr4 (tt): a 20 µm sg13_lv_nmos with
+       its channel held at 1.2 V by the tank inductors and its gate at 1.2 V
+       has 8.4 GΩ of channel resistance, against 31.5 Ω with its channel at
+       ground. The case holds. Not built yet.

@@ -30,6 +30,19 @@ let gamma_db = db((zdiff - 100)/(zdiff + 100))
 meas ac s11_zin_21_hi_db max gamma_db
 let gain_db = db(v(out_p) - v(out_n))
 meas ac gain_21_hi_db min gain_db
+
+* TANK DETUNED BY HALF A 40 FF TRIM STEP
+* The trim is set once per die, so a die between codes sees this residual.
+alterparam ctank = 1.84p
+reset
+sp lin 15 2.10e9 2.17e9
+let sdd11_low_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
+meas sp s11_21_hi_ctank_low_db max sdd11_low_db
+alterparam ctank = 1.88p
+reset
+sp lin 15 2.10e9 2.17e9
+let sdd11_high_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
+meas sp s11_21_hi_ctank_high_db max sdd11_high_db
 .endc
 "}
 C {vsource.sym} 100 160 0 0 {name=Vdd value=\{vdd\}}

@@ -1,0 +1,199 @@
+lna_core
+========
+
+``lna_core`` is the signal path of the LNA without its bias generator, banks and
+switches. Each side has a common-gate input device split into equal halves M1A
+and M1B, whose sources are the RF input and whose drains are the tank pin. A PMOS
+feedback device M2 senses its own side's output through the MIM capacitor CC and
+drives the opposite input, which makes the loop positive for the differential
+signal. The rppd resistor RB biases the gate of M2 from vbp. The cell was sized
+by hand for this first layout. The engine will annotate the sizes later.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - in_p, in_n
+     - RF inputs, sources of M1A and M1B, drains of the opposite M2
+   * - out_p, out_n
+     - tank pins, drains of M1A and M1B, top plates of CC
+   * - vg1
+     - gates of M1A
+   * - vg1b
+     - gates of M1B
+   * - vbp
+     - bias end of both RB
+   * - vdd
+     - sources and n-well of M2
+   * - vss
+     - substrate, guard ring and rppd bodies
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (per side)
+     - Kind
+     - Size
+   * - M1A, M1B
+     - sg13_lv_nmos
+     - W = 195 µm each, 39 fingers of 5 µm, L = 0.13 µm (390 µm per side)
+   * - M2
+     - sg13_lv_pmos
+     - W = 20 µm, 4 fingers, L = 0.13 µm
+   * - CC
+     - cap_cmim
+     - 14 × 14 µm, about 0.29 pF
+   * - RB
+     - rppd
+     - w = 0.5 µm, l = 20 µm, about 10.4 kΩ, so RB·CC is about 3 ns
+
+Layout
+------
+
+The layout is drawn by ``codtank/layout/lna_core.py`` from the Magic devices of
+``magic/devices.tcl``. M1A and M1B of both sides stand in one row in the order
+dummy, M1A_p, M1B_p, M1B_n, M1A_n, dummy, the n side mirrored, inside a p+ guard
+ring tied to vss. The dummies are shorted to vss. Drains are strapped on Metal2
+in the upper half of the fingers and sources in the lower half. vg1 is taken from
+the top gate bars of M1A and vg1b from the bottom bars of M1B. The inputs leave on
+Metal3 and Metal4 trunks at the bottom, and the outputs rise on Metal3 to
+TopMetal1, which also reaches the top plates of CC. M2_p and M2_n share one n-well
+with an n+ ring tied to vdd. Their crossed drains run on Metal4 (M2_p to in_n)
+and Metal5 (M2_n to in_p). Magic leaves EXTBlock off the rppd, so the layout adds
+it over each body.
+
+The guard ring is invisible to the kit's rules and to extraction. The project's
+own check ``python -m codtank.checks.guardring`` (``make guardring``) requires
+every instance of an ``m1_`` cell to lie inside one closed p+ ring whose nets all
+carry a vss label.
+
+Benches
+-------
+
+Both testbenches hold the 2.1 GHz high-gain setting with the stated tank and
+choke of the locked corners. Bench-level parts stand in for what is not built:
+
+- vg1 and vg1b come from a diode-connected sg13_lv_nmos replica (10 µm) fed by
+  46 µA, and vbp from an sg13_lv_pmos replica (5 µm) fed by 12 µA, each through
+  10 kΩ and decoupled by 10 pF. The replicas draw from their own supply, so
+  idd_hi_ma is the current of the core alone.
+- A 1.86 pF capacitor from each tank pin to ground stands in for the fixed
+  capacitor and the banks.
+- The tank inductor is 2.5 nH and the input choke 24 nH, both with the locked
+  loss models. Every port is AC-coupled through 100 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - .op
+     - idd_hi_ma, the current of the vdd source
+   * - sp
+     - two-port .sp at in_p and in_n, 2.10 to 2.17 GHz in 5 MHz steps, then .ac
+     - s11_21_hi_db, the worst Sdd11; gain_21_hi_db, the least of
+       |v(out_p) − v(out_n)| over half the differential source EMF;
+       s11_zin_21_hi_db, the worst S11 from the differential input impedance of the
+       .ac run, printed as the second method; s11_21_hi_ctank_low_db and
+       s11_21_hi_ctank_high_db, the worst Sdd11 with the tank capacitor moved by
+       half a 40 fF trim step each way
+
+The measurement lines of both decks are tested in ``tests/test_benches.py`` on
+resistive and reactive loads against hand calculations, with the worst value at
+either band edge.
+
+Results
+-------
+
+Figures of the extracted ``lna_core`` (parasitics "rc") from ``.ci/run`` on a
+clean clone of commit b472b21, 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - s11_21_hi_db
+     - s11_zin_21_hi_db
+     - gain_21_hi_db
+     - idd_hi_ma
+   * - tt
+     - −16.89
+     - −17.36
+     - 19.15
+     - 5.96
+   * - ss_hot
+     - −18.30
+     - −17.93
+     - 18.51
+     - 5.66
+   * - ff_cold
+     - −15.14
+     - −15.62
+     - 19.96
+     - 6.03
+
+The two S11 methods agree exactly on the schematic and differ by up to 0.5 dB on
+the extracted cell. The Zin method assumes a purely differential excitation, and
+the layout is not exactly symmetric (the crossed drains use Metal4 on one side
+and Metal5 on the other), so some signal converts to common mode.
+
+The crossings were run once outside CI on the same sources with
+``signoff run signoff/crossings.toml --only spec`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - s11_21_hi_db
+     - gain_21_hi_db
+     - idd_hi_ma
+   * - ss_cold (ss, −40 °C, 1.14 V, wcs)
+     - −16.47
+     - 19.31
+     - 5.12
+   * - ff_hot_low (ff, 85 °C, 1.14 V, bcs)
+     - −17.04
+     - 18.83
+     - 6.32
+   * - ff_hot_high (ff, 85 °C, 1.26 V, bcs)
+     - −15.98
+     - 19.21
+     - 6.70
+   * - ss_passives_low (ss, 27 °C, 1.2 V, bcs)
+     - −17.28
+     - 19.01
+     - 5.59
+   * - ff_passives_high (ff, 27 °C, 1.2 V, wcs)
+     - −16.22
+     - 19.40
+     - 6.24
+
+Note that the bench bias is an ideal current into a replica, not the constant-gm
+reference of the full block. The supply current over the crossings is therefore
+not the one the plan budgets, and the ff_hot_high figure does not close the
+second review's case SR2.
+
+Known limits
+------------
+
+- The vg1 and vg1b buses are single Metal2 lines 0.4 µm wide along the row. Their
+  resistance is in series with the gates, which are differential virtual grounds
+  only at the bus midpoint. The noise bench will show whether they must be widened.
+- The series resistance from in_p to the M1 sources and the wiring capacitance at
+  each output have not been measured against the plan's targets (0.5 Ω and 150 fF).
+  signoff reports 319.8 fF of wiring capacitance for the whole cell.
+- The bench currents, the tank capacitor and the choke were chosen by sweeping
+  the sp deck on the extracted cell at the three corners, outside CI, on
+  2026-12-21. With the tank centred in the band, 20 µA in the vbp leg and a
+  12 nH choke gave an s11_21_hi of −11.5 dB at tt, because the positive feedback
+  multiplies the output conductance term of M1 in Zin. 12 µA and 24 nH gave
+  −16.9 dB. The engine will set gm2 per band.
