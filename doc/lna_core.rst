@@ -115,7 +115,8 @@ Results
 -------
 
 Figures of the extracted ``lna_core`` (parasitics "rc") from ``.ci/run`` on a
-clean clone of commit b472b21, 2026-12-21.
+clean clone of commit f559755, 2026-12-21. The last two columns are the worst
+Sdd11 with the tank capacitor 20 fF low and 20 fF high.
 
 .. list-table::
    :header-rows: 1
@@ -125,21 +126,29 @@ clean clone of commit b472b21, 2026-12-21.
      - s11_zin_21_hi_db
      - gain_21_hi_db
      - idd_hi_ma
+     - ctank low
+     - ctank high
    * - tt
      - −16.89
      - −17.36
      - 19.15
      - 5.96
+     - −14.99
+     - −16.12
    * - ss_hot
      - −18.30
      - −17.93
      - 18.51
      - 5.66
+     - −16.49
+     - −16.76
    * - ff_cold
      - −15.14
      - −15.62
      - 19.96
      - 6.03
+     - −13.43
+     - −15.17
 
 The two S11 methods agree exactly on the schematic and differ by up to 0.5 dB on
 the extracted cell. The Zin method assumes a purely differential excitation, and
