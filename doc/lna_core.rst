@@ -155,7 +155,7 @@ the extracted cell. The Zin method assumes a purely differential excitation, and
 the layout is not exactly symmetric (the crossed drains use Metal4 on one side
 and Metal5 on the other), so some signal converts to common mode.
 
-The crossings were run once outside CI on the same sources with
+The crossings were run once outside CI on commit c7e52a8 with
 ``signoff run signoff/crossings.toml --only spec`` on 2026-12-21.
 
 .. list-table::

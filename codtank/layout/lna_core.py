@@ -12,7 +12,7 @@ ROW_GAP = 1.0  # active to active between row devices
 RING_CLEARANCE = 1.2  # device active to the inner edge of a ring
 STRAP_INNER = 0.35  # strap edge from the device centre line
 STRAP_OUTER = 2.25
-TRUNK_CLEARANCE = 1.0
+GATE_BUS = 1.35  # M1 gate bus height, from the gate bar to the ring
 
 
 class Mos:
@@ -80,7 +80,7 @@ def strap(canvas, mos_list, strips_of, upper):
     return db.DBox(left, y1, right, y2)
 
 
-def gate_pads(canvas, mos, top, step=2.04):
+def gate_pads(canvas, mos, top, step=2.04, bus=0.405):
     bar = mos.top_bar if top else mos.bottom_bar
     x = bar.left + 0.145
     while x + 0.145 <= bar.right + 1e-9:
@@ -92,8 +92,8 @@ def gate_pads(canvas, mos, top, step=2.04):
             canvas.box("Via1", x - 0.095, bar.top - 0.2, x + 0.095, bar.top - 0.01)
         x += step
     if top:
-        return bar.bottom + 0.005, bar.bottom + 0.41
-    return bar.top - 0.41, bar.top - 0.005
+        return bar.bottom + 0.005, bar.bottom + 0.005 + bus
+    return bar.top - 0.005 - bus, bar.top - 0.005
 
 
 def substrate_ring(canvas, inner):
@@ -165,10 +165,12 @@ def build(device_dir, output):
     in_n = strap(canvas, [row["M1B_n"], row["M1A_n"]], lambda mos: mos.sources, False)
 
     # gate buses: vg1 on the top bars of M1A, vg1b on the bottom bars of M1B
+    # The buses are widened to the ring because their resistance is in series
+    # with every gate, and the gates are a virtual ground only at the midpoint.
     for name in ("M1A_p", "M1A_n"):
-        vg1_y = gate_pads(canvas, row[name], top=True)
+        vg1_y = gate_pads(canvas, row[name], top=True, bus=GATE_BUS)
     for name in ("M1B_p", "M1B_n"):
-        vg1b_y = gate_pads(canvas, row[name], top=False)
+        vg1b_y = gate_pads(canvas, row[name], top=False, bus=GATE_BUS)
 
     ring_inner = db.DBox(row_left - RING_CLEARANCE, -4.0, row_right + RING_CLEARANCE, 4.0)
     pin_left = ring_inner.left - 3.0
