@@ -123,9 +123,11 @@ has a matching entry on the pending list.
        benches use the shortest exact windows and keep the M2 gate coupling
        (RB·CC) to a few ns. Where the budget is exceeded, the costliest bench
        is shortened, never its samples or corners.
-     - The stage times printed in the CI log, once every bench is in. One
-       RC-extracted transient timed before iip3 and iip2 are sized is not
-       built yet (pending).
+     - The stage times printed in the CI log. With lna_core, the op and sp
+       benches and three faults, .ci/run took 34 s on eight cores (commit
+       5676f15). RB·CC of lna_core is about 3 ns (10.4 kΩ rppd, 0.29 pF
+       cmim). The RC-extracted transient to be timed before iip3 and iip2 are
+       sized is not built yet (pending).
    * - DR9
      - The low-gain pull-down held vg1b at vss, and a resistor from the
        replica gate to vg1b drew about VGS/R (24 µA of 110 µA at 20 kΩ). M1A

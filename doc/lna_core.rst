@@ -115,7 +115,7 @@ Results
 -------
 
 Figures of the extracted ``lna_core`` (parasitics "rc") from ``.ci/run`` on a
-clean clone of commit f559755, 2026-12-21. The last two columns are the worst
+clean clone of commit 5676f15, 2026-12-21. The last two columns are the worst
 Sdd11 with the tank capacitor 20 fF low and 20 fF high.
 
 .. list-table::
@@ -129,34 +129,34 @@ Sdd11 with the tank capacitor 20 fF low and 20 fF high.
      - ctank low
      - ctank high
    * - tt
-     - −16.89
-     - −17.36
-     - 19.15
+     - −16.68
+     - −16.57
+     - 19.20
      - 5.96
-     - −14.99
-     - −16.12
+     - −15.86
+     - −15.24
    * - ss_hot
-     - −18.30
-     - −17.93
-     - 18.51
+     - −17.26
+     - −17.16
+     - 18.56
      - 5.66
-     - −16.49
-     - −16.76
+     - −17.45
+     - −15.90
    * - ff_cold
-     - −15.14
-     - −15.62
-     - 19.96
+     - −15.67
+     - −15.57
+     - 20.02
      - 6.03
-     - −13.43
-     - −15.17
+     - −14.22
+     - −14.31
 
-The two S11 methods agree exactly on the schematic and differ by up to 0.5 dB on
-the extracted cell. The Zin method assumes a purely differential excitation, and
-the layout is not exactly symmetric (the crossed drains use Metal4 on one side
-and Metal5 on the other), so some signal converts to common mode.
+The two S11 methods agree exactly on the schematic and within 0.2 dB on the
+extracted cell. The Zin method assumes a purely differential excitation, and the
+layout is not exactly symmetric (the crossed drains use Metal4 on one side and
+Metal5 on the other), so a little signal converts to common mode.
 
-The crossings were run once outside CI on commit c7e52a8 with
-``signoff run signoff/crossings.toml --only spec`` on 2026-12-21.
+The crossings were run once outside CI on the same commit with
+``signoff run signoff/crossings.toml --only spec``.
 
 .. list-table::
    :header-rows: 1
@@ -165,26 +165,38 @@ The crossings were run once outside CI on commit c7e52a8 with
      - s11_21_hi_db
      - gain_21_hi_db
      - idd_hi_ma
+     - ctank low
+     - ctank high
    * - ss_cold (ss, −40 °C, 1.14 V, wcs)
-     - −16.47
-     - 19.31
+     - −15.54
+     - 19.38
      - 5.12
+     - −16.16
+     - −14.39
    * - ff_hot_low (ff, 85 °C, 1.14 V, bcs)
-     - −17.04
-     - 18.83
+     - −17.55
+     - 18.89
      - 6.32
+     - −16.06
+     - −15.96
    * - ff_hot_high (ff, 85 °C, 1.26 V, bcs)
-     - −15.98
-     - 19.21
+     - −16.94
+     - 19.27
      - 6.70
+     - −15.05
+     - −15.85
    * - ss_passives_low (ss, 27 °C, 1.2 V, bcs)
-     - −17.28
-     - 19.01
+     - −16.89
+     - 19.07
      - 5.59
-   * - ff_passives_high (ff, 27 °C, 1.2 V, wcs)
      - −16.22
-     - 19.40
+     - −15.45
+   * - ff_passives_high (ff, 27 °C, 1.2 V, wcs)
+     - −16.54
+     - 19.46
      - 6.24
+     - −15.22
+     - −15.03
 
 Note that the bench bias is an ideal current into a replica, not the constant-gm
 reference of the full block. The supply current over the crossings is therefore
@@ -194,9 +206,15 @@ second review's case SR2.
 Known limits
 ------------
 
-- The vg1 and vg1b buses are single Metal2 lines 0.4 µm wide along the row. Their
+- The vg1 and vg1b buses are Metal2 lines 1.35 µm wide along the row. Their
   resistance is in series with the gates, which are differential virtual grounds
-  only at the bus midpoint. The noise bench will show whether they must be widened.
+  only at the bus midpoint. Widening them from 0.4 µm moved s11_21_hi at ff_cold
+  from −15.14 to −15.67 dB. Their effect on the noise figure is not known until
+  the noise bench exists.
+- The planted fault with the M2_p drain open is caught by LVS only. With that
+  drain left open in the schematic, gain_21_hi at tt falls from 18.98 to 17.94 dB
+  and s11_21_hi from −16.52 to −14.19 dB (``signoff sim --schematic`` at tt,
+  outside CI, on commit c7e52a8), which still meets every row.
 - The series resistance from in_p to the M1 sources and the wiring capacitance at
   each output have not been measured against the plan's targets (0.5 Ω and 150 fF).
   signoff reports 319.8 fF of wiring capacitance for the whole cell.
