@@ -36,7 +36,7 @@ build/netlist/tb_%.spice: xschem/tb_%.sch xschem/lna_core.sym xschem/xschemrc | 
 netlist: build/netlist/lna_core.spice $(BENCHES:%=build/netlist/%.spice)
 
 # DEVICES AND LAYOUT
-build/devices/.done: magic/devices.tcl
+build/devices/.done: magic/devices.tcl build/netlist/lna_core.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) magic/devices.tcl </dev/null > build/devices.log 2>&1 || (cat build/devices.log; false)
 	for device in $(DEVICES); do test -s build/devices/$$device.gds || exit 1; done
 	touch $@
