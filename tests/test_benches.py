@@ -90,7 +90,7 @@ def test_worst_at_lower_edge(tmp_path):
 
 
 def test_detuned_tank_figures(tmp_path):
-    load = ".param ctank=1.86p\nR1 port_p a 50\nC1 a 0 {ctank}\nR2 port_n b 50\nC2 b 0 {ctank}"
+    load = ".param ctank_centre=1.86p ctank_detune=0\n.param ctank={ctank_centre+ctank_detune}\nR1 port_p a 50\nC1 a 0 {ctank}\nR2 port_n b 50\nC2 b 0 {ctank}"
     figures = run(sp_deck(load), tmp_path)
     for name, capacitance in (("s11_21_hi_ctank_low_db", 1.84e-12), ("s11_21_hi_ctank_high_db", 1.88e-12)):
         sides = [50 + 1 / (2j * math.pi * frequency * capacitance) for frequency in BAND]

@@ -8,7 +8,8 @@ T {sp: Sdd11 and differential gain of lna_core at 2.10 to 2.17 GHz, high gain, s
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
-.param ltank=2.5n lchoke=24n ctank=1.86p
+.param ltank=2.5n lchoke=24n ctank_centre=1.86p ctank_detune=0
+.param ctank=\{ctank_centre+ctank_detune\}
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
 .param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
 * BENCH BIAS
@@ -33,12 +34,12 @@ meas ac gain_21_hi_db min gain_db
 
 * TANK DETUNED BY HALF A 40 FF TRIM STEP
 * The trim is set once per die, so a die between codes sees this residual.
-alterparam ctank = 1.84p
+alterparam ctank_detune = -20f
 reset
 sp lin 15 2.10e9 2.17e9
 let sdd11_low_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
 meas sp s11_21_hi_ctank_low_db max sdd11_low_db
-alterparam ctank = 1.88p
+alterparam ctank_detune = 20f
 reset
 sp lin 15 2.10e9 2.17e9
 let sdd11_high_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
