@@ -6,18 +6,25 @@ XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile 
 BENCHES := tb_op tb_sp
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd
 
-.PHONY: all venv netlist devices layout guardring signoff test studies clean
+.PHONY: all venv tables figures netlist devices layout guardring signoff test studies clean
 
-all: signoff
+all: tables signoff
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet "klayout>=0.30" "numpy>=1.26" "pytest>=8"
+	$(PYTHON) -m pip install --quiet --editable ".[test]"
 	touch $@
 
 venv: $(VENV)/.done
+
+# DEVICE TABLES
+tables: $(VENV)/.done
+	$(PYTHON) -m codtank tables --plot
+
+figures: $(VENV)/.done
+	$(PYTHON) -m codtank tables --figures doc/figures
 
 # NETLISTS
 build/xhome/.xschem:
@@ -56,7 +63,7 @@ signoff: netlist layout guardring
 	signoff run signoff/lna.toml
 
 # TESTS
-test: $(VENV)/.done netlist
+test: $(VENV)/.done tables netlist
 	$(PYTHON) -m pytest -q tests
 
 clean:

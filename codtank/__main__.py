@@ -1,0 +1,3 @@
+from codtank.cli import main
+
+raise SystemExit(main())
