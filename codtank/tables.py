@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import hashlib
 import math
 import os
@@ -30,10 +31,18 @@ DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 FINGER_WIDTH = 5e-6
 FINGERS = 2
 WIDTH = FINGER_WIDTH * FINGERS
-LENGTHS = (0.13e-6, 0.18e-6, 0.26e-6, 0.5e-6, 1.0e-6)
+LENGTHS = (0.13e-6, 0.15e-6, 0.18e-6, 0.22e-6, 0.26e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1.0e-6)
 VGS = (0.0, 1.26, 0.01)
 VDS = (0.01, 1.26, 0.01)  # VDS = 0 leaves gm/ID undefined
 SUPPLY = 1.2
+
+
+@dataclasses.dataclass(frozen=True)
+class Sweep:
+    lengths: tuple = LENGTHS
+    vgs: tuple = VGS
+    vds: tuple = VDS
+
 
 BOLTZMANN = 1.380649e-23
 PROBES = ["ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjd", "cjs",
@@ -131,7 +140,7 @@ def probe(device, index, name):
 
 
 # DECK
-def deck(process, temp, devices=tuple(DEVICES)):
+def deck(process, temp, devices=tuple(DEVICES), sweep=Sweep()):
     lines = [f"* codtank device tables, mos_{process} at {temp:g} C",
              f".lib {CORNER_LIBRARY} mos_{process}",
              f".temp {temp:g}",
@@ -142,13 +151,13 @@ def deck(process, temp, devices=tuple(DEVICES)):
              "edp dp sup d 0 -1"]
     saves = ["v(g)", "v(d)"]
     for device in devices:
-        for index, length in enumerate(LENGTHS):
+        for index, length in enumerate(sweep.lengths):
             nodes = "d g 0 0" if DEVICES[device] == "nmos" else "dp gp sup sup"
             lines.append(f"{instance(device, index)} {nodes} {device} w={WIDTH * 1e6:g}u "
                          f"l={length * 1e6:g}u ng={FINGERS}")
             saves += [probe(device, index, name) for name in PROBES]
-    vgs_start, vgs_stop, vgs_step = VGS
-    vds_start, vds_stop, vds_step = VDS
+    vgs_start, vgs_stop, vgs_step = sweep.vgs
+    vds_start, vds_stop, vds_step = sweep.vds
     lines += [".control",
               "set num_threads=1",
               "save " + " ".join(saves),
@@ -219,9 +228,9 @@ def table_data(raw, thermal):
     }
 
 
-def build(vectors, temp, devices=tuple(DEVICES)):
-    vgs = grid(VGS)
-    vds = grid(VDS)
+def build(vectors, temp, devices=tuple(DEVICES), sweep=Sweep()):
+    vgs = grid(sweep.vgs)
+    vds = grid(sweep.vds)
     shape = (len(vds), len(vgs))
     points = shape[0] * shape[1]
     for name in ["v(g)", "v(d)"]:
@@ -243,7 +252,7 @@ def build(vectors, temp, devices=tuple(DEVICES)):
     tables = {}
     for device in devices:
         raw = {name: [] for name in PROBES}
-        for index in range(len(LENGTHS)):
+        for index in range(len(sweep.lengths)):
             for name in PROBES:
                 key = probe(device, index, name)
                 column = next((vectors[candidate] for candidate in [key, f"i({key})", f"v({key})"]
@@ -259,17 +268,18 @@ def build(vectors, temp, devices=tuple(DEVICES)):
             bad = np.argwhere(~np.isfinite(values))
             if len(bad):
                 length, row, column = bad[0]
-                raise TableError(f"{device} {name} is not finite at L {LENGTHS[length] * 1e6:g} um, "
+                raise TableError(f"{device} {name} is not finite at L {sweep.lengths[length] * 1e6:g} um, "
                                  f"VGS {vgs[column]:.4g} V, VDS {vds[row]:.4g} V")
-        if np.any(data["id_w"] <= 0) or np.any(data["gm_w"] <= 0) or np.any(data["cgg_w"] <= 0):
-            raise TableError(f"{device}: a drain current, gm or cgg is not positive; the sweep is garbled")
+        for name, values in data.items():
+            if np.any(values <= 0):
+                raise TableError(f"{device} {name} is not positive everywhere; the sweep is garbled")
         tables[device] = data
     return tables
 
 
-def save(path, key, process, temp, tables):
+def save(path, key, process, temp, tables, sweep=Sweep()):
     arrays = {"key": np.array(key), "process": np.array(process), "temp": np.array(temp),
-              "vgs": grid(VGS), "vds": grid(VDS), "lengths": np.array(LENGTHS)}
+              "vgs": grid(sweep.vgs), "vds": grid(sweep.vds), "lengths": np.array(sweep.lengths)}
     for device, data in tables.items():
         for name, values in data.items():
             arrays[f"{device}.{name}"] = values
@@ -348,39 +358,47 @@ class DeviceTable:
         fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
         return index, min(max(fraction, 0.0), 1.0)
 
-    def _curve(self, name, length, vds):
-        # Lengths are interpolated in 1/L, in which the current density is nearly linear.
-        inverse = 1 / self.lengths[::-1]
-        index, fraction = self._bracket(inverse, 1 / length)
-        upper = len(self.lengths) - 1 - index
-        lower = upper - 1
-        drain, drain_fraction = self._bracket(self.vds, vds)
-        values = self.data[name]
+    def _curve(self, name, length_index, vds):
+        drain, fraction = self._bracket(self.vds, vds)
+        values = self.data[name][length_index]
+        return (1 - fraction) * values[drain] + fraction * values[drain + 1]
 
-        def at_length(position):
-            return (1 - drain_fraction) * values[position, drain] + drain_fraction * values[position, drain + 1]
-
-        return (1 - fraction) * at_length(upper) + fraction * at_length(lower)
+    def _at_length(self, length_index, vds, vgs, gm_id):
+        if gm_id is not None:
+            vgs = self._gate_for(gm_id, length_index, vds)
+        gate, fraction = self._bracket(self.vgs, vgs)
+        result = {"vgs": vgs}
+        for name in QUANTITIES:
+            curve = self._curve(name, length_index, vds)
+            result[name] = float((1 - fraction) * curve[gate] + fraction * curve[gate + 1])
+        return result
 
     def at(self, l, vds, vgs=None, gm_id=None):
         if (vgs is None) == (gm_id is None):
             raise TableError("give either vgs or gm_id")
         l = self._check("L", l * 1e6, self.lengths * 1e6, "um") * 1e-6
         vds = self._check("VDS", vds, self.vds, "V")
-        if gm_id is not None:
-            vgs = self._gate_for(gm_id, l, vds)
-        vgs = self._check("VGS", vgs, self.vgs, "V")
-        gate, gate_fraction = self._bracket(self.vgs, vgs)
-        result = {"vgs": vgs, "vds": vds, "l": l}
-        for name in QUANTITIES:
-            curve = self._curve(name, l, vds)
-            result[name] = float((1 - gate_fraction) * curve[gate] + gate_fraction * curve[gate + 1])
-        return result
+        if vgs is not None:
+            vgs = self._check("VGS", vgs, self.vgs, "V")
 
-    def _gate_for(self, gm_id, length, vds):
-        curve = self._curve("gm_id", length, vds)
+        # Between two lengths every quantity is interpolated as a power of L, at equal VGS or
+        # at equal gm/ID, which follows the channel-length scaling far better than linear.
+        index, fraction = self._bracket(np.log(self.lengths), np.log(l))
+        shorter = self._at_length(index, vds, vgs, gm_id)
+        if fraction == 0:
+            result = shorter
+        else:
+            longer = self._at_length(index + 1, vds, vgs, gm_id)
+            result = {"vgs": (1 - fraction) * shorter["vgs"] + fraction * longer["vgs"]}
+            for name in QUANTITIES:
+                result[name] = float(shorter[name] ** (1 - fraction) * longer[name] ** fraction)
+        return dict(result, vds=vds, l=l)
+
+    def _gate_for(self, gm_id, length_index, vds):
+        curve = self._curve("gm_id", length_index, vds)
         peak = int(np.argmax(curve))
         branch = curve[peak:]
+        length = self.lengths[length_index]
         if np.any(np.diff(branch) >= 0):
             raise TableError(f"gm/ID of {self._where()} is not monotonic above its peak at "
                              f"L {length * 1e6:g} um, VDS {vds:g} V")

@@ -106,7 +106,7 @@ def test_gamma_uses_corner_temperature():
 
 def test_nan_fails():
     vectors = sweep()
-    vectors[tables.probe(NMOS, 2, "gm")][500] = np.nan
+    vectors[tables.probe(NMOS, 4, "gm")][500] = np.nan
     with pytest.raises(tables.TableError, match="gm_id is not finite at L 0.26 um"):
         tables.build(vectors, 27)
 
@@ -135,6 +135,13 @@ def test_negative_current_fails():
     vectors = sweep()
     vectors[f"i({tables.probe(NMOS, 0, 'ids')})"][40] = 0.0
     with pytest.raises(tables.TableError):
+        tables.build(vectors, 27)
+
+
+def test_negative_capacitance_fails():
+    vectors = sweep()
+    vectors[tables.probe(PMOS, 1, "cgd")][700] = -1e-13
+    with pytest.raises(tables.TableError, match="sg13_lv_pmos cgd_w is not positive"):
         tables.build(vectors, 27)
 
 
@@ -177,6 +184,26 @@ def test_cache_reused_only_when_unchanged(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "SUPPLY", 1.3)
     assert tables.make_corner("tt_27", "tt", 27.0, tmp_path)[0] == "built"
     assert len(runs) == 3
+
+
+def test_cache_rebuilt_when_a_model_file_changes(tmp_path, monkeypatch):
+    spiceinit, models, osdi = tables.kit_paths()
+    copies = [tmp_path / "kit" / "models", tmp_path / "kit" / "osdi"]
+    for folder in copies:
+        folder.mkdir(parents=True)
+    shutil.copy(spiceinit, tmp_path / "kit" / ".spiceinit")
+    for name in tables.MODEL_FILES:
+        shutil.copy(models / name, copies[0] / name)
+    for name in tables.OSDI_FILES:
+        shutil.copy(osdi / name, copies[1] / name)
+    monkeypatch.setattr(tables, "kit_paths", lambda kit=tables.KIT: (tmp_path / "kit" / ".spiceinit", *copies))
+    monkeypatch.setattr(tables, "run_ngspice", lambda folder, text, kit: sweep())
+    output = tmp_path / "tables"
+    assert tables.make_corner("tt_27", "tt", 27.0, output)[0] == "built"
+    assert tables.make_corner("tt_27", "tt", 27.0, output)[0] == "reused"
+    with open(copies[0] / "sg13g2_moslv_parm.lib", "a") as handle:
+        handle.write("* changed\n")
+    assert tables.make_corner("tt_27", "tt", 27.0, output)[0] == "built"
 
 
 def test_corner_pairs_of_the_locked_corners_and_crossings():
@@ -264,7 +291,7 @@ def test_grid_point_is_exact(typical):
 def test_interpolation_lies_between_neighbours(typical, axis):
     table = typical[PMOS]
     point = {"vgs": 0.48, "vds": 0.6, "l": 0.18e-6}
-    step = {"vgs": 0.01, "vds": 0.01, "l": 0.08e-6}[axis]
+    step = {"vgs": 0.01, "vds": 0.01, "l": 0.04e-6}[axis]
     below = table.at(**point)
     above = table.at(**dict(point, **{axis: point[axis] + step}))
     middle = table.at(**dict(point, **{axis: point[axis] + step / 2}))

@@ -29,7 +29,7 @@ def sweep(devices=tuple(tables.DEVICES)):
     values = {
         "ids": 1e-6 + 1e-3 * gate ** 2 * np.tanh(drain / 0.1),
         "gm": 1e-7 + 2e-3 * gate * np.tanh(drain / 0.1),
-        "gmb": 2e-4 * gate,
+        "gmb": 1e-8 + 2e-4 * gate,
         "gds": 1e-5 + 1e-4 / drain,
         "cgg": 5e-15 + 0 * gate, "cgs": 3e-15 + 0 * gate, "cgd": 1e-17 + 0 * gate,
         "cdb": 1e-16 + 0 * gate, "csb": 1e-16 + 0 * gate,
