@@ -49,9 +49,6 @@ PROBES = ["ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol",
           "vth", "vdss", "sid"]
 QUANTITIES = ["id_w", "gm_id", "gm_w", "gmb_w", "gds_w", "gm_gds", "cgg_w", "cgs_w", "cgd_w", "cdb_w",
               "csb_w", "ft", "vth", "vdsat", "gamma"]
-UNITS = {"id_w": "A/m", "gm_id": "S/A", "gm_w": "S/m", "gmb_w": "S/m", "gds_w": "S/m", "gm_gds": "",
-         "cgg_w": "F/m", "cgs_w": "F/m", "cgd_w": "F/m", "cdb_w": "F/m", "csb_w": "F/m", "ft": "Hz",
-         "vth": "V", "vdsat": "V", "gamma": ""}
 
 
 class TableError(Exception):
@@ -194,8 +191,11 @@ def run_ngspice(folder, text, kit=KIT):
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        except FileNotFoundError:
+            raise TableError("ngspice is not on PATH") from None
     log_text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in log_text.splitlines()
               if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()]

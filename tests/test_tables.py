@@ -158,6 +158,12 @@ def test_run_without_sweep_fails(tmp_path):
         tables.run_ngspice(tmp_path / "run", text)
 
 
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(tables.TableError, match="ngspice is not on PATH"):
+        tables.run_ngspice(tmp_path / "run", tables.deck("tt", 27))
+
+
 def test_unknown_kit_fails(capsys):
     assert cli.main(["tables", "--kit", "nokit"]) == 1
     assert "kit nokit is not under PDK_ROOT" in capsys.readouterr().err
