@@ -282,7 +282,9 @@ machine, commit 29740ba, ``codtank tables --force``:
      - 5.7 to 6.5 s
      - 6.5 s
 
-The plots take a few seconds more.
+The plots take a few seconds more. In CI (.ci/run on a clean clone of commit 9ac5db0,
+8 cores) the tables stage took 33 s, which includes creating the Python environment
+and drawing the plots.
 
 Figures
 -------
