@@ -442,26 +442,30 @@ def load(corner, output=OUTPUT, files=CORNER_FILES):
             arrays = {name: stored[name] for name in stored.files}
     except (OSError, ValueError, zipfile.BadZipFile) as error:
         raise TableError(f"{path} is unreadable: {error}") from None
+    missing = [name for name in ["key", "process", "temp", "vgs", "vds", "lengths"] if name not in arrays]
+    if missing:
+        raise TableError(f"{path} lacks {', '.join(missing)}")
 
+    present = tuple(device for device in DEVICES if all(f"{device}.{name}" in arrays for name in QUANTITIES))
+    if not present:
+        raise TableError(f"{path} holds no device table")
+    process, temp = str(arrays["process"]), float(arrays["temp"])
+    if str(arrays["key"]) != cache_key(deck(process, temp, present)):
+        raise TableError(f"table of {corner} at {path} is out of date; run make tables")
     devices = {}
-    for device in DEVICES:
-        names = [f"{device}.{name}" for name in QUANTITIES]
-        if not all(name in arrays for name in names):
-            continue
+    for device in present:
         data = {name: arrays[f"{device}.{name}"] for name in QUANTITIES}
         devices[device] = DeviceTable(device, corner, arrays["vgs"], arrays["vds"], arrays["lengths"], data)
-    if not devices:
-        raise TableError(f"{path} holds no device table")
-    return CornerTables(corner, str(arrays["process"]), float(arrays["temp"]), devices)
+    return CornerTables(corner, process, temp, devices)
 
 
 # PLOTS
-def plot(tables, path, vds=1.2):
+def plot(corner, path, vds=1.2):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    for device, table in tables.devices.items():
+    for device, table in corner.devices.items():
         figure, axes = pyplot.subplots(1, 3, figsize=(13, 4.2))
         drain = int(np.argmin(np.abs(table.vds - vds)))
         for index, length in enumerate(table.lengths):
@@ -476,11 +480,11 @@ def plot(tables, path, vds=1.2):
             axis.set_ylabel(title)
             axis.grid(True, which="both", alpha=0.3)
         axes[0].legend(fontsize=8)
-        figure.suptitle(f"{device}, mos_{tables.process} at {tables.temp:g} C, |VDS| = {table.vds[drain]:g} V, "
+        figure.suptitle(f"{device}, mos_{corner.process} at {corner.temp:g} C, |VDS| = {table.vds[drain]:g} V, "
                         f"{FINGERS} fingers of {FINGER_WIDTH * 1e6:g} um")
         figure.text(0.99, 0.01, "codtank tables --plot", ha="right", fontsize=7, color="grey")
         figure.tight_layout()
-        target = path / f"gmid_{device}_{tables.key}.png"
+        target = path / f"gmid_{device}_{corner.key}.png"
         figure.savefig(target, dpi=90, metadata={"Software": None})
         pyplot.close(figure)
         yield target

@@ -230,6 +230,11 @@ white part of the drain noise of a .noise run, taken from the spectra at 1 and
 The tolerance is 2 %. The NMOS gamma reads 1.1 to 1.3 % below the .noise run at
 both temperatures. The cause of that difference was not traced.
 
+gds, gmb, cgs, cgd, cdb and csb are compared with the admittances of an .ac run in
+which each terminal is driven in turn, and vth and vdsat with an .op of the same
+deck, at the same point for both devices at tt. They agree within 0.35 % (cdb of
+the NMOS) against a tolerance of 2 %, and vth and vdsat within 0.01 %.
+
 The first hand run of the plan (sg13_lv_nmos, L = 0.13 µm, VGS = 0.48 V,
 VDS = 1.2 V, tt) used 10 µm fingers (W = 300 µm, 30 fingers). An .op of that
 geometry gives the hand run's current and gm/ID again, and the table at 5 µm

@@ -236,6 +236,22 @@ def test_garbled_table_fails(tmp_path):
         tables.load("tt", tmp_path)
 
 
+def test_table_without_grid_fails(tmp_path):
+    (tmp_path / "tt_27").mkdir()
+    np.savez(tmp_path / "tt_27" / "table.npz", key=np.array("0"), process=np.array("tt"))
+    with pytest.raises(tables.TableError, match="lacks temp, vgs, vds, lengths"):
+        tables.load("tt", tmp_path)
+
+
+def test_stale_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "run_ngspice", lambda folder, text, kit: sweep())
+    tables.make_corner("tt_27", "tt", 27.0, tmp_path)
+    assert tables.load("tt", tmp_path).key == "tt_27"
+    monkeypatch.setattr(tables, "SUPPLY", 1.3)
+    with pytest.raises(tables.TableError, match="out of date; run make tables"):
+        tables.load("tt", tmp_path)
+
+
 # LOOKUP RANGE
 @pytest.mark.parametrize("name, options", [
     ("VGS", {"vgs": 1.2601, "vds": 1.2, "l": 0.13e-6}),
@@ -337,6 +353,24 @@ def test_gamma_against_separate_noise(tmp_path, device, corner, process, temp):
     expected = figures["white"] / (4 * tables.BOLTZMANN * (temp + 273.15) * figures["gm"])
     gamma = tables.load(corner)[device].at(vgs=0.48, vds=1.2, l=0.13e-6)["gamma"]
     assert gamma == pytest.approx(expected, rel=0.02)
+
+
+# the remaining capacitances and conductances from the admittances of an ac run, where
+# each terminal is driven in turn, and vth and vdsat from an op of that deck
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_admittances_against_separate_ac(tmp_path, typical, device):
+    nmos = tables.DEVICES[device] == "nmos"
+    supply = tables.SUPPLY
+    deck = (CASES / "tables_admittance.sp").read_text().format(
+        process="tt", temp=27, device=device, width=10, length=0.13, fingers=2,
+        gate=0.48 if nmos else round(supply - 0.48, 6), drain=1.2 if nmos else round(supply - 1.2, 6),
+        source=0 if nmos else supply)
+    figures = run_deck(deck, tmp_path)
+    table = typical[device].at(vgs=0.48, vds=1.2, l=0.13e-6)
+    for name in ["gds", "gmb", "cgs", "cgd", "cdb", "csb"]:
+        assert table[f"{name}_w"] * 10e-6 == pytest.approx(figures[name], rel=0.02), name
+    for name in ["vth", "vdsat"]:
+        assert table[name] == pytest.approx(figures[name], rel=0.005), name
 
 
 # HAND-RUN POINT
