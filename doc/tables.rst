@@ -232,7 +232,7 @@ both temperatures. The cause of that difference was not traced.
 
 gds, gmb, cgs, cgd, cdb and csb are compared with the admittances of an .ac run in
 which each terminal is driven in turn, and vth and vdsat with an .op of the same
-deck, at the same point for both devices at tt. They agree within 0.35 % (cdb of
+deck, at the same point for both devices at tt (commit b267fbe). They agree within 0.35 % (cdb of
 the NMOS) against a tolerance of 2 %, and vth and vdsat within 0.01 %.
 
 The first hand run of the plan (sg13_lv_nmos, L = 0.13 µm, VGS = 0.48 V,
