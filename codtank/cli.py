@@ -37,7 +37,7 @@ def main(argv=None):
     command.add_argument("--device", action="append", help="device model (default: sg13_lv_nmos and sg13_lv_pmos)")
     command.add_argument("--kit", default=tables.KIT)
     command.add_argument("--output", type=pathlib.Path, default=tables.OUTPUT)
-    command.add_argument("--jobs", type=int, default=os.cpu_count())
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--force", action="store_true", help="rebuild cached tables")
     command.add_argument("--plot", action="store_true", help="write PNG plots beside each table")
     command.add_argument("--figures", type=pathlib.Path, help="also copy the tt plots into this folder")

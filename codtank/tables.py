@@ -318,7 +318,7 @@ def make(keys=None, output=OUTPUT, kit=KIT, devices=tuple(DEVICES), jobs=None, f
         raise TableError(f"no corner {', '.join(unknown)}; the corners are {', '.join(corners)}")
 
     results = {}
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(make_corner, key, *corners[key], output, kit, devices, force): key for key in keys}
         for future in concurrent.futures.as_completed(futures):
