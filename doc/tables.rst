@@ -289,7 +289,8 @@ machine, commit 29740ba, ``codtank tables --force``:
 
 The plots take a few seconds more. In CI (.ci/run on a clean clone of commit 9ac5db0,
 8 cores) the tables stage took 33 s, which includes creating the Python environment
-and drawing the plots.
+and drawing the plots. Held to two cores (taskset, commit 01d2837) the same stage
+took 50 s, of which the seven runs took 25 s with two jobs.
 
 Figures
 -------
