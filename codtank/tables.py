@@ -32,7 +32,9 @@ FINGER_WIDTH = 5e-6
 FINGERS = 2
 WIDTH = FINGER_WIDTH * FINGERS
 LENGTHS = (0.13e-6, 0.15e-6, 0.18e-6, 0.22e-6, 0.26e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1.0e-6)
-VGS = (0.0, 1.26, 0.01)
+# At VGS = 0 and |VDS| above 1.2 V the long PMOS has a slightly negative gm at ff_m40
+# (gate-induced drain leakage), where gm/ID means nothing, so VGS starts at 50 mV.
+VGS = (0.05, 1.26, 0.01)
 VDS = (0.01, 1.26, 0.01)  # VDS = 0 leaves gm/ID undefined
 SUPPLY = 1.2
 
@@ -206,14 +208,16 @@ def run_ngspice(folder, text, kit=KIT):
 
 
 def table_data(raw, thermal):
-    current = np.abs(raw["ids"])
-    gm = np.abs(raw["gm"])
+    # PSP reports currents, conductances and thresholds in the device's own frame, positive
+    # for both types, so no magnitude is taken and a sign error fails the positivity check.
+    current = raw["ids"]
+    gm = raw["gm"]
     cgg = raw["cgg"] + raw["cgsol"] + raw["cgdol"]
     return {
         "id_w": current / WIDTH,
         "gm_id": gm / current,
         "gm_w": gm / WIDTH,
-        "gmb_w": np.abs(raw["gmb"]) / WIDTH,
+        "gmb_w": raw["gmb"] / WIDTH,
         "gds_w": raw["gds"] / WIDTH,
         "gm_gds": gm / raw["gds"],
         "cgg_w": cgg / WIDTH,
@@ -222,8 +226,8 @@ def table_data(raw, thermal):
         "cdb_w": (raw["cdb"] + raw["cjd"]) / WIDTH,
         "csb_w": (raw["csb"] + raw["cjs"]) / WIDTH,
         "ft": gm / (2 * math.pi * cgg),
-        "vth": np.abs(raw["vth"]),
-        "vdsat": np.abs(raw["vdss"]),
+        "vth": raw["vth"],
+        "vdsat": raw["vdss"],
         "gamma": raw["sid"] / (thermal * gm),
     }
 

@@ -24,14 +24,18 @@ inside of a finger row, while the two outer sources carry the end diffusion.
    * - L
      - 0.13, 0.15, 0.18, 0.22, 0.26, 0.35, 0.5, 0.7 and 1.0 µm
    * - VGS
-     - 0 to 1.26 V in 10 mV steps
+     - 0.05 to 1.26 V in 10 mV steps
    * - VDS
      - 0.01 to 1.26 V in 10 mV steps (at VDS = 0 gm/ID is undefined)
    * - VSB
      - 0
 
-The PMOS has its source and bulk at a 1.2 V supply, and its VGS, VDS, currents and
-threshold are stored as magnitudes.
+The PMOS has its source and bulk at a 1.2 V supply, and its VGS and VDS are stored
+as magnitudes. PSP reports currents, conductances and thresholds positive for both
+types, so they are stored as reported, and a table with any quantity at or below zero
+is refused. That check found a slightly negative gm of the 1 µm PMOS at VGS = 0 and
+|VDS| above 1.2 V at ff_m40 (gate-induced drain leakage), where gm/ID has no meaning,
+so the sweep starts at VGS = 50 mV.
 
 The corners are read from the locked limits and the crossings configuration, so a
 corner added there gets its table on the next run.

@@ -1,9 +1,6 @@
 import math
-import os
 import pathlib
-import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -15,26 +12,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
 from codtank import cli, rawfile, tables  # noqa: E402
+from ngspice_deck import run_deck  # noqa: E402
 from tables_raw import sweep, write_raw  # noqa: E402
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-
-
-def run_deck(text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
-                folder / ".spiceinit")
-    (folder / "check.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", HOME=str(folder)))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def check_deck(device, process, temp, vgs, vds, length, width=10, fingers=2):
@@ -133,8 +115,15 @@ def test_missing_probe_fails():
 
 def test_negative_current_fails():
     vectors = sweep()
-    vectors[f"i({tables.probe(NMOS, 0, 'ids')})"][40] = 0.0
-    with pytest.raises(tables.TableError):
+    vectors[f"i({tables.probe(NMOS, 0, 'ids')})"][40] *= -1
+    with pytest.raises(tables.TableError, match="sg13_lv_nmos id_w is not positive"):
+        tables.build(vectors, 27)
+
+
+def test_zero_current_fails():
+    vectors = sweep()
+    vectors[f"i({tables.probe(PMOS, 0, 'ids')})"][40] = 0.0
+    with pytest.raises(tables.TableError, match="sg13_lv_pmos gm_id is not finite"):
         tables.build(vectors, 27)
 
 
@@ -255,7 +244,7 @@ def test_stale_table_fails(tmp_path, monkeypatch):
 # LOOKUP RANGE
 @pytest.mark.parametrize("name, options", [
     ("VGS", {"vgs": 1.2601, "vds": 1.2, "l": 0.13e-6}),
-    ("VGS", {"vgs": -0.0001, "vds": 1.2, "l": 0.13e-6}),
+    ("VGS", {"vgs": 0.0499, "vds": 1.2, "l": 0.13e-6}),
     ("VDS", {"vgs": 0.5, "vds": 1.2601, "l": 0.13e-6}),
     ("VDS", {"vgs": 0.5, "vds": 0.0099, "l": 0.13e-6}),
     ("L", {"vgs": 0.5, "vds": 1.2, "l": 0.1299e-6}),
@@ -268,7 +257,7 @@ def test_lookup_just_past_range_fails(typical, name, options):
 
 @pytest.mark.parametrize("options", [
     {"vgs": 1.26, "vds": 1.26, "l": 1.0e-6},
-    {"vgs": 0.0, "vds": 0.01, "l": 0.13e-6},
+    {"vgs": 0.05, "vds": 0.01, "l": 0.13e-6},
     {"vgs": 1.2599, "vds": 0.0101, "l": 0.9999e-6},
 ])
 def test_lookup_just_inside_range_passes(typical, options):
@@ -278,7 +267,7 @@ def test_lookup_just_inside_range_passes(typical, options):
 
 
 def test_gm_id_just_past_range_fails(typical):
-    curve = typical[NMOS].data["gm_id"][0, 119]  # L 0.13 um, VDS 1.2 V
+    curve = typical[NMOS].data["gm_id"][0, int(np.argmin(np.abs(typical[NMOS].vds - 1.2)))]  # L 0.13 um
     low, high = curve[curve.argmax():][[-1, 0]]
     with pytest.raises(tables.TableRangeError, match="gm/ID .* outside the swept range"):
         typical[NMOS].at(gm_id=high * 1.001, vds=1.2, l=0.13e-6)
@@ -306,7 +295,10 @@ def test_unknown_corner_and_device_fail(typical):
 def test_grid_point_is_exact(typical):
     table = typical[NMOS]
     values = table.at(vgs=0.48, vds=1.2, l=0.13e-6)
-    assert values["gm_id"] == pytest.approx(table.data["gm_id"][0, 119, 48], rel=1e-12)
+    gate = int(np.argmin(np.abs(table.vgs - 0.48)))
+    drain = int(np.argmin(np.abs(table.vds - 1.2)))
+    assert table.vgs[gate] == pytest.approx(0.48) and table.vds[drain] == pytest.approx(1.2)
+    assert values["gm_id"] == pytest.approx(table.data["gm_id"][0, drain, gate], rel=1e-12)
 
 
 @pytest.mark.parametrize("axis", ["vgs", "vds", "l"])

@@ -1,9 +1,5 @@
 import math
-import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
 import tempfile
 
@@ -14,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from codtank import tables  # noqa: E402
+from ngspice_deck import run_deck  # noqa: E402
 
 TEMPLATE = ROOT / "tests" / "cases" / "tables_interpolation_op.sp"
 COMPARED = ["id_w", "gm_id", "gm_w", "gmb_w", "gds_w", "gm_gds", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "csb_w",
@@ -83,21 +80,12 @@ def test_off_grid_sweep(typical, truth, device, by_gm_id):
 
 # INDEPENDENT DECK
 def operating_point(folder, length, vgs, vds):
-    spiceinit, _, _ = tables.kit_paths()
-    shutil.copy(spiceinit, folder / ".spiceinit")
     deck = TEMPLATE.read_text().format(vgs=vgs, vds=vds, length=length, width=f"{tables.WIDTH * 1e6:g}",
                                        fingers=tables.FINGERS)
-    (folder / "check.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=tables.KIT, HOME=str(folder)))
-    raw = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if match:
-            raw[match.group(1)] = float(match.group(2))
+    raw = run_deck(deck, folder)
     probes = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol", "sid"]
     missing = [name for name in probes if name not in raw]
-    assert not missing, f"ngspice gave no {', '.join(missing)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    assert not missing, f"ngspice gave no {', '.join(missing)}"
     current = abs(raw["ids"])
     gm = abs(raw["gm"])
     cgg = raw["cgg"] + raw["cgsol"] + raw["cgdol"]
