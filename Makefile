@@ -6,9 +6,9 @@ XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile 
 BENCHES := tb_op tb_sp
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd
 
-.PHONY: all venv tables figures netlist devices layout guardring signoff test studies clean
+.PHONY: all venv tables figures design annotate netlist devices layout guardring signoff test studies clean
 
-all: tables signoff
+all: tables design signoff
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: pyproject.toml
@@ -25,6 +25,21 @@ tables: $(VENV)/.done
 
 figures: $(VENV)/.done
 	$(PYTHON) -m codtank tables --figures doc/figures
+
+# DESIGN
+ENGINE := codtank/engine.py codtank/smallsignal.py codtank/bands.py signoff/lna.limits.toml signoff/crossings.toml
+
+build/design/lna.json: $(ENGINE) $(wildcard build/gmid/*/table.npz) | tables
+	$(PYTHON) -m codtank design --output $@
+
+design: build/design/lna.json
+
+# The committed schematic must equal this one, which signoff's rebuilt check holds.
+build/design/lna_core.sch: build/design/lna.json xschem/lna_core.sch codtank/schematic.py
+	$(PYTHON) -m codtank annotate --design $< --cell lna_core --schematic xschem/lna_core.sch --output $@
+
+annotate: build/design/lna.json
+	$(PYTHON) -m codtank annotate --design $< --cell lna_core
 
 # NETLISTS
 build/xhome/.xschem:
@@ -59,11 +74,11 @@ guardring: build/gds/lna_core.gds $(VENV)/.done
 	$(PYTHON) -m codtank.checks.guardring build/gds/lna_core.gds --top lna_core
 
 # SIGN-OFF
-signoff: netlist layout guardring
+signoff: netlist layout guardring build/design/lna_core.sch
 	signoff run signoff/lna.toml
 
 # TESTS
-test: $(VENV)/.done tables netlist
+test: $(VENV)/.done tables design netlist
 	$(PYTHON) -m pytest -q tests
 
 clean:

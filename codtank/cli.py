@@ -5,7 +5,7 @@ import shutil
 import sys
 import time
 
-from codtank import tables
+from codtank import engine, schematic, tables
 
 
 def run_tables(arguments):
@@ -28,6 +28,13 @@ def run_tables(arguments):
     return 0
 
 
+def run_design(arguments):
+    start = time.monotonic()
+    engine.run(arguments.output)
+    print(f"design: {time.monotonic() - start:.1f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="codtank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,9 +50,15 @@ def main(argv=None):
     command.add_argument("--figures", type=pathlib.Path, help="also copy the tt plots into this folder")
     command.set_defaults(run=run_tables)
 
+    command = commands.add_parser("design", help="solve the LNA from the tables and write the design file")
+    command.add_argument("--output", type=pathlib.Path, default=engine.OUTPUT)
+    command.set_defaults(run=run_design)
+
+    schematic.register(commands)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except tables.TableError as error:
+    except (tables.TableError, engine.EngineError, schematic.SchematicError) as error:
         print(f"{arguments.command}: error: {error}", file=sys.stderr)
         return 1

@@ -8,12 +8,12 @@ T {sp: Sdd11 and differential gain of lna_core at 2.10 to 2.17 GHz, high gain, s
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
-.param ltank=2.5n lchoke=24n ctank_centre=1.86p ctank_detune=0
+.param ltank=3.4n lchoke=8.2n ctank_centre=1.044p ctank_detune=0
 .param ctank=\{ctank_centre+ctank_detune\}
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
 .param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
 * BENCH BIAS
-.param iref_n=46u iref_p=12u
+.param iref_n=18.26u iref_p=66.94u
 "}
 C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=false
 value="
@@ -142,12 +142,12 @@ C {lab_pin.sym} 940 -290 0 1 {name=l62 sig_type=std_logic lab=in_n}
 C {vsource.sym} 1080 -320 0 0 {name=V2 value="dc 0 ac 1 180 portnum 2 z0 50"}
 C {lab_pin.sym} 1080 -350 0 1 {name=l63 sig_type=std_logic lab=port_n}
 C {lab_pin.sym} 1080 -290 0 1 {name=l64 sig_type=std_logic lab=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MR1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MR1 l=0.15u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 90 0 1 {name=l65 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 1280 120 0 0 {name=l66 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 1320 150 0 1 {name=l67 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1320 120 0 1 {name=l68 sig_type=std_logic lab=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -80 0 0 {name=MR2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -80 0 0 {name=MR2 l=0.26u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -110 0 1 {name=l69 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1280 -80 0 0 {name=l70 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1320 -50 0 1 {name=l71 sig_type=std_logic lab=prep}

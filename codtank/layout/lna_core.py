@@ -255,15 +255,17 @@ def build(device_dir, output):
     cap_y = well_inner.top + 3.0 + cap_box.height() / 2
     cap_x = out_p.left + 8.0 + cap_box.width() / 2
     res_x = cap_x + cap_box.width() / 2 + 3.0
+    # heads sit just beyond the salicide block, whose length is the resistor body
+    body = res.dbbox_per_layer(layout.layer(28, 0)).height() / 2
     res_y = cap_y + 2.0
-    vbp_y = res_y - 10.28
+    vbp_y = res_y - body - 0.28
     for side, sign in (("p", 1), ("n", -1)):
         cx = cap_x if sign > 0 else mirror_x(cap_x)
         rx = res_x if sign > 0 else mirror_x(res_x)
         place(top, cap, cx, cap_y)
         res_trans = place(top, res, rx, res_y)
         res_cell_box = res_box.transformed(res_trans)
-        canvas.box("EXTBlock", rx - 0.45, res_y - 10.0, rx + 0.45, res_y + 10.0)
+        canvas.box("EXTBlock", rx - 0.45, res_y - body, rx + 0.45, res_y + body)
 
         # gate node: plate tab down to the Metal2 gate bus of the PMOS
         mos = feedback["M2_p" if side == "p" else "M2_n"]
@@ -277,7 +279,7 @@ def build(device_dir, output):
         canvas.box("Metal2", min(tab[0], bus_end), bus_low, max(tab[1], bus_end), bus_high)
 
         # gate node: resistor head to the plate corner
-        head_y = res_y + 10.28
+        head_y = res_y + body + 0.28
         canvas.stack("Metal2", "Metal5", rx - 0.6, head_y - 0.6, rx + 0.6, head_y + 0.6)
         plate_edge = cx + sign * cap_box.width() / 2
         corner = cap_y + cap_box.height() / 2
