@@ -42,10 +42,11 @@ GATE_TIME = 3e-9  # RB*CC
 RB_WIDTH = 0.5e-6
 THETA = 1.6  # 1/V, mobility and velocity-saturation factor of eq. 8
 CHOKES = [value * 1e-9 for value in (3.9, 4.7, 5.6, 6.8, 8.2, 10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100)]
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 STATED = ["tank_q", "tank_cend_ff_per_nh", "choke_q", "choke_rdc_ohm", "choke_cpar_ff"]
 
 # BUDGETS
-# The targets at tt and the two corner figures of the sizing plan. The tt targets hold the core
+# The targets at tt and at the worst corner of the sizing plan. The tt targets hold the core
 # with ideal bank switches, because the plan carries bank and switch loss as a separate allowance.
 BUDGETS = [
     ("idd_tt", "supply current at tt, largest band", "max", 6.6, "mA"),
@@ -88,11 +89,28 @@ def read_corners(files=CORNER_FILES):
         except tomllib.TOMLDecodeError as error:
             raise EngineError(f"corner file {path} is garbled: {error}") from None
         for entry in config.get("corner", []):
-            name = entry.get("name", "?")
-            try:
-                process, temp, vdd = str(entry["process"]), float(entry["temp"]), float(entry["vdd"])
-            except (KeyError, TypeError, ValueError):
-                raise EngineError(f"corner {name} in {path} lacks process, temp or vdd") from None
+            name = entry.get("name")
+            if not isinstance(name, str) or not name:
+                raise EngineError(f"a corner in {path} has no name")
+            if name in corners:
+                raise EngineError(f"corner {name} is defined twice ({path})")
+            numbers = {}
+            for key in ("temp", "vdd"):
+                value = entry.get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise EngineError(f"corner {name} in {path}: {key} is "
+                                      f"{'missing' if value is None else f'garbled ({value!r})'}")
+                numbers[key] = float(value)
+            process = entry.get("process")
+            if not isinstance(process, str) or not process:
+                raise EngineError(f"corner {name} in {path} has no process")
+            passives = {}
+            for key in ("res", "cap"):
+                value = entry.get(key, "typ")
+                if value not in PASSIVE_CORNERS:
+                    raise EngineError(f"corner {name} in {path}: {key} = {value!r} is not one of "
+                                      f"{', '.join(PASSIVE_CORNERS)}")
+                passives[key] = value
             params = entry.get("params")
             if not isinstance(params, dict):
                 raise EngineError(f"corner {name} in {path} states no tank and choke (params)")
@@ -105,7 +123,8 @@ def read_corners(files=CORNER_FILES):
                 if value < 0 or (value == 0 and key in ("tank_q", "choke_q")):
                     raise EngineError(f"corner {name} in {path}: tank or choke parameter {key} = {value} is out of range")
                 stated[key] = float(value)
-            corners[name] = Corner(name, process, temp, vdd, entry.get("res", "typ"), entry.get("cap", "typ"), stated)
+            corners[name] = Corner(name, process, numbers["temp"], numbers["vdd"], passives["res"], passives["cap"],
+                                   stated)
     if not corners:
         raise EngineError("no corners in " + ", ".join(str(path) for path in files))
     return corners
@@ -135,7 +154,10 @@ class Passives:
 
 
 def read_passives(kit=tables.KIT):
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech" / "ngspice" / "models"
+    try:
+        _, models, _ = tables.kit_paths(kit)
+    except tables.TableError as error:
+        raise EngineError(str(error)) from None
     try:
         resistors = _sections((models / "cornerRES.lib").read_text())
         capacitors = _sections((models / "cornerCAP.lib").read_text())
@@ -395,13 +417,13 @@ class Bias:
 class Corners:
     """The corners with their tables at the device lengths, and the reference resistor of each."""
 
-    def __init__(self, corners, passives, load=tables.load):
+    def __init__(self, corners, passives, load=None):
         self.corners = corners
         self.passives = passives
         self.nmos, self.pmos = {}, {}
-        for name in corners:
+        for name, corner in corners.items():
             try:
-                loaded = load(name)
+                loaded = (load or tables.load)(tables.table_key(corner.process, corner.temp))
                 self.nmos[name] = Curves(loaded[NMOS], M1_LENGTH)
                 self.pmos[name] = Curves(loaded[PMOS], M2_LENGTH)
             except tables.TableError as error:
@@ -417,7 +439,7 @@ class Corners:
                                      if name != "tt" else sizes.reference)
         return self._references[key]
 
-    def bias(self, name, sizes, band, mode="hi", m1_scale=1.0):
+    def bias(self, name, sizes, band, mode="hi"):
         """Operating point through the replicas, with the DC drops of the choke and of the tank
         inductor's series resistance in the path of M1. In lo and cg, M1B is off and vbp sits at vdd."""
         corner = self.corners[name]
@@ -427,7 +449,7 @@ class Corners:
         rdc = corner.stated["choke_rdc_ohm"]
         rtank = 2 * math.pi * F_STATED * sizes.tank_l / corner.stated["tank_q"]
         loop = mode == "hi"
-        width = sizes.m1_width * m1_scale * (1.0 if loop else 0.5)
+        width = sizes.m1_width * (1.0 if loop else 0.5)
 
         leg = sizes.leg_ratio[band] * reference if loop else 0.0
         vsg2 = pmos.gate(leg / REFERENCE_WIDTH) if loop else 0.0
@@ -466,6 +488,7 @@ class Plan:
 
 BAND_KEYS = list(bands.BANDS)
 CODES = list(bands.CODES)
+MIDDLE_CODE = (len(CODES) - 1) // 2  # where the capacitance plan puts tt
 
 
 def network(design, name, band, capacitance, bias, mode="hi", rl=None, ideal=False):
@@ -519,23 +542,6 @@ class Design:
     corners: Corners
     sizes: Sizes
     plan: Plan = None
-
-
-def _golden(function, low, high, steps=40):
-    ratio = (math.sqrt(5) - 1) / 2
-    a, b = low, high
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    fc, fd = function(c), function(d)
-    for _ in range(steps):
-        if fc < fd:
-            b, d, fd = d, c, fc
-            c = b - ratio * (b - a)
-            fc = function(c)
-        else:
-            a, c, fc = c, d, fd
-            d = a + ratio * (b - a)
-            fd = function(d)
-    return (a + b) / 2
 
 
 def _leg(design, reference, gm2, source=0.005):
@@ -635,7 +641,7 @@ def _rp_tt(design, band, capacitance):
 
 def _match_band(design, band):
     """gm2 of one band that sets the real part of Zin to Rs at the band centre at tt."""
-    rp = _rp_tt(design, band, design.plan.capacitance(band, 7) if design.plan else 0.0)
+    rp = _rp_tt(design, band, design.plan.capacitance(band, MIDDLE_CODE) if design.plan else 0.0)
 
     def excess(loop):
         legs = list(design.sizes.leg_ratio)
@@ -689,14 +695,6 @@ def _match(design):
     return loops
 
 
-def _worst_centre_s11(design):
-    worst = -math.inf
-    for band in range(len(BAND_KEYS)):
-        response, _ = _centre(design, band, design.corners.bias("tt", design.sizes, band))
-        worst = max(worst, float(response.s11_db[0]))
-    return worst
-
-
 def _all_biases(design):
     return {name: [design.corners.bias(name, design.sizes, band) for band in range(len(BAND_KEYS))]
             for name in design.corners.corners}
@@ -730,11 +728,7 @@ def size(corners, fingers, choke, inductance=None, passes=2):
 
 
 # PREDICTIONS
-def _db(value):
-    return float(20 * math.log10(value))
-
-
-def _resonance(design, name, band, bias, code, needed):
+def _resonance(design, name, band, code, needed):
     """Resonance of a trim code, from the capacitance needed at the band centre."""
     corner = design.corners.corners[name]
     centre = bands.centre(BAND_KEYS[band])
@@ -771,7 +765,7 @@ def predict_band(design, name, band, rl=None, code=None, ideal=False):
     needed = required_capacitance(design, name, band, high, centre)
     loops = []
     for trial in CODES:
-        resonance = _resonance(design, name, band, high, trial, needed)
+        resonance = _resonance(design, name, band, trial, needed)
         sweep = resonance * np.linspace(0.85, 1.15, 61)
         ratio = smallsignal.open_loop(network(design, name, band, plan.capacitance(band, trial), high), sweep)
         loops.append(float(np.max(np.abs(ratio))))
@@ -798,6 +792,7 @@ def predict_band(design, name, band, rl=None, code=None, ideal=False):
         "loop_eq2": float(smallsignal.loop_gain(gm1, high.m2.gm, rp, RS)),
         "nf_eq7_db": float(10 * math.log10(smallsignal.noise_factor(gm1, high.m2.gm, rp, RS, gamma,
                                                                     high.m2.gamma))),
+        "m1_vov_v": high.m1_vov,
         "iip3_eq8_dbm": smallsignal.dbm(smallsignal.iip3_watts(high.m1_vov, THETA, RS)),
         "idd_hi_ma": high.supply * 1e3,
         "idd_lo_ma": low.supply * 1e3,
@@ -875,8 +870,11 @@ def _failed(rows):
 
 
 def _describe(rows):
-    return "; ".join(f"budget {row['name']} ({row['about']}) is {row['value']:.3g} {row['unit']} against "
-                     f"{'at most' if row['sense'] == 'max' else 'at least'} {row['limit']:g} {row['unit']}".replace(" ;", ";")
+    def amount(value, unit):
+        return f"{value:.3g} {unit}" if unit else f"{value:.3g}"
+
+    return "; ".join(f"budget {row['name']} ({row['about']}) is {amount(row['value'], row['unit'])} against "
+                     f"{'at most' if row['sense'] == 'max' else 'at least'} {amount(row['limit'], row['unit'])}"
                      for row in rows)
 
 
@@ -944,19 +942,29 @@ def _resonant_choke(corners, fingers):
     return min(CHOKES, key=lambda choke: abs(math.log(choke / inductance)))
 
 
-def _attempt(corners, inductance, report, start=0):
+def _attempt(corners, inductance, report):
     label = f"tank L {inductance * 1e9:.1f} nH"
     try:
-        for fingers in M1_FINGERS[start:]:
+        def meets(fingers):
             try:
-                design, loops = size(corners, fingers, _resonant_choke(corners, fingers), inductance, passes=1)
+                design, _ = size(corners, fingers, _resonant_choke(corners, fingers), inductance, passes=1)
             except EngineError:
-                continue
-            if _current_rows(design):
-                break
-        else:
-            report(f"design: {label}: no M1 within {M1_FINGERS[-1]} fingers a half meets the current budgets")
+                return False
+            return _current_rows(design)
+
+        # the supply current falls as M1 widens, so the fewest fingers are found by bisection
+        low, high = 0, len(M1_FINGERS) - 1
+        if not meets(M1_FINGERS[high]):
+            report(f"design: {label}: M1 of {M1_FINGERS[-1]} fingers a half has no match or misses the current budgets")
             return None
+        while low < high:
+            middle = (low + high) // 2
+            if meets(M1_FINGERS[middle]):
+                high = middle
+            else:
+                low = middle + 1
+        fingers = M1_FINGERS[high]
+
         # Chokes well below resonance with the input capacitance only add loss, so the scan starts
         # two list steps below it.
         limits = {row[0]: row[3] for row in BUDGETS}
@@ -1046,6 +1054,9 @@ def write(data, path=OUTPUT):
         with os.fdopen(handle, "w") as stream:
             json.dump(data, stream, indent=1, allow_nan=False)
             stream.write("\n")
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(temporary, 0o666 & ~mask)
         os.replace(temporary, path)
     except BaseException:
         pathlib.Path(temporary).unlink(missing_ok=True)
@@ -1058,6 +1069,12 @@ def load_design(path=OUTPUT, corners=None):
     try:
         data = json.loads(pathlib.Path(path).read_text())
         sizes = data["sizes"]
+        for key in ("m1_fingers_per_half", "m2_fingers"):
+            if sizes[key] != int(sizes[key]) or sizes[key] < 1:
+                raise ValueError(f"{key} = {sizes[key]!r} is not a whole positive number")
+        for key in ("choke_l_nh", "tank_l_nh", "reference_ua", "cc_ff", "rb_ohm", "rl_ohm", "c_fixed_ff", "c_step_ff"):
+            if not sizes[key] > 0:
+                raise ValueError(f"{key} = {sizes[key]!r} is not positive")
         corners = corners or Corners(read_corners(), read_passives())
         design = Design(corners, Sizes(
             m1_fingers=int(sizes["m1_fingers_per_half"]), m2_fingers=int(sizes["m2_fingers"]),

@@ -10,9 +10,10 @@ case showed a fault. A second review, made by reading the plan and the
 specification without simulation, added four cases. We keep both sets here with
 their identifiers and the figure names used by the benches.
 
-So far only the core cell ``lna_core`` exists. It contains M1A, M1B, M2, CC and
-RB on each side, and its op and sp testbenches run under signoff at tt, ss_hot
-and ff_cold in the 2.1 GHz high-gain setting. These benches feed ideal bias
+So far only the core cell ``lna_core`` exists, sized by the engine
+(doc/engine.rst). It contains M1A, M1B, M2, CC and RB on each side, and its op
+and sp testbenches run under signoff at tt, ss_hot and ff_cold in the 2.1 GHz
+high-gain setting. These benches feed ideal bias
 currents to replica devices and use one bench-level capacitor in place of the
 banks. Where the covering test or run does not exist yet, the row says so and
 has a matching entry on the pending list.
@@ -50,10 +51,11 @@ has a matching entry on the pending list.
        0.5 in each band. The engine solves gm1, gm2 per band, L and the
        capacitances over all bands and corners at once. L is the largest that
        the smallest capacitance at 2.44 GHz allows.
-     - s11_21_hi and gain_21_hi run on ``lna_core`` at tt, ss_hot and ff_cold
-       with a fixed M2 current. The 1.8 and 2.4 GHz rows, the stab bench over
-       every band and trim code, and the engine test that gm2·Rp lies between
-       0.45 and 0.55 in every band at tt are not built yet (pending).
+     - The engine test that gm2·Rp lies between 0.45 and 0.55 in every band
+       at tt (0.458 to 0.545 on the solved design), and s11_21_hi and
+       gain_21_hi on ``lna_core`` at tt, ss_hot and ff_cold with the engine's
+       2.1 GHz leg current. The 1.8 and 2.4 GHz rows and the stab bench over
+       every band and trim code are not built yet (pending).
    * - DR3
      - Eight codes spanning three bands and ±10 % MIM give a step of about
        0.24 pF and leave up to ±85 MHz at 2.4 GHz. With ±0.12 pF of residual
@@ -64,9 +66,12 @@ has a matching entry on the pending list.
      - A coarse band bank is selected by band0 and band1, and a 4-bit trim
        bank with a step of about 40 fF leaves at most ±20 MHz in every band.
        The S11 and gain budgets carry that residual.
-     - The band-search test with a code grid straddling the band centre, and
-       the s11 rows at ss_hot and ff_cold with the banks in place. Not built
-       yet (pending).
+     - The band-search tests with a code grid straddling the band centre, on
+       a synthetic tank and on the engine's own tank at 2.1 GHz. The s11 rows
+       at ss_hot and ff_cold with the banks in place are not built yet
+       (pending). Note that the largest-gain rule picks the code nearest in
+       capacitance, which just below the midpoint between two codes is not
+       the one nearest in frequency (a listed miss of the band-search tests).
    * - DR4
      - A lumped series R of 2π·2.1 GHz·L/30 is 44 Ω for the 100 nH choke of
        the hand run. With the gate voltage held, M1 falls from 3.29 to 1.28 mA
@@ -78,8 +83,9 @@ has a matching entry on the pending list.
        and picks the smallest choke that holds S11. Every source and port is
        AC-coupled in the same way.
      - idd_hi_ma from the op bench of ``lna_core`` at tt, ss_hot and ff_cold.
-       The engine's operating-point test against ngspice .op is not built yet
-       (pending).
+       The engine puts the choke's DC drop into the operating point and chose
+       an 8.2 nH choke. Its operating-point test against ngspice .op is not
+       built yet (pending).
    * - DR5
      - Tones at the 2.4 GHz band centre (2441.75 and 2451.75 MHz) in a 100 ns
        window leak −64.7 dBc of their negative-frequency images into the IM3
@@ -102,18 +108,23 @@ has a matching entry on the pending list.
        tt). The budget is 6.6 mA at tt and 7.8 mA at the worst corner or
        crossing, computed from the sized design. SR2 adds a crossing at
        1.26 V.
-     - idd_hi_ma runs on ``lna_core`` at tt, ss_hot and ff_cold with ideal
-       bias currents, so it cannot show the constant-gm peak. idd_lo_ma and
-       the crossings run with the bias generator are not built yet (pending).
+     - The engine sizes M1 for both current budgets over every corner and
+       crossing with its reference modelled: 5.69 mA at tt and 7.73 mA at
+       ff_hot_high, with 700 µm of M1 per side at L = 0.15 µm. idd_hi_ma runs
+       on ``lna_core`` at tt, ss_hot and ff_cold with ideal bias currents, so
+       it cannot show the constant-gm peak. idd_lo_ma and the crossings run
+       with the bias generator are not built yet (pending).
    * - DR7
      - Halving M1 raises the high-gain Zin by only about 1.6 times. With
        gm2 = 0.75 mS, s11_21_hi reads −12.0 dB and the fault passes.
      - serious
      - The fault names s11_21_lo. With the loop open in low gain, the same
        patch moves S11 from −19.5 to −8.5 dB.
-     - The M1-halved fault entry on s11_21_lo, and a test that holds the
-       engine's faulted s11_21_lo above −10 dB with at least 1 dB of margin.
-       Not built yet (pending).
+     - The test that holds the engine's faulted s11_21_lo above −10 dB with at
+       least 1 dB of margin fails, and stays as a listed miss. With M1 halved
+       the solved design predicts −12.5 dB at tt, because gm and gmb of the
+       remaining 175 µm of M1A still give about 80 Ω. The fault entry itself
+       waits for the low-gain mode (pending).
    * - DR8
      - The bench runs, samples and fault copies are independent, so two cores
        take four times as long as eight, not twice. The 25 minutes first
@@ -142,7 +153,9 @@ has a matching entry on the pending list.
      - minor
      - The engine takes the mirror ratio from the tables at the real drain
        voltages.
-     - The engine's operating-point test. Not built yet (pending).
+     - The engine sets each vbp leg from the tables at the real drain
+       voltages of the replica and of M2. Its operating-point test against
+       ngspice is not built yet (pending).
    * - DR11
      - At the kit's overdrive (0.064 V, θ = 1.6 V⁻¹) the paper's eq. 8 gives
        +2.9 dBm, where the hand run shows −5.4 dBm.
@@ -159,7 +172,10 @@ has a matching entry on the pending list.
      - minor
      - The engine models the reference with its rppd corner. Where it still
        misses 5 %, the miss is listed.
-     - The agreement test at tt, ss_hot and ff_cold. Not built yet (pending).
+     - The engine solves the beta-multiplier reference at every corner with
+       its rppd corner, which gives gm1 of 40.3, 46.2 and 51.2 mS at ss_hot,
+       tt and ff_cold. The agreement test at those corners is not built yet
+       (pending).
    * - DR13
      - The largest loop gain is at the highest band with trim code 0, low MIM
        and the fast corner, not at 2.1 GHz where the stability budget was
