@@ -42,8 +42,8 @@ They are in ``codtank/smallsignal.py``.
      - Section II.C, eq. 8
 
 The engine reports these beside its nodal model and rests no budget on them.
-Eq. 8 assumes strong inversion. The solved M1 sits in moderate inversion
-(Vov of a few tens of mV at tt, below zero at ss_cold), where it reads −13 to
+Eq. 8 assumes strong inversion. The solved M1 sits at its threshold (VGS − Vth
+from −20 to +6 mV over the corners, −11 mV at tt), where eq. 8 reads −8 to
 −81 dBm and means nothing, so the IIP3 rows wait for the two-tone bench.
 
 Nodal model
@@ -168,8 +168,8 @@ figures are held with the Q = 30 bank.
 Solved design
 -------------
 
-From ``make design`` in the ``.ci/run`` of commit 3f6a499 on a clean clone
-(the solve is deterministic, and the same figures come from the working tree).
+From ``make design`` in the ``.ci/run`` of commit 3f6a499 on a clean clone.
+The ``.ci/run`` of commit afbaa93 wrote a byte-identical design file.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +304,9 @@ margin in the crossings where the fast devices meet high MIM.
 The extracted ``lna_core`` in the same CI run, with the bench bias set to the
 engine's reference and 2.1 GHz leg currents and the ideal tank capacitor at
 the engine's tt value, gave s11_21_hi −13.42 dB, gain_21_hi 20.74 dB and
-idd_hi 5.12 mA at tt, against −14.69 dB, 21.60 dB and 5.32 mA predicted (the
-bench's core current leaves out the bias branches). The comparison at the
+idd_hi 5.12 mA at tt, against −14.69 dB, 21.60 dB and 5.20 mA predicted for
+the core (5.32 mA with the bias branches, which the bench feeds from its own
+supply). The comparison at the
 three corners with the stated tolerances belongs to the agreement test, which
 is not built yet.
 
