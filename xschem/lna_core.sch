@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core: common-gate pair M1A/M1B per side, cross-coupled PMOS feedback M2 with CC and RB} 40 -720 0 0 0.4 0.4 {}
+T {lna_core: common-gate pair M1A/M1B per side, cross-coupled PMOS feedback M2 with CC and RB; device sizes written by codtank annotate} 40 -720 0 0 0.4 0.4 {}
 C {ipin.sym} 60 -620 0 0 {name=p1 lab=in_p}
 C {ipin.sym} 60 -590 0 0 {name=p2 lab=in_n}
 C {iopin.sym} 60 -560 0 0 {name=p3 lab=out_p}

@@ -8,6 +8,7 @@ T {op: supply current of lna_core, high gain} 100 -760 0 0 0.4 0.4 {}
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
+* L, choke, tank capacitor and bias currents are the engine's tt values for the 2.1 GHz band
 .param ltank=3.4n lchoke=8.2n ctank=1.044p
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
 .param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}

@@ -8,6 +8,7 @@ T {sp: Sdd11 and differential gain of lna_core at 2.10 to 2.17 GHz, high gain, s
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
+* L, choke, tank capacitor and bias currents are the engine's tt values for the 2.1 GHz band
 .param ltank=3.4n lchoke=8.2n ctank_centre=1.044p ctank_detune=0
 .param ctank=\{ctank_centre+ctank_detune\}
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
