@@ -123,8 +123,9 @@ has a matching entry on the pending list.
      - The test that holds the engine's faulted s11_21_lo above −10 dB with at
        least 1 dB of margin fails, and stays as a listed miss. With M1 halved
        the solved design predicts −12.5 dB at tt, because gm and gmb of the
-       remaining 175 µm of M1A still give about 80 Ω. The fault entry itself
-       waits for the low-gain mode (pending).
+       remaining 175 µm of M1A still give about 80 Ω. The study deck
+       review_dr7 (tt, RL as an ideal resistor) gives −12.2 dB. The fault
+       entry itself waits for the low-gain mode (pending).
    * - DR8
      - The bench runs, samples and fault copies are independent, so two cores
        take four times as long as eight, not twice. The 25 minutes first

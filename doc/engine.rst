@@ -330,8 +330,11 @@ Known limits
 - Halving M1, the fault planned for s11_21_lo (DR7), is predicted to leave
   s11_21_lo at −12.5 dB at tt, not above −9 dB as the design review expects.
   In low gain the remaining 175 µm of M1A still gives gm + gmb of about
-  12.7 mS, so Zin is near 80 Ω rather than 100 Ω. The engine test that holds
-  the faulted figure above −9 dB is a listed miss.
+  12.7 mS, so Zin is near 80 Ω rather than 100 Ω. The study deck
+  ``studies/review_dr7.sp`` (``make studies``, ngspice at tt on the schematic
+  devices, RL as an ideal 2.9 kΩ and an ideal tank capacitor) confirms it:
+  −12.2 dB with M1 halved and −19.2 dB without. The engine test that holds the
+  faulted figure above −9 dB is a listed miss.
 - The engine's tank capacitance comes out slightly low against the extracted
   ``lna_core``, whose worst Sdd11 sits at the lower band edge in every corner
   (doc/lna_core.rst). The drain capacitance of M1 is taken as cgd + cdb of
