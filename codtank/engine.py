@@ -1,16 +1,14 @@
 import dataclasses
 import json
 import math
-import os
 import pathlib
 import re
-import tempfile
 import tomllib
 
 import numpy as np
 
 import codtank
-from codtank import bands, smallsignal, tables
+from codtank import bands, files, smallsignal, tables
 from codtank.smallsignal import Device, Network
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -223,6 +221,8 @@ class Curves:
         matches = np.flatnonzero(np.isclose(table.lengths, length, rtol=1e-6))
         if not len(matches):
             raise EngineError(f"L {length * 1e6:g} um is not a length of the {table.device} table")
+        self.table = table
+        self.length = length
         self.where = f"{table.device} at {table.corner}"
         self.vgs = np.asarray(table.vgs, dtype=float)
         self.vds = np.asarray(table.vds, dtype=float)
@@ -280,14 +280,6 @@ class Curves:
             raise EngineError(f"{self.where} cannot reach gm {gm_w:.4g} S/m at VDS {vds:.3g} V")
         return float(np.interp(gm_w, row[:top], self.vgs[:top]))
 
-    def gate_for_gm_id(self, gm_id, vds):
-        row = self._row(vds)["gm_id"]
-        peak = int(np.argmax(row))
-        branch = row[peak:]
-        if not branch[-1] <= gm_id <= branch[0]:
-            raise EngineError(f"{self.where} cannot reach gm/ID {gm_id:g} at VDS {vds:.3g} V")
-        return float(np.interp(-gm_id, -branch, self.vgs[peak:]))
-
 
 def instance(curves, width, vds, vgs, vsb=0.0):
     """Values of one instance, with the body effect of a source above the bulk taken to first order."""
@@ -305,22 +297,9 @@ def off_instance(curves, width, vds):
                   csb=values["csb_w"] * width)
 
 
-def _bisect(function, low, high, steps=60):
-    value_low = function(low)
-    if value_low * function(high) > 0:
-        return None
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        value = function(middle)
-        if (value < 0) == (value_low < 0):
-            low, value_low = middle, value
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-def _root(function, low, high, tolerance=1e-6, steps=60):
-    """Root of a bracketed smooth function by the Illinois method, or None without a bracket."""
+def _root(function, low, high, tolerance=1e-6, steps=80):
+    """Root of a bracketed function by the Illinois method, or None without a bracket or without
+    convergence in the given steps."""
     value_low, value_high = function(low), function(high)
     if value_low * value_high > 0:
         return None
@@ -340,7 +319,7 @@ def _root(function, low, high, tolerance=1e-6, steps=60):
             if side == 1:
                 value_high /= 2
             side = 1
-    return middle
+    return None
 
 
 # CONSTANT-GM REFERENCE
@@ -363,14 +342,14 @@ def reference_current(nmos, resistance):
         except EngineError:
             return -1.0
 
-    current = _bisect(error, math.log(1e-6), math.log(1e-3))
+    current = _root(error, math.log(1e-6), math.log(1e-3), tolerance=1e-9)
     if current is None:
         raise EngineError(f"the constant-gm reference of {nmos.where} has no operating point at {resistance:.4g} ohm")
     return math.exp(current)
 
 
 def reference_resistance(nmos, current):
-    resistance = _bisect(lambda value: _reference_error(nmos, current, value), 1.0, 0.4 / current)
+    resistance = _root(lambda value: _reference_error(nmos, current, value), 1.0, 0.4 / current, tolerance=1e-9)
     if resistance is None:
         raise EngineError(f"no reference resistor sets {current * 1e6:.1f} uA in {nmos.where}")
     return resistance
@@ -555,7 +534,10 @@ def _leg(design, reference, gm2, source=0.005):
 def _m2_fingers(corners, gm2):
     pmos = corners.pmos["tt"]
     vsd = corners.corners["tt"].vdd
-    gm_w = pmos.at(vsd, pmos.gate_for_gm_id(M2_GM_ID, vsd))["gm_w"]
+    try:
+        gm_w = pmos.table.at(pmos.length, vsd, gm_id=M2_GM_ID)["gm_w"]
+    except tables.TableError as error:
+        raise EngineError(f"M2 at gm/ID {M2_GM_ID:g}: {error}") from None
     return max(1, math.ceil(gm2 / gm_w / FINGER_WIDTH - 1e-9))
 
 
@@ -691,6 +673,8 @@ def _match(design):
         raise EngineError("no gm1 matches the three bands with gm2*Rp near its target at tt "
                           f"(reference {guess / 4 * 1e6:.0f} to {guess * 3 * 1e6:.0f} uA)")
     logarithm = _root(error, low, high, tolerance=1e-4)
+    if logarithm is None:
+        raise EngineError("the gm1 search at tt did not converge")
     loops = matched(math.exp(logarithm))
     return loops
 
@@ -1047,21 +1031,8 @@ def record(design, predictions, core, rows):
 
 def write(data, path=OUTPUT):
     """Writes the design file whole or not at all."""
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name, suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            json.dump(data, stream, indent=1, allow_nan=False)
-            stream.write("\n")
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(temporary, 0o666 & ~mask)
-        os.replace(temporary, path)
-    except BaseException:
-        pathlib.Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
+    text = json.dumps(data, indent=1, allow_nan=False) + "\n"
+    return files.write_whole(pathlib.Path(path), text.encode())
 
 
 def load_design(path=OUTPUT, corners=None):

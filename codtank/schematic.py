@@ -2,10 +2,10 @@ import decimal
 import json
 import math
 import numbers
-import os
 import pathlib
 import re
-import tempfile
+
+from codtank import files
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "build" / "design" / "lna.json"
@@ -195,29 +195,6 @@ def load_sizes(design_path, cell):
     return sizes
 
 
-def write_in_place(path, data):
-    path = path.resolve()  # a linked schematic keeps its link
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if path.exists():
-        mode = path.stat().st_mode & 0o7777
-    else:
-        mask = os.umask(0)
-        os.umask(mask)
-        mode = 0o666 & ~mask
-
-    # The new file is written beside the old one and renamed over it, so a reader or a
-    # failed run never sees half a schematic.
-    descriptor, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(descriptor, "wb") as stream:
-            stream.write(data)
-        os.chmod(temporary, mode)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 def annotate_file(design_path, cell, schematic_path, output_path):
     sizes = load_sizes(design_path, cell)
     schematic_path = pathlib.Path(schematic_path)
@@ -234,7 +211,7 @@ def annotate_file(design_path, cell, schematic_path, output_path):
         raise SchematicError(f"{schematic_path}: {error}") from None
 
     try:
-        write_in_place(pathlib.Path(output_path), text.encode("utf-8"))
+        files.write_whole(pathlib.Path(output_path), text.encode("utf-8"))
     except OSError as error:
         raise SchematicError(f"{output_path} cannot be written: {error}") from None
     return len(sizes)

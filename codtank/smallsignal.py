@@ -227,13 +227,27 @@ class Response:
         return 10 * np.log10(self.noise_factor)
 
 
+def _solve(matrix, pairs):
+    """Node voltages for a unit current into the first node and out of the second of each pair."""
+    size = matrix.y.shape[1]
+    vectors = np.zeros((size, len(pairs)), dtype=complex)
+    for column, (a, b) in enumerate(pairs):
+        if a is not None:
+            vectors[a, column] += 1
+        if b is not None:
+            vectors[b, column] -= 1
+    return np.linalg.solve(matrix.y, np.broadcast_to(vectors, (matrix.y.shape[0], size, len(pairs))))
+
+
+def _omega(frequency):
+    return 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+
+
 def output_admittance(network, frequency):
     """Admittance of one side at the tank pin for a differential drive, sources in place."""
-    omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-    size = 2 * len(NODES)
     outputs = (_index("out", 0), _index("out", 1))
-    matrix, _ = _build(network, omega, with_source=True)
-    solution = np.linalg.solve(matrix.y, np.broadcast_to(_inject(size, [outputs]), (len(omega), size, 1)))
+    matrix, _ = _build(network, _omega(frequency), with_source=True)
+    solution = _solve(matrix, [outputs])
     return 2 / (solution[:, outputs[0], 0] - solution[:, outputs[1], 0])
 
 
@@ -242,35 +256,21 @@ def open_loop(network, frequency):
 
     A differential test current enters in_p and leaves in_n where the M2 drains are; the ratio is
     the current that M2 then returns into in_p. It is real and positive at a positive-feedback peak."""
-    omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-    size = 2 * len(NODES)
     broken = dataclasses.replace(network, m2=dataclasses.replace(network.m2, gm=0.0))
-    matrix, _ = _build(broken, omega, with_source=False)
-    inputs = (_index("in", 0), _index("in", 1))
-    solution = np.linalg.solve(matrix.y, np.broadcast_to(_inject(size, [inputs]), (len(omega), size, 1)))
+    matrix, _ = _build(broken, _omega(frequency), with_source=False)
+    solution = _solve(matrix, [(_index("in", 0), _index("in", 1))])
     return -network.m2.gm * solution[:, _index("gate", 1), 0]
-
-
-def _inject(size, pairs):
-    vectors = np.zeros((size, len(pairs)), dtype=complex)
-    for column, (a, b) in enumerate(pairs):
-        if a is not None:
-            vectors[a, column] += 1
-        if b is not None:
-            vectors[b, column] -= 1
-    return vectors
 
 
 def respond(network, frequency):
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    omega = 2 * np.pi * frequency
-    size = 2 * len(NODES)
+    omega = _omega(frequency)
     ports = (_index("port", 0), _index("port", 1))
     outputs = (_index("out", 0), _index("out", 1))
 
     # INPUT IMPEDANCE
     matrix, _ = _build(network, omega, with_source=False)
-    solution = np.linalg.solve(matrix.y, np.broadcast_to(_inject(size, [ports]), (len(omega), size, 1)))
+    solution = _solve(matrix, [ports])
     zin = solution[:, ports[0], 0] - solution[:, ports[1], 0]
     s11 = (zin - 2 * network.rs) / (zin + 2 * network.rs)
 
@@ -278,7 +278,7 @@ def respond(network, frequency):
     # The sources are Norton equivalents: EMF +1 and -1 through rs, half the EMF is 1.
     matrix, noise = _build(network, omega, with_source=True)
     pairs = [(ports[0], ports[1]), (ports[0], None), (ports[1], None)] + [(a, b) for a, b, _, _ in noise]
-    solution = np.linalg.solve(matrix.y, np.broadcast_to(_inject(size, pairs), (len(omega), size, len(pairs))))
+    solution = _solve(matrix, pairs)
     transfer = solution[:, outputs[0], :] - solution[:, outputs[1], :]
     gain = np.abs(transfer[:, 0] / network.rs)
 

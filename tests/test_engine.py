@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
 import engine_paper as paper  # noqa: E402
-from codtank import bands, cli, engine, smallsignal, tables  # noqa: E402
+from codtank import bands, cli, engine, files, smallsignal, tables  # noqa: E402
 from codtank.engine import EngineError  # noqa: E402
 from codtank.smallsignal import Device, Network  # noqa: E402
 
@@ -302,15 +302,31 @@ def test_design_file_round_trip(tmp_path, solved):
     assert [item.name for item in path.parent.iterdir()] == ["lna.json"]
 
 
-def failing_dump(data, stream, **options):
-    stream.write('{"sizes": {')
-    stream.flush()
-    raise OSError("no space left on device")
+class FailingStream:
+    """Writes the first bytes of the file, then fails as a full disk would."""
+
+    def __init__(self, descriptor, mode):
+        self.stream = open(descriptor, mode)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.stream.close()
+
+    def write(self, data):
+        self.stream.write(data[:12])
+        self.stream.flush()
+        raise OSError("no space left on device")
+
+
+def failing_fdopen(descriptor, mode):
+    return FailingStream(descriptor, mode)
 
 
 def test_write_fault_leaves_no_file(tmp_path, monkeypatch, solved):
     _, data = solved
-    monkeypatch.setattr(engine.json, "dump", failing_dump)
+    monkeypatch.setattr(files.os, "fdopen", failing_fdopen)
     with pytest.raises(OSError, match="no space left"):
         engine.write(data, tmp_path / "lna.json")
     assert list(tmp_path.iterdir()) == []
@@ -320,7 +336,7 @@ def test_write_fault_keeps_previous_file(tmp_path, monkeypatch, solved):
     _, data = solved
     path = tmp_path / "lna.json"
     path.write_text('{"previous": true}\n')
-    monkeypatch.setattr(engine.json, "dump", failing_dump)
+    monkeypatch.setattr(files.os, "fdopen", failing_fdopen)
     with pytest.raises(OSError):
         engine.write(data, path)
     assert path.read_text() == '{"previous": true}\n'
