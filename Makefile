@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-BENCHES := tb_op tb_sp
+BENCHES := tb_op tb_sp tb_noise
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd
 
 .PHONY: all venv tables figures design annotate netlist devices layout guardring signoff test studies clean
@@ -59,6 +59,8 @@ netlist: build/netlist/lna_core.spice $(BENCHES:%=build/netlist/%.spice)
 
 # DEVICES AND LAYOUT
 build/devices/.done: magic/devices.tcl build/netlist/lna_core.spice
+	# magic loads a cell of the same name from the folder and draws over it, so old cells go first
+	rm -rf build/devices
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) magic/devices.tcl </dev/null > build/devices.log 2>&1 || (cat build/devices.log; false)
 	for device in $(DEVICES); do test -s build/devices/$$device.gds || exit 1; done
 	touch $@
@@ -88,4 +90,5 @@ clean:
 studies:
 	mkdir -p build/studies
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	echo 'set num_threads=1' >> build/studies/.spiceinit
 	for deck in studies/*.sp; do cp $$deck build/studies/ && (cd build/studies && PDK=ihp-sg13g2 ngspice -b $$(basename $$deck)) | grep -E '^[a-z0-9_(). ]+ *= '; done

@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import json
 import math
@@ -25,7 +26,9 @@ LOOP_TARGET = 0.5  # gm2*Rp in every band at tt
 FINGER_WIDTH = tables.FINGER_WIDTH
 M1_LENGTH = 0.15e-6
 M2_LENGTH = 0.26e-6
-M1_FINGERS = range(30, 101, 5)  # fingers of each half, M1A and M1B
+# Finger counts are even, so that every device has sources at both ends, which the row's
+# straps and the tables' finger interpolation both rely on.
+M1_FINGERS = range(30, 101, 2)  # fingers of each half, M1A and M1B
 M2_GM_ID = 8.0  # gm/ID of M2 in the 2.1 GHz band at tt
 TANK_STEP = 0.2e-9  # tank L search step
 TANK_LEAST = 1.5e-9
@@ -281,20 +284,27 @@ class Curves:
         return float(np.interp(gm_w, row[:top], self.vgs[:top]))
 
 
-def instance(curves, width, vds, vgs, vsb=0.0):
+def capacitances(values, width, fingers):
+    """Capacitances of a device of this many fingers, from the two finger counts of the tables.
+    The kit gives an odd count a source and a drain alike, so there it is close but not exact."""
+    if fingers < tables.FINGERS:
+        raise EngineError(f"a device of {fingers} finger(s) is below the tables' {tables.FINGERS}")
+    weight = (1 / tables.FINGERS - 1 / fingers) / (1 / tables.FINGERS - 1 / tables.WIDE_FINGERS)
+    return {name[:3]: (values[name] + weight * (values[f"{name}_wide"] - values[name])) * width
+            for name in tables.CAPACITANCES}
+
+
+def instance(curves, width, fingers, vds, vgs, vsb=0.0):
     """Values of one instance, with the body effect of a source above the bulk taken to first order."""
     values = curves.at(vds, vgs)
     if vsb:
         values = curves.at(vds, vgs - values["gmb_w"] / values["gm_w"] * vsb)
     return values, Device(gm=values["gm_w"] * width, gmb=values["gmb_w"] * width, gds=values["gds_w"] * width,
-                          cgs=values["cgs_w"] * width, cgd=values["cgd_w"] * width, cdb=values["cdb_w"] * width,
-                          csb=values["csb_w"] * width, gamma=values["gamma"])
+                          gamma=values["gamma"], **capacitances(values, width, fingers))
 
 
-def off_instance(curves, width, vds):
-    values = curves.at(vds, float(curves.vgs[0]))
-    return Device(cgs=values["cgs_w"] * width, cgd=values["cgd_w"] * width, cdb=values["cdb_w"] * width,
-                  csb=values["csb_w"] * width)
+def off_instance(curves, width, fingers, vds):
+    return Device(**capacitances(curves.at(vds, float(curves.vgs[0])), width, fingers))
 
 
 def _root(function, low, high, tolerance=1e-6, steps=80):
@@ -415,39 +425,40 @@ class Corners:
             resistance = reference_resistance(self.nmos["tt"], sizes.reference)
             scale = resistor_scale(self.passives, self.corners[name])
             self._references[key] = (reference_current(self.nmos[name], resistance * scale)
-                                     if name != "tt" else sizes.reference)
+                                     if name != "tt" or scale != 1.0 else sizes.reference)
         return self._references[key]
 
-    def bias(self, name, sizes, band, mode="hi"):
+    def bias(self, name, sizes, band, mode="hi", currents=None):
         """Operating point through the replicas, with the DC drops of the choke and of the tank
-        inductor's series resistance in the path of M1. In lo and cg, M1B is off and vbp sits at vdd."""
+        inductor's series resistance in the path of M1. In lo and cg, M1B is off and vbp sits at vdd.
+        currents, as (reference, vbp leg), replaces the reference of the corner by fixed currents."""
         corner = self.corners[name]
         nmos, pmos = self.nmos[name], self.pmos[name]
-        reference = self.reference(name, sizes)
+        reference = self.reference(name, sizes) if currents is None else currents[0]
         vg1 = nmos.gate(reference / REFERENCE_WIDTH)
         rdc = corner.stated["choke_rdc_ohm"]
         rtank = 2 * math.pi * F_STATED * sizes.tank_l / corner.stated["tank_q"]
         loop = mode == "hi"
         width = sizes.m1_width * (1.0 if loop else 0.5)
 
-        leg = sizes.leg_ratio[band] * reference if loop else 0.0
+        leg = (sizes.leg_ratio[band] * reference if currents is None else currents[1]) if loop else 0.0
         vsg2 = pmos.gate(leg / REFERENCE_WIDTH) if loop else 0.0
         current, m2_current, previous = 0.0, 0.0, -1.0
         while abs(current - previous) > 1e-9:
             previous = current
             source = (current + m2_current) * rdc
             vds = corner.vdd - current * rtank - source
-            values, on = instance(nmos, width, vds, vg1 - source, vsb=source)
+            values, on = instance(nmos, width, sizes.m1_fingers, vds, vg1 - source, vsb=source)
             current = values["id_w"] * width
             if loop:
-                m2_values, m2 = instance(pmos, sizes.m2_width, corner.vdd - source, vsg2)
+                m2_values, m2 = instance(pmos, sizes.m2_width, sizes.m2_fingers, corner.vdd - source, vsg2)
                 m2_current = m2_values["id_w"] * sizes.m2_width
         if loop:
             half = on.scaled(0.5)
             m1 = (half, half)
         else:
-            m1 = (on, off_instance(nmos, width, vds))
-            m2 = off_instance(pmos, sizes.m2_width, corner.vdd)
+            m1 = (on, off_instance(nmos, width, sizes.m1_fingers, vds))
+            m2 = off_instance(pmos, sizes.m2_width, sizes.m2_fingers, corner.vdd)
         supply = 2 * current + 2 * m2_current + 3 * reference + leg
         return Bias(reference, vg1, current, vds, values["vgs"] - values["vth"], m1, values,
                     vsg2, m2_current, m2, supply)
@@ -538,7 +549,7 @@ def _m2_fingers(corners, gm2):
         gm_w = pmos.table.at(pmos.length, vsd, gm_id=M2_GM_ID)["gm_w"]
     except tables.TableError as error:
         raise EngineError(f"M2 at gm/ID {M2_GM_ID:g}: {error}") from None
-    return max(1, math.ceil(gm2 / gm_w / FINGER_WIDTH - 1e-9))
+    return 2 * max(1, math.ceil(gm2 / gm_w / FINGER_WIDTH / 2 - 1e-9))
 
 
 def _coupling(design, biases):
@@ -791,6 +802,45 @@ def predict_band(design, name, band, rl=None, code=None, ideal=False):
         result["gm1_cg_ms"] = cg_gm1 * 1e3
         result["nf_cg_eq7_db"] = float(10 * math.log10(smallsignal.noise_factor(cg_gm1, 0.0, rp, RS,
                                                                                 reference.m1_values["gamma"])))
+    return result
+
+
+# BENCH PREDICTIONS
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    """What the lna_core testbenches put around the cell: ideal tank capacitor and bias currents."""
+    tank_l: float
+    choke_l: float
+    ctank: float
+    iref_n: float
+    iref_p: float
+
+
+def predict_bench(design, name, bench, res=None, cap=None, band=BAND_KEYS.index("21"), reference=False):
+    """gm1 of one side, worst Sdd11 and NF over the band and the common-gate reference, as the
+    testbenches see them at corner name, with the kit's resistor and MIM corners res and cap in
+    place of the corner's own where given. With reference, the constant-gm reference and its
+    vbp leg feed the bench in place of its fixed currents."""
+    corners = copy.copy(design.corners)
+    corners._references = {}
+    corner = corners.corners[name]
+    corner = dataclasses.replace(corner, res=res or corner.res, cap=cap or corner.cap)
+    corners.corners = dict(design.corners.corners, **{name: corner})
+    sizes = dataclasses.replace(design.sizes, tank_l=bench.tank_l, choke_l=bench.choke_l)
+    trial = Design(corners, sizes, None)
+    grid = bands.frequencies(BAND_KEYS[band])
+    currents = None if reference else (bench.iref_n, bench.iref_p)
+    result = {"reference_ua": (corners.reference(name, sizes) if reference else bench.iref_n) * 1e6}
+    for mode in ("hi", "cg"):
+        bias = corners.bias(name, sizes, band, mode, currents=currents)
+        ideal = dataclasses.replace(network(trial, name, band, bench.ctank, bias, mode),
+                                    c_fixed=bench.ctank, c_switched=0.0, r_switched=0.0)
+        response = smallsignal.respond(ideal, grid)
+        result[mode] = {"gm1_ms": sum(device.gm for device in bias.m1) * 1e3,
+                        "s11_db": float(np.max(response.s11_db)),
+                        "nf_db": float(np.max(response.nf_db)),
+                        "nf_curve_db": response.nf_db}
+    result["nf_cg_minus_fb_db"] = float(np.min(result["cg"].pop("nf_curve_db") - result["hi"].pop("nf_curve_db")))
     return result
 
 

@@ -4,7 +4,6 @@ import hashlib
 import math
 import os
 import pathlib
-import shutil
 import subprocess
 import time
 import tomllib
@@ -13,7 +12,7 @@ import zipfile
 import numpy as np
 
 import codtank
-from codtank import rawfile
+from codtank import rawfile, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build" / "gmid"
@@ -31,6 +30,11 @@ DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 FINGER_WIDTH = 5e-6
 FINGERS = 2
 WIDTH = FINGER_WIDTH * FINGERS
+# A second instance of many fingers carries the capacitances only. The kit's diffusion areas and
+# perimeters and the overlap at the gate ends make every capacitance per width a + b/fingers,
+# so the two instances give it at any even finger count.
+WIDE_FINGERS = 20
+WIDE_WIDTH = FINGER_WIDTH * WIDE_FINGERS
 LENGTHS = (0.13e-6, 0.15e-6, 0.18e-6, 0.22e-6, 0.26e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1.0e-6)
 # At VGS = 0 and |VDS| above 1.2 V the long PMOS has a slightly negative gm at ff_m40
 # (gate-induced drain leakage), where gm/ID means nothing, so VGS starts at 50 mV.
@@ -51,6 +55,9 @@ PROBES = ["ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol",
           "vth", "vdss", "sid"]
 QUANTITIES = ["id_w", "gm_id", "gm_w", "gmb_w", "gds_w", "gm_gds", "cgg_w", "cgs_w", "cgd_w", "cdb_w",
               "csb_w", "ft", "vth", "vdsat", "gamma"]
+CAPACITANCES = ["cgs_w", "cgd_w", "cdb_w", "csb_w"]
+WIDE_PROBES = ["cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjd", "cjs"]
+QUANTITIES += [f"{name}_wide" for name in CAPACITANCES]
 
 
 class TableError(Exception):
@@ -130,12 +137,12 @@ def check_devices(devices, models):
             raise TableError(f"device {device} has no table set-up; the devices are {', '.join(DEVICES)}")
 
 
-def instance(device, index):
-    return f"x{DEVICES[device][0]}{index}"
+def instance(device, index, wide=False):
+    return f"x{DEVICES[device][0]}{'w' if wide else ''}{index}"
 
 
-def probe(device, index, name):
-    return f"@n.{instance(device, index)}.n{device}[{name}]"
+def probe(device, index, name, wide=False):
+    return f"@n.{instance(device, index, wide)}.n{device}[{name}]"
 
 
 # DECK
@@ -154,11 +161,13 @@ def deck(process, temp, devices=tuple(DEVICES), sweep=Sweep()):
             nodes = "d g 0 0" if DEVICES[device] == "nmos" else "dp gp sup sup"
             lines.append(f"{instance(device, index)} {nodes} {device} w={WIDTH * 1e6:g}u "
                          f"l={length * 1e6:g}u ng={FINGERS}")
+            lines.append(f"{instance(device, index, wide=True)} {nodes} {device} w={WIDE_WIDTH * 1e6:g}u "
+                         f"l={length * 1e6:g}u ng={WIDE_FINGERS}")
             saves += [probe(device, index, name) for name in PROBES]
+            saves += [probe(device, index, name, wide=True) for name in WIDE_PROBES]
     vgs_start, vgs_stop, vgs_step = sweep.vgs
     vds_start, vds_stop, vds_step = sweep.vds
     lines += [".control",
-              "set num_threads=1",
               "save " + " ".join(saves),
               f"dc vgs {vgs_start} {vgs_stop} {vgs_step} vds {vds_start} {vds_stop} {vds_step}",
               "set filetype=binary",
@@ -185,11 +194,9 @@ def cache_key(text, kit=KIT):
 
 # RUN
 def run_ngspice(folder, text, kit=KIT):
-    spiceinit, _, _ = kit_paths(kit)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = spice.prepare(folder, kit)
     for stale in ["table.raw", "ngspice.log"]:
         (folder / stale).unlink(missing_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
@@ -205,6 +212,15 @@ def run_ngspice(folder, text, kit=KIT):
         tail = "\n".join((errors or log_text.splitlines())[-8:])
         raise TableError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
     return rawfile.read(folder / "table.raw")
+
+
+def wide_data(raw):
+    return {
+        "cgs_w_wide": (raw["cgs"] + raw["cgsol"]) / WIDE_WIDTH,
+        "cgd_w_wide": (raw["cgd"] + raw["cgdol"]) / WIDE_WIDTH,
+        "cdb_w_wide": (raw["cdb"] + raw["cjd"]) / WIDE_WIDTH,
+        "csb_w_wide": (raw["csb"] + raw["cjs"]) / WIDE_WIDTH,
+    }
 
 
 def table_data(raw, thermal):
@@ -255,19 +271,21 @@ def build(vectors, temp, devices=tuple(DEVICES), sweep=Sweep()):
     thermal = 4 * BOLTZMANN * (temp + 273.15)
     tables = {}
     for device in devices:
-        raw = {name: [] for name in PROBES}
-        for index in range(len(sweep.lengths)):
-            for name in PROBES:
-                key = probe(device, index, name)
-                column = next((vectors[candidate] for candidate in [key, f"i({key})", f"v({key})"]
-                               if candidate in vectors), None)
-                if column is None:
-                    raise TableError(f"sweep output lacks {key}")
-                raw[name].append(column.reshape(shape))
-        raw = {name: np.array(stack) for name, stack in raw.items()}
+        def columns(names, wide):
+            raw = {name: [] for name in names}
+            for index in range(len(sweep.lengths)):
+                for name in names:
+                    key = probe(device, index, name, wide)
+                    column = next((vectors[candidate] for candidate in [key, f"i({key})", f"v({key})"]
+                                   if candidate in vectors), None)
+                    if column is None:
+                        raise TableError(f"sweep output lacks {key}")
+                    raw[name].append(column.reshape(shape))
+            return {name: np.array(stack) for name, stack in raw.items()}
 
         with np.errstate(divide="ignore", invalid="ignore"):
-            data = table_data(raw, thermal)
+            data = table_data(columns(PROBES, False), thermal)
+            data.update(wide_data(columns(WIDE_PROBES, True)))
         for name, values in data.items():
             bad = np.argwhere(~np.isfinite(values))
             if len(bad):

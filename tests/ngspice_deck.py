@@ -1,17 +1,14 @@
-import os
-import pathlib
 import re
-import shutil
 import subprocess
 
+from codtank import spice
 
-def run_deck(text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
-                folder / ".spiceinit")
+
+def run_deck(text, folder, timeout=300):
+    spice.prepare(folder)
     (folder / "check.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", HOME=str(folder)))
+                            timeout=timeout, env=spice.environment(folder))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     figures = {}
     for line in result.stdout.splitlines():

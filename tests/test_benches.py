@@ -1,14 +1,17 @@
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from codtank import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist"
 BAND = [2.10e9 + 5e6 * step for step in range(15)]
+# ngspice goes on past an instance line that it cannot read, so that warning voids a run too
+ERROR_LINE = re.compile(r"^\s*(error|fatal)|is not a valid .* line, ignored", re.I)
 
 
 def control_block(bench, folder=NETLIST):
@@ -22,10 +25,17 @@ def control_block(bench, folder=NETLIST):
     return match.group(0)
 
 
-def run(deck, tmp_path):
-    (tmp_path / "check.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120, env=dict(os.environ, HOME=str(tmp_path)))
+def simulate(deck, folder):
+    spice.prepare(folder)
+    (folder / "check.sp").write_text(deck)
+    return subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=120, env=spice.environment(folder))
+
+
+def run(deck, folder):
+    result = simulate(deck, folder)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
+    assert result.returncode == 0 and not errors, result.stdout[-2000:] + result.stderr[-2000:]
     figures = {}
     for line in result.stdout.splitlines():
         match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
@@ -34,9 +44,19 @@ def run(deck, tmp_path):
     return figures
 
 
+def bench_lines(bench, names, folder=NETLIST):
+    """Lines of the bench's own netlist that start with these instance names."""
+    lines = (folder / f"{bench}.spice").read_text().splitlines()
+    found = [line for line in lines if line.split()[:1] and line.split()[0] in names]
+    if len(found) != len(names):
+        raise ValueError(f"{bench} lacks some of {', '.join(names)}")
+    return "\n".join(found)
+
+
 def sp_deck(load):
     return "\n".join([
         "* sp bench measurement on a known load",
+        "" if "ctank_detune" in load else ".param ctank_detune=0",
         "V1 port_p 0 dc 0 ac 1 portnum 1 z0 50",
         "V2 port_n 0 dc 0 ac 1 180 portnum 2 z0 50",
         load,
@@ -108,10 +128,12 @@ def test_supply_current(tmp_path):
 
 # BROKEN INPUTS
 
-def test_missing_port_gives_no_figure(tmp_path):
+def test_missing_port_fails_naming_it(tmp_path):
     deck = sp_deck("R1 port_p 0 75\nR2 port_n 0 75").replace("V2 port_n 0 dc 0 ac 1 180 portnum 2 z0 50\n", "")
-    figures = run(deck, tmp_path)
-    assert "s11_21_hi_db" not in figures
+    result = simulate(deck, tmp_path)
+    assert result.returncode != 0
+    assert "Only one RF Port is found" in result.stdout + result.stderr
+    assert "s11_21_hi_db" not in result.stdout
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -123,3 +145,78 @@ def test_netlist_without_control_fails(tmp_path):
     (tmp_path / "tb_sp.spice").write_text("* garbled\nR1 a 0 1\n.end\n")
     with pytest.raises(ValueError):
         control_block("tb_sp", tmp_path)
+
+
+# NOISE FIGURE
+SOURCE = ("Vsrc", "EP", "EN", "RSP", "RSN")
+
+
+def noise_deck(network):
+    """The noise bench's own source and measurement on a network at 290 K, where the NF of a
+    matched passive network equals its loss."""
+    return "\n".join(["* noise bench measurement on a known network", ".temp 16.85", ".param feedback=1",
+                      bench_lines("tb_noise", SOURCE), network, control_block("tb_noise"), ".end"])
+
+
+def shunt_network(series):
+    """Each side: series element to the output, a noisy shunt and a noiseless load there."""
+    return "\n".join([".param rsh={100+100*feedback}",
+                      f"X1 port_p out_p {series}", f"X2 port_n out_n {series}",
+                      "R1 out_p 0 {rsh}", "R2 out_n 0 {rsh}",
+                      "RL1 out_p 0 1k noisy=0", "RL2 out_n 0 1k noisy=0"])
+
+
+def shunt_nf_db(series, shunt):
+    """F = 1 + |Zs|^2/(Rsh*Rs) at 290 K, with Zs the source and series element of one side."""
+    return [10 * math.log10(1 + abs(50 + series(2 * math.pi * frequency)) ** 2 / (shunt * 50)) for frequency in BAND]
+
+
+def series_subcircuit(element):
+    return f".subckt series a b\n{element}\n.ends"
+
+
+def test_matched_pad_nf_equals_loss(tmp_path):
+    ratio = 10 ** (6 / 20)
+    arm, shunt = 50 * (ratio - 1) / (ratio + 1), 100 * ratio / (ratio ** 2 - 1)
+    pad = []
+    for side in ("p", "n"):
+        pad += [f"RA{side} port_{side} mid_{side} {arm}", f"RB{side} mid_{side} 0 {shunt}",
+                f"RC{side} mid_{side} out_{side} {arm}", f"RL{side} out_{side} 0 50 noisy=0"]
+    figures = run(noise_deck("\n".join(pad)), tmp_path)
+    assert figures["nf_21_hi_db"] == pytest.approx(6.0, abs=0.05)
+    assert figures["nf_cg_21_db"] == pytest.approx(6.0, abs=0.05)
+    assert figures["nf_cg_minus_fb_21_db"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("element, impedance, worst_index", [
+    ("L1 a b 10n", lambda omega: 1j * omega * 10e-9, -1),
+    ("C1 a b 0.5p", lambda omega: 1 / (1j * omega * 0.5e-12), 0),
+], ids=["rising", "falling"])
+def test_worst_nf_and_least_difference_over_band(tmp_path, element, impedance, worst_index):
+    network = series_subcircuit(element) + "\n" + shunt_network("series")
+    figures = run(noise_deck(network), tmp_path)
+    feedback, reference = shunt_nf_db(impedance, 200), shunt_nf_db(impedance, 100)
+    assert figures["nf_21_hi_db"] == pytest.approx(max(feedback), abs=0.01)
+    assert figures["nf_21_hi_db"] == pytest.approx(feedback[worst_index], abs=0.01)
+    assert figures["nf_cg_21_db"] == pytest.approx(max(reference), abs=0.01)
+    differences = [cg - fb for cg, fb in zip(reference, feedback)]
+    assert figures["nf_cg_minus_fb_21_db"] == pytest.approx(min(differences), abs=0.005)
+    assert abs(max(feedback) - min(feedback)) > 0.1
+
+
+def test_noise_missing_output_fails(tmp_path):
+    network = series_subcircuit("R1 a b 10") + "\n" + shunt_network("series").replace("out_n", "out_x")
+    with pytest.raises(AssertionError, match="out_n"):
+        run(noise_deck(network), tmp_path)
+
+
+def test_noise_garbled_netlist_fails(tmp_path):
+    network = series_subcircuit("R1 a b 10") + "\n" + shunt_network("series").replace("R1 out_p 0 {rsh}", "R1 out_p")
+    with pytest.raises(AssertionError, match="not a valid resistor instance line"):
+        run(noise_deck(network), tmp_path)
+
+
+def test_noise_bench_without_source_fails(tmp_path):
+    (tmp_path / "tb_noise.spice").write_text("* garbled\nR1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ValueError):
+        bench_lines("tb_noise", SOURCE, tmp_path)

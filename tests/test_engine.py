@@ -287,7 +287,7 @@ def test_missed_budget_writes_nothing(tmp_path, monkeypatch, solved):
     monkeypatch.setattr(engine, "BUDGETS", [("idd_tt", "supply current at tt", "max", 0.1, "mA")
                                             if row[0] == "idd_tt" else row for row in engine.BUDGETS])
     output = tmp_path / "lna.json"
-    with pytest.raises(EngineError, match="budget idd_tt .* is 5.69 mA against at most 0.1 mA"):
+    with pytest.raises(EngineError, match=r"budget idd_tt .* is \d+\.\d\d mA against at most 0.1 mA"):
         engine.run(output, report=lambda line: None)
     assert list(tmp_path.iterdir()) == []
 
@@ -416,7 +416,7 @@ def bench_values(name):
     return values
 
 
-@pytest.mark.parametrize("name", ["tb_op", "tb_sp"])
+@pytest.mark.parametrize("name", ["tb_op", "tb_sp", "tb_noise"])
 def test_bench_follows_the_design(solved, name):
     _, data = solved
     bench = data["bench"]

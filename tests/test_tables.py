@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
-from codtank import cli, rawfile, tables  # noqa: E402
+from codtank import cli, engine, rawfile, tables  # noqa: E402
 from ngspice_deck import run_deck  # noqa: E402
 from tables_raw import sweep, write_raw  # noqa: E402
 
@@ -363,6 +363,40 @@ def test_admittances_against_separate_ac(tmp_path, typical, device):
         assert table[f"{name}_w"] * 10e-6 == pytest.approx(figures[name], rel=0.02), name
     for name in ["vth", "vdsat"]:
         assert table[name] == pytest.approx(figures[name], rel=0.005), name
+
+
+# capacitances at the finger counts of M1 (beyond the wide instance) and M2 (between the two),
+# from the same ac run on a device of that many fingers
+@pytest.mark.parametrize("device, length, fingers", [(NMOS, 0.15, 76), (PMOS, 0.26, 4)])
+def test_finger_count_capacitances_against_separate_ac(tmp_path, typical, device, length, fingers):
+    nmos = tables.DEVICES[device] == "nmos"
+    supply = tables.SUPPLY
+    width = tables.FINGER_WIDTH * 1e6 * fingers
+    deck = (CASES / "tables_admittance.sp").read_text().format(
+        process="tt", temp=27, device=device, width=width, length=length, fingers=fingers,
+        gate=0.48 if nmos else round(supply - 0.48, 6), drain=1.2 if nmos else round(supply - 1.2, 6),
+        source=0 if nmos else supply)
+    figures = run_deck(deck, tmp_path)
+    values = typical[device].at(vgs=0.48, vds=1.2, l=length * 1e-6)
+    drawn = engine.capacitances(values, width * 1e-6, fingers)
+    two_finger = {name: values[f"{name}_w"] * width * 1e-6 for name in drawn}
+    for name in ["cgs", "cgd", "cdb", "csb"]:
+        assert drawn[name] == pytest.approx(figures[name], rel=0.02), name
+    # the two-finger values alone would miss the source junction by more than 5 %
+    assert abs(two_finger["csb"] / figures["csb"] - 1) > 0.05
+
+
+def test_finger_count_below_the_tables_fails(typical):
+    values = typical[NMOS].at(vgs=0.48, vds=1.2, l=0.15e-6)
+    with pytest.raises(engine.EngineError, match="1 finger"):
+        engine.capacitances(values, 5e-6, 1)
+
+
+def test_missing_wide_probe_fails():
+    vectors = sweep()
+    del vectors[tables.probe(NMOS, 2, "cjs", wide=True)]
+    with pytest.raises(tables.TableError, match=r"lacks @n.xnw2.nsg13_lv_nmos\[cjs\]"):
+        tables.build(vectors, 27)
 
 
 # HAND-RUN POINT

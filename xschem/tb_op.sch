@@ -9,11 +9,12 @@ C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
 * L, choke, tank capacitor and bias currents are the engine's tt values for the 2.1 GHz band
-.param ltank=3.4n lchoke=8.2n ctank=1.044p
+.param ltank=3.6n lchoke=12n ctank=0.9862p
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
 .param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
 * BENCH BIAS
-.param iref_n=18.26u iref_p=66.94u
+* feedback=0 puts vg1b at vss and vbp at vdd, the common-gate reference
+.param iref_n=16.60u iref_p=60.90u feedback=1
 "}
 C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=false
 value="
@@ -39,7 +40,7 @@ C {capa.sym} 660 160 0 0 {name=C1 value=10p m=1}
 C {lab_pin.sym} 660 130 0 1 {name=l9 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 660 190 0 1 {name=l10 sig_type=std_logic lab=0}
 C {res.sym} 800 160 0 0 {name=R1b value=10k m=1}
-C {lab_pin.sym} 800 130 0 1 {name=l11 sig_type=std_logic lab=nrep}
+C {lab_pin.sym} 800 130 0 1 {name=l11 sig_type=std_logic lab=g1b_drive}
 C {lab_pin.sym} 800 190 0 1 {name=l12 sig_type=std_logic lab=vg1b}
 C {capa.sym} 940 160 0 0 {name=C1b value=10p m=1}
 C {lab_pin.sym} 940 130 0 1 {name=l13 sig_type=std_logic lab=vg1b}
@@ -48,7 +49,7 @@ C {isource.sym} 1080 160 0 0 {name=I2 value=\{iref_p\}}
 C {lab_pin.sym} 1080 130 0 1 {name=l15 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 1080 190 0 1 {name=l16 sig_type=std_logic lab=0}
 C {res.sym} 100 0 0 0 {name=R2 value=10k m=1}
-C {lab_pin.sym} 100 -30 0 1 {name=l17 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 100 -30 0 1 {name=l17 sig_type=std_logic lab=bp_drive}
 C {lab_pin.sym} 100 30 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {capa.sym} 240 0 0 0 {name=C2 value=10p m=1}
 C {lab_pin.sym} 240 -30 0 1 {name=l19 sig_type=std_logic lab=vbp}
@@ -139,4 +140,13 @@ C {lab_pin.sym} 1700 -80 0 1 {name=l78 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1700 -40 0 1 {name=l79 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1600 -120 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 120 0 1 {name=l81 sig_type=std_logic lab=0}
-
+C {vcvs.sym} 1700 -480 0 0 {name=EG1B value=\{feedback\}}
+C {lab_pin.sym} 1700 -510 0 1 {name=l92 sig_type=std_logic lab=g1b_drive}
+C {lab_pin.sym} 1700 -450 0 1 {name=l93 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1660 -500 0 0 {name=l94 sig_type=std_logic lab=nrep}
+C {lab_pin.sym} 1660 -460 0 0 {name=l95 sig_type=std_logic lab=0}
+C {vcvs.sym} 1900 -480 0 0 {name=EBP value=\{feedback\}}
+C {lab_pin.sym} 1900 -510 0 1 {name=l96 sig_type=std_logic lab=bp_drive}
+C {lab_pin.sym} 1900 -450 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1860 -500 0 0 {name=l98 sig_type=std_logic lab=prep}
+C {lab_pin.sym} 1860 -460 0 0 {name=l99 sig_type=std_logic lab=vdd}

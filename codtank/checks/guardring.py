@@ -28,9 +28,11 @@ class GuardRingError(Exception):
 
 
 class Device:
-    def __init__(self, name, gate):
+    def __init__(self, name, cell_name, gate, active):
         self.name = name
+        self.cell_name = cell_name
         self.gate = gate
+        self.active = active
 
 
 def _one_line(error):
@@ -80,12 +82,18 @@ def _devices(layout, top, pattern):
     matching = {cell.cell_index() for cell in called if pattern.search(cell.name)}
     holders = {cell.cell_index() for cell in called if matching & set(cell.called_cells())}
     gates = {}
+    actives = {}
     devices = []
 
     def gate_of(cell):
         if cell.cell_index() not in gates:
-            gates[cell.cell_index()] = _region(layout, cell, GATPOLY) & _region(layout, cell, ACTIV)
+            gates[cell.cell_index()] = _region(layout, cell, GATPOLY) & active_of(cell)
         return gates[cell.cell_index()]
+
+    def active_of(cell):
+        if cell.cell_index() not in actives:
+            actives[cell.cell_index()] = _region(layout, cell, ACTIV).merged()
+        return actives[cell.cell_index()]
 
     # Matched cells are not descended into, so a device built from smaller
     # matching cells is counted once.
@@ -99,7 +107,8 @@ def _devices(layout, top, pattern):
                 if child.cell_index() in matching:
                     where = full.disp.to_dtype(layout.dbu)
                     name = f"{child.name}@({where.x:.3f},{where.y:.3f})"
-                    devices.append(Device(name, gate_of(child).transformed(full)))
+                    devices.append(Device(name, child.name, gate_of(child).transformed(full),
+                                          active_of(child).transformed(full)))
                 else:
                     walk(child, full)
 
@@ -143,6 +152,7 @@ class NetTracer:
         activ = _region(layout, top, ACTIV)
         gatpoly = _region(layout, top, GATPOLY)
         self.diffusion = activ - gatpoly
+        self.gatpoly = gatpoly
         cont = _region(layout, top, CONT)
         self.metals = [_region(layout, top, (layer, 0)) for layer in METALS]
         vias = [_region(layout, top, (layer, 0)) for layer in VIAS]
@@ -183,23 +193,84 @@ class NetTracer:
                 return True
         return False
 
-    def tied(self, ring, name):
-        # Poly across the ring splits it into several nets, and every piece
-        # must reach the label.
-        ring_region = db.Region(ring)
+    def tied(self, region, layer, name):
+        # Poly across a ring or a dummy's active splits it into several nets,
+        # and every piece must reach the label.
         pieces = [
             net for net in self.nets
-            if not self.l2n.shapes_of_net(net, self.diffusion, True).interacting(ring_region).is_empty()
+            if not self.l2n.shapes_of_net(net, layer, True).interacting(region).is_empty()
         ]
         return bool(pieces) and all(self._labelled(net, name) for net in pieces)
 
 
+# ROW DUMMIES
+def _rows(devices):
+    rows = []
+    row_top = None
+    for device in sorted(devices, key=lambda device: device.active.bbox().bottom):
+        box = device.active.bbox()
+        if rows and box.bottom < row_top:
+            rows[-1].append(device)
+            row_top = max(row_top, box.top)
+        else:
+            rows.append([device])
+            row_top = box.top
+    return [sorted(row, key=lambda device: device.active.bbox().center().x) for row in rows]
+
+
+def _dummy_tie(tracer, dummy, net, dbu):
+    gate = dummy.gate.bbox()
+    pieces = sorted((dummy.active & tracer.diffusion).merged().each(), key=lambda piece: piece.bbox().left)
+    if not any(piece.bbox().right <= gate.left for piece in pieces) or \
+            not any(piece.bbox().left >= gate.right for piece in pieces):
+        return f"dummy {dummy.name} has no diffusion on both sides of its gate"
+
+    loose = []
+    if not tracer.tied(dummy.gate, tracer.gatpoly, net):
+        loose.append("gate poly")
+    for piece in pieces:
+        if not tracer.tied(db.Region(piece), tracer.diffusion, net):
+            loose.append(f"diffusion at x={piece.bbox().center().x * dbu:.3f}")
+    if loose:
+        return f"dummy {dummy.name} not tied to {net}: no path to a '{net}' label from {', '.join(loose)}"
+    return None
+
+
+def _check_dummies(tracer, devices, dummy_pattern, net, dbu):
+    problems = []
+    rows = _rows(devices)
+    for row in rows:
+        box = db.Box()
+        for device in row:
+            box += device.active.bbox()
+        centre = box.center().y * dbu
+        for side, device in (("left", row[0]), ("right", row[-1])):
+            if not dummy_pattern.search(device.cell_name):
+                problems.append(f"no dummy at the {side} end of the M1 row at y={centre:.3f}"
+                                f" ({device.name} is outermost)")
+
+    for device in devices:
+        if dummy_pattern.search(device.cell_name):
+            problem = _dummy_tie(tracer, device, net, dbu)
+            if problem:
+                problems.append(problem)
+
+    if problems:
+        raise GuardRingError("; ".join(problems))
+    return len(rows)
+
+
 # CHECK
-def _run(gds_path, top, device_cells, net):
+def _compile(kind, expression):
     try:
-        pattern = re.compile(device_cells)
+        return re.compile(expression)
     except re.error as error:
-        raise GuardRingError(f"bad device-cell pattern {device_cells!r} ({error})")
+        raise GuardRingError(f"bad {kind}-cell pattern {expression!r} ({error})")
+
+
+def _run(gds_path, top, device_cells, net, dummy_cells):
+    pattern = _compile("device", device_cells)
+    dummy_pattern = _compile("dummy", dummy_cells)
 
     layout, cell = _load(gds_path, top)
 
@@ -213,18 +284,20 @@ def _run(gds_path, top, device_cells, net):
     rings = _enclosing_rings(layout, cell, devices)
 
     tracer = NetTracer(layout, cell)
-    if any(tracer.tied(ring, net) for ring in rings):
-        return f"guardring: PASS: {len(devices)} M1 devices inside one closed p+ ring tied to {net}"
+    if not any(tracer.tied(db.Region(ring), tracer.diffusion, net) for ring in rings):
+        box = rings[0].bbox().to_dtype(layout.dbu)
+        raise GuardRingError(f"ring not tied to {net}: closed p+ ring at {box} has no path to a '{net}' label")
 
-    box = rings[0].bbox().to_dtype(layout.dbu)
-    raise GuardRingError(f"ring not tied to {net}: closed p+ ring at {box} has no path to a '{net}' label")
+    rows = _check_dummies(tracer, devices, dummy_pattern, net, layout.dbu)
+    return (f"guardring: PASS: {len(devices)} M1 devices inside one closed p+ ring tied to {net},"
+            f" {rows} M1 {'row' if rows == 1 else 'rows'} ending in dummies tied to {net}")
 
 
-def check(gds_path, top="lna_core", device_cells="^m1_", net="vss"):
+def check(gds_path, top="lna_core", device_cells="^m1_", net="vss", dummy_cells="^m1_dummy"):
     if db is None:
         return False, f"guardring: FAIL: klayout.db not importable ({_one_line(IMPORT_ERROR)})"
     try:
-        return True, _run(os.fspath(gds_path), top, device_cells, net)
+        return True, _run(os.fspath(gds_path), top, device_cells, net, dummy_cells)
     except GuardRingError as error:
         return False, f"guardring: FAIL: {_one_line(error)}"
     except Exception as error:
@@ -240,14 +313,17 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = _Parser(prog="python3 -m codtank.checks.guardring",
-                     description="Check that every M1 device sits inside one closed p+ ring tied to vss.")
+                     description="Check that every M1 device sits inside one closed p+ ring tied to vss"
+                                 " and that every M1 row ends in a dummy tied to vss on each side.")
     parser.add_argument("gds")
     parser.add_argument("--top", default="lna_core")
     parser.add_argument("--device-cells", default="^m1_", help="regular expression for M1 device cell names")
-    parser.add_argument("--net", default="vss", help="label the ring must be tied to")
+    parser.add_argument("--dummy-cells", default="^m1_dummy",
+                        help="regular expression for the M1 device cells that are row dummies")
+    parser.add_argument("--net", default="vss", help="label the ring and the dummies must be tied to")
     args = parser.parse_args(argv)
 
-    ok, message = check(args.gds, args.top, args.device_cells, args.net)
+    ok, message = check(args.gds, args.top, args.device_cells, args.net, args.dummy_cells)
     print(message)
     return 0 if ok else 1
 

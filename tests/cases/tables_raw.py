@@ -45,4 +45,8 @@ def sweep(devices=tuple(tables.DEVICES)):
                 key = tables.probe(device, index, name)
                 wrapped = {"ids": f"i({key})", "vth": f"v({key})", "vdss": f"v({key})", "sid": f"v({key})"}
                 vectors[wrapped.get(name, key)] = values[name] * (1 + 0.1 * index)
+            # the wide instance: per width a little less than the two-finger one
+            for name in tables.WIDE_PROBES:
+                vectors[tables.probe(device, index, name, wide=True)] = \
+                    values[name] * (1 + 0.1 * index) * 0.9 * tables.WIDE_WIDTH / tables.WIDTH
     return vectors

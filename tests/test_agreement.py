@@ -1,0 +1,252 @@
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from codtank import engine, spice, tables  # noqa: E402
+
+NETLIST = ROOT / "build" / "netlist"
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+PASSIVES = ["typ", "wcs", "bcs"]  # cornerRES and cornerCAP, both at once
+POINTS = [(corner, passive) for corner in CORNERS for passive in PASSIVES]
+GM1_TOLERANCE = 0.05
+NF_TOLERANCE_DB = 0.15
+S11_TOLERANCE_DB = 2.0
+S11_JUDGED_BELOW_DB = -10.0
+UNITS = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+# Points where the engine is outside a tolerance, kept in as listed misses
+MISSES = {}
+
+
+# DECKS
+def netlist(name, folder=NETLIST):
+    path = folder / f"{name}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run make netlist")
+    return path.read_text()
+
+
+def bench_values(text):
+    values = {}
+    for key in ("ltank", "lchoke", "ctank_centre", "iref_n", "iref_p"):
+        found = re.search(rf"\b{key}=([0-9.]+)([pnu])\b", text)
+        if found is None:
+            raise ValueError(f"the bench sets no {key}")
+        values[key] = float(found.group(1)) * UNITS[found.group(2)]
+    return engine.Bench(values["ltank"], values["lchoke"], values["ctank_centre"], values["iref_n"], values["iref_p"])
+
+
+def header(corner, passive):
+    _, models, _ = tables.kit_paths()
+    lines = [f"* engine agreement at {corner.name}, res and cap {passive}",
+             f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+             f".lib {models / 'cornerRES.lib'} res_{passive}",
+             f".lib {models / 'cornerCAP.lib'} cap_{passive}",
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {key}={value:g}" for key, value in corner.stated.items()]
+    return "\n".join(lines) + "\n"
+
+
+def body(text):
+    """The bench netlist without xschem's title line."""
+    return text.split("\n", 1)[1]
+
+
+def op_deck(text):
+    control = "\n".join([
+        ".control", "op",
+        "let gm1_hi_ms = (@n.x1.xm1a_p.nsg13_lv_nmos[gm] + @n.x1.xm1b_p.nsg13_lv_nmos[gm])*1000",
+        "print gm1_hi_ms",
+        "alterparam feedback = 0", "reset", "op",
+        "let gm1_cg_ms = @n.x1.xm1a_p.nsg13_lv_nmos[gm]*1000",
+        "print gm1_cg_ms", ".endc"])
+    return re.sub(r"^\.control$.*?^\.endc$", lambda _: control, text, flags=re.MULTILINE | re.DOTALL)
+
+
+def reference_deck(text, sizes):
+    """The op deck with its fixed bias currents taken from a constant-gm reference of kit devices.
+    The reference mirror is ideal, as in the engine, so that only the devices and the rppd count."""
+    width = sizes["reference_width_um"]
+    reference = "\n".join([
+        f"XREFD refd refd 0 0 sg13_lv_nmos w={width:g}u l=0.15u ng=2",
+        f"XREFW refw refd refs 0 sg13_lv_nmos w={width * sizes['reference_ratio']:g}u l=0.15u "
+        f"ng={2 * sizes['reference_ratio']}",
+        f"XREFR refs 0 0 rppd w={sizes['r_reference_width_um']:g}e-6 l={sizes['r_reference_length_um']:g}u m=1 b=0",
+        "EREF refx 0 refd 0 1",
+        "VREF refx refw 0",
+        "* mirror of currents from 0 to 1 mA only, and a start-up that is off once the diode is above 0.3 V,",
+        "* because an ideal mirror also rests at zero, at a negative and at a runaway current",
+        "BREF 0 refd I = min(max(i(VREF), 0), 1m)",
+        "BSTART 0 refd I = 10u*max(0, 0.3 - v(refd))"])
+    leg = sizes["leg_ua"]["21"] / sizes["reference_ua"]
+    replaced, count = re.subn(r"^I1 vbias nrep \{iref_n\}$", "F1 vbias nrep VREF 1", text, flags=re.MULTILINE)
+    replaced, second = re.subn(r"^I2 prep 0 \{iref_p\}$", f"F2 prep 0 VREF {leg:.6g}\n" + reference, replaced,
+                               flags=re.MULTILINE)
+    if count != 1 or second != 1:
+        raise ValueError("the op bench has no single I1 and I2 to feed from the reference")
+    control = "\n".join([".control", "op", "let reference_ua = i(VREF)*1e6", "print reference_ua",
+                          "let gm1_hi_ms = (@n.x1.xm1a_p.nsg13_lv_nmos[gm] + @n.x1.xm1b_p.nsg13_lv_nmos[gm])*1000",
+                          "print gm1_hi_ms", ".endc"])
+    return re.sub(r"^\.control$.*?^\.endc$", lambda _: control, replaced, flags=re.MULTILINE | re.DOTALL)
+
+
+def common_gate(text):
+    changed, count = re.subn(r"\bfeedback=1\b", "feedback=0", text)
+    if count != 1:
+        raise ValueError("the bench has no single feedback=1 to turn into the common-gate reference")
+    return changed
+
+
+# RUNS
+def simulate(folder, deck):
+    spice.prepare(folder)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=900, env=spice.environment(folder))
+    output = result.stdout + result.stderr
+    errors = [line for line in output.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) or re.search(r"is not a valid .* line, ignored", line)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed in {folder}: " + " | ".join((errors or output.splitlines())[-4:]))
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def simulated_point(folder, corner, passive, decks):
+    runs = {name: header(corner, passive) + body(text) for name, text in decks.items()}
+    figures = {}
+    for name, deck in runs.items():
+        found = simulate(folder / name, deck)
+        figures.update({f"{name}.{key}": value for key, value in found.items()})
+    return {"gm1_hi_ms": figures["op.gm1_hi_ms"], "gm1_cg_ms": figures["op.gm1_cg_ms"],
+            "reference_ua": figures["reference.reference_ua"], "gm1_reference_ms": figures["reference.gm1_hi_ms"],
+            "s11_hi_db": figures["sp.s11_21_hi_db"], "s11_cg_db": figures["sp_cg.s11_21_hi_db"],
+            "nf_hi_db": figures["noise.nf_21_hi_db"], "nf_cg_db": figures["noise.nf_cg_21_db"],
+            "nf_cg_minus_fb_db": figures["noise.nf_cg_minus_fb_21_db"]}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    sp = netlist("tb_sp")
+    _, data = engine.load_design()
+    decks = {"op": op_deck(netlist("tb_op")), "reference": reference_deck(netlist("tb_op"), data["sizes"]),
+             "sp": sp, "sp_cg": common_gate(sp), "noise": netlist("tb_noise")}
+    corners = engine.read_corners()
+    folder = tmp_path_factory.mktemp("agreement")
+    workers = min(len(POINTS), len(os.sched_getaffinity(0)))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {point: pool.submit(simulated_point, folder / f"{point[0]}_{point[1]}", corners[point[0]],
+                                      point[1], decks) for point in POINTS}
+        return {point: future.result() for point, future in futures.items()}
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    design, _ = engine.load_design()
+    bench = bench_values(netlist("tb_sp"))
+    results = {}
+    for corner, passive in POINTS:
+        result = engine.predict_bench(design, corner, bench, res=passive, cap=passive)
+        through = engine.predict_bench(design, corner, bench, res=passive, cap=passive, reference=True)
+        results[(corner, passive)] = {
+            "reference_ua": through["reference_ua"], "gm1_reference_ms": through["hi"]["gm1_ms"],
+            "gm1_hi_ms": result["hi"]["gm1_ms"], "gm1_cg_ms": result["cg"]["gm1_ms"],
+            "s11_hi_db": result["hi"]["s11_db"], "s11_cg_db": result["cg"]["s11_db"],
+            "nf_hi_db": result["hi"]["nf_db"], "nf_cg_db": result["cg"]["nf_db"],
+            "nf_cg_minus_fb_db": result["nf_cg_minus_fb_db"]}
+    return results
+
+
+def listed(point, figure):
+    return pytest.param(*point, figure, id=f"{point[0]}-{point[1]}-{figure}",
+                        marks=[pytest.mark.xfail(strict=True, reason=MISSES[(point, figure)])]
+                        if (point, figure) in MISSES else [])
+
+
+def cases(figures):
+    return [listed(point, figure) for point in POINTS for figure in figures]
+
+
+# AGREEMENT
+@pytest.mark.parametrize("corner, passive, figure", cases(["gm1_hi_ms", "gm1_cg_ms", "gm1_reference_ms"]))
+def test_gm1(simulated, predicted, corner, passive, figure):
+    simulated_value, predicted_value = simulated[(corner, passive)][figure], predicted[(corner, passive)][figure]
+    assert abs(predicted_value / simulated_value - 1) <= GM1_TOLERANCE, \
+        f"engine {predicted_value:.3f} mS, ngspice {simulated_value:.3f} mS"
+
+
+@pytest.mark.parametrize("corner, passive, figure", cases(["nf_hi_db", "nf_cg_db", "nf_cg_minus_fb_db"]))
+def test_nf(simulated, predicted, corner, passive, figure):
+    simulated_value, predicted_value = simulated[(corner, passive)][figure], predicted[(corner, passive)][figure]
+    assert abs(predicted_value - simulated_value) <= NF_TOLERANCE_DB, \
+        f"engine {predicted_value:.3f} dB, ngspice {simulated_value:.3f} dB"
+
+
+@pytest.mark.parametrize("corner, passive, figure", cases(["s11_hi_db", "s11_cg_db"]))
+def test_s11(simulated, predicted, corner, passive, figure):
+    simulated_value, predicted_value = simulated[(corner, passive)][figure], predicted[(corner, passive)][figure]
+    if min(simulated_value, predicted_value) < S11_JUDGED_BELOW_DB:
+        assert abs(predicted_value - simulated_value) <= S11_TOLERANCE_DB, \
+            f"engine {predicted_value:.2f} dB, ngspice {simulated_value:.2f} dB"
+
+
+def test_common_gate_noisier_than_feedback(simulated, predicted):
+    for point in POINTS:
+        assert simulated[point]["nf_cg_minus_fb_db"] > 0, point
+        assert predicted[point]["nf_cg_minus_fb_db"] > 0, point
+
+
+
+# TABLE FOR THE ENGINE NOTES
+def test_agreement_table(simulated, predicted):
+    """Writes build/agreement/table.rst, engine against ngspice at every point."""
+    rows = [("gm1_hi_ms", "gm1 mS"), ("gm1_reference_ms", "gm1 ref. mS"), ("nf_hi_db", "NF dB"),
+            ("nf_cg_db", "NF CG dB"), ("s11_hi_db", "S11 dB"), ("s11_cg_db", "S11 CG dB")]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - res, cap"]
+    lines += [f"     - {title}" for _, title in rows]
+    for point in POINTS:
+        lines += [f"   * - {point[0]}", f"     - {point[1]}"]
+        lines += [f"     - {predicted[point][name]:.2f} / {simulated[point][name]:.2f}" for name, _ in rows]
+    folder = ROOT / "build" / "agreement"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "table.rst").write_text("\n".join(lines) + "\n")
+
+
+# BROKEN INPUTS
+def test_missing_bench_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make netlist"):
+        netlist("tb_sp", tmp_path)
+
+
+def test_bench_without_a_value_fails():
+    with pytest.raises(ValueError, match="iref_p"):
+        bench_values(".param ltank=3.6n lchoke=12n ctank_centre=0.99p\n.param iref_n=16.6u\n")
+
+
+def test_common_gate_needs_one_switch():
+    with pytest.raises(ValueError, match="feedback=1"):
+        common_gate(".param iref_n=16.6u\n")
+
+
+def test_reference_needs_both_bias_sources():
+    _, data = engine.load_design()
+    with pytest.raises(ValueError, match="I1 and I2"):
+        reference_deck("I1 vbias nrep {iref_n}\n.control\nop\n.endc\n", data["sizes"])
+
+
+def test_failed_run_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        simulate(tmp_path, "* garbled\nR1 a\n.control\nop\n.endc\n.end\n")
