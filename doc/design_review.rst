@@ -11,11 +11,10 @@ specification without simulation, added four cases. We keep both sets here with
 their identifiers and the figure names used by the benches.
 
 So far only the core cell ``lna_core`` exists, sized by the engine
-(doc/engine.rst). It contains M1A, M1B, M2, CC and RB on each side, and its op
-and sp testbenches run under signoff at tt, ss_hot and ff_cold in the 2.1 GHz
-high-gain setting. These benches feed ideal bias
-currents to replica devices and use one bench-level capacitor in place of the
-banks. Where the covering test or run does not exist yet, the row says so and
+(doc/engine.rst). It contains M1A, M1B, M2, CC and RB on each side, and its op,
+sp and noise testbenches run under signoff at tt, ss_hot and ff_cold in the
+2.1 GHz high-gain setting. These benches feed ideal bias currents to replica
+devices and use one bench-level capacitor in place of the banks. Where the covering test or run does not exist yet, the row says so and
 has a matching entry on the pending list.
 
 .. list-table:: Findings of Design review of the LNA plan
@@ -84,8 +83,9 @@ has a matching entry on the pending list.
        AC-coupled in the same way.
      - idd_hi_ma from the op bench of ``lna_core`` at tt, ss_hot and ff_cold.
        The engine puts the choke's DC drop into the operating point and chose
-       an 8.2 nH choke. Its operating-point test against ngspice .op is not
-       built yet (pending).
+       a 12 nH choke. ``tests/test_agreement.py`` holds its gm1 against the .op
+       of the annotated schematic within 5 % at nine points, and found it
+       within 0.1 % (CI of commit 26d52e0).
    * - DR5
      - Tones at the 2.4 GHz band centre (2441.75 and 2451.75 MHz) in a 100 ns
        window leak −64.7 dBc of their negative-frequency images into the IM3
@@ -109,8 +109,8 @@ has a matching entry on the pending list.
        crossing, computed from the sized design. SR2 adds a crossing at
        1.26 V.
      - The engine sizes M1 for both current budgets over every corner and
-       crossing with its reference modelled: 5.69 mA at tt and 7.73 mA at
-       ff_hot_high, with 700 µm of M1 per side at L = 0.15 µm. idd_hi_ma runs
+       crossing with its reference modelled: 5.62 mA at tt and 7.66 mA at
+       ff_hot_high, with 760 µm of M1 per side at L = 0.15 µm. idd_hi_ma runs
        on ``lna_core`` at tt, ss_hot and ff_cold with ideal bias currents, so
        it cannot show the constant-gm peak. idd_lo_ma and the crossings run
        with the bias generator are not built yet (pending).
@@ -122,9 +122,9 @@ has a matching entry on the pending list.
        patch moves S11 from −19.5 to −8.5 dB.
      - The test that holds the engine's faulted s11_21_lo above −10 dB with at
        least 1 dB of margin fails, and stays as a listed miss. With M1 halved
-       the solved design predicts −12.5 dB at tt, because gm and gmb of the
-       remaining 175 µm of M1A still give about 80 Ω. The study deck
-       review_dr7 (tt, RL as an ideal resistor) gives −12.2 dB. The fault
+       the solved design predicts −13.4 dB at tt, because gm and gmb of the
+       remaining 190 µm of M1A still give about 74 Ω per side. The study deck
+       review_dr7 (tt, RL as an ideal resistor) gives −13.0 dB. The fault
        entry itself waits for the low-gain mode (pending).
    * - DR8
      - The bench runs, samples and fault copies are independent, so two cores
@@ -174,9 +174,12 @@ has a matching entry on the pending list.
      - The engine models the reference with its rppd corner. Where it still
        misses 5 %, the miss is listed.
      - The engine solves the beta-multiplier reference at every corner with
-       its rppd corner, which gives gm1 of 40.3, 46.2 and 51.2 mS at ss_hot,
-       tt and ff_cold. The agreement test at those corners is not built yet
-       (pending).
+       its rppd corner, which gives gm1 of 41.3, 47.5 and 52.7 mS at ss_hot,
+       tt and ff_cold. Covered by ``tests/test_agreement.py``, test_gm1 on
+       gm1_reference_ms: the op bench fed from a reference of kit devices with
+       the drawn rppd, at tt, ss_hot and ff_cold with cornerRES at typ, wcs and
+       bcs. The rppd corners move gm1 by −6 % and +7 % at tt, and the engine
+       is within 0.3 % at all nine points (CI of commit 26d52e0).
    * - DR13
      - The largest loop gain is at the highest band with trim code 0, low MIM
        and the fast corner, not at 2.1 GHz where the stability budget was

@@ -43,8 +43,8 @@ They are in ``codtank/smallsignal.py``.
 
 The engine reports these beside its nodal model and rests no budget on them.
 Eq. 8 assumes strong inversion. The solved M1 sits at its threshold (VGS − Vth
-from −20 to +6 mV over the corners, −11 mV at tt), where eq. 8 reads −8 to
-−81 dBm and means nothing, so the IIP3 rows wait for the two-tone bench.
+from −24 to +2 mV over the corners, −15 mV at tt), where eq. 8 reads −6 to
+−30 dBm and means nothing, so the IIP3 rows wait for the two-tone bench.
 
 Nodal model
 -----------
@@ -56,7 +56,7 @@ frequency and solves it with numpy. Each side holds:
 - the choke (L with its parallel loss resistance choke_q·2π·2.1 GHz·L and
   choke_cpar_ff across it, then choke_rdc_ohm to ground);
 - M1A and M1B with gm, gmb, gds, cgs, cgd, cdb and csb from the tables, gate
-  at AC ground;
+  at AC ground, the capacitances at the drawn finger count (doc/tables.rst);
 - the tank inductor with its series R (2π·2.1 GHz·L/tank_q) and the shunt C
   tank_cend_ff_per_nh·L at the pin end;
 - the fixed tank capacitor C0, and the band and trim capacitance in series
@@ -84,7 +84,7 @@ Operating point
   reference rppd in its source) is solved from the tables at every corner with
   the corner's rppd sheet resistance and temperature coefficients, read from
   the kit's cornerRES.lib and resistors_mod.lib. gm1 therefore moves with the
-  rppd corner (DR12): 40.3 mS at ss_hot, 46.2 mS at tt and 51.2 mS at ff_cold.
+  rppd corner (DR12): 41.3 mS at ss_hot, 47.5 mS at tt and 52.7 mS at ff_cold.
 - vg1 is the gate voltage of a 10 µm diode replica fed with the reference
   current. M1 runs at that gate voltage with its source lifted by the choke's
   DC resistance and its drain lowered by the tank's series R. The body effect
@@ -110,7 +110,7 @@ centres the corner spread in the sixteen codes, and C0 must stay above the
 The solver then works down from the largest tank L that this plan allows, in
 0.2 nH steps. At each L it takes:
 
-1. the fewest M1 fingers (5 µm each, 30 to 100 a half in steps of five, found
+1. the fewest M1 fingers (5 µm each, 30 to 100 a half in steps of two, found
    by bisection because the current falls as M1 widens) whose supply current
    meets the two current budgets at every corner and crossing;
 2. the smallest choke of the E12 list (from two steps below the one that
@@ -126,6 +126,8 @@ The first design that meets every budget is written. Where none does, the
 engine stops with the budgets of the closest attempt and writes nothing. M2
 has four fingers of 5 µm at L = 0.26 µm (sized for gm/ID = 8 in the 2.1 GHz
 band), CC is ten times the gate capacitance of M2 and RB sets RB·CC to 3 ns.
+Every finger count is even, so that each device has sources at both ends, as
+the layout's straps and the finger interpolation of the capacitances assume.
 
 Budgets
 -------
@@ -142,25 +144,25 @@ figures are held with the Q = 30 bank.
      - Solved design
    * - supply current at tt, largest band
      - ≤ 6.6 mA
-     - 5.69 mA
+     - 5.62 mA
    * - supply current, worst corner or crossing, either mode
      - ≤ 7.8 mA
-     - 7.73 mA (ff_hot_high, 1.8 GHz band)
+     - 7.66 mA (ff_hot_high, 1.8 GHz band)
    * - NF over the 2.1 GHz band at tt
      - ≤ 3.2 dB
-     - 2.13 dB
+     - 2.01 dB
    * - least gain over every band at tt
      - ≥ 19 dB
-     - 20.95 dB (1.8 GHz band)
+     - 21.51 dB (1.8 GHz band)
    * - Sdd11 at every band centre at tt
      - ≤ −18 dB
-     - −19.97 dB
+     - −19.57 dB
    * - gain step at every band centre at tt
      - ≥ 6.5 dB
-     - 7.06 dB
+     - 7.01 dB
    * - gm2·Rp at every band centre at tt (DR2)
      - 0.45 to 0.55
-     - 0.458 to 0.545
+     - 0.455 to 0.545
    * - open-input loop gain, every corner, band and trim code
      - ≤ 0.7
      - 0.65 (ff_cold, 1.8 GHz band)
@@ -168,8 +170,7 @@ figures are held with the Q = 30 bank.
 Solved design
 -------------
 
-From ``make design`` in the ``.ci/run`` of commit 3f6a499 on a clean clone.
-The ``.ci/run`` of commit afbaa93 wrote a byte-identical design file.
+From ``make design`` in the ``.ci/run`` of commit 26d52e0 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -177,25 +178,29 @@ The ``.ci/run`` of commit afbaa93 wrote a byte-identical design file.
    * - Part
      - Value
    * - M1A, M1B (each, per side)
-     - 70 fingers of 5 µm (350 µm), L = 0.15 µm
+     - 76 fingers of 5 µm (380 µm), L = 0.15 µm
    * - M2 (per side)
      - 4 fingers of 5 µm (20 µm), L = 0.26 µm
    * - tank inductor
-     - 3.4 nH
+     - 3.6 nH
    * - input choke
-     - 8.2 nH
+     - 12 nH
    * - C0, band bank, trim step (per side, typical MIM)
-     - 400 fF; 948 fF (1.8 GHz), 383 fF (2.1 GHz), 0 (2.4 GHz); 37.2 fF
+     - 380 fF; 891 fF (1.8 GHz), 360 fF (2.1 GHz), 0 (2.4 GHz); 35.2 fF
    * - CC
-     - 17.4 × 17.4 µm, 457 fF
+     - 17.2 × 17.2 µm, 447 fF
    * - RB
-     - rppd 0.5 × 12.6 µm, 6.61 kΩ
+     - rppd 0.5 × 12.9 µm, 6.77 kΩ
    * - RL (differential)
-     - 2.90 kΩ
+     - 3.04 kΩ
    * - reference
-     - 18.3 µA, 2.71 kΩ rppd, ratio 4
+     - 16.6 µA, 2.94 kΩ rppd, ratio 4
    * - vbp legs
-     - 141, 66.9 and 32.8 µA (1.8, 2.1, 2.4 GHz)
+     - 126, 60.9 and 29.4 µA (1.8, 2.1, 2.4 GHz)
+
+The previous design (commit 16db99b) had 70 fingers a half, a 3.4 nH tank and
+an 8.2 nH choke. It was solved with the capacitances of the two-finger table
+device, which read the input and tank capacitance of M1 too high (doc/tables.rst).
 
 Predictions
 -----------
@@ -219,96 +224,216 @@ the same run. Every corner uses the code the band search picks there.
    * - tt
      - 1.8 / 2.1 / 2.4
      - 7 / 7 / 7
-     - −14.5 / −14.7 / −12.3
-     - 19.6 / 21.6 / 23.0
-     - −19.8 / −22.2 / −18.6
+     - −13.9 / −13.9 / −12.2
+     - 20.2 / 22.2 / 23.5
+     - −20.7 / −20.6 / −18.5
      - 6.1 / 6.2 / 6.2
-     - 2.57 / 2.21 / 1.97
-     - 0.53 / 0.51 / 0.51
+     - 2.42 / 2.10 / 1.87
+     - 0.53 / 0.52 / 0.51
    * - ss_hot
      - 1.8 / 2.1 / 2.4
      - 3 / 4 / 5
-     - −16.4 / −16.5 / −13.3
-     - 18.8 / 20.6 / 22.1
-     - −24.7 / −24.7 / −18.1
+     - −14.9 / −15.7 / −13.3
+     - 19.4 / 21.2 / 22.7
+     - −28.9 / −23.1 / −18.5
      - 5.6 / 5.8 / 5.9
-     - 3.05 / 2.65 / 2.39
+     - 2.88 / 2.52 / 2.26
      - 0.44 / 0.43 / 0.43
    * - ff_cold
      - 1.8 / 2.1 / 2.4
      - 12 / 10 / 9
-     - −13.4 / −14.9 / −12.3
-     - 20.6 / 22.3 / 23.7
-     - −16.8 / −18.4 / −17.3
+     - −12.4 / −14.0 / −12.2
+     - 21.1 / 22.8 / 24.1
+     - −16.9 / −17.5 / −16.9
      - 6.8 / 6.9 / 6.9
-     - 2.09 / 1.79 / 1.59
+     - 1.97 / 1.69 / 1.50
      - 0.65 / 0.62 / 0.61
    * - ss_cold
      - 1.8 / 2.1 / 2.4
      - 3 / 4 / 5
-     - −16.1 / −15.9 / −12.8
-     - 19.1 / 21.0 / 22.6
-     - −25.6 / −24.8 / −18.1
-     - 5.9 / 6.2 / 6.4
-     - 2.30 / 2.00 / 1.79
+     - −14.4 / −14.9 / −12.6
+     - 19.6 / 21.5 / 23.2
+     - −29.4 / −22.6 / −18.1
+     - 5.8 / 6.2 / 6.3
+     - 2.17 / 1.89 / 1.70
      - 0.46 / 0.45 / 0.47
    * - ff_hot_low
      - 1.8 / 2.1 / 2.4
      - 12 / 10 / 9
-     - −13.9 / −14.5 / −11.8
-     - 20.0 / 21.7 / 23.1
-     - −18.1 / −20.6 / −18.2
-     - 6.3 / 6.4 / 6.3
-     - 2.85 / 2.45 / 2.18
-     - 0.61 / 0.57 / 0.55
+     - −12.6 / −13.7 / −11.7
+     - 20.6 / 22.3 / 23.6
+     - −18.6 / −19.5 / −18.1
+     - 6.2 / 6.4 / 6.2
+     - 2.69 / 2.32 / 2.07
+     - 0.61 / 0.58 / 0.55
    * - ff_hot_high
      - 1.8 / 2.1 / 2.4
      - 12 / 10 / 9
-     - −13.3 / −15.6 / −13.2
-     - 20.2 / 21.9 / 23.1
-     - −16.6 / −18.5 / −17.7
-     - 6.4 / 6.4 / 6.4
-     - 2.80 / 2.40 / 2.14
-     - 0.62 / 0.58 / 0.57
+     - −13.1 / −15.2 / −13.3
+     - 20.7 / 22.4 / 23.6
+     - −16.7 / −18.0 / −17.6
+     - 6.4 / 6.4 / 6.3
+     - 2.64 / 2.28 / 2.02
+     - 0.62 / 0.59 / 0.57
    * - ss_passives_low
      - 1.8 / 2.1 / 2.4
      - 12 / 10 / 9
-     - −14.1 / −14.2 / −11.4
-     - 19.9 / 21.8 / 23.2
-     - −19.7 / −21.1 / −17.8
-     - 6.2 / 6.5 / 6.4
-     - 2.58 / 2.23 / 2.00
-     - 0.58 / 0.55 / 0.53
+     - −12.8 / −13.6 / −11.4
+     - 20.5 / 22.3 / 23.8
+     - −20.1 / −19.9 / −17.8
+     - 6.2 / 6.4 / 6.3
+     - 2.43 / 2.11 / 1.89
+     - 0.58 / 0.55 / 0.54
    * - ff_passives_high
      - 1.8 / 2.1 / 2.4
      - 3 / 5 / 6
-     - −14.2 / −13.3 / −10.6
-     - 19.4 / 21.7 / 23.4
-     - −20.1 / −22.4 / −18.0
+     - −14.8 / −12.6 / −10.4
+     - 20.0 / 22.3 / 23.9
+     - −21.3 / −20.5 / −17.7
      - 6.0 / 5.7 / 5.5
-     - 2.57 / 2.21 / 1.97
-     - 0.49 / 0.47 / 0.49
+     - 2.42 / 2.10 / 1.86
+     - 0.49 / 0.48 / 0.49
 
-The supply current is 5.15 to 5.69 mA at tt and 7.73 mA at its worst
+The supply current is 5.14 to 5.62 mA at tt and 7.66 mA at its worst
 (ff_hot_high, 1.8 GHz band), and 2.59 mA in low gain at tt.
 
 The common-gate reference (M1B off, loop open, RL off) at 2.1 GHz has gm1 of
-23.6 mS at tt, close to 1/Rs. Its predicted NF is 3.03 dB at tt against 2.21 dB
-for the feedback design, and it is higher at every corner (by 0.60 to 1.03 dB).
-Eq. 7 gives 3.21 and 2.26 dB.
+24.3 mS at tt, close to 1/Rs. Its predicted NF is 2.87 dB at tt against 2.10 dB
+for the feedback design, and it is higher at every corner (by 0.58 to 1.00 dB).
+Eq. 7 gives 3.07 and 2.16 dB.
 
-Note the 2.4 GHz band. Its worst in-band Sdd11 is −10.6 dB at ff_passives_high
+Note the 2.4 GHz band. Its worst in-band Sdd11 is −10.4 dB at ff_passives_high
 and −11.4 dB at ss_passives_low, so the match at the band edges has little
 margin in the crossings where the fast devices meet high MIM.
 
-The extracted ``lna_core`` in the same CI run, with the bench bias set to the
-engine's reference and 2.1 GHz leg currents and the ideal tank capacitor at
-the engine's tt value, gave s11_21_hi −13.42 dB, gain_21_hi 20.74 dB and
-idd_hi 5.12 mA at tt, against −14.69 dB, 21.60 dB and 5.20 mA predicted for
-the core (5.32 mA with the bias branches, which the bench feeds from its own
-supply). The comparison at the
-three corners with the stated tolerances belongs to the agreement test, which
-is not built yet.
+Agreement with ngspice
+----------------------
+
+``tests/test_agreement.py`` compares the engine with ngspice on the annotated
+schematic and the benches' own decks, in the 2.1 GHz high-gain setting and the
+common-gate reference. ``engine.predict_bench`` puts the engine in the benches'
+conditions: their ideal tank capacitor, their fixed bias currents into the
+replicas, and their tank inductor and choke. The points are tt, ss_hot and
+ff_cold, each with cornerRES and cornerCAP at typ, wcs and bcs, so the MOS
+corner, temperature and supply are the corner's own and the passives are
+swept. Each point is four ngspice runs (op, sp, sp of the reference, noise),
+one thread each, all in parallel.
+
+The op deck also runs with its bias currents taken from a constant-gm
+reference of kit devices (a 10 µm diode, a 40 µm device with the drawn rppd in
+its source, an ideal 1:1 mirror), which the engine models at the same corner
+(DR12). That mirror is limited to 0 to 1 mA and given a start-up, because an
+ideal mirror also rests at zero, at a negative current and at a runaway one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tolerance
+     - What it must expose
+   * - gm1 of one side (M1A + M1B, and M1A in the reference)
+     - 5 %
+     - a gm1 off by a factor of two; the rppd corner through the reference
+   * - worst NF over 2.10 to 2.17 GHz, feedback and reference, and their least difference
+     - 0.15 dB
+     - γ replaced by 1/γ (about 0.3 dB at γ = 0.88), the gm1 and gm2 terms exchanged
+   * - worst Sdd11 over the band, feedback and reference
+     - 2 dB where either figure is below −10 dB
+     - a wrong input network
+
+Engine against ngspice (engine / ngspice), written to build/agreement/table.rst
+by the test in the ``.ci/run`` of commit 26d52e0. "gm1 ref." is gm1 with the bias
+from the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - res, cap
+     - gm1 mS
+     - gm1 ref. mS
+     - NF dB
+     - NF CG dB
+     - S11 dB
+     - S11 CG dB
+   * - tt
+     - typ
+     - 47.52 / 47.50
+     - 47.53 / 47.49
+     - 2.01 / 2.03
+     - 2.76 / 2.77
+     - −11.73 / −10.85
+     - −21.94 / −22.25
+   * - tt
+     - wcs
+     - 47.52 / 47.50
+     - 44.68 / 44.71
+     - 2.01 / 2.03
+     - 2.76 / 2.77
+     - −11.50 / −10.64
+     - −21.94 / −22.24
+   * - tt
+     - bcs
+     - 47.52 / 47.50
+     - 50.81 / 50.69
+     - 2.02 / 2.03
+     - 2.77 / 2.78
+     - −12.00 / −11.10
+     - −21.94 / −22.27
+   * - ss_hot
+     - typ
+     - 42.26 / 42.25
+     - 44.05 / 44.05
+     - 2.41 / 2.43
+     - 3.36 / 3.37
+     - −11.82 / −11.06
+     - −20.52 / −20.79
+   * - ss_hot
+     - wcs
+     - 42.26 / 42.25
+     - 41.32 / 41.41
+     - 2.40 / 2.42
+     - 3.35 / 3.36
+     - −11.63 / −10.89
+     - −20.48 / −20.75
+   * - ss_hot
+     - bcs
+     - 42.26 / 42.25
+     - 47.15 / 47.10
+     - 2.41 / 2.43
+     - 3.36 / 3.37
+     - −12.04 / −11.27
+     - −20.57 / −20.85
+   * - ff_cold
+     - typ
+     - 52.84 / 52.84
+     - 49.47 / 49.32
+     - 1.62 / 1.63
+     - 2.18 / 2.19
+     - −10.77 / −9.98
+     - −19.68 / −19.79
+   * - ff_cold
+     - wcs
+     - 52.84 / 52.84
+     - 46.53 / 46.54
+     - 1.62 / 1.63
+     - 2.18 / 2.18
+     - −10.49 / −9.73
+     - −19.71 / −19.81
+   * - ff_cold
+     - bcs
+     - 52.84 / 52.84
+     - 52.68 / 52.53
+     - 1.63 / 1.64
+     - 2.18 / 2.19
+     - −11.11 / −10.29
+     - −19.65 / −19.76
+
+Every figure is within its tolerance at all nine points, so the test lists no
+miss. gm1 agrees within 0.3 % and NF within 0.02 dB. Sdd11 is the loosest: the
+engine reads the worst in-band Sdd11 of the feedback design 0.7 to 0.9 dB
+better than ngspice. The rppd corners move gm1 through the reference by −6 %
+(wcs) and +7 % (bcs) at tt, and the engine follows within 0.3 %.
 
 Known limits
 ------------
@@ -322,23 +447,27 @@ Known limits
   model takes a Q of 30 at 1.8 GHz for every switched capacitor and reserves
   150 fF of C0 for wiring.
 - The reference's wide device and the body effect of M1 use first-order gmb
-  corrections on tables taken at VSB = 0.
-- A full solve takes about 45 s on one core, most of it in the finger and
+  corrections on tables taken at VSB = 0. The agreement test holds the result
+  within 0.3 % of gm1 at nine points, with the reference's mirror ideal.
+- A full solve takes about 90 s on one core, most of it in the finger and
   choke searches at tank L values that fail. The finger bisection assumes the
-  current falls monotonically with width. At 3.8 nH the widest M1 finds no
-  match, so that L is dropped without a finger count.
+  current falls monotonically with width. From 4.8 down to 3.8 nH the widest M1
+  finds no match, so those L are dropped without a finger count.
 - Halving M1, the fault planned for s11_21_lo (DR7), is predicted to leave
-  s11_21_lo at −12.5 dB at tt, not above −9 dB as the design review expects.
-  In low gain the remaining 175 µm of M1A still gives gm + gmb of about
-  12.7 mS, so Zin is near 80 Ω rather than 100 Ω. The study deck
-  ``studies/review_dr7.sp`` (``make studies``, ngspice at tt on the schematic
-  devices, RL as an ideal 2.9 kΩ and an ideal tank capacitor) confirms it:
-  −12.2 dB with M1 halved and −19.2 dB without. The engine test that holds the
+  s11_21_lo at −13.4 dB at tt, not above −9 dB as the design review expects.
+  In low gain the remaining 190 µm of M1A still gives gm + gmb of about
+  13.6 mS, so each side presents about 74 Ω to the 50 Ω source. The study deck
+  ``studies/review_dr7.sp`` (ngspice at tt on the schematic devices, RL as an
+  ideal 3.04 kΩ and an ideal tank capacitor, run by hand on the sizes of commit
+  26d52e0) confirms it: −13.0 dB with M1 halved and −21.5 dB without. The engine test that holds the
   faulted figure above −9 dB is a listed miss.
-- The engine's tank capacitance comes out slightly low against the extracted
-  ``lna_core``, whose worst Sdd11 sits at the lower band edge in every corner
-  (doc/lna_core.rst). The drain capacitance of M1 is taken as cgd + cdb of
-  the tables, not as PSP's own drain self-capacitance.
+- The benches' tank capacitor is the engine's tt value for the schematic, and
+  the extracted ``lna_core`` adds wiring at the outputs, so its worst Sdd11
+  sits at the upper band edge in every corner (doc/lna_core.rst). In the full
+  block the trim code takes up that wiring. The engine holds Sdd11 at the band
+  centres only, and the worst in-band Sdd11 of the feedback design on the
+  schematic is −10.85 dB at tt and −9.98 dB at ff_cold (agreement table), which
+  no row judges because the rows are taken after extraction.
 
 Tests
 -----
@@ -352,4 +481,28 @@ own tank, gm1 against the tables at its own operating point, and the errors
 (missing or garbled corner files, tank and choke parameters, tables and kit,
 and a missed budget), none of which leaves a design file behind. The band
 search has its own tests in ``tests/test_bands.py`` and the annotation in
-``tests/test_schematic.py``.
+``tests/test_schematic.py``. ``tests/test_agreement.py`` holds the engine
+against ngspice as above, and its own deck handling against a missing netlist,
+a bench without its values or its switch, and a garbled run.
+
+Four planted faults, each a patch on a copy of codtank, must be caught in
+signoff's faults check:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - engine_gm1_doubled
+     - each M1 half gets the whole side's device in high gain
+     - test_agreement.py, test_gm1
+   * - engine_gamma_inverted
+     - the channel noise of M1 uses 1/γ
+     - test_agreement.py, test_nf
+   * - engine_noise_terms_exchanged
+     - M1 carries the channel noise of gm2 and M2 that of gm1
+     - test_agreement.py, test_nf
+   * - band_search_best_for_worst
+     - the band search reports the best Sdd11 in place of the worst
+     - test_bands.py, test_worst_s11_both_orders

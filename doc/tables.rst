@@ -16,6 +16,17 @@ Each instance is a pair of 5 µm fingers (W = 10 µm, ng = 2), the finger width 
 the lna_core layout. The shared drain gives the junction area per width of the
 inside of a finger row, while the two outer sources carry the end diffusion.
 
+A second instance of 20 fingers (W = 100 µm) at each length carries the
+capacitances only. The kit's subcircuit sets the diffusion areas and perimeters
+from the finger count, and the overlap capacitances hold a fixed part at the
+gate ends, so every capacitance per width has the form a + b/ng for an even
+count. The two instances give a and b, and the engine takes the capacitances of
+a drawn device at its own finger count. With the two-finger values alone, the
+engine read the source junction of a 70-finger M1 half 70 % high and its
+overlap capacitances 17 to 27 % high against an .op of the schematic of commit
+16db99b at tt, which put the input and the tank of the engine about 190 fF and
+70 fF per side above ngspice.
+
 .. list-table::
    :header-rows: 1
 
@@ -109,6 +120,9 @@ the kit's subcircuit, divided by W where the name ends in ``_w``.
    * - cdb_w, csb_w
      - F/m
      - cdb + cjd, csb + cjs
+   * - cgs_w_wide, cgd_w_wide, cdb_w_wide, csb_w_wide
+     - F/m
+     - the same four of the 20-finger instance
    * - ft
      - Hz
      - gm/(2π·cgg), with the total cgg above
@@ -143,6 +157,13 @@ are interpolated linearly. Between two lengths each quantity is interpolated as 
 power of L, at equal VGS or at equal gm/ID. A gm/ID request is answered on the
 strong-inversion side of the gm/ID peak. A request outside the swept range raises
 ``TableRangeError`` with the quantity and the range, and nothing is extrapolated.
+
+``engine.capacitances`` interpolates the four capacitances in 1/ng between the
+two instances. ``tests/test_tables.py`` holds the result against an ac run of a
+76-finger NMOS (beyond the wide instance) and a 4-finger PMOS (between the two)
+within 2 %. An odd count gives the source and the drain alike in the kit, so
+there the interpolation is close but not exact, and the engine keeps its finger
+counts even.
 
 A table is reused only when its cache key is unchanged. The key is a hash of
 codtank's version, the table code, the deck, the kit's .spiceinit,

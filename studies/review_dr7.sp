@@ -4,8 +4,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vddv=1.2 w1a=350u ng1a=70
-.param ltank=3.4n lchoke=8.2n ctank=1.044p rl=2900 iref_n=18.26u
+.param vddv=1.2 w1a=380u ng1a=76
+.param ltank=3.6n lchoke=12n ctank=0.9862p rl=3039 iref_n=16.60u
 .param rtank={6.283185307*2.1e9*ltank/10} cend={25*ltank*1e-6}
 .param rchoke={30*6.283185307*2.1e9*lchoke}
 
@@ -18,10 +18,10 @@ C1 vg1 0 10p
 
 * SIDE P
 XM1A_p out_p vg1 in_p 0 sg13_lv_nmos w={w1a} l=0.15u ng={ng1a} m=1
-XM1B_p out_p 0 in_p 0 sg13_lv_nmos w=350u l=0.15u ng=70 m=1
+XM1B_p out_p 0 in_p 0 sg13_lv_nmos w=380u l=0.15u ng=76 m=1
 XM2_p in_n gate_p vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4 m=1
-XCC_p out_p gate_p cap_cmim w=17.4u l=17.4u m=1
-XRB_p gate_p vdd 0 rppd w=0.5u l=12.6u m=1 b=0
+XCC_p out_p gate_p cap_cmim w=17.2u l=17.2u m=1
+XRB_p gate_p vdd 0 rppd w=0.5u l=12.9u m=1 b=0
 LTP out_p tank_p {ltank}
 RTP tank_p vdd {rtank}
 CEP out_p 0 {cend}
@@ -35,10 +35,10 @@ V1 port_p 0 dc 0 ac 1 portnum 1 z0 50
 
 * SIDE N
 XM1A_n out_n vg1 in_n 0 sg13_lv_nmos w={w1a} l=0.15u ng={ng1a} m=1
-XM1B_n out_n 0 in_n 0 sg13_lv_nmos w=350u l=0.15u ng=70 m=1
+XM1B_n out_n 0 in_n 0 sg13_lv_nmos w=380u l=0.15u ng=76 m=1
 XM2_n in_p gate_n vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4 m=1
-XCC_n out_n gate_n cap_cmim w=17.4u l=17.4u m=1
-XRB_n gate_n vdd 0 rppd w=0.5u l=12.6u m=1 b=0
+XCC_n out_n gate_n cap_cmim w=17.2u l=17.2u m=1
+XRB_n gate_n vdd 0 rppd w=0.5u l=12.9u m=1 b=0
 LTN out_n tank_n {ltank}
 RTN tank_n vdd {rtank}
 CEN out_n 0 {cend}
@@ -58,8 +58,8 @@ set num_threads=1
 sp lin 15 2.10e9 2.17e9
 let sdd11_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
 meas sp s11_21_lo_db max sdd11_db
-alterparam w1a=175u
-alterparam ng1a=35
+alterparam w1a=190u
+alterparam ng1a=38
 reset
 sp lin 15 2.10e9 2.17e9
 let sdd11_halved_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)

@@ -151,7 +151,7 @@ def test_unfaulted_low_gain_match(solved):
     assert data["predictions"]["tt"]["21"]["s11_lo_db"] < -10.0
 
 
-@pytest.mark.xfail(strict=True, reason="the engine's M1-halved s11_21_lo at tt is -12.5 dB, 2.5 dB below -10 dB, "
+@pytest.mark.xfail(strict=True, reason="the engine's M1-halved s11_21_lo at tt is -13.4 dB, 3.4 dB below -10 dB, "
                                        "so the M1-halved fault on s11_21_lo would pass")
 def test_halved_m1_fails_low_gain_match(solved):
     design, data = solved
