@@ -1,17 +1,17 @@
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
-from codtank import engine, spice, tables  # noqa: E402
+from codtank import engine, tables  # noqa: E402
+from ngspice_deck import run_deck  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -107,29 +107,11 @@ def common_gate(text):
 
 
 # RUNS
-def simulate(folder, deck):
-    spice.prepare(folder)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=900, env=spice.environment(folder))
-    output = result.stdout + result.stderr
-    errors = [line for line in output.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) or re.search(r"is not a valid .* line, ignored", line)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {folder}: " + " | ".join((errors or output.splitlines())[-4:]))
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def simulated_point(folder, corner, passive, decks):
     runs = {name: header(corner, passive) + body(text) for name, text in decks.items()}
     figures = {}
     for name, deck in runs.items():
-        found = simulate(folder / name, deck)
+        found = run_deck(deck, folder / name, timeout=900)
         figures.update({f"{name}.{key}": value for key, value in found.items()})
     return {"gm1_hi_ms": figures["op.gm1_hi_ms"], "gm1_cg_ms": figures["op.gm1_cg_ms"],
             "reference_ua": figures["reference.reference_ua"], "gm1_reference_ms": figures["reference.gm1_hi_ms"],
@@ -248,5 +230,5 @@ def test_reference_needs_both_bias_sources():
 
 
 def test_failed_run_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        simulate(tmp_path, "* garbled\nR1 a\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(AssertionError, match="ngspice failed"):
+        run_deck("* garbled\nR1 a\n.control\nop\n.endc\n.end\n", tmp_path)

@@ -1,17 +1,17 @@
 import math
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from codtank import spice
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from ngspice_deck import run_deck as run, simulate  # noqa: E402
+
 NETLIST = ROOT / "build" / "netlist"
 BAND = [2.10e9 + 5e6 * step for step in range(15)]
-# ngspice goes on past an instance line that it cannot read, so that warning voids a run too
-ERROR_LINE = re.compile(r"^\s*(error|fatal)|is not a valid .* line, ignored", re.I)
 
 
 def control_block(bench, folder=NETLIST):
@@ -23,25 +23,6 @@ def control_block(bench, folder=NETLIST):
     if match is None:
         raise ValueError(f"{path} has no .control block")
     return match.group(0)
-
-
-def simulate(deck, folder):
-    spice.prepare(folder)
-    (folder / "check.sp").write_text(deck)
-    return subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=120, env=spice.environment(folder))
-
-
-def run(deck, folder):
-    result = simulate(deck, folder)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
-    assert result.returncode == 0 and not errors, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def bench_lines(bench, names, folder=NETLIST):

@@ -59,14 +59,15 @@ def _contacts():
     return db.Region([db.Box(x - half, y - half, x + half, y + half) for x, y in sorted(centers)])
 
 
-def _device(layout):
+def device_cell(layout):
     cell = layout.create_cell("m1_half")
     cell.shapes(layout.layer(*ACTIV)).insert(db.Box(0, 0, 2000, 1000))
     cell.shapes(layout.layer(*GATPOLY)).insert(db.Box(935, -180, 1065, 1180))
     return cell
 
 
-def write_case(path, ring=True, gap=False, label="vss", label_on="metal1", via=True, enclose="both", devices=True):
+def new_top():
+    """An empty lna_core and a function that draws shapes on one of its layers."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lna_core")
@@ -74,9 +75,15 @@ def write_case(path, ring=True, gap=False, label="vss", label_on="metal1", via=T
     def draw(layer, shapes):
         top.shapes(layout.layer(*layer)).insert(shapes)
 
+    return layout, top, draw
+
+
+def write_case(path, ring=True, gap=False, label="vss", label_on="metal1", via=True, enclose="both", devices=True):
+    layout, top, draw = new_top()
+
     # DEVICES
     if devices:
-        device = _device(layout)
+        device = device_cell(layout)
         places = INSIDE if enclose == "both" else [INSIDE[0], OUTSIDE]
         for place in places:
             top.insert(db.CellInstArray(device.cell_index(), db.Trans(place)))

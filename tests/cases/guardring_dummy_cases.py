@@ -1,15 +1,6 @@
-import pathlib
-import sys
-
 import klayout.db as db
 
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
+from guardring_cases import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, PSD, device_cell, new_top
 
 # GEOMETRY (nm)
 RING_INNER = db.Box(-1000, -1200, 9600, 2400)
@@ -35,13 +26,6 @@ CASES = {
 }
 
 
-def _half(layout):
-    cell = layout.create_cell("m1_half")
-    cell.shapes(layout.layer(*ACTIV)).insert(db.Box(0, 0, 2000, 1000))
-    cell.shapes(layout.layer(*GATPOLY)).insert(db.Box(935, -180, 1065, 1180))
-    return cell
-
-
 def _dummy(layout):
     cell = layout.create_cell("m1_dummy")
     cell.shapes(layout.layer(*ACTIV)).insert(db.Box(0, 0, 800, 1000))
@@ -55,15 +39,10 @@ def _dummy(layout):
 
 
 def write_case(path, dummies=("left", "right"), loose=None):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("lna_core")
-
-    def draw(layer, shapes):
-        top.shapes(layout.layer(*layer)).insert(shapes)
+    layout, top, draw = new_top()
 
     # ROW
-    half = _half(layout)
+    half = device_cell(layout)
     for trans in HALF_AT:
         top.insert(db.CellInstArray(half.cell_index(), trans))
 
@@ -92,10 +71,3 @@ def write_case(path, dummies=("left", "right"), loose=None):
     layout.write(str(path))
     return path
 
-
-# Writes every case into a directory for viewing in KLayout.
-if __name__ == "__main__":
-    directory = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/guardring_dummy_cases")
-    directory.mkdir(parents=True, exist_ok=True)
-    for name, options in CASES.items():
-        print(write_case(directory / f"{name}.gds", **options))
