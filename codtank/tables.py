@@ -198,7 +198,7 @@ def run_ngspice(folder, text, kit=KIT):
     for stale in ["table.raw", "ngspice.log"]:
         (folder / stale).unlink(missing_ok=True)
     (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
+    environment = spice.environment(folder, kit)
     with open(folder / "ngspice.log", "w") as log:
         try:
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,

@@ -61,24 +61,27 @@ def body(text):
     return text.split("\n", 1)[1]
 
 
-def op_deck(text):
-    control = "\n".join([
-        ".control", "op",
-        "let gm1_hi_ms = (@n.x1.xm1a_p.nsg13_lv_nmos[gm] + @n.x1.xm1b_p.nsg13_lv_nmos[gm])*1000",
-        "print gm1_hi_ms",
-        "alterparam feedback = 0", "reset", "op",
-        "let gm1_cg_ms = @n.x1.xm1a_p.nsg13_lv_nmos[gm]*1000",
-        "print gm1_cg_ms", ".endc"])
+GM1_HI = ["let gm1_hi_ms = (@n.x1.xm1a_p.nsg13_lv_nmos[gm] + @n.x1.xm1b_p.nsg13_lv_nmos[gm])*1000",
+          "print gm1_hi_ms"]
+
+
+def with_control(text, lines):
+    control = "\n".join([".control", *lines, ".endc"])
     return re.sub(r"^\.control$.*?^\.endc$", lambda _: control, text, flags=re.MULTILINE | re.DOTALL)
+
+
+def op_deck(text):
+    return with_control(text, ["op", *GM1_HI, "alterparam feedback = 0", "reset", "op",
+                               "let gm1_cg_ms = @n.x1.xm1a_p.nsg13_lv_nmos[gm]*1000", "print gm1_cg_ms"])
 
 
 def reference_deck(text, sizes):
     """The op deck with its fixed bias currents taken from a constant-gm reference of kit devices.
     The reference mirror is ideal, as in the engine, so that only the devices and the rppd count."""
-    width = sizes["reference_width_um"]
+    width, length = sizes["reference_width_um"], sizes["m1_length_um"]
     reference = "\n".join([
-        f"XREFD refd refd 0 0 sg13_lv_nmos w={width:g}u l=0.15u ng=2",
-        f"XREFW refw refd refs 0 sg13_lv_nmos w={width * sizes['reference_ratio']:g}u l=0.15u "
+        f"XREFD refd refd 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=2",
+        f"XREFW refw refd refs 0 sg13_lv_nmos w={width * sizes['reference_ratio']:g}u l={length:g}u "
         f"ng={2 * sizes['reference_ratio']}",
         f"XREFR refs 0 0 rppd w={sizes['r_reference_width_um']:g}e-6 l={sizes['r_reference_length_um']:g}u m=1 b=0",
         "EREF refx 0 refd 0 1",
@@ -93,10 +96,7 @@ def reference_deck(text, sizes):
                                flags=re.MULTILINE)
     if count != 1 or second != 1:
         raise ValueError("the op bench has no single I1 and I2 to feed from the reference")
-    control = "\n".join([".control", "op", "let reference_ua = i(VREF)*1e6", "print reference_ua",
-                          "let gm1_hi_ms = (@n.x1.xm1a_p.nsg13_lv_nmos[gm] + @n.x1.xm1b_p.nsg13_lv_nmos[gm])*1000",
-                          "print gm1_hi_ms", ".endc"])
-    return re.sub(r"^\.control$.*?^\.endc$", lambda _: control, replaced, flags=re.MULTILINE | re.DOTALL)
+    return with_control(replaced, ["op", "let reference_ua = i(VREF)*1e6", "print reference_ua", *GM1_HI])
 
 
 def common_gate(text):
