@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 BENCHES := tb_op tb_sp tb_noise
-DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd
+DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim
 
-.PHONY: all venv tables figures design annotate netlist devices layout guardring signoff test studies clean
+.PHONY: all venv tables figures design annotate netlist devices layout guardring extract parasitics signoff test studies clean
 
 all: tables design signoff
 
@@ -75,8 +75,21 @@ layout: build/gds/lna_core.gds
 guardring: build/gds/lna_core.gds $(VENV)/.done
 	$(PYTHON) -m codtank.checks.guardring build/gds/lna_core.gds --top lna_core
 
+# RC EXTRACTION
+build/extract/lna_core.spice: magic/extract.tcl build/gds/lna_core.gds
+	rm -rf build/extract
+	mkdir -p build/extract
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) magic/extract.tcl </dev/null > build/extract/extract.log 2>&1 || (cat build/extract/extract.log; rm -f $@; false)
+	for netlist in $@ build/extract/lna_core_c.spice; do grep -q '^\.subckt lna_core ' $$netlist || (echo "extract: $$netlist has no .subckt lna_core"; rm -f $@; false) || exit 1; done
+	grep '^extract: ' build/extract/extract.log
+
+extract: build/extract/lna_core.spice
+
+parasitics: build/extract/lna_core.spice build/design/lna.json $(VENV)/.done
+	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --design build/design/lna.json --top lna_core
+
 # SIGN-OFF
-signoff: netlist layout guardring build/design/lna_core.sch
+signoff: netlist layout guardring parasitics build/design/lna_core.sch
 	signoff run signoff/lna.toml
 
 # TESTS

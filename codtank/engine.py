@@ -22,7 +22,10 @@ PMOS = "sg13_lv_pmos"
 RS = 50.0  # source resistance per side
 C_BOARD = 100e-12  # board coupling capacitor of every port
 F_STATED = 2.1e9  # frequency at which the stated tank and choke Q apply
-LOOP_TARGET = 0.5  # gm2*Rp in every band at tt
+# With the drain-to-source coupling in the model, a loop gain of 0.5 turns Zin too fast across a
+# band for the edges to match, and a lower one flattens it (the slope goes as G/(1 - G)).
+LOOP_TARGET = 0.35  # mean gm2*Rp of the three bands at tt
+NEUTRAL_RATIO = 0.6  # neutralisation capacitor over the modelled drain-to-source coupling
 FINGER_WIDTH = tables.FINGER_WIDTH
 M1_LENGTH = 0.15e-6
 M2_LENGTH = 0.26e-6
@@ -36,7 +39,7 @@ REFERENCE_WIDTH = 2 * FINGER_WIDTH  # reference diode, M1 replica and vbp replic
 REFERENCE_RATIO = 4  # width of the second reference device over the first
 TRIM_BITS = 4
 TRIM_RESIDUAL = 20e6  # largest tank detuning left by half a trim step
-WIRING_RESERVE = 150e-15  # C0 is never smaller than the layout's wiring budget at each output
+C0_LEAST = 50e-15  # smallest fixed tank capacitor; the wiring is in the layout model
 BANK_Q = 30.0  # quality factor of a switched capacitor at 1.8 GHz
 CC_RATIO = 10.0  # CC over the gate capacitance of M2
 GATE_TIME = 3e-9  # RB*CC
@@ -46,6 +49,20 @@ CHOKES = [value * 1e-9 for value in (3.9, 4.7, 5.6, 6.8, 8.2, 10, 12, 15, 18, 22
 PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 STATED = ["tank_q", "tank_cend_ff_per_nh", "choke_q", "choke_rdc_ohm", "choke_cpar_ff"]
 
+# LAYOUT MODEL
+# From the project's own extraction of lna_core (make extract, C netlist). The drain-to-source
+# coupling of M1 scales with its width, in the generated device's strips and in the straps of the
+# row. The rest of the wiring of each input and output is taken as a capacitance to ground, apart
+# from the couplings between the four signal nets, which the loop multiplies.
+DEVICE_COUPLING = 0.1305e-15 / 1e-6  # F per m of M1 width, m1_half extracted alone
+STRAP_COUPLING = 0.0109e-15 / 1e-6  # F per m of M1 width, lna_core less the devices
+COUPLING_PER_WIDTH = DEVICE_COUPLING + STRAP_COUPLING
+CROSS_COUPLING = 1.03e-15  # each input to the opposite output, beside CN
+INPUT_COUPLING = 5.05e-15  # in_p to in_n
+OUTPUT_COUPLING = 0.48e-15  # out_p to out_n
+WIRE_IN = 32.4e-15  # each input to everything but the other three signal nets
+WIRE_OUT = 30.2e-15  # each output likewise
+
 # BUDGETS
 # The targets at tt and at the worst corner of the sizing plan. The tt targets hold the core
 # with ideal bank switches, because the plan carries bank and switch loss as a separate allowance.
@@ -54,9 +71,10 @@ BUDGETS = [
     ("idd_worst", "supply current at the worst corner or crossing, either gain mode", "max", 7.8, "mA"),
     ("nf_21_tt", "worst NF over the 2.1 GHz band at tt, ideal switches", "max", 3.2, "dB"),
     ("gain_tt", "least high-gain gain over every band at tt, ideal switches", "min", 19.0, "dB"),
-    ("s11_centre_tt", "Sdd11 at every band centre at tt, ideal switches", "max", -18.0, "dB"),
+    ("s11_tt", "worst Sdd11 over every band at tt, trimmed and half a trim step off", "max", -12.0, "dB"),
+    ("s11_worst", "worst Sdd11 over every band at every other corner and crossing, likewise", "max", -11.0, "dB"),
     ("step_centre_tt", "gain step at every band centre at tt, ideal switches", "min", 6.5, "dB"),
-    ("loop_tt_low", "least gm2*Rp at a band centre at tt", "min", 0.45, ""),
+    ("loop_tt_low", "least gm2*Rp at a band centre at tt", "min", 0.2, ""),
     ("loop_tt_high", "largest gm2*Rp at a band centre at tt", "max", 0.55, ""),
     ("loop_worst", "open-input loop gain at every corner, band and trim code", "max", 0.7, ""),
 ]
@@ -284,27 +302,30 @@ class Curves:
         return float(np.interp(gm_w, row[:top], self.vgs[:top]))
 
 
-def capacitances(values, width, fingers):
+def capacitances(values, width, fingers, drawn=False):
     """Capacitances of a device of this many fingers, from the two finger counts of the tables.
-    The kit gives an odd count a source and a drain alike, so there it is close but not exact."""
+    The kit gives an odd count a source and a drain alike, so there it is close but not exact.
+    drawn gives them as the extracted layout has them, one single-finger device a finger."""
     if fingers < tables.FINGERS:
         raise EngineError(f"a device of {fingers} finger(s) is below the tables' {tables.FINGERS}")
+    if drawn:
+        return {name[:3]: values[f"{name}_drawn"] * width for name in tables.CAPACITANCES}
     weight = (1 / tables.FINGERS - 1 / fingers) / (1 / tables.FINGERS - 1 / tables.WIDE_FINGERS)
     return {name[:3]: (values[name] + weight * (values[f"{name}_wide"] - values[name])) * width
             for name in tables.CAPACITANCES}
 
 
-def instance(curves, width, fingers, vds, vgs, vsb=0.0):
+def instance(curves, width, fingers, vds, vgs, vsb=0.0, drawn=False):
     """Values of one instance, with the body effect of a source above the bulk taken to first order."""
     values = curves.at(vds, vgs)
     if vsb:
         values = curves.at(vds, vgs - values["gmb_w"] / values["gm_w"] * vsb)
     return values, Device(gm=values["gm_w"] * width, gmb=values["gmb_w"] * width, gds=values["gds_w"] * width,
-                          gamma=values["gamma"], **capacitances(values, width, fingers))
+                          gamma=values["gamma"], **capacitances(values, width, fingers, drawn))
 
 
-def off_instance(curves, width, fingers, vds):
-    return Device(**capacitances(curves.at(vds, float(curves.vgs[0])), width, fingers))
+def off_instance(curves, width, fingers, vds, drawn=False):
+    return Device(**capacitances(curves.at(vds, float(curves.vgs[0])), width, fingers, drawn))
 
 
 def _root(function, low, high, tolerance=1e-6, steps=80):
@@ -377,6 +398,7 @@ class Sizes:
     cc: float
     rb: float
     rl: float = math.inf
+    cn: float = 0.0  # neutralisation capacitor from each input to the opposite output
 
     @property
     def m1_width(self):
@@ -428,10 +450,11 @@ class Corners:
                                      if name != "tt" or scale != 1.0 else sizes.reference)
         return self._references[key]
 
-    def bias(self, name, sizes, band, mode="hi", currents=None):
+    def bias(self, name, sizes, band, mode="hi", currents=None, layout=True):
         """Operating point through the replicas, with the DC drops of the choke and of the tank
         inductor's series resistance in the path of M1. In lo and cg, M1B is off and vbp sits at vdd.
-        currents, as (reference, vbp leg), replaces the reference of the corner by fixed currents."""
+        currents, as (reference, vbp leg), replaces the reference of the corner by fixed currents.
+        With layout, the devices carry the capacitances of the extracted layout."""
         corner = self.corners[name]
         nmos, pmos = self.nmos[name], self.pmos[name]
         reference = self.reference(name, sizes) if currents is None else currents[0]
@@ -448,17 +471,18 @@ class Corners:
             previous = current
             source = (current + m2_current) * rdc
             vds = corner.vdd - current * rtank - source
-            values, on = instance(nmos, width, sizes.m1_fingers, vds, vg1 - source, vsb=source)
+            values, on = instance(nmos, width, sizes.m1_fingers, vds, vg1 - source, vsb=source, drawn=layout)
             current = values["id_w"] * width
             if loop:
-                m2_values, m2 = instance(pmos, sizes.m2_width, sizes.m2_fingers, corner.vdd - source, vsg2)
+                m2_values, m2 = instance(pmos, sizes.m2_width, sizes.m2_fingers, corner.vdd - source, vsg2,
+                                         drawn=layout)
                 m2_current = m2_values["id_w"] * sizes.m2_width
         if loop:
             half = on.scaled(0.5)
             m1 = (half, half)
         else:
-            m1 = (on, off_instance(nmos, width, sizes.m1_fingers, vds))
-            m2 = off_instance(pmos, sizes.m2_width, sizes.m2_fingers, corner.vdd)
+            m1 = (on, off_instance(nmos, width, sizes.m1_fingers, vds, layout))
+            m2 = off_instance(pmos, sizes.m2_width, sizes.m2_fingers, corner.vdd, layout)
         supply = 2 * current + 2 * m2_current + 3 * reference + leg
         return Bias(reference, vg1, current, vds, values["vgs"] - values["vth"], m1, values,
                     vsg2, m2_current, m2, supply)
@@ -481,7 +505,7 @@ CODES = list(bands.CODES)
 MIDDLE_CODE = (len(CODES) - 1) // 2  # where the capacitance plan puts tt
 
 
-def network(design, name, band, capacitance, bias, mode="hi", rl=None, ideal=False):
+def network(design, name, band, capacitance, bias, mode="hi", rl=None, ideal=False, layout=True):
     corners, sizes = design.corners, design.sizes
     corner = corners.corners[name]
     stated = corner.stated
@@ -500,7 +524,13 @@ def network(design, name, band, capacitance, bias, mode="hi", rl=None, ideal=Fal
         r_switched=1 / (2 * math.pi * 1.8e9 * switched * BANK_Q) if switched > 0 and not ideal else 0.0,
         choke_l=sizes.choke_l, choke_r=stated["choke_q"] * 2 * math.pi * F_STATED * sizes.choke_l,
         choke_rdc=stated["choke_rdc_ohm"], choke_c=stated["choke_cpar_ff"] * 1e-15,
-        cc=sizes.cc * scale, rb=sizes.rb * rscale, rl=rl * rscale, rs=RS, c_board=C_BOARD, temp=corner.temp)
+        cc=sizes.cc * scale, rb=sizes.rb * rscale, rl=rl * rscale, rs=RS, c_board=C_BOARD, temp=corner.temp,
+        c_neutral=sizes.cn * scale, **(layout_capacitances(sizes) if layout else {}))
+
+
+def layout_capacitances(sizes):
+    return {"c_coupling": COUPLING_PER_WIDTH * sizes.m1_width, "c_cross": CROSS_COUPLING,
+            "c_inputs": INPUT_COUPLING, "c_outputs": OUTPUT_COUPLING, "c_wire_in": WIRE_IN, "c_wire_out": WIRE_OUT}
 
 
 def required_capacitance(design, name, band, bias, frequency):
@@ -554,7 +584,7 @@ def _m2_fingers(corners, gm2):
 
 def _coupling(design, biases):
     """CC at CC_RATIO times the gate capacitance of M2 in its widest band, RB for GATE_TIME."""
-    gate = max(bias.m2.cgs + bias.m2.cgd for bias in biases)
+    gate = max(bias.m2.cgg for bias in biases)
     passives = design.corners.passives
     side = mim_side(passives, CC_RATIO * gate)
     cc = mim_value(passives, side)
@@ -597,8 +627,8 @@ def plan_tank(design, biases, inductance=None):
             return None, "the trim range cannot cover the MIM and device corners"
         starts = [low + (span - steps * step) / 2 for low, span in zip(lows, spans)]
         fixed = starts[-1]
-        if fixed < WIRING_RESERVE:
-            return None, f"C0 {fixed * 1e15:.0f} fF is below the wiring reserve"
+        if fixed < C0_LEAST:
+            return None, f"C0 {fixed * 1e15:.0f} fF is below its least value"
         return Plan(fixed, tuple(start - fixed for start in starts), step), None
 
     if inductance is not None:
@@ -649,7 +679,7 @@ def _match_band(design, band):
     return _leg(design, design.sizes.reference, loop / rp), loop
 
 
-def _match(design):
+def _match(design, target=LOOP_TARGET):
     """gm1 (through the reference current) and gm2 of every band for a match at every band centre at
     tt, with gm1 chosen so that the three loop gains straddle LOOP_TARGET."""
     nmos = design.corners.nmos["tt"]
@@ -663,7 +693,7 @@ def _match(design):
 
     def error(logarithm):
         try:
-            return float(np.mean(matched(math.exp(logarithm)))) - LOOP_TARGET
+            return float(np.mean(matched(math.exp(logarithm)))) - target
         except EngineError:
             return math.nan
 
@@ -695,21 +725,28 @@ def _all_biases(design):
             for name in design.corners.corners}
 
 
-def size(corners, fingers, choke, inductance=None, passes=2):
+def _neutral_capacitor(passives, capacitance):
+    """The drawn cap_cmim nearest above this capacitance, or none."""
+    return mim_value(passives, mim_side(passives, capacitance)) if capacitance > 0 else 0.0
+
+
+def size(corners, fingers, choke, inductance=None, passes=2, neutral=NEUTRAL_RATIO, loop=LOOP_TARGET):
     """Sizes for M1 of this many fingers a half, this choke and this tank L (None for the largest
-    that the capacitance plan allows), matched at the band centres at tt."""
+    that the capacitance plan allows), matched at the band centres at tt. neutral sets the
+    neutralisation capacitor as a multiple of the modelled drain-to-source coupling of M1."""
     nmos = corners.nmos["tt"]
     vdd = corners.corners["tt"].vdd
     width = 2 * fingers * FINGER_WIDTH
     reference = nmos.diode_at(nmos.gate_for_gm(2 / RS / width, vdd), "id_w") * REFERENCE_WIDTH
     sizes = Sizes(m1_fingers=fingers, m2_fingers=None, choke_l=choke, tank_l=inductance or 2.5e-9,
-                  reference=reference, leg_ratio=(1.0, 1.0, 1.0), cc=0.3e-12, rb=10e3)
+                  reference=reference, leg_ratio=(1.0, 1.0, 1.0), cc=0.3e-12, rb=10e3,
+                  cn=_neutral_capacitor(corners.passives, neutral * COUPLING_PER_WIDTH * width))
     corner = corners.corners["tt"]
-    gm2 = LOOP_TARGET / tank_rp(sizes, corner, bands.centre(BAND_KEYS[1]))
+    gm2 = loop / tank_rp(sizes, corner, bands.centre(BAND_KEYS[1]))
     sizes = dataclasses.replace(sizes, m2_fingers=_m2_fingers(corners, gm2))
     design = Design(corners, sizes)
     design.sizes = dataclasses.replace(sizes, leg_ratio=tuple(
-        _leg(design, reference, LOOP_TARGET / tank_rp(sizes, corner, bands.centre(key))) for key in BAND_KEYS))
+        _leg(design, reference, loop / tank_rp(sizes, corner, bands.centre(key))) for key in BAND_KEYS))
     loops = None
     for _ in range(passes):
         biases = _all_biases(design)
@@ -718,7 +755,7 @@ def size(corners, fingers, choke, inductance=None, passes=2):
         chosen, plan = plan_tank(design, biases, inductance)
         design.sizes = dataclasses.replace(design.sizes, tank_l=chosen)
         design.plan = plan
-        loops = _match(design)
+        loops = _match(design, loop)
     return design, loops
 
 
@@ -755,6 +792,11 @@ def predict_band(design, name, band, rl=None, code=None, ideal=False):
     off = smallsignal.respond(network(design, name, band, capacitance, low, "lo", rl=rl, ideal=ideal), points)
     step = on.gain_db - off.gain_db
 
+    # HALF A TRIM STEP EACH WAY
+    detuned = [smallsignal.respond(network(design, name, band, capacitance + sign * plan.c_step / 2, mode_bias, mode,
+                                           rl=rl, ideal=ideal), grid)
+               for sign in (-1, 1) for mode_bias, mode in ((high, "hi"), (low, "lo"))]
+
     # LOOP GAIN OVER EVERY TRIM CODE, INPUT OPEN
     scale = mim_scale(corners.passives, corner)
     needed = required_capacitance(design, name, band, high, centre)
@@ -771,6 +813,8 @@ def predict_band(design, name, band, rl=None, code=None, ideal=False):
     result = {
         "code": code,
         "s11_hi_db": float(np.max(on.s11_db[1:])),
+        "s11_hi_detuned_db": float(max(np.max(response.s11_db) for response in detuned[0::2])),
+        "s11_lo_detuned_db": float(max(np.max(response.s11_db) for response in detuned[1::2])),
         "s11_centre_db": float(on.s11_db[0]),
         "gain_hi_db": float(np.min(on.gain_db[1:])),
         "s11_lo_db": float(np.max(off.s11_db[1:])),
@@ -816,11 +860,13 @@ class Bench:
     iref_p: float
 
 
-def predict_bench(design, name, bench, res=None, cap=None, band=BAND_KEYS.index("21"), reference=False):
+def predict_bench(design, name, bench, res=None, cap=None, band=BAND_KEYS.index("21"), reference=False,
+                  layout=False):
     """gm1 of one side, worst Sdd11 and NF over the band and the common-gate reference, as the
     testbenches see them at corner name, with the kit's resistor and MIM corners res and cap in
     place of the corner's own where given. With reference, the constant-gm reference and its
-    vbp leg feed the bench in place of its fixed currents."""
+    vbp leg feed the bench in place of its fixed currents. With layout, the layout model joins,
+    as on the extracted cell."""
     corners = copy.copy(design.corners)
     corners._references = {}
     corner = corners.corners[name]
@@ -832,8 +878,8 @@ def predict_bench(design, name, bench, res=None, cap=None, band=BAND_KEYS.index(
     currents = None if reference else (bench.iref_n, bench.iref_p)
     result = {"reference_ua": (corners.reference(name, sizes) if reference else bench.iref_n) * 1e6}
     for mode in ("hi", "cg"):
-        bias = corners.bias(name, sizes, band, mode, currents=currents)
-        ideal = dataclasses.replace(network(trial, name, band, bench.ctank, bias, mode),
+        bias = corners.bias(name, sizes, band, mode, currents=currents, layout=layout)
+        ideal = dataclasses.replace(network(trial, name, band, bench.ctank, bias, mode, layout=layout),
                                     c_fixed=bench.ctank, c_switched=0.0, r_switched=0.0)
         response = smallsignal.respond(ideal, grid)
         result[mode] = {"gm1_ms": sum(device.gm for device in bias.m1) * 1e3,
@@ -877,7 +923,9 @@ def budgets(predictions, core):
         "idd_worst": max(max(result["idd_hi_ma"], result["idd_lo_ma"]) for result in every),
         "nf_21_tt": core["21"]["nf_hi_db"],
         "gain_tt": min(result["gain_hi_db"] for result in core.values()),
-        "s11_centre_tt": max(result["s11_centre_db"] for result in core.values()),
+        "s11_tt": max(max(result["s11_hi_db"], result["s11_hi_detuned_db"]) for result in predictions["tt"].values()),
+        "s11_worst": max(max(result["s11_hi_db"], result["s11_hi_detuned_db"])
+                         for name, corner in predictions.items() if name != "tt" for result in corner.values()),
         "step_centre_tt": min(result["step_centre_db"] for result in core.values()),
         "loop_tt_low": min(result["loop_centre"] for result in predictions["tt"].values()),
         "loop_tt_high": max(result["loop_centre"] for result in predictions["tt"].values()),
@@ -933,7 +981,7 @@ def solve(corners, report=print):
     if "tt" not in corners.corners:
         raise EngineError("the corner files have no tt corner")
     fingers = M1_FINGERS[len(M1_FINGERS) // 2]
-    design, _ = size(corners, fingers, CHOKES[-1], 2.5e-9, passes=1)
+    design, _ = size(corners, fingers, _resonant_choke(corners, fingers), None, passes=1)
     largest = plan_tank(design, _all_biases(design))[0]
     inductance = math.floor(largest / TANK_STEP) * TANK_STEP
     closest = None
@@ -957,12 +1005,19 @@ def solve(corners, report=print):
                       f"M1 {design.sizes.m1_fingers} fingers a half: " + _describe(_failed(rows)))
 
 
-def _worst_core_s11(design):
-    worst = -math.inf
-    for band in range(len(BAND_KEYS)):
-        response, _ = _centre(design, band, design.corners.bias("tt", design.sizes, band))
-        worst = max(worst, float(response.s11_db[0]))
-    return worst
+def _s11_rows(design):
+    """The two Sdd11 budgets in high gain alone, which the choke search holds."""
+    tt = worst = -math.inf
+    for name in design.corners.corners:
+        for band in range(len(BAND_KEYS)):
+            result = predict_band(design, name, band)
+            value = max(result["s11_hi_db"], result["s11_hi_detuned_db"])
+            if name == "tt":
+                tt = max(tt, value)
+            else:
+                worst = max(worst, value)
+    limits = {row[0]: row[3] for row in BUDGETS}
+    return max(tt - limits["s11_tt"], worst - limits["s11_worst"])
 
 
 def _resonant_choke(corners, fingers):
@@ -972,24 +1027,31 @@ def _resonant_choke(corners, fingers):
     width = 2 * fingers * FINGER_WIDTH
     vdd = corners.corners["tt"].vdd
     values = nmos.at(vdd, nmos.gate_for_gm(2 / RS / width, vdd))
-    inductance = 1 / ((2 * math.pi * F_STATED) ** 2 * (values["cgs_w"] + values["csb_w"]) * width)
+    inductance = 1 / ((2 * math.pi * F_STATED) ** 2 * values["css_w"] * width)
     return min(CHOKES, key=lambda choke: abs(math.log(choke / inductance)))
 
 
 def _attempt(corners, inductance, report):
     label = f"tank L {inductance * 1e9:.1f} nH"
     try:
-        def meets(fingers):
+        def sized(fingers):
             try:
-                design, _ = size(corners, fingers, _resonant_choke(corners, fingers), inductance, passes=1)
+                return size(corners, fingers, _resonant_choke(corners, fingers), inductance, passes=1)[0]
             except EngineError:
-                return False
-            return _current_rows(design)
+                return None
 
-        # the supply current falls as M1 widens, so the fewest fingers are found by bisection
-        low, high = 0, len(M1_FINGERS) - 1
+        def meets(fingers):
+            design = sized(fingers)
+            return design is not None and _current_rows(design)
+
+        # The supply current falls as M1 widens, so the fewest fingers are found by bisection, below
+        # the widest M1 whose neutralisation capacitor still leaves the tank a capacitance plan.
+        high = len(M1_FINGERS) - 1
+        while high > 0 and sized(M1_FINGERS[high]) is None:
+            high -= 2
+        low = 0
         if not meets(M1_FINGERS[high]):
-            report(f"design: {label}: M1 of {M1_FINGERS[-1]} fingers a half has no match or misses the current budgets")
+            report(f"design: {label}: M1 of {M1_FINGERS[high]} fingers a half has no match or misses the current budgets")
             return None
         while low < high:
             middle = (low + high) // 2
@@ -1001,16 +1063,25 @@ def _attempt(corners, inductance, report):
 
         # Chokes well below resonance with the input capacitance only add loss, so the scan starts
         # two list steps below it.
+        # The first choke that holds both Sdd11 budgets is taken, or else the closest.
         limits = {row[0]: row[3] for row in BUDGETS}
         first = max(CHOKES.index(_resonant_choke(corners, fingers)) - 2, 0)
+        best = None
         for choke in CHOKES[first:]:
             try:
-                design, loops = size(corners, fingers, choke, inductance)
+                trial, loops = size(corners, fingers, choke, inductance)
             except EngineError:
                 continue
-            if (_worst_core_s11(design) <= limits["s11_centre_tt"]
-                    and limits["loop_tt_low"] <= min(loops) and max(loops) <= limits["loop_tt_high"]):
+            if not limits["loop_tt_low"] <= min(loops) <= max(loops) <= limits["loop_tt_high"]:
+                continue
+            excess = _s11_rows(trial)
+            if best is None or excess < best[0]:
+                best = (excess, trial)
+            if excess <= 0:
                 break
+        if best is None:
+            raise EngineError(f"no choke from {CHOKES[first] * 1e9:g} nH matches with the loop gain in its budget")
+        design = best[1]
         design.sizes = dataclasses.replace(design.sizes, rl=size_load_shunt(design))
         _, _, rows = evaluate(design)
     except EngineError as error:
@@ -1046,9 +1117,11 @@ def record(design, predictions, core, rows):
            "M1B_n": (half, M1_LENGTH, sizes.m1_fingers), "M1A_n": (half, M1_LENGTH, sizes.m1_fingers),
            "M2_p": (sizes.m2_width, M2_LENGTH, sizes.m2_fingers), "M2_n": (sizes.m2_width, M2_LENGTH, sizes.m2_fingers)}
     schematic = {name: {"w": w, "l": l, "ng": ng} for name, (w, l, ng) in mos.items()}
+    cn_side = mim_side(passives, sizes.cn)
     for side in ("p", "n"):
         schematic[f"CC_{side}"] = {"w": cc_side, "l": cc_side}
         schematic[f"RB_{side}"] = {"w": RB_WIDTH, "l": rb_length}
+        schematic[f"CN_{side}"] = {"w": cn_side * 1e-6, "l": cn_side * 1e-6}
     return _plain({
         "generator": "codtank design (codtank/engine.py); generated, not edited",
         "version": codtank.__version__,
@@ -1066,9 +1139,15 @@ def record(design, predictions, core, rows):
             "rb_length_um": rb_length * 1e6, "rl_ohm": sizes.rl,
             "c_fixed_ff": plan.c_fixed * 1e15, "c_band_ff": {key: value * 1e15 for key, value in zip(BAND_KEYS, plan.c_band)},
             "c_step_ff": plan.c_step * 1e15, "bank_q": BANK_Q,
+            "cn_ff": sizes.cn * 1e15, "cn_side_um": cn_side, "neutral_ratio": NEUTRAL_RATIO,
+            "loop_target": LOOP_TARGET,
         },
+        "layout_model": dict(
+            {"device_coupling_ff_per_um": DEVICE_COUPLING * 1e9, "strap_coupling_ff_per_um": STRAP_COUPLING * 1e9},
+            **{name[2:] + "_ff": value * 1e15 for name, value in layout_capacitances(sizes).items()}),
         "bench": {
             "ltank": sizes.tank_l, "lchoke": sizes.choke_l, "ctank_centre_21": plan.capacitance(1, code),
+            "ctank_first_21": plan.capacitance(1, 0), "ctank_step": plan.c_step, "trim_21": code,
             "iref_n": sizes.reference, "iref_p": legs[1], "replica_n_width": REFERENCE_WIDTH,
             "replica_n_length": M1_LENGTH, "replica_p_width": REFERENCE_WIDTH, "replica_p_length": M2_LENGTH,
         },
@@ -1101,7 +1180,7 @@ def load_design(path=OUTPUT, corners=None):
             m1_fingers=int(sizes["m1_fingers_per_half"]), m2_fingers=int(sizes["m2_fingers"]),
             choke_l=sizes["choke_l_nh"] * 1e-9, tank_l=sizes["tank_l_nh"] * 1e-9, reference=sizes["reference_ua"] * 1e-6,
             leg_ratio=tuple(sizes["leg_ua"][key] / sizes["reference_ua"] for key in BAND_KEYS),
-            cc=sizes["cc_ff"] * 1e-15, rb=sizes["rb_ohm"], rl=sizes["rl_ohm"]),
+            cc=sizes["cc_ff"] * 1e-15, rb=sizes["rb_ohm"], rl=sizes["rl_ohm"], cn=sizes["cn_ff"] * 1e-15),
             Plan(sizes["c_fixed_ff"] * 1e-15, tuple(sizes["c_band_ff"][key] * 1e-15 for key in BAND_KEYS),
                  sizes["c_step_ff"] * 1e-15))
     except FileNotFoundError:
@@ -1114,13 +1193,14 @@ def load_design(path=OUTPUT, corners=None):
 # REPORT
 def table(data):
     lines = []
-    header = (f"{'corner':<17} {'band':>4} {'code':>4} {'s11 hi':>7} {'gain hi':>7} {'s11 lo':>7} {'step':>6} "
+    header = (f"{'corner':<17} {'band':>4} {'code':>4} {'s11 hi':>7} {'detuned':>7} {'gain hi':>7} {'s11 lo':>7} {'step':>6} "
               f"{'nf hi':>6} {'loop':>5} {'loop max':>8} {'idd hi':>6} {'idd lo':>6}")
     lines.append(header)
     lines.append("-" * len(header))
     for name, corner in data["predictions"].items():
         for key, result in corner.items():
-            lines.append(f"{name:<17} {key:>4} {result['code']:>4} {result['s11_hi_db']:>7.2f} {result['gain_hi_db']:>7.2f} "
+            lines.append(f"{name:<17} {key:>4} {result['code']:>4} {result['s11_hi_db']:>7.2f} "
+                         f"{result['s11_hi_detuned_db']:>7.2f} {result['gain_hi_db']:>7.2f} "
                          f"{result['s11_lo_db']:>7.2f} {result['step_db']:>6.2f} {result['nf_hi_db']:>6.2f} "
                          f"{result['loop_centre']:>5.2f} {result['loop_worst']:>8.2f} {result['idd_hi_ma']:>6.2f} "
                          f"{result['idd_lo_ma']:>6.2f}")

@@ -51,7 +51,9 @@ def dbm(watts):
 # NODAL MODEL
 @dataclasses.dataclass(frozen=True)
 class Device:
-    """Small-signal values of one instance at its operating point, all positive."""
+    """Small-signal values of one instance at its operating point. cgg, css and cdd are the
+    self capacitances of a node with the other terminals held, cgd and cdg the gate-drain pair,
+    and cds and csd the signed intrinsic transcapacitances -dQd/dVs and -dQs/dVd."""
     gm: float = 0.0
     gmb: float = 0.0
     gds: float = 0.0
@@ -59,6 +61,12 @@ class Device:
     cgd: float = 0.0
     cdb: float = 0.0
     csb: float = 0.0
+    css: float = 0.0
+    cdd: float = 0.0
+    cdg: float = 0.0
+    cds: float = 0.0
+    csd: float = 0.0
+    cgg: float = 0.0
     gamma: float = 0.0
 
     def scaled(self, factor):
@@ -90,6 +98,13 @@ class Network:
     rl: float = math.inf  # differential load shunt
     rs: float = 50.0
     c_board: float = math.inf  # AC coupling in series with each port
+    c_coupling: float = 0.0  # layout, M1 drain to source of one side
+    c_wire_in: float = 0.0  # layout, input wiring to ground
+    c_wire_out: float = 0.0  # layout, output wiring to ground
+    c_neutral: float = 0.0  # each input to the opposite output
+    c_cross: float = 0.0  # layout, each input to the opposite output
+    c_inputs: float = 0.0  # layout, in_p to in_n
+    c_outputs: float = 0.0  # layout, out_p to out_n
     temp: float = 27.0
 
 
@@ -133,6 +148,11 @@ class _Matrix:
         elif value > 0:
             self.admittance(a, b, 1j * self.omega * value)
 
+    def transcapacitance(self, row, column, value):
+        """Charge at row that follows the voltage at column, value = -dQ(row)/dV(column)."""
+        if value and row is not None and column is not None:
+            self.y[:, row, column] -= 1j * self.omega * value
+
     def inductor(self, a, b, value):
         self.admittance(a, b, 1.0 / (1j * self.omega * value))
 
@@ -173,10 +193,18 @@ def _build(network, omega, with_source):
         for device in network.m1:
             matrix.transconductance(out, node_in, None, node_in, device.gm + device.gmb)
             matrix.conductance(out, node_in, device.gds)
-            matrix.capacitor(node_in, None, device.cgs + device.csb)
-            matrix.capacitor(out, None, device.cgd + device.cdb)
+            matrix.capacitor(node_in, None, device.css)
+            matrix.capacitor(out, None, device.cdd)
+            matrix.transcapacitance(out, node_in, device.cds)
+            matrix.transcapacitance(node_in, out, device.csd)
             if device.gm > 0:
                 noise.append((out, node_in, thermal * device.gamma * device.gm, "m1"))
+
+        # LAYOUT AND NEUTRALISATION
+        matrix.capacitor(node_in, out, network.c_coupling)
+        matrix.capacitor(node_in, None, network.c_wire_in)
+        matrix.capacitor(out, None, network.c_wire_out)
+        matrix.capacitor(node_in, _index("out", other), network.c_neutral + network.c_cross)
 
         # TANK
         matrix.inductor(out, tank, network.tank_l)
@@ -193,11 +221,16 @@ def _build(network, omega, with_source):
         noisy_resistor(gate, None, network.rb, "rb")
         matrix.transconductance(other_in, None, gate, None, m2.gm)
         matrix.conductance(other_in, None, m2.gds)
-        matrix.capacitor(gate, None, m2.cgs)
-        matrix.capacitor(gate, other_in, m2.cgd)
-        matrix.capacitor(other_in, None, m2.cdb)
+        matrix.capacitor(gate, None, m2.cgg)
+        matrix.capacitor(other_in, None, m2.cdd)
+        matrix.transcapacitance(gate, other_in, m2.cgd)
+        matrix.transcapacitance(other_in, gate, m2.cdg)
         if m2.gm > 0:
             noise.append((other_in, None, thermal * m2.gamma * m2.gm, "m2"))
+
+    # LAYOUT, BETWEEN THE SIDES
+    matrix.capacitor(_index("in", 0), _index("in", 1), network.c_inputs)
+    matrix.capacitor(_index("out", 0), _index("out", 1), network.c_outputs)
 
     # LOAD SHUNT
     if math.isfinite(network.rl):

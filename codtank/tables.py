@@ -35,6 +35,11 @@ WIDTH = FINGER_WIDTH * FINGERS
 # so the two instances give it at any even finger count.
 WIDE_FINGERS = 20
 WIDE_WIDTH = FINGER_WIDTH * WIDE_FINGERS
+# A third instance is one finger as Magic extracts a drawn row: every finger a device of its own,
+# half of each shared diffusion (0.19 um, so area and perimeter as below) and pre_layout=0,
+# which trims the overlap but gives every instance its own gate fringe.
+DRAWN_AREA = FINGER_WIDTH * 0.19e-6
+DRAWN_PERIMETER = FINGER_WIDTH + 0.38e-6
 LENGTHS = (0.13e-6, 0.15e-6, 0.18e-6, 0.22e-6, 0.26e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1.0e-6)
 # At VGS = 0 and |VDS| above 1.2 V the long PMOS has a slightly negative gm at ff_m40
 # (gate-induced drain leakage), where gm/ID means nothing, so VGS starts at 50 mV.
@@ -52,12 +57,16 @@ class Sweep:
 
 BOLTZMANN = 1.380649e-23
 PROBES = ["ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjd", "cjs",
-          "vth", "vdss", "sid"]
+          "vth", "vdss", "sid", "css", "cdd", "cds", "csd", "cdg"]
 QUANTITIES = ["id_w", "gm_id", "gm_w", "gmb_w", "gds_w", "gm_gds", "cgg_w", "cgs_w", "cgd_w", "cdb_w",
-              "csb_w", "ft", "vth", "vdsat", "gamma"]
-CAPACITANCES = ["cgs_w", "cgd_w", "cdb_w", "csb_w"]
-WIDE_PROBES = ["cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjd", "cjs"]
-QUANTITIES += [f"{name}_wide" for name in CAPACITANCES]
+              "csb_w", "css_w", "cdd_w", "cdg_w", "cds_w", "csd_w", "ft", "vth", "vdsat", "gamma"]
+# css, cdd and cdg are the self and gate-to-drain terms that a node sees with the other
+# terminals held. cds and csd are PSP's intrinsic transcapacitances, -dQd/dVs and -dQs/dVd; they
+# are signed, and in saturation cds is negative.
+CAPACITANCES = ["cgs_w", "cgd_w", "cdb_w", "csb_w", "cgg_w", "css_w", "cdd_w", "cdg_w", "cds_w", "csd_w"]
+TRANSCAPACITANCES = ["cds_w", "csd_w"]
+WIDE_PROBES = ["cgs", "cgd", "cdb", "csb", "cgsol", "cgdol", "cjd", "cjs", "cgg", "css", "cdd", "cds", "csd", "cdg"]
+QUANTITIES += [f"{name}_wide" for name in CAPACITANCES] + [f"{name}_drawn" for name in CAPACITANCES]
 
 
 class TableError(Exception):
@@ -137,12 +146,12 @@ def check_devices(devices, models):
             raise TableError(f"device {device} has no table set-up; the devices are {', '.join(DEVICES)}")
 
 
-def instance(device, index, wide=False):
-    return f"x{DEVICES[device][0]}{'w' if wide else ''}{index}"
+def instance(device, index, wide=False, drawn=False):
+    return f"x{DEVICES[device][0]}{'w' if wide else ''}{'d' if drawn else ''}{index}"
 
 
-def probe(device, index, name, wide=False):
-    return f"@n.{instance(device, index, wide)}.n{device}[{name}]"
+def probe(device, index, name, wide=False, drawn=False):
+    return f"@n.{instance(device, index, wide, drawn)}.n{device}[{name}]"
 
 
 # DECK
@@ -163,8 +172,12 @@ def deck(process, temp, devices=tuple(DEVICES), sweep=Sweep()):
                          f"l={length * 1e6:g}u ng={FINGERS}")
             lines.append(f"{instance(device, index, wide=True)} {nodes} {device} w={WIDE_WIDTH * 1e6:g}u "
                          f"l={length * 1e6:g}u ng={WIDE_FINGERS}")
+            lines.append(f"{instance(device, index, drawn=True)} {nodes} {device} w={FINGER_WIDTH * 1e6:g}u "
+                         f"l={length * 1e6:g}u ng=1 ad={DRAWN_AREA * 1e12:g}p as={DRAWN_AREA * 1e12:g}p "
+                         f"pd={DRAWN_PERIMETER * 1e6:g}u ps={DRAWN_PERIMETER * 1e6:g}u pre_layout=0")
             saves += [probe(device, index, name) for name in PROBES]
             saves += [probe(device, index, name, wide=True) for name in WIDE_PROBES]
+            saves += [probe(device, index, name, drawn=True) for name in WIDE_PROBES]
     vgs_start, vgs_stop, vgs_step = sweep.vgs
     vds_start, vds_stop, vds_step = sweep.vds
     lines += [".control",
@@ -214,13 +227,27 @@ def run_ngspice(folder, text, kit=KIT):
     return rawfile.read(folder / "table.raw")
 
 
-def wide_data(raw):
+def capacitance_data(raw, width):
     return {
-        "cgs_w_wide": (raw["cgs"] + raw["cgsol"]) / WIDE_WIDTH,
-        "cgd_w_wide": (raw["cgd"] + raw["cgdol"]) / WIDE_WIDTH,
-        "cdb_w_wide": (raw["cdb"] + raw["cjd"]) / WIDE_WIDTH,
-        "csb_w_wide": (raw["csb"] + raw["cjs"]) / WIDE_WIDTH,
+        "cgs_w": (raw["cgs"] + raw["cgsol"]) / width,
+        "cgd_w": (raw["cgd"] + raw["cgdol"]) / width,
+        "cdb_w": (raw["cdb"] + raw["cjd"]) / width,
+        "csb_w": (raw["csb"] + raw["cjs"]) / width,
+        "cgg_w": (raw["cgg"] + raw["cgsol"] + raw["cgdol"]) / width,
+        "css_w": (raw["css"] + raw["cgsol"] + raw["cjs"]) / width,
+        "cdd_w": (raw["cdd"] + raw["cgdol"] + raw["cjd"]) / width,
+        "cdg_w": (raw["cdg"] + raw["cgdol"]) / width,
+        "cds_w": raw["cds"] / width,
+        "csd_w": raw["csd"] / width,
     }
+
+
+def wide_data(raw):
+    return {f"{name}_wide": values for name, values in capacitance_data(raw, WIDE_WIDTH).items()}
+
+
+def drawn_data(raw):
+    return {f"{name}_drawn": values for name, values in capacitance_data(raw, FINGER_WIDTH).items()}
 
 
 def table_data(raw, thermal):
@@ -228,20 +255,15 @@ def table_data(raw, thermal):
     # for both types, so no magnitude is taken and a sign error fails the positivity check.
     current = raw["ids"]
     gm = raw["gm"]
-    cgg = raw["cgg"] + raw["cgsol"] + raw["cgdol"]
-    return {
+    capacitances = capacitance_data(raw, WIDTH)
+    return capacitances | {
         "id_w": current / WIDTH,
         "gm_id": gm / current,
         "gm_w": gm / WIDTH,
         "gmb_w": raw["gmb"] / WIDTH,
         "gds_w": raw["gds"] / WIDTH,
         "gm_gds": gm / raw["gds"],
-        "cgg_w": cgg / WIDTH,
-        "cgs_w": (raw["cgs"] + raw["cgsol"]) / WIDTH,
-        "cgd_w": (raw["cgd"] + raw["cgdol"]) / WIDTH,
-        "cdb_w": (raw["cdb"] + raw["cjd"]) / WIDTH,
-        "csb_w": (raw["csb"] + raw["cjs"]) / WIDTH,
-        "ft": gm / (2 * math.pi * cgg),
+        "ft": gm / (2 * math.pi * capacitances["cgg_w"] * WIDTH),
         "vth": raw["vth"],
         "vdsat": raw["vdss"],
         "gamma": raw["sid"] / (thermal * gm),
@@ -271,11 +293,11 @@ def build(vectors, temp, devices=tuple(DEVICES), sweep=Sweep()):
     thermal = 4 * BOLTZMANN * (temp + 273.15)
     tables = {}
     for device in devices:
-        def columns(names, wide):
+        def columns(names, *variant):
             raw = {name: [] for name in names}
             for index in range(len(sweep.lengths)):
                 for name in names:
-                    key = probe(device, index, name, wide)
+                    key = probe(device, index, name, *variant)
                     column = next((vectors[candidate] for candidate in [key, f"i({key})", f"v({key})"]
                                    if candidate in vectors), None)
                     if column is None:
@@ -286,14 +308,16 @@ def build(vectors, temp, devices=tuple(DEVICES), sweep=Sweep()):
         with np.errstate(divide="ignore", invalid="ignore"):
             data = table_data(columns(PROBES, False), thermal)
             data.update(wide_data(columns(WIDE_PROBES, True)))
+            data.update(drawn_data(columns(WIDE_PROBES, False, True)))
         for name, values in data.items():
             bad = np.argwhere(~np.isfinite(values))
             if len(bad):
                 length, row, column = bad[0]
                 raise TableError(f"{device} {name} is not finite at L {sweep.lengths[length] * 1e6:g} um, "
                                  f"VGS {vgs[column]:.4g} V, VDS {vds[row]:.4g} V")
+        signed = TRANSCAPACITANCES + [f"{name}_{variant}" for name in TRANSCAPACITANCES for variant in ("wide", "drawn")]
         for name, values in data.items():
-            if np.any(values <= 0):
+            if name not in signed and np.any(values <= 0):
                 raise TableError(f"{device} {name} is not positive everywhere; the sweep is garbled")
         tables[device] = data
     return tables
@@ -413,7 +437,11 @@ class DeviceTable:
             longer = self._at_length(index + 1, vds, vgs, gm_id)
             result = {"vgs": (1 - fraction) * shorter["vgs"] + fraction * longer["vgs"]}
             for name in QUANTITIES:
-                result[name] = float(shorter[name] ** (1 - fraction) * longer[name] ** fraction)
+                if shorter[name] > 0 and longer[name] > 0:
+                    result[name] = float(shorter[name] ** (1 - fraction) * longer[name] ** fraction)
+                else:
+                    # a transcapacitance can change sign, so it is interpolated linearly in log L
+                    result[name] = float((1 - fraction) * shorter[name] + fraction * longer[name])
         return dict(result, vds=vds, l=l)
 
     def _gate_for(self, gm_id, length_index, vds):

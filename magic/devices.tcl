@@ -48,6 +48,7 @@ set m1 [instance_sizes $netlist XM1A_p]
 set m2 [instance_sizes $netlist XM2_p]
 set cc [instance_sizes $netlist XCC_p]
 set rb [instance_sizes $netlist XRB_p]
+set cn [instance_sizes $netlist XCN_p]
 
 file mkdir $out_dir
 cd $out_dir
@@ -83,5 +84,8 @@ draw_device m2_pmos sg13_lv_pmos [dict merge $mos_options [mos_parameters $m2]]
 # COUPLING CAPACITOR AND GATE RESISTOR
 draw_device cc_mim cap_cmim [list w [dict get $cc w] l [dict get $cc l]]
 draw_device rb_rppd rppd [list w [dict get $rb w] l [dict get $rb l] bar 0]
+
+# NEUTRALISATION CAPACITOR
+draw_device cn_mim cap_cmim [list w [dict get $cn w] l [dict get $cn l]]
 
 quit -noprompt

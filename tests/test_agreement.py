@@ -21,7 +21,7 @@ GM1_TOLERANCE = 0.05
 NF_TOLERANCE_DB = 0.15
 S11_TOLERANCE_DB = 2.0
 S11_JUDGED_BELOW_DB = -10.0
-UNITS = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 # Points where the engine is outside a tolerance, kept in as listed misses
 MISSES = {}
@@ -36,13 +36,18 @@ def netlist(name, folder=NETLIST):
 
 
 def bench_values(text):
+    """The bench's values, with the tank capacitor at its own trim_code, which is what a deck that
+    replaces the control block runs at."""
     values = {}
-    for key in ("ltank", "lchoke", "ctank_centre", "iref_n", "iref_p"):
-        found = re.search(rf"\b{key}=([0-9.]+)([pnu])\b", text)
+    for key in ("ltank", "lchoke", "ctank_first", "ctank_step", "trim_code", "iref_n", "iref_p"):
+        found = re.search(rf"\b{key}=([0-9.]+)([fpnu]?)(?![\w.])", text)
         if found is None:
             raise ValueError(f"the bench sets no {key}")
         values[key] = float(found.group(1)) * UNITS[found.group(2)]
-    return engine.Bench(values["ltank"], values["lchoke"], values["ctank_centre"], values["iref_n"], values["iref_p"])
+    if values["trim_code"] not in range(16):
+        raise ValueError(f"trim_code {values['trim_code']:g} is not a code from 0 to 15")
+    ctank = values["ctank_first"] + values["trim_code"] * values["ctank_step"]
+    return engine.Bench(values["ltank"], values["lchoke"], ctank, values["iref_n"], values["iref_p"])
 
 
 def header(corner, passive):
@@ -99,6 +104,15 @@ def reference_deck(text, sizes):
     return with_control(replaced, ["op", "let reference_ua = i(VREF)*1e6", "print reference_ua", *GM1_HI])
 
 
+def fixed_trim(text):
+    """The bench without its trim search, so that it runs at its own trim_code, where the engine
+    predicts it."""
+    fixed, count = re.subn(r"^\* TRIM AT THE BAND CENTRE$.*?^reset$\n", "", text, flags=re.MULTILINE | re.DOTALL)
+    if count != 1:
+        raise ValueError("the bench has no single trim search to take out")
+    return fixed
+
+
 def common_gate(text):
     changed, count = re.subn(r"\bfeedback=1\b", "feedback=0", text)
     if count != 1:
@@ -122,10 +136,10 @@ def simulated_point(folder, corner, passive, decks):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    sp = netlist("tb_sp")
+    sp = fixed_trim(netlist("tb_sp"))
     _, data = engine.load_design()
     decks = {"op": op_deck(netlist("tb_op")), "reference": reference_deck(netlist("tb_op"), data["sizes"]),
-             "sp": sp, "sp_cg": common_gate(sp), "noise": netlist("tb_noise")}
+             "sp": sp, "sp_cg": common_gate(sp), "noise": fixed_trim(netlist("tb_noise"))}
     corners = engine.read_corners()
     folder = tmp_path_factory.mktemp("agreement")
     workers = min(len(POINTS), len(os.sched_getaffinity(0)))
@@ -215,7 +229,30 @@ def test_missing_bench_netlist_fails(tmp_path):
 
 def test_bench_without_a_value_fails():
     with pytest.raises(ValueError, match="iref_p"):
-        bench_values(".param ltank=3.6n lchoke=12n ctank_centre=0.99p\n.param iref_n=16.6u\n")
+        bench_values(".param ltank=3.6n lchoke=12n\n.param ctank_first=740.2f ctank_step=35.15f trim_code=7\n"
+                     ".param iref_n=16.6u\n")
+    with pytest.raises(ValueError, match="ctank_step"):
+        bench_values(".param ltank=3.6n lchoke=12n\n.param ctank_first=740.2f trim_code=7\n"
+                     ".param iref_n=16.6u iref_p=60.9u\n")
+
+
+@pytest.mark.parametrize("code", ["7.5", "16"])
+def test_bench_with_a_code_out_of_the_trim_fails(code):
+    with pytest.raises(ValueError, match="trim_code"):
+        bench_values(f".param ltank=3.6n lchoke=12n\n.param ctank_first=740.2f ctank_step=35.15f trim_code={code}\n"
+                     ".param iref_n=16.6u iref_p=60.9u\n")
+
+
+def test_bench_without_a_trim_search_fails():
+    with pytest.raises(ValueError, match="trim search"):
+        fixed_trim(".control\nop\n.endc\n")
+
+
+def test_bench_tank_is_taken_at_its_trim_code():
+    bench = bench_values(".param ltank=3.6n lchoke=12n\n.param ctank_first=740.2f ctank_step=35.15f trim_code=7 "
+                         "ctank_detune=0\n.param iref_n=16.6u iref_p=60.9u\n")
+    assert bench.ctank == pytest.approx(740.2e-15 + 7 * 35.15e-15, rel=1e-12)
+    assert (bench.tank_l, bench.choke_l, bench.iref_n, bench.iref_p) == pytest.approx((3.6e-9, 12e-9, 16.6e-6, 60.9e-6))
 
 
 def test_common_gate_needs_one_switch():

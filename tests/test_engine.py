@@ -119,9 +119,10 @@ def test_every_budget_met(solved):
 
 
 @pytest.mark.parametrize("band", engine.BAND_KEYS)
-def test_loop_gain_near_half_in_every_band(solved, band):
+def test_loop_gain_inside_its_budget_in_every_band(solved, band):
     _, data = solved
-    assert 0.45 <= data["predictions"]["tt"][band]["loop_centre"] <= 0.55
+    limits = {row[0]: row[3] for row in engine.BUDGETS}
+    assert limits["loop_tt_low"] <= data["predictions"]["tt"][band]["loop_centre"] <= limits["loop_tt_high"]
 
 
 def test_feedback_beats_common_gate_noise_at_every_corner(solved):
@@ -406,10 +407,10 @@ def test_design_file_with_bad_size_fails(tmp_path, solved, key, value):
 def bench_values(name):
     text = (ROOT / "xschem" / f"{name}.sch").read_text()
     values = {}
-    for key in ("ltank", "lchoke", "iref_n", "iref_p", "ctank_centre", "ctank"):
-        found = re.search(rf"\b{key}=([0-9.]+)([pnu])\b", text)
+    for key in ("ltank", "lchoke", "iref_n", "iref_p", "ctank_first", "ctank_step", "trim_code"):
+        found = re.search(rf"\b{key}=([0-9.]+)([fpnu]?)(?![\w.])", text)
         if found:
-            values[key] = float(found.group(1)) * {"p": 1e-12, "n": 1e-9, "u": 1e-6}[found.group(2)]
+            values[key] = float(found.group(1)) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[found.group(2)]
     for instance in ("MR1", "MR2"):
         found = re.search(rf"name={instance} l=([0-9.]+)u w=([0-9.]+)u", text)
         values[instance] = (float(found.group(1)) * 1e-6, float(found.group(2)) * 1e-6)
@@ -423,7 +424,9 @@ def test_bench_follows_the_design(solved, name):
     values = bench_values(name)
     for key in ("ltank", "lchoke", "iref_n", "iref_p"):
         assert values[key] == pytest.approx(bench[key], rel=5e-3), key
-    assert values.get("ctank_centre", values.get("ctank")) == pytest.approx(bench["ctank_centre_21"], rel=5e-3)
+    assert values["ctank_first"] == pytest.approx(bench["ctank_first_21"], rel=5e-3)
+    assert values["ctank_step"] == pytest.approx(bench["ctank_step"], rel=5e-3)
+    assert values["trim_code"] == bench["trim_21"]
     assert values["MR1"] == pytest.approx((bench["replica_n_length"], bench["replica_n_width"]))
     assert values["MR2"] == pytest.approx((bench["replica_p_length"], bench["replica_p_width"]))
 
@@ -460,7 +463,10 @@ def test_budget_just_past_its_limit(monkeypatch, solved, name):
     ("idd_tt", "tt", "idd_hi_ma", 9.0),
     ("idd_worst", "every", "idd_lo_ma", 9.0),
     ("gain_tt", "core", "gain_hi_db", 10.0),
-    ("s11_centre_tt", "core", "s11_centre_db", -5.0),
+    ("s11_tt", "tt", "s11_hi_db", -5.0),
+    ("s11_tt", "tt", "s11_hi_detuned_db", -5.0),
+    ("s11_worst", "others", "s11_hi_db", -5.0),
+    ("s11_worst", "others", "s11_hi_detuned_db", -5.0),
     ("step_centre_tt", "core", "step_centre_db", 3.0),
     ("loop_tt_low", "tt", "loop_centre", 0.1),
     ("loop_tt_high", "tt", "loop_centre", 0.9),
@@ -473,6 +479,8 @@ def test_budget_takes_the_worst_in_both_orders(solved, position, name, scope, ke
         results = list(core.values())
     elif scope == "tt":
         results = list(predictions["tt"].values())
+    elif scope == "others":
+        results = [result for name, corner in predictions.items() if name != "tt" for result in corner.values()]
     else:
         results = [result for corner in predictions.values() for result in corner.values()]
     results[position][key] = extreme

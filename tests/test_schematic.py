@@ -73,7 +73,7 @@ def test_frozen_schematic_with_its_own_sizes_is_unchanged():
 def test_live_schematic_with_its_own_sizes_is_unchanged():
     text = LIVE.read_bytes().decode()
     sizes = sizes_in(text)
-    assert len(sizes) == 10
+    assert len(sizes) == 12
     assert annotate(text, sizes) == text
 
 

@@ -359,8 +359,11 @@ def test_admittances_against_separate_ac(tmp_path, typical, device):
         source=0 if nmos else supply)
     figures = run_deck(deck, tmp_path)
     table = typical[device].at(vgs=0.48, vds=1.2, l=0.13e-6)
-    for name in ["gds", "gmb", "cgs", "cgd", "cdb", "csb"]:
+    for name in ["gds", "gmb", "cgs", "cgd", "cdb", "csb", "cgg", "css", "cdd", "cdg", "cds"]:
         assert table[f"{name}_w"] * 10e-6 == pytest.approx(figures[name], rel=0.02), name
+    # csd is tens of aF in saturation (2 aF from the op, 57 aF from the 10 MHz ac of the nmos),
+    # so it is held in absolute terms
+    assert table["csd_w"] * 10e-6 == pytest.approx(figures["csd"], abs=1e-16)
     for name in ["vth", "vdsat"]:
         assert table[name] == pytest.approx(figures[name], rel=0.005), name
 
@@ -380,10 +383,38 @@ def test_finger_count_capacitances_against_separate_ac(tmp_path, typical, device
     values = typical[device].at(vgs=0.48, vds=1.2, l=length * 1e-6)
     drawn = engine.capacitances(values, width * 1e-6, fingers)
     two_finger = {name: values[f"{name}_w"] * width * 1e-6 for name in drawn}
-    for name in ["cgs", "cgd", "cdb", "csb"]:
+    for name in ["cgs", "cgd", "cdb", "csb", "cgg", "css", "cdd", "cdg", "cds"]:
         assert drawn[name] == pytest.approx(figures[name], rel=0.02), name
     # the two-finger values alone would miss the source junction by more than 5 %
     assert abs(two_finger["csb"] / figures["csb"] - 1) > 0.05
+
+
+# capacitances of a row as Magic extracts it, one single-finger device a finger with half of each
+# shared diffusion and pre_layout=0, from an op of such a row
+@pytest.mark.parametrize("device, length, fingers", [(NMOS, 0.15, 42), (PMOS, 0.26, 4)])
+def test_drawn_capacitances_against_extracted_row(tmp_path, typical, device, length, fingers):
+    nmos = tables.DEVICES[device] == "nmos"
+    supply = tables.SUPPLY
+    gate, drain, source = (0.48, 1.2, 0) if nmos else (round(supply - 0.48, 6), round(supply - 1.2, 6), supply)
+    names = {"css": "css cgsol cjs", "cdd": "cdd cgdol cjd", "cgg": "cgg cgsol cgdol", "cdg": "cdg cgdol", "cds": "cds"}
+    lines = [f"* row of {fingers} extracted fingers", ".lib cornerMOSlv.lib mos_tt",
+             f"vg g 0 {gate}", f"vd d 0 {drain}", f"vs s 0 {source}"]
+    lines += [f"xm{index} d g s s {device} w=5u l={length}u ad=0.95p as=0.95p pd=5.38u ps=5.38u pre_layout=0"
+              for index in range(fingers)]
+    lines += [".control", "op"]
+    for name, terms in names.items():
+        total = " + ".join(f"@n.xm{index}.n{device}[{term}]" for index in range(fingers) for term in terms.split())
+        lines += [f"let {name} = {total}", f'echo "{name} = $&{name}"']
+    lines += [".endc", ".end"]
+    figures = run_deck("\n".join(lines) + "\n", tmp_path)
+    values = typical[device].at(vgs=0.48, vds=1.2, l=length * 1e-6)
+    drawn = engine.capacitances(values, fingers * tables.FINGER_WIDTH, fingers, drawn=True)
+    for name in names:
+        assert drawn[name] == pytest.approx(figures[name], rel=0.02), name
+    # pre_layout=0 trims the overlap, and the nmos gives every finger its own gate fringe, so the
+    # schematic device's drain capacitance would be more than 5 % off
+    schematic = engine.capacitances(values, fingers * tables.FINGER_WIDTH, fingers)
+    assert abs(drawn["cdd"] / schematic["cdd"] - 1) > 0.05
 
 
 def test_finger_count_below_the_tables_fails(typical):

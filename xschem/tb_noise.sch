@@ -8,21 +8,49 @@ T {noise: NF of lna_core at 2.10 to 2.17 GHz, high gain and common-gate referenc
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
-* L, choke, tank capacitor and bias currents are the engine's tt values for the 2.1 GHz band
-.param ltank=3.6n lchoke=12n ctank=0.9862p
+* L, choke, trim bank and bias currents are the engine's tt values for the 2.1 GHz band
+* The control block picks trim_code at the corner that it runs at. The code here serves decks that replace it.
+.param ltank=3.8n lchoke=8.2n
+.param ctank_first=704.9f ctank_step=33.3f trim_code=7 ctank_detune=0
+.param ctank=\{ctank_first+trim_code*ctank_step+ctank_detune\}
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
 .param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
 * BENCH BIAS
 * feedback=0 puts vg1b at vss and vbp at vdd, the common-gate reference
-.param iref_n=16.60u iref_p=60.90u feedback=1
+.param iref_n=32.98u iref_p=29.7u feedback=1
 "}
 C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=false
 value="
+.csparam ctank_first=\{ctank_first\}
+.csparam ctank_step=\{ctank_step\}
 .control
-* OUTPUTS PRESENT
-* noise takes an output node that does not exist as ground without a word, so both outputs are read at DC first.
-op
-let outputs_at_dc = v(out_p) - v(out_n)
+* TRIM AT THE BAND CENTRE
+* noise takes an output node that does not exist as ground without a word, so the search, which reads both outputs, comes first.
+* Made before the first analysis, these vectors sit in the const plot and outlive the plot of each ac run.
+* A code is taken only if it beats the best gain by 1 ppm, so that codes equal to rounding keep the lower one.
+let best_gain = 0
+let best_code = -1
+let code = 0
+while code < 16
+  alterparam trim_code = $&code
+  reset
+  ac lin 1 2.135e9 2.135e9
+  let gain = mag(v(out_p) - v(out_n))
+  if gain > const.best_gain*(1 + 1e-6)
+    let const.best_gain = gain
+    let const.best_code = const.code
+  end
+  let const.code = const.code + 1
+end
+* No code with a gain leaves the search without a result, so the missing vector ends the run in an error.
+if const.best_code < 0
+  let trim_21 = trim_search_found_no_gain
+end
+let trim_21 = const.best_code
+let ctank_21_ff = (ctank_first + trim_21*ctank_step)*1e15
+print trim_21 ctank_21_ff
+alterparam trim_code = $&trim_21
+reset
 
 * HIGH GAIN
 * The source resistors are noiseless, so the source noise is taken at 290 K here.
@@ -33,7 +61,7 @@ let nf_fb = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))
 let nf_21_hi_db = vecmax(nf_fb)
 print nf_21_hi_db
 
-* COMMON-GATE REFERENCE
+* COMMON-GATE REFERENCE AT THE HIGH-GAIN CODE
 alterparam feedback = 0
 reset
 noise v(out_p,out_n) Vsrc lin 15 2.10e9 2.17e9

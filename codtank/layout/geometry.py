@@ -13,10 +13,12 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 # cut size, cut space, enclosure kept by the metals on every side
 CUTS = {
     "Cont": (0.16, 0.18, 0.07),
-    "Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06),
-    "Via3": (0.19, 0.29, 0.06), "Via4": (0.19, 0.29, 0.06),
+    "Via1": (0.19, 0.22, 0.06), "Via2": (0.19, 0.22, 0.06),
+    "Via3": (0.19, 0.22, 0.06), "Via4": (0.19, 0.22, 0.06),
     "TopVia1": (0.42, 0.42, 0.42),
 }
+# wider cut space in arrays of more than this many rows and columns
+ARRAYS = {"Cont": (4, 0.20), "Via1": (3, 0.29), "Via2": (3, 0.29), "Via3": (3, 0.29), "Via4": (3, 0.29)}
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
@@ -47,9 +49,18 @@ class Canvas:
         margin = enclosure if margin is None else margin
         left, right = sorted((x1, x2))
         bottom, top = sorted((y1, y2))
+
+        def count(extent, pitch):
+            return max(1, int((extent - 2 * margin - size) / pitch + 1e-9) + 1)
+
         pitch = size + space
-        columns = max(1, int((right - left - 2 * margin - size) / pitch + 1e-9) + 1)
-        rows = max(1, int((top - bottom - 2 * margin - size) / pitch + 1e-9) + 1)
+        columns = count(right - left, pitch)
+        rows = count(top - bottom, pitch)
+        if name in ARRAYS and min(rows, columns) > ARRAYS[name][0]:
+            space = ARRAYS[name][1]
+            pitch = size + space
+            columns = count(right - left, pitch)
+            rows = count(top - bottom, pitch)
         width = columns * size + (columns - 1) * space
         height = rows * size + (rows - 1) * space
         if width > right - left - 2 * margin + 1e-9 or height > top - bottom - 2 * margin + 1e-9:

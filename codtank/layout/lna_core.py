@@ -4,15 +4,22 @@ import sys
 
 import klayout.db as db
 
-from codtank.layout.geometry import Canvas, snap
+from codtank.layout.geometry import METALS, VIAS, Canvas, snap
 
-DEVICES = ["m1_half", "m1_dummy", "m2_pmos", "cc_mim", "rb_rppd"]
+DEVICES = ["m1_half", "m1_dummy", "m2_pmos", "cc_mim", "rb_rppd", "cn_mim"]
 
 ROW_GAP = 1.0  # active to active between row devices
 RING_CLEARANCE = 1.2  # device active to the inner edge of a ring
 STRAP_INNER = 0.35  # strap edge from the device centre line
 STRAP_OUTER = 2.25
+DRAIN_WINDOW = (1.6, 2.33)  # M1 vias near the top ends of the drain strips
+SOURCE_WINDOW = (-2.33, -0.35)
+OUTPUT_BAND = (2.9, 5.0)  # Metal4 output strap, beyond the ends of the strips
 GATE_BUS = 1.35  # M1 gate bus height, from the gate bar to the ring
+COLUMN_OFFSET = 2.0  # feedback drain column centre from the axis
+COLUMN_WIDTH = 2.0
+CROSSING_PITCH = 2.0  # between the two Metal5 bars below the row
+MIM_SPACE = 0.6  # TopMetal1 to MIM (MIM.e)
 
 
 class Mos:
@@ -68,29 +75,40 @@ def place(top, cell, x, y, mirror=False):
 
 # STRAPS AND GATE PADS
 
-def strap(canvas, mos_list, strips_of, upper):
+def strap(canvas, mos_list, strips_of, window, metal="Metal2", band=None):
+    # Above Metal2 the strips get pads of their own width, so that the wide strap
+    # over the fingers belongs to one terminal only. A band moves the strap off
+    # the fingers, and the top pads run out to it.
     centre = mos_list[0].centre_y
-    y1, y2 = (centre + STRAP_INNER, centre + STRAP_OUTER) if upper else (centre - STRAP_OUTER, centre - STRAP_INNER)
+    y1, y2 = centre + window[0], centre + window[1]
+    band = (y1, y2) if band is None else (centre + band[0], centre + band[1])
     strips = [strip for mos in mos_list for strip in strips_of(mos)]
     left = min(strip.left for strip in strips)
     right = max(strip.right for strip in strips)
-    canvas.box("Metal2", left, y1, right, y2)
+    canvas.box(metal, left, band[0], right, band[1])
+    level = METALS.index(metal)
     for strip in strips:
-        canvas.cuts("Via1", strip.left, y1, strip.right, y2, margin=0.035)
-    return db.DBox(left, y1, right, y2)
+        for index in range(1, level):
+            low, high = (min(y1, band[0]), max(y2, band[1])) if index == level - 1 else (y1, y2)
+            canvas.box(METALS[index], strip.left, low, strip.right, high)
+        # endcap enclosure along the strip, 0.035 across it
+        for index in range(level):
+            low, high = band if index == level - 1 else (y1, y2)
+            canvas.cuts(VIAS[index], strip.left, low + 0.015, strip.right, high - 0.015, margin=0.035)
+    return db.DBox(left, band[0], right, band[1])
 
 
 def gate_pads(canvas, mos, top, step=2.04, bus=0.405):
     bar = mos.top_bar if top else mos.bottom_bar
-    x = bar.left + 0.145
-    while x + 0.145 <= bar.right + 1e-9:
+    count = int((bar.width() - 0.29) / step + 1e-9) + 1
+    for index in range(count):
+        x = bar.center().x + (index - (count - 1) / 2) * step
         if top:
             canvas.box("Metal1", x - 0.145, bar.bottom, x + 0.145, bar.bottom + 0.21)
             canvas.box("Via1", x - 0.095, bar.bottom + 0.01, x + 0.095, bar.bottom + 0.2)
         else:
             canvas.box("Metal1", x - 0.145, bar.top - 0.21, x + 0.145, bar.top)
             canvas.box("Via1", x - 0.095, bar.top - 0.2, x + 0.095, bar.top - 0.01)
-        x += step
     if top:
         return bar.bottom + 0.005, bar.bottom + 0.005 + bus
     return bar.top - 0.005 - bus, bar.top - 0.005
@@ -113,11 +131,12 @@ def well_ring(canvas, inner):
 def ring_contacts(canvas, path):
     size = 0.16
     pitch = 0.36
+    count = int((path.width() - size) / pitch + 1e-9) + 1
+    start = path.left + (path.width() - size - (count - 1) * pitch) / 2
     for y in (path.bottom, path.top - size):
-        x = path.left
-        while x + size <= path.right + 1e-9:
+        for index in range(count):
+            x = start + index * pitch
             canvas.box("Cont", x, y, x + size, y + size)
-            x += pitch
     for x in (path.left, path.right - size):
         y = path.bottom + pitch
         while y + size <= path.top - pitch + 1e-9:
@@ -153,16 +172,16 @@ def build(device_dir, output):
         x += width + ROW_GAP
     row_left = dummies[0].left
     row_right = dummies[1].right
-    centre_x = snap((row_left + row_right) / 2)
+    centre_x = snap((row["M1B_p"].right + row["M1B_n"].left) / 2)
 
     def mirror_x(value):
         return 2 * centre_x - value
 
-    # M1 straps: drains up, sources down
-    out_p = strap(canvas, [row["M1A_p"], row["M1B_p"]], lambda mos: mos.drains, True)
-    out_n = strap(canvas, [row["M1B_n"], row["M1A_n"]], lambda mos: mos.drains, True)
-    in_p = strap(canvas, [row["M1A_p"], row["M1B_p"]], lambda mos: mos.sources, False)
-    in_n = strap(canvas, [row["M1B_n"], row["M1A_n"]], lambda mos: mos.sources, False)
+    # M1 straps: drains to Metal4 beyond the strip ends, sources to Metal3
+    out_p = strap(canvas, [row["M1A_p"], row["M1B_p"]], lambda mos: mos.drains, DRAIN_WINDOW, "Metal4", OUTPUT_BAND)
+    out_n = strap(canvas, [row["M1B_n"], row["M1A_n"]], lambda mos: mos.drains, DRAIN_WINDOW, "Metal4", OUTPUT_BAND)
+    in_p = strap(canvas, [row["M1A_p"], row["M1B_p"]], lambda mos: mos.sources, SOURCE_WINDOW, "Metal3")
+    in_n = strap(canvas, [row["M1B_n"], row["M1A_n"]], lambda mos: mos.sources, SOURCE_WINDOW, "Metal3")
 
     # gate buses: vg1 on the top bars of M1A, vg1b on the bottom bars of M1B
     # The buses are widened to the ring because their resistance is in series
@@ -175,9 +194,10 @@ def build(device_dir, output):
     ring_inner = db.DBox(row_left - RING_CLEARANCE, -4.0, row_right + RING_CLEARANCE, 4.0)
     pin_left = ring_inner.left - 3.0
     pin_right = ring_inner.right + 3.0
-    canvas.box("Metal2", pin_left, vg1_y[0], row["M1A_n"].right, vg1_y[1])
+    # Both buses run from pin to pin, so that the two halves see the same gate metal.
+    canvas.box("Metal2", pin_left, vg1_y[0], pin_right, vg1_y[1])
     canvas.label("Metal2", "vg1", pin_left, vg1_y[0], pin_left + 0.6, vg1_y[1])
-    canvas.box("Metal2", row["M1B_p"].left, vg1b_y[0], pin_right, vg1b_y[1])
+    canvas.box("Metal2", pin_left, vg1b_y[0], pin_right, vg1b_y[1])
     canvas.label("Metal2", "vg1b", pin_right - 0.6, vg1b_y[0], pin_right, vg1b_y[1])
 
     # dummies tied to the ring
@@ -192,21 +212,43 @@ def build(device_dir, output):
     # RF TRUNKS
     trunk_bottom = ring_inner.bottom - 6.0
     trunk_top = ring_inner.top + 1.5
+    input_trunks = {}
     for strap_box, name in ((in_p, "in_p"), (in_n, "in_n")):
         left = strap_box.left + 0.5
         right = strap_box.right - 0.5
         canvas.box("Metal3", left, trunk_bottom, right, strap_box.top)
-        canvas.cuts("Via2", left, strap_box.bottom, right, strap_box.top)
         canvas.box("Metal4", left, trunk_bottom, right, ring_inner.bottom - 1.5)
         canvas.cuts("Via3", left, trunk_bottom, right, ring_inner.bottom - 1.5)
         canvas.label("Metal4", name, left, trunk_bottom, left + 2.0, trunk_bottom + 1.0)
-    for strap_box in (out_p, out_n):
-        canvas.box("Metal3", strap_box.left + 0.5, strap_box.bottom, strap_box.right - 0.5, trunk_top)
-        canvas.cuts("Via2", strap_box.left + 0.5, strap_box.bottom, strap_box.right - 0.5, strap_box.top)
+        input_trunks[name] = db.DBox(left, trunk_bottom, right, ring_inner.bottom - 1.5)
+    output_trunks = {}
+    for strap_box, name in ((out_p, "out_p"), (out_n, "out_n")):
+        output_trunks[name] = canvas.box("Metal4", strap_box.left + 0.5, strap_box.bottom, strap_box.right - 0.5, trunk_top)
+
+    # NEUTRALISATION CAPACITORS
+    # CN_n sits on the p half beside the column that brings in_n down, and the
+    # margin of its bottom plate lands on the out_p trunk. CN_p is its mirror image.
+    neutral = cells["cn_mim"]
+    mim = neutral.dbbox_per_layer(layout.layer(36, 0))
+    plate = neutral.dbbox_per_layer(layout.layer(126, 0))
+    bottom = neutral.dbbox_per_layer(layout.layer(67, 0))
+    column = (centre_x - COLUMN_OFFSET - COLUMN_WIDTH / 2, centre_x - COLUMN_OFFSET + COLUMN_WIDTH / 2)
+    cn_x = column[0] - MIM_SPACE - mim.right
+    cn_y = out_p.bottom - bottom.bottom
+    for sign, trunk in ((1, output_trunks["out_p"]), (-1, output_trunks["out_n"])):
+        x = cn_x if sign > 0 else mirror_x(cn_x)
+        place(top, neutral, x, cn_y, mirror=sign < 0)
+        # top plate joined to the column over its full height, leaving no TopMetal1 notch
+        canvas.box("TopMetal1", x + sign * plate.right, cn_y + plate.bottom,
+                   column[0] if sign > 0 else mirror_x(column[0]), cn_y + plate.top)
+        margin = db.DBox(x + bottom.left, cn_y + bottom.bottom, x + bottom.right, cn_y + mim.bottom)
+        if not margin.inside(trunk.enlarged(0.001, 0.001)):
+            raise ValueError("neutralisation capacitor reaches past the output trunk")
+        canvas.cuts("Via4", margin.left, margin.bottom, margin.right, margin.top)
 
     # FEEDBACK PAIR
     pmos = cells["m2_pmos"]
-    pmos_y = ring_inner.top + 10.0
+    pmos_y = max(ring_inner.top + 10.0, cn_y + bottom.top + 5.0)  # capacitors below the n-well
     feedback = {}
     for name, x in (("M2_p", centre_x - 4.0), ("M2_n", centre_x + 4.0)):
         trans = place(top, pmos, x, pmos_y, mirror=(name == "M2_n"))
@@ -217,35 +259,35 @@ def build(device_dir, output):
     canvas.label("Metal1", "vdd", well_inner.left + 1.0, well_inner.top + 0.15, well_inner.left + 2.0, well_inner.top + 0.45)
 
     # sources to the well ring on Metal2
-    source = strap(canvas, [feedback["M2_p"], feedback["M2_n"]], lambda mos: mos.sources, False)
+    source = strap(canvas, [feedback["M2_p"], feedback["M2_n"]], lambda mos: mos.sources, (-STRAP_OUTER, -STRAP_INNER))
     canvas.box("Metal2", well_inner.left - 0.5, source.bottom, well_inner.right + 0.5, source.top)
     for x1 in (well_inner.left - 0.5, well_inner.right + 0.1):
         canvas.cuts("Via1", x1, source.bottom, x1 + 0.4, source.top, margin=0.06)
 
-    drains = {name: strap(canvas, [mos], lambda mos: mos.drains, True) for name, mos in feedback.items()}
+    drains = {name: strap(canvas, [mos], lambda mos: mos.drains, (STRAP_INNER, STRAP_OUTER))
+              for name, mos in feedback.items()}
     gate_y = {name: gate_pads(canvas, mos, top=True) for name, mos in feedback.items()}
 
-    # crossed drains: M2_p to in_n on Metal4, M2_n to in_p on Metal5
-    drain_p = drains["M2_p"]
-    low = ring_inner.top + 2.0
-    canvas.box("Metal3", drain_p.left, low, drain_p.right, drain_p.top)
-    canvas.cuts("Via2", drain_p.left, drain_p.bottom, drain_p.right, drain_p.top)
-    canvas.cuts("Via3", drain_p.left, low, drain_p.right, low + 1.0)
-    drop_p = in_n.left + 8.0
-    canvas.box("Metal4", drain_p.left, low, drop_p + 1.0, low + 1.0)
-    canvas.box("Metal4", drop_p, trunk_bottom, drop_p + 1.0, low + 1.0)
-
-    drain_n = drains["M2_n"]
-    high = low + 1.6
-    canvas.box("Metal3", drain_n.left, high, drain_n.right, drain_n.top)
-    canvas.cuts("Via2", drain_n.left, drain_n.bottom, drain_n.right, drain_n.top)
-    canvas.box("Metal4", drain_n.left, high, drain_n.right, high + 1.0)
-    canvas.cuts("Via3", drain_n.left, high, drain_n.right, high + 1.0)
-    canvas.cuts("Via4", drain_n.left, high, drain_n.right, high + 1.0)
-    drop_n = in_p.right - 9.0
-    canvas.box("Metal5", drop_n, high, drain_n.right, high + 1.0)
-    canvas.box("Metal5", drop_n, trunk_bottom, drop_n + 1.0, high + 1.0)
-    canvas.cuts("Via4", drop_n, trunk_bottom, drop_n + 1.0, ring_inner.bottom - 1.5)
+    # FEEDBACK COLUMNS
+    # Each M2 drain comes down on TopMetal1 over its own half, next to the axis,
+    # so that an input passes over the opposite output only. Below the ring it
+    # turns across the axis on a Metal5 bar to the other input trunk. Both
+    # columns reach past both bars, so each crosses the other bar once.
+    bar_half = 0.63  # TopVia1 and its TopMetal1 enclosure
+    bars = {"M2_p": ring_inner.bottom - 2.5, "M2_n": ring_inner.bottom - 2.5 - CROSSING_PITCH}
+    column_bottom = min(bars.values()) - bar_half
+    for name, trunk in (("M2_p", input_trunks["in_n"]), ("M2_n", input_trunks["in_p"])):
+        own, far = column, (mirror_x(column[1]), mirror_x(column[0]))
+        if name == "M2_n":
+            own, far = far, own
+        drain = drains[name]
+        canvas.box("Metal2", min(drain.left, own[0]), drain.bottom, max(drain.right, own[1]), drain.top)
+        canvas.stack("Metal2", "TopMetal1", own[0], drain.bottom, own[1], drain.top)
+        canvas.box("TopMetal1", own[0], column_bottom, own[1], drain.top)
+        bar_y = bars[name]
+        canvas.cuts("TopVia1", own[0], bar_y - bar_half, own[1], bar_y + bar_half)
+        canvas.box("Metal5", min(own[0], far[0]), bar_y - bar_half, max(own[1], far[1]), bar_y + bar_half)
+        canvas.cuts("Via4", max(far[0], trunk.left), bar_y - bar_half, min(far[1], trunk.right), bar_y + bar_half)
 
     # COUPLING CAPACITORS AND GATE RESISTORS
     cap = cells["cc_mim"]
@@ -293,8 +335,8 @@ def build(device_dir, output):
         # output: trunk riser, stack to TopMetal1 and over to the top plate
         strap_box = out_p if sign > 0 else out_n
         riser = (strap_box.left + 0.5, strap_box.left + 6.5) if sign > 0 else (strap_box.right - 6.5, strap_box.right - 0.5)
-        canvas.box("Metal3", riser[0], trunk_top - 1.0, riser[1], cap_y + 3.0)
-        canvas.stack("Metal3", "TopMetal1", riser[0], cap_y - 3.0, riser[1], cap_y + 3.0)
+        canvas.box("Metal4", riser[0], trunk_top - 1.0, riser[1], cap_y + 3.0)
+        canvas.stack("Metal4", "TopMetal1", riser[0], cap_y - 3.0, riser[1], cap_y + 3.0)
         canvas.box("TopMetal1", min(riser[0], cx), cap_y - 3.0, max(riser[1], cx), cap_y + 3.0)
         pin_top = head_y + 6.0
         canvas.box("TopMetal1", riser[0], cap_y, riser[1], pin_top)

@@ -19,15 +19,32 @@ alter vd acmag=1
 ac lin 1 10meg 10meg
 let gds = -real(i(vd))
 let cgd = imag(i(vg))/(2*pi*10e6)
+let cdd = -imag(i(vd))/(2*pi*10e6)
+let csd = imag(i(vs))/(2*pi*10e6)
 echo "gds = $&gds"
 echo "cgd = $&cgd"
+echo "cdd = $&cdd"
+echo "csd = $&csd"
 alter vd acmag=0
+
+* gate driven
+alter vg acmag=1
+ac lin 1 10meg 10meg
+let cgg = -imag(i(vg))/(2*pi*10e6)
+let cdg = imag(i(vd))/(2*pi*10e6)
+echo "cgg = $&cgg"
+echo "cdg = $&cdg"
+alter vg acmag=0
 
 * source driven
 alter vs acmag=1
 ac lin 1 10meg 10meg
 let cgs = imag(i(vg))/(2*pi*10e6)
+let css = -imag(i(vs))/(2*pi*10e6)
+let cds = imag(i(vd))/(2*pi*10e6)
 echo "cgs = $&cgs"
+echo "css = $&css"
+echo "cds = $&cds"
 alter vs acmag=0
 
 * bulk driven

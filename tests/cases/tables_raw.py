@@ -35,6 +35,8 @@ def sweep(devices=tuple(tables.DEVICES)):
         "cdb": 1e-16 + 0 * gate, "csb": 1e-16 + 0 * gate,
         "cgsol": 2e-15 + 0 * gate, "cgdol": 2e-15 + 0 * gate,
         "cjd": 1e-15 + 0 * gate, "cjs": 1.5e-15 + 0 * gate,
+        "css": 2e-15 + 0 * gate, "cdd": 1e-16 + 0 * gate, "cdg": 8e-16 + 0 * gate,
+        "cds": -8e-16 + 0 * gate, "csd": -1e-18 + 0 * gate,
         "vth": 0.4 + 0 * gate, "vdss": 0.05 + 0.5 * gate,
         "sid": 1e-23 * (1 + gate),
     }
@@ -49,4 +51,6 @@ def sweep(devices=tuple(tables.DEVICES)):
             for name in tables.WIDE_PROBES:
                 vectors[tables.probe(device, index, name, wide=True)] = \
                     values[name] * (1 + 0.1 * index) * 0.9 * tables.WIDE_WIDTH / tables.WIDTH
+                vectors[tables.probe(device, index, name, drawn=True)] = \
+                    values[name] * (1 + 0.1 * index) * 0.8 * tables.FINGER_WIDTH / tables.WIDTH
     return vectors

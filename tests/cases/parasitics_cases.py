@@ -1,0 +1,33 @@
+import json
+
+# Femtofarads of one side: the drain-to-source coupling in two pieces, the input to the opposite
+# output, the input wiring to vss and vg1b, the output wiring to vss and vg1; and between the sides.
+SIDE = {"coupling": (60.0, 40.0), "cross": 2.0, "in_vss": 30.0, "in_vg1b": 20.0, "out_vss": 35.0, "out_vg1": 15.0}
+BETWEEN = {"inputs": 4.0, "outputs": 3.0}
+MODEL = {"coupling_ff": 100.0, "cross_ff": 2.0, "inputs_ff": 4.0, "outputs_ff": 3.0, "wire_in_ff": 50.0,
+         "wire_out_ff": 50.0}
+
+
+def netlist(p=None, n=None, **between):
+    sides = {"p": dict(SIDE, **(p or {})), "n": dict(SIDE, **(n or {}))}
+    between = dict(BETWEEN, **between)
+    lines = ["* synthetic extraction of lna_core",
+             ".subckt lna_core in_p in_n out_p out_n vg1 vg1b vbp vdd vss"]
+    for side, values in sides.items():
+        first, second = values["coupling"]
+        other = "n" if side == "p" else "p"
+        lines += [f"C{side}1 in_{side} out_{side} {first}f",
+                  f"C{side}7 in_{side}.n1 out_{other} {values['cross']}f",
+                  f"C{side}2 in_{side}.n1 out_{side}.t3 {second}f",
+                  f"C{side}3 in_{side} vss {values['in_vss']}f",
+                  f"C{side}4 in_{side}.n1 vg1b {values['in_vg1b']}f",
+                  f"C{side}5 out_{side} vss {values['out_vss']}f",
+                  f"C{side}6 out_{side}.t3 vg1 {values['out_vg1']}f",
+                  f"R{side}1 in_{side} in_{side}.n1 0.2",
+                  f"R{side}2 out_{side} out_{side}.t3 0.3"]
+    lines += [f"CI in_p in_n.n1 {between['inputs']}f", f"CO out_p.t3 out_n {between['outputs']}f", ".ends", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def design(**model):
+    return json.dumps({"layout_model": dict(MODEL, **model)})

@@ -18,6 +18,7 @@ Both need the tools of the machine image on PATH (ngspice 45, xschem, Magic, KLa
 Single steps:
 - `make tables` (`codtank tables --plot`, cached in build/gmid/) and `make figures`, which writes the tt plots into doc/figures/;
 - `make design` (`codtank design`), which prints the prediction table and the budget rows and writes build/design/lna.json, about a minute and a half on one core;
+- `make extract`, which extracts build/gds/lna_core.gds with Magic into build/extract/ in a few seconds: lna_core.spice with resistance and lna_core_c.spice with capacitance only. Capacitance must be summed from lna_core_c.spice, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets;
 - `make annotate` (`codtank annotate`), which writes the design's sizes into xschem/lna_core.sch. Run it and commit the schematic after every change of the design, because signoff's rebuilt check compares the committed schematic with the one annotated from the design just built.
 
 ## Sign-off
@@ -37,8 +38,10 @@ The crossings of the corners (slow and cold, fast and hot at low and high supply
 | codtank/bands.py | the band search of the trim code |
 | codtank/schematic.py | annotation of the xschem schematic (`codtank annotate`) |
 | magic/devices.tcl | device generation with the kit's Magic generators |
+| magic/extract.tcl | Magic RC and C extraction of lna_core, with the device cells flattened |
 | codtank/layout/ | klayout.db placement and wiring of lna_core |
 | codtank/checks/guardring.py | the guard-ring and row-dummy rule check (KLayout Python) |
+| codtank/checks/extraction.py | reader of extracted netlists, parasitic capacitance summed by net pair |
 | signoff/ | signoff configuration, the locked limits, the crossings variant and the pending list |
 | tests/ | pytest; tests/cases for own inputs, tests/faults for planted test bugs |
 | studies/ | short decks of the design-review cases, run outside CI |
