@@ -11,7 +11,7 @@ specification without simulation, added four cases. We keep both sets here with
 their identifiers and the figure names used by the benches.
 
 So far only the core cell ``lna_core`` exists, sized by the engine
-(doc/engine.rst). It contains M1A, M1B, M2, CC and RB on each side, and its op,
+(doc/engine.rst). It contains M1A, M1B, M2, CC, RB and CN on each side, and its op,
 sp and noise testbenches run under signoff at tt, ss_hot and ff_cold in the
 2.1 GHz high-gain setting. These benches feed ideal bias currents to replica
 devices and use one bench-level capacitor in place of the banks. Where the covering test or run does not exist yet, the row says so and
@@ -50,10 +50,11 @@ has a matching entry on the pending list.
        0.5 in each band. The engine solves gm1, gm2 per band, L and the
        capacitances over all bands and corners at once. L is the largest that
        the smallest capacitance at 2.44 GHz allows.
-     - The engine test that gm2·Rp lies between 0.45 and 0.55 in every band
-       at tt (0.458 to 0.545 on the solved design), and s11_21_hi and
-       gain_21_hi on ``lna_core`` at tt, ss_hot and ff_cold with the engine's
-       2.1 GHz leg current. The 1.8 and 2.4 GHz rows and the stab bench over
+     - The engine test that gm2·Rp lies inside its budget in every band at
+       tt, and s11_21_hi and gain_21_hi on ``lna_core`` at tt, ss_hot and
+       ff_cold with the engine's 2.1 GHz leg current. Since ER1 the budget is
+       0.2 to 0.55 around a target of 0.35 (0.25 to 0.45 on the solved
+       design). The 1.8 and 2.4 GHz rows and the stab bench over
        every band and trim code are not built yet (pending).
    * - DR3
      - Eight codes spanning three bands and ±10 % MIM give a step of about
@@ -268,3 +269,44 @@ has a matching entry on the pending list.
        its channel held at 1.2 V by the tank inductors and its gate at 1.2 V
        has 8.4 GΩ of channel resistance, against 31.5 Ω with its channel at
        ground. The case holds. Not built yet.
+
+The plan changed after the engine's ``lna_core`` was extracted, and the
+changed plan was reviewed in the same way. Its cases are kept below.
+
+.. list-table:: Cases of the review of the changed plan
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - ER1
+     - The extracted ``lna_core`` of commit 1b27ed8 held 122 fF between each
+       input and its own output, 99 fF of it in the strips of the generated
+       M1 devices. The drain moves in phase with the source at about 13 times
+       its amplitude, so the input saw about 1.4 pF of negative capacitance.
+       s11_21_hi was met (−11.65 dB at tt) only because the bench's fixed tank
+       capacitor left the resonance 110 MHz below the band. With the capacitor
+       lowered to centre it, the worst in-band Sdd11 was −9.5 to −7.5 dB at tt
+       and down to −6.2 dB at ff_cold. The engine held Sdd11 at the band
+       centres only and read it 0.7 to 0.9 dB better than ngspice on the
+       schematic.
+     - serious
+     - The engine models the coupling in proportion to the M1 width, the
+       rest of the wiring, and the devices as Magic extracts them, from the
+       project's own extraction. Its nodal model takes the source and drain
+       charges of M1 as PSP reports them, which was the cause of the Sdd11
+       offset. A MIM capacitor CN from each input to the opposite output
+       neutralises 0.6 of the coupling, the loop target is 0.35, and S11 is
+       budgeted at every band edge, at every corner and crossing, with the
+       tank at the code the trim rule picks and half a step off. The layout
+       moves the drain straps off the source straps (the strap part fell from
+       22 to 4.6 fF a side). The benches trim their tank by the plan's rule.
+     - s11_21_hi on the extracted ``lna_core`` with the bench tank trimmed
+       (−14.73, −14.03 and −12.80 dB at tt, ss_hot and ff_cold, commit
+       46f27e6), the engine's prediction of it within 0.8 dB (doc/engine.rst),
+       ``make parasitics``, which holds the layout model within 10 % of the
+       extraction, and the crossings run of doc/lna_core.rst.
+

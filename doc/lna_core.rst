@@ -6,8 +6,11 @@ switches. Each side has a common-gate input device split into equal halves M1A
 and M1B, whose sources are the RF input and whose drains are the tank pin. A PMOS
 feedback device M2 senses its own side's output through the MIM capacitor CC and
 drives the opposite input, which makes the loop positive for the differential
-signal. The rppd resistor RB biases the gate of M2 from vbp. Every size is the
-engine's (doc/engine.rst), written into ``xschem/lna_core.sch`` by
+signal. The rppd resistor RB biases the gate of M2 from vbp. A small MIM
+capacitor CN ties each input to the opposite output and neutralises part of the
+coupling between the drain and source strips of M1, which would otherwise load
+the input with a negative capacitance about 13 times its own value. Every size
+is the engine's (doc/engine.rst), written into ``xschem/lna_core.sch`` by
 ``codtank annotate``.
 
 Ports
@@ -19,9 +22,11 @@ Ports
    * - Port
      - Function
    * - in_p, in_n
-     - RF inputs, sources of M1A and M1B, drains of the opposite M2
+     - RF inputs, sources of M1A and M1B, drains of the opposite M2, top plates
+       of CN
    * - out_p, out_n
-     - tank pins, drains of M1A and M1B, top plates of CC
+     - tank pins, drains of M1A and M1B, top plates of CC, bottom plates of the
+       opposite CN
    * - vg1
      - gates of M1A
    * - vg1b
@@ -44,31 +49,48 @@ Devices
      - Size
    * - M1A, M1B
      - sg13_lv_nmos
-     - W = 380 µm each, 76 fingers of 5 µm, L = 0.15 µm (760 µm per side)
+     - W = 210 µm each, 42 fingers of 5 µm, L = 0.15 µm (420 µm per side)
    * - M2
      - sg13_lv_pmos
      - W = 20 µm, 4 fingers, L = 0.26 µm
    * - CC
      - cap_cmim
-     - 17.2 × 17.2 µm, about 0.45 pF
+     - 16.3 × 16.3 µm, about 0.40 pF
    * - RB
      - rppd
-     - w = 0.5 µm, l = 12.9 µm, about 6.8 kΩ, so RB·CC is about 3 ns
+     - w = 0.5 µm, l = 14.3 µm, about 7.5 kΩ, so RB·CC is about 3 ns
+   * - CN
+     - cap_cmim
+     - 4.9 × 4.9 µm, about 37 fF, from the input to the opposite output
 
 Layout
 ------
 
 The layout is drawn by ``codtank/layout/lna_core.py`` from the Magic devices of
 ``magic/devices.tcl``. M1A and M1B of both sides stand in one row in the order
-dummy, M1A_p, M1B_p, M1B_n, M1A_n, dummy, the n side mirrored, inside a p+ guard
-ring tied to vss. The dummies are shorted to vss. Drains are strapped on Metal2
-in the upper half of the fingers and sources in the lower half. vg1 is taken from
-the top gate bars of M1A and vg1b from the bottom bars of M1B. The inputs leave on
-Metal3 and Metal4 trunks at the bottom, and the outputs rise on Metal3 to
-TopMetal1, which also reaches the top plates of CC. M2_p and M2_n share one n-well
-with an n+ ring tied to vdd. Their crossed drains run on Metal4 (M2_p to in_n)
-and Metal5 (M2_n to in_p). Magic leaves EXTBlock off the rppd, so the layout adds
-it over each body.
+dummy, M1A_p, M1B_p, M1B_n, M1A_n, dummy, the n side mirrored about the axis
+between M1B_p and M1B_n, inside a p+ guard ring tied to vss. The dummies are
+shorted to vss.
+
+The straps keep the drain and source metal apart, because every femtofarad
+between an input and its own output reaches the input multiplied by the stage
+gain. The sources are taken up on Metal2 pads to a Metal3 strap over the lower
+half of the fingers. The drains get Metal2 and Metal3 pads of strip width,
+with vias near the top ends of the strips only, and the Metal3 pads run past
+the strip ends to a Metal4 strap above the row, so no output metal lies over a
+source strip. vg1 is taken from the top gate bars of M1A and vg1b from the
+bottom bars of M1B, and both buses run on Metal2 from pin to pin across the
+whole row. The inputs leave on Metal3 and Metal4 trunks at the bottom, and the
+outputs rise to TopMetal1, which also reaches the top plates of CC.
+
+M2_p and M2_n share one n-well with an n+ ring tied to vdd. Each M2 drain comes
+down on a TopMetal1 column over its own half of the row next to the axis, turns
+across the axis below the ring on a Metal5 bar and lands on the opposite input
+trunk, so that in_n passes only over out_p and in_p only over out_n. CN_n sits
+beside the in_n column, its top plate on the column and its bottom plate on
+the out_p strap, and CN_p is its mirror image. The two crossing bars sit 2 µm
+apart in height, which is the only part of the wiring that is not mirrored.
+Magic leaves EXTBlock off the rppd, so the layout adds it over each body.
 
 The guard ring and the row dummies are invisible to the kit's rules and to
 extraction. The project's own check ``python -m codtank.checks.guardring``
@@ -80,6 +102,48 @@ through the drawn contacts, metals and vias. Rows are the M1 devices whose
 active areas overlap in y. The check does not look at the spacing of a dummy
 from the row or at its size, and a vss-labelled island counts as vss.
 
+Extraction and parasitic check
+------------------------------
+
+``make extract`` extracts the layout with Magic into ``build/extract/`` with the
+device cells flattened, so that the couplings between the devices' strips and
+the wiring are found. It writes an RC netlist and a C-only netlist. Magic's RC
+netlist counts every coupling once more as ground capacitance and drops the
+couplings of unlabelled nets, so capacitance is read from the C-only netlist,
+whose totals equal those of signoff's netlist. ``make parasitics`` holds the
+engine's layout model against it (doc/engine.rst). From the working tree of
+commit 46f27e6, per side (p and n agree within 0.07 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Own output or input
+     - Opposite output or input
+     - Other input or output
+     - vg1, vg1b, vss, vdd
+   * - in_p
+     - 97.9 fF
+     - 59.4 fF (out_p)
+     - 1.0 fF (out_n)
+     - 5.0 fF (in_n)
+     - 5.3, 13.1, 9.5, 3.6 fF
+   * - out_p
+     - 91.1 fF
+     - 59.4 fF (in_p)
+     - 1.0 fF (in_n)
+     - 0.5 fF (out_n)
+     - 11.7, 4.6, 11.6, 0.2 fF
+
+Of the 59.4 fF between each input and its own output, 54.8 fF are the
+generated devices' own strips (0.1305 fF/µm, from the m1_half cell extracted
+alone) and 4.6 fF the straps. On the previous layout with 760 µm of M1 a side
+the two parts were 99 and 22 to 23 fF. The series resistance from each input
+pin to the M1 sources, from Magic's RC network with every M1 terminal shorted,
+is about 0.25 Ω (0.24 Ω before the straps moved). Magic lumps via arrays, so
+the figure is an estimate.
+
 Benches
 -------
 
@@ -88,8 +152,8 @@ and choke of the locked corners. Bench-level parts stand in for what is not
 built:
 
 - vg1 comes from a diode-connected sg13_lv_nmos replica (10 µm, L = 0.15 µm)
-  fed by 16.60 µA, and vbp from an sg13_lv_pmos replica (10 µm, L = 0.26 µm)
-  fed by 60.90 µA, each through 10 kΩ and decoupled by 10 pF. These are the
+  fed by 32.98 µA, and vbp from an sg13_lv_pmos replica (10 µm, L = 0.26 µm)
+  fed by 29.7 µA, each through 10 kΩ and decoupled by 10 pF. These are the
   engine's reference current and 2.1 GHz leg current at tt. The replicas draw
   from their own supply, so idd_hi_ma is the current of the core alone.
 - vg1b and the bias end of vbp are fed through ideal voltage-controlled
@@ -97,11 +161,20 @@ built:
   voltages. At 0 they put vg1b at vss and vbp at vdd, which turns M1B and M2
   off and gives the common-gate reference until the block's own switches
   exist.
-- A 0.9862 pF capacitor from each tank pin to ground stands in for the fixed
-  capacitor and the banks, the engine's tank capacitance at the 2.1 GHz code at
-  tt.
-- The tank inductor is 3.6 nH and the input choke 12 nH, the engine's values,
+- A capacitor ctank from each tank pin to ground stands in for the fixed
+  capacitor and the banks. It takes the sixteen values of the engine's
+  2.1 GHz trim range, ctank_first + code·ctank_step (704.9 fF and 33.3 fF).
+- The tank inductor is 3.8 nH and the input choke 8.2 nH, the engine's values,
   both with the locked loss models. Every port is AC-coupled through 100 pF.
+
+Each bench first trims its tank by the plan's rule, at the corner it runs at.
+It runs a one-point .ac at 2.135 GHz for each of the sixteen codes, takes the
+code with the largest |v(out_p) − v(out_n)| (the lower of two codes that agree
+within 1 ppm), prints it as trim_21 with the capacitance as ctank_21_ff, and
+runs every measurement at that code. A search that finds no gain at any code
+ends the run in an ngspice error. The search costs sixteen operating points,
+about 30 s a bench on the extracted cell. The trim is not yet held from 27 °C
+and 1.2 V to the corner's temperature and supply (SR3).
 
 .. list-table::
    :header-rows: 1
@@ -111,29 +184,31 @@ built:
      - Figures
    * - op
      - .op
-     - idd_hi_ma, the current of the vdd source
+     - trim_21, ctank_21_ff; idd_hi_ma, the current of the vdd source
    * - sp
      - two-port .sp at in_p and in_n, 2.10 to 2.17 GHz in 5 MHz steps, then .ac
-     - s11_21_hi_db, the worst Sdd11; gain_21_hi_db, the least of
-       |v(out_p) − v(out_n)| over half the differential source EMF;
-       s11_zin_21_hi_db, the worst S11 from the differential input impedance of the
-       .ac run, printed as the second method; s11_21_hi_ctank_low_db and
-       s11_21_hi_ctank_high_db, the worst Sdd11 with the tank capacitor moved by
-       half a 40 fF trim step each way
+     - trim_21, ctank_21_ff; s11_21_hi_db, the worst Sdd11; gain_21_hi_db, the
+       least of |v(out_p) − v(out_n)| over half the differential source EMF;
+       s11_zin_21_hi_db, the worst S11 from the differential input impedance
+       of the .ac run, printed as the second method; s11_21_hi_ctank_low_db and
+       s11_21_hi_ctank_high_db, the worst Sdd11 with the tank capacitor moved
+       by half a trim step each way
    * - noise
      - .noise from one source through two noiseless 50 Ω resistors
        (noisy=0), 2.10 to 2.17 GHz in 5 MHz steps, in high gain and then with
-       feedback = 0
-     - nf_21_hi_db, the worst NF = 10·log10(1 + N_added/N_source) with the
-       source noise taken at 290 K; nf_cg_21_db, the worst NF of the
-       reference; nf_cg_minus_fb_21_db, the least difference of the two over
-       the band
+       feedback = 0 at the same code
+     - trim_21, ctank_21_ff; nf_21_hi_db, the worst NF =
+       10·log10(1 + N_added/N_source) with the source noise taken at 290 K;
+       nf_cg_21_db, the worst NF of the reference; nf_cg_minus_fb_21_db, the
+       least difference of the two over the band
 
-The noise deck reads both outputs in an .op first, because ngspice's .noise
-takes an output node that does not exist as ground and reports a figure.
+The noise deck runs its trim search first, which reads both outputs, because
+ngspice's .noise takes an output node that does not exist as ground and
+reports a figure.
 
-The measurement lines of the three decks are tested in ``tests/test_benches.py``
-against hand calculations, with the worst value at either band edge:
+The measurement lines and the trim search of the three decks are tested in
+``tests/test_benches.py`` against hand calculations, with the worst value at
+either band edge:
 
 - sp on resistive and reactive loads, and a missing port, which must end in
   ngspice's error that only one RF port is found;
@@ -142,19 +217,25 @@ against hand calculations, with the worst value at either band edge:
   noisy shunt, whose NF rises and falls over the band as
   F = 1 + |Zs|²/(Rsh·Rs) within 0.01 dB, with the shunt halved in the
   reference setting; and on a missing output and a garbled instance line,
-  which must fail.
+  which must fail;
+- the trim search of each bench on a resonator whose gain peaks at a known
+  code near the low end and near the high end, with the runner-up once above
+  and once below, an exact tie, a missing ctank_step and a load with no gain,
+  the last two of which must fail.
 
 Results
 -------
 
-Figures of the extracted ``lna_core`` (parasitics "rc") from ``.ci/run`` on a
-clean clone of commit 26d52e0. The ctank columns are the worst Sdd11 with the
-tank capacitor 20 fF low and 20 fF high.
+Figures of the extracted ``lna_core`` (parasitics "rc") from ``signoff run
+signoff/lna.toml`` in the ``.ci/run`` of commit 46f27e6 on a clean clone,
+each at the code its bench chose there. The ctank columns are the worst Sdd11
+half a trim step low and high.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - trim_21 (ctank)
      - s11_21_hi_db
      - s11_zin_21_hi_db
      - gain_21_hi_db
@@ -164,59 +245,55 @@ tank capacitor 20 fF low and 20 fF high.
      - ctank low
      - ctank high
    * - tt
-     - −11.66
-     - −11.51
-     - 18.46
-     - 5.09
-     - 2.18
-     - 0.85
-     - −12.27
-     - −11.15
+     - 7 (938 fF)
+     - −14.73
+     - −14.88
+     - 22.03
+     - 4.90
+     - 2.42
+     - 1.15
+     - −13.40
+     - −16.49
    * - ss_hot
-     - −12.32
-     - −12.19
-     - 17.70
-     - 4.82
-     - 2.59
-     - 1.05
-     - −12.85
-     - −11.88
+     - 6 (905 fF)
+     - −14.03
+     - −14.14
+     - 21.08
+     - 4.67
+     - 2.88
+     - 1.35
+     - −13.15
+     - −15.14
    * - ff_cold
-     - −10.84
-     - −10.69
-     - 19.21
-     - 5.20
-     - 1.76
-     - 0.66
-     - −11.48
-     - −10.33
+     - 7 (938 fF)
+     - −12.80
+     - −12.93
+     - 22.59
+     - 4.96
+     - 1.95
+     - 0.93
+     - −11.66
+     - −14.32
 
-The two S11 methods agree within 0.2 dB on the extracted cell. The Zin method
-assumes a purely differential excitation, and the layout is not exactly
-symmetric (the crossed drains use Metal4 on one side and Metal5 on the other),
-so a little signal converts to common mode.
+Every met row stays met with the tank trimmed. The worst Sdd11 sits at the
+lower band edge at every corner. Before this layout and design, the extracted
+core met s11_21_hi (−11.65 dB at tt) only because its fixed bench capacitor
+left the resonance 110 MHz below the band; with the capacitor lowered to centre
+it, the same core read −9.5 to −7.5 dB at tt and down to −6.2 dB at ff_cold.
 
-The worst Sdd11 and the least gain sit at 2.17 GHz in every corner, and Sdd11
-improves with 20 fF less tank capacitance, so the extracted tank resonates
-below the band centre. The bench's tank capacitor is the engine's value for
-the schematic, and extraction adds 584 fF of wiring capacitance over the whole
-cell, part of it at the outputs. At ff_cold the margin to the s11_21_hi row is
-0.84 dB, against 2.06 dB for the previous sizes (commit 16db99b), whose
-extracted tank resonated above the band centre. In the full block the trim code
-is chosen on the extracted tank (SR3), which this bench does not do yet.
-
-The extracted NF is 0.15 dB above the schematic's at tt (2.18 against 2.03 dB
-in the agreement table of doc/engine.rst), and the common-gate reference stays
-0.66 dB or more above the feedback design at every corner.
+The two S11 methods still differ by 0.11 to 0.15 dB, although the extracted
+capacitances of the two sides now agree within 0.07 fF.
 
 The crossings were run once outside CI on the same circuit, benches and layout
-(commit 26d52e0) with ``signoff run signoff/crossings.toml --only spec``. Every
-row holds at every crossing.
+with ``signoff run signoff/crossings.toml --only spec`` on the working tree of
+commit 46f27e6. Every row holds at every crossing, and the worst s11_21_hi of
+all eight corners is −12.80 dB at ff_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - trim_21
      - s11_21_hi_db
      - gain_21_hi_db
      - idd_hi_ma
@@ -225,73 +302,73 @@ row holds at every crossing.
      - ctank low
      - ctank high
    * - ss_cold (ss, −40 °C, 1.14 V, wcs)
-     - −10.92
-     - 18.20
-     - 4.33
-     - 1.86
-     - 0.75
-     - −11.37
-     - −10.54
-   * - ff_hot_low (ff, 85 °C, 1.14 V, bcs)
-     - −12.31
-     - 18.30
-     - 5.45
-     - 2.50
-     - 0.97
-     - −12.97
-     - −11.77
-   * - ff_hot_high (ff, 85 °C, 1.26 V, bcs)
-     - −12.31
-     - 18.75
-     - 5.78
-     - 2.45
-     - 0.93
-     - −13.09
-     - −11.68
-   * - ss_passives_low (ss, 27 °C, 1.2 V, bcs)
-     - −11.85
-     - 18.20
-     - 4.75
-     - 2.22
-     - 0.89
+     - 6
+     - −13.47
+     - 22.11
+     - 4.21
+     - 2.05
+     - 1.01
      - −12.46
-     - −11.35
+     - −14.80
+   * - ff_hot_low (ff, 85 °C, 1.14 V, bcs)
+     - 7
+     - −13.73
+     - 21.43
+     - 5.20
+     - 2.76
+     - 1.27
+     - −12.70
+     - −15.05
+   * - ff_hot_high (ff, 85 °C, 1.26 V, bcs)
+     - 7
+     - −13.32
+     - 21.65
+     - 5.50
+     - 2.71
+     - 1.24
+     - −12.28
+     - −14.67
+   * - ss_passives_low (ss, 27 °C, 1.2 V, bcs)
+     - 7
+     - −14.15
+     - 21.88
+     - 4.60
+     - 2.48
+     - 1.19
+     - −12.98
+     - −15.70
    * - ff_passives_high (ff, 27 °C, 1.2 V, wcs)
-     - −11.43
-     - 18.77
-     - 5.36
-     - 2.14
-     - 0.81
-     - −12.06
-     - −10.91
+     - 7
+     - −15.45
+     - 22.28
+     - 5.13
+     - 2.36
+     - 1.11
+     - −13.89
+     - −17.57
 
 Note that the bench bias is an ideal current into a replica, not the constant-gm
 reference of the full block. The supply current over the crossings is therefore
-not the one the plan budgets (the engine predicts 7.66 mA at ff_hot_high with
+not the one the plan budgets (the engine predicts 7.15 mA at ff_hot_high with
 its reference modelled), and the ff_hot_high figure does not close the second
 review's case SR2.
 
 Known limits
 ------------
 
+- The trim search is repeated in each of the three benches, and
+  ``tests/test_benches.py`` runs each copy.
+- The bench's tank capacitor is ideal and does not follow the MIM corner, so
+  the benches pick other codes than the engine with its Q = 30 bank at ss_hot
+  and ff_cold.
 - The vg1 and vg1b buses are Metal2 lines 1.35 µm wide along the row. Their
-  resistance is in series with the gates, which are differential virtual grounds
-  only at the bus midpoint. On the earlier hand-sized cell, widening them from
-  0.4 µm moved s11_21_hi at ff_cold from −15.14 to −15.67 dB. The row is now
-  about twice as long. Extraction as a whole adds 0.15 dB to the NF at tt, and
-  the share of the buses in it has not been separated.
-- The planted fault with the M2_p drain open is caught by LVS only. With that
-  drain left open in the schematic of the earlier hand-sized cell, gain_21_hi at
-  tt fell from 18.98 to 17.94 dB and s11_21_hi from −16.52 to −14.19 dB
-  (``signoff sim --schematic`` at tt, outside CI, on commit c7e52a8), which still
-  met every row. It has not been run again on the engine's sizes.
-- The series resistance from in_p to the M1 sources and the wiring capacitance at
-  each output have not been measured against the plan's targets (0.5 Ω and 150 fF).
-  signoff reports 584.3 fF of wiring capacitance for the whole cell (commit
-  26d52e0), against 543.1 fF for the 70-finger cell and 319.8 fF for the
-  hand-sized cell.
-- The bench currents, the tank capacitor, the tank inductor and the choke are
-  the engine's tt values for the 2.1 GHz band. A test holds the three benches
+  resistance is in series with the gates, which are differential virtual
+  grounds only at the bus midpoint.
+- The planted fault with the M2_p drain open is caught by LVS only. Its gain
+  loss was shown by ``signoff sim --schematic`` on the hand-sized cell of
+  commit c7e52a8 and has not been run again.
+- The bench currents, the tank inductor, the choke and the trim range are the
+  engine's tt values for the 2.1 GHz band. A test holds the three benches
   equal to ``build/design/lna.json`` within 0.5 %.
 - The common-gate reference of the noise bench is set by bench sources, not by
   the block's lg and att pins, which do not exist on lna_core.

@@ -120,9 +120,24 @@ the kit's subcircuit, divided by W where the name ends in ``_w``.
    * - cdb_w, csb_w
      - F/m
      - cdb + cjd, csb + cjs
-   * - cgs_w_wide, cgd_w_wide, cdb_w_wide, csb_w_wide
+   * - css_w, cdd_w
      - F/m
-     - the same four of the 20-finger instance
+     - css + cgsol + cjs, cdd + cgdol + cjd, the self capacitances of the
+       source and the drain with the other terminals held
+   * - cdg_w
+     - F/m
+     - cdg + cgdol
+   * - cds_w, csd_w
+     - F/m
+     - the intrinsic transcapacitances cds = −∂Qd/∂Vs and csd = −∂Qs/∂Vd,
+       signed (cds is negative in saturation)
+   * - the capacitances with ``_wide``
+     - F/m
+     - the same of the 20-finger instance
+   * - the capacitances with ``_drawn``
+     - F/m
+     - the same of one 5 µm finger written as Magic extracts it (half of each
+       shared diffusion, 0.95 µm² and 5.38 µm of perimeter, pre_layout=0)
    * - ft
      - Hz
      - gm/(2π·cgg), with the total cgg above
@@ -158,10 +173,15 @@ power of L, at equal VGS or at equal gm/ID. A gm/ID request is answered on the
 strong-inversion side of the gm/ID peak. A request outside the swept range raises
 ``TableRangeError`` with the quantity and the range, and nothing is extrapolated.
 
-``engine.capacitances`` interpolates the four capacitances in 1/ng between the
+``engine.capacitances`` interpolates the capacitances in 1/ng between the
 two instances. ``tests/test_tables.py`` holds the result against an ac run of a
 76-finger NMOS (beyond the wide instance) and a 4-finger PMOS (between the two)
-within 2 %. An odd count gives the source and the drain alike in the kit, so
+within 2 %, and the drawn capacitances against an op of a 42-finger NMOS row
+and a 4-finger PMOS row written finger by finger as the extraction writes
+them. pre_layout=0 trims the overlap, but the kit gives each instance its own
+gate fringe, so an extracted NMOS row has about 13 % more drain capacitance
+than the schematic device of the same width. The transcapacitances can change
+sign between two lengths, so they are interpolated linearly in log L there. An odd count gives the source and the drain alike in the kit, so
 there the interpolation is close but not exact, and the engine keeps its finger
 counts even.
 

@@ -2,7 +2,7 @@
 
 codtank takes the fully differential shunt positive-feedback common-gate LNA from its design equations to a laid-out, extracted and signed-off block on IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V). The circuit is the one of "A 0.13 μm CMOS Front-End, for DCS1800/UMTS/802.11b-g With Multiband Positive Feedback Low-Noise Amplifier" (Sections II and III.A).
 
-The first cell, `lna_core`, is built: the common-gate input devices M1A and M1B, the cross-coupled PMOS feedback devices M2 with their MIM coupling capacitors and rppd gate resistors. Its notes are in doc/lna_core.rst, and the design review in doc/design_review.rst. The gm/ID, fT and intrinsic-gain tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` and described in doc/tables.rst. The sizing engine reads them, solves the design over every corner and crossing, predicts its figures and writes build/design/lna.json (doc/engine.rst), and its sizes are annotated into xschem/lna_core.sch. A test holds the engine's gm1, NF and S11 against ngspice on that schematic at nine corner points. The bias generator, the banks and the full block are not built yet. signoff/pending lists every part and row that is still open.
+The first cell, `lna_core`, is built: the common-gate input devices M1A and M1B, the cross-coupled PMOS feedback devices M2 with their MIM coupling capacitors and rppd gate resistors, and the MIM capacitors that neutralise part of the M1 drain-to-source coupling. Its notes are in doc/lna_core.rst, and the design review in doc/design_review.rst. The gm/ID, fT and intrinsic-gain tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` and described in doc/tables.rst. The sizing engine reads them, solves the design over every corner and crossing, predicts its figures and writes build/design/lna.json (doc/engine.rst), and its sizes are annotated into xschem/lna_core.sch. A test holds the engine's gm1, NF and S11 against ngspice on that schematic at nine corner points. The bias generator, the banks and the full block are not built yet. signoff/pending lists every part and row that is still open.
 
 ## Use
 
@@ -10,15 +10,16 @@ On a new machine, from the project root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the Python environment, the device tables (ngspice), the design (engine), the netlists (xschem), the devices (Magic), the layout (klayout.db), runs the guard-ring and row-dummy rule check and `signoff run signoff/lna.toml` |
+| `make` | builds the Python environment, the device tables (ngspice), the design (engine), the netlists (xschem), the devices (Magic), the layout (klayout.db), runs the guard-ring and row-dummy rule check, extracts the layout with Magic and holds the layout model against it, and runs `signoff run signoff/lna.toml` |
 | `make test` | builds the Python environment, the device tables, the design and the netlists, and runs the tests (pytest) |
 
 Both need the tools of the machine image on PATH (ngspice 45, xschem, Magic, KLayout, signoff) and PDK_ROOT holding ihp-sg13g2. codtank and its Python packages (klayout, numpy, matplotlib, pytest) are installed from the project and PyPI into build/venv, which also gives the `codtank` command. CI runs .ci/run, which calls both on a clean clone with an empty HOME.
 
 Single steps:
 - `make tables` (`codtank tables --plot`, cached in build/gmid/) and `make figures`, which writes the tt plots into doc/figures/;
-- `make design` (`codtank design`), which prints the prediction table and the budget rows and writes build/design/lna.json, about a minute and a half on one core;
+- `make design` (`codtank design`), which prints the prediction table and the budget rows and writes build/design/lna.json, about 20 s on one core;
 - `make extract`, which extracts build/gds/lna_core.gds with Magic into build/extract/ in a few seconds: lna_core.spice with resistance and lna_core_c.spice with capacitance only. Capacitance must be summed from lna_core_c.spice, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets;
+- `make parasitics`, which holds the engine's layout model (the M1 drain-to-source coupling and the wiring) within 10 % of that extraction;
 - `make annotate` (`codtank annotate`), which writes the design's sizes into xschem/lna_core.sch. Run it and commit the schematic after every change of the design, because signoff's rebuilt check compares the committed schematic with the one annotated from the design just built.
 
 ## Sign-off
@@ -42,6 +43,7 @@ The crossings of the corners (slow and cold, fast and hot at low and high supply
 | codtank/layout/ | klayout.db placement and wiring of lna_core |
 | codtank/checks/guardring.py | the guard-ring and row-dummy rule check (KLayout Python) |
 | codtank/checks/extraction.py | reader of extracted netlists, parasitic capacitance summed by net pair |
+| codtank/checks/parasitics.py | the engine's layout model against the extraction (`make parasitics`) |
 | signoff/ | signoff configuration, the locked limits, the crossings variant and the pending list |
 | tests/ | pytest; tests/cases for own inputs, tests/faults for planted test bugs |
 | studies/ | short decks of the design-review cases, run outside CI |
