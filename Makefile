@@ -6,7 +6,7 @@ XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile 
 BENCHES := tb_op tb_sp tb_noise
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim
 
-.PHONY: all venv tables figures design annotate netlist devices layout guardring extract parasitics signoff test studies clean
+.PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff test studies clean FORCE
 
 all: tables design signoff
 
@@ -20,8 +20,12 @@ $(VENV)/.done: pyproject.toml
 venv: $(VENV)/.done
 
 # DEVICE TABLES
-tables: $(VENV)/.done
-	$(PYTHON) -m codtank tables --plot
+# The tables command checks its own cache against the kit and the table code every time,
+# and moves the stamp only when it built a table.
+build/gmid/stamp: FORCE $(VENV)/.done
+	$(PYTHON) -m codtank tables --plot --stamp $@
+
+tables: build/gmid/stamp
 
 figures: $(VENV)/.done
 	$(PYTHON) -m codtank tables --figures doc/figures
@@ -29,7 +33,7 @@ figures: $(VENV)/.done
 # DESIGN
 ENGINE := codtank/engine.py codtank/smallsignal.py codtank/bands.py signoff/lna.limits.toml signoff/crossings.toml
 
-build/design/lna.json: $(ENGINE) $(wildcard build/gmid/*/table.npz) | tables
+build/design/lna.json: $(ENGINE) build/gmid/stamp
 	$(PYTHON) -m codtank design --output $@
 
 design: build/design/lna.json
@@ -85,11 +89,14 @@ build/extract/lna_core.spice: magic/extract.tcl build/gds/lna_core.gds
 
 extract: build/extract/lna_core.spice
 
+symmetry: build/extract/lna_core.spice $(VENV)/.done
+	$(PYTHON) -m codtank.checks.symmetry build/extract/lna_core_c.spice --top lna_core
+
 parasitics: build/extract/lna_core.spice build/design/lna.json $(VENV)/.done
 	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --design build/design/lna.json --top lna_core
 
 # SIGN-OFF
-signoff: netlist layout guardring parasitics build/design/lna_core.sch
+signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch
 	signoff run signoff/lna.toml
 
 # TESTS

@@ -16,6 +16,12 @@ def run_tables(arguments):
     built = sum(1 for state, _ in results.values() if state == "built")
     print(f"tables: {len(results)} corners, {built} ngspice runs, {time.monotonic() - start:.1f} s in all")
 
+    # The stamp moves only when a table was built, so that make solves the design again
+    # after a change of the tables and not after a run that reused them all.
+    if arguments.stamp and (built or not arguments.stamp.is_file()):
+        arguments.stamp.parent.mkdir(parents=True, exist_ok=True)
+        arguments.stamp.touch()
+
     if arguments.plot or arguments.figures:
         for key in results:
             paths = list(tables.plot(tables.load(key, arguments.output), arguments.output / key))
@@ -48,6 +54,7 @@ def main(argv=None):
     command.add_argument("--force", action="store_true", help="rebuild cached tables")
     command.add_argument("--plot", action="store_true", help="write PNG plots beside each table")
     command.add_argument("--figures", type=pathlib.Path, help="also copy the tt plots into this folder")
+    command.add_argument("--stamp", type=pathlib.Path, help="touch this file when a table was built")
     command.set_defaults(run=run_tables)
 
     command = commands.add_parser("design", help="solve the LNA from the tables and write the design file")

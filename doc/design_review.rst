@@ -119,14 +119,17 @@ has a matching entry on the pending list.
      - Halving M1 raises the high-gain Zin by only about 1.6 times. With
        gm2 = 0.75 mS, s11_21_hi reads −12.0 dB and the fault passes.
      - serious
-     - The fault names s11_21_lo. With the loop open in low gain, the same
-       patch moves S11 from −19.5 to −8.5 dB.
-     - The test that holds the engine's faulted s11_21_lo above −10 dB with at
-       least 1 dB of margin fails, and stays as a listed miss. With M1 halved
-       the solved design predicts −13.4 dB at tt, because gm and gmb of the
-       remaining 190 µm of M1A still give about 74 Ω per side. The study deck
-       review_dr7 (tt, RL as an ideal resistor) gives −13.0 dB. The fault
-       entry itself waits for the low-gain mode (pending).
+     - The plan first named s11_21_lo for the fault. On the engine's designs
+       the case does not hold in high gain, and the fault has the one entry
+       m1_halved on s11_21_hi (ER5).
+     - The [[fault]] m1_halved, which draws all four M1 halves with 20
+       fingers in place of 42 and rebuilds the layout. The extracted core
+       then reads s11_21_hi of −9.95, −9.39 and −10.04 dB at tt, ss_hot and
+       ff_cold (against −14.73, −14.03 and −12.80 dB), so the row fails. On
+       the previous core (76 to 38 fingers) it read −8.9 to −8.0 dB. The
+       engine test that holds the faulted s11_21_lo above −9 dB stays as a
+       listed miss. The engine now predicts −9.35 dB there at tt, and the
+       study deck review_dr7 was run on the sizes of commit 26d52e0 only.
    * - DR8
      - The bench runs, samples and fault copies are independent, so two cores
        take four times as long as eight, not twice. The 25 minutes first
@@ -309,4 +312,29 @@ changed plan was reviewed in the same way. Its cases are kept below.
        46f27e6), the engine's prediction of it within 0.8 dB (doc/engine.rst),
        ``make parasitics``, which holds the layout model within 10 % of the
        extraction, and the crossings run of doc/lna_core.rst.
+   * - ER3
+     - The extracted ``lna_core`` of commit 1b27ed8 was not a mirror image.
+       in_n carried 8.5 fF more wiring than in_p and coupled 28.5 fF to vg1b
+       against 18.3 fF, because the vg1b bus ran over M1A_n but not over
+       M1A_p. Sdd11 and the Zin-based S11 of the same deck differed by
+       0.15 dB at every corner. A symmetry rule on totals alone would pass an
+       imbalance of the input-to-output coupling that reaches the input
+       multiplied by the stage gain.
+     - medium
+     - Both gate buses run pin to pin, every p/n pair of the wiring is
+       mirrored, and the pins of the inputs and of the shared nets sit
+       mirrored or on the axis. The own check ``make symmetry`` holds totals
+       within 2 fF or 2 %, couplings to the shared nets within 2 fF or 10 %
+       (the larger of each), and every coupling between two signal nets
+       within the smaller of 0.5 fF and 1 % of its mirror.
+     - ``make symmetry`` in CI, its tests (a 0.6 fF same-side imbalance with
+       every total inside 2 % fails), the [[fault]] vg1b_bus_one_sided, and
+       Sdd11 against the Zin-based S11 of the extracted sp bench, within
+       0.02 dB at the three corners (doc/lna_core.rst).
+   * - ER5
+     - A second M1-halved entry on s11_21_lo could not fail: the remaining
+       half of M1A keeps each side near 74 Ω in low gain.
+     - low
+     - The fault has one entry, on s11_21_hi.
+     - The [[fault]] m1_halved (DR7).
 

@@ -91,6 +91,12 @@ beside the in_n column, its top plate on the column and its bottom plate on
 the out_p strap, and CN_p is its mirror image. The two crossing bars sit 2 µm
 apart in height, which is the only part of the wiring that is not mirrored.
 Magic leaves EXTBlock off the rppd, so the layout adds it over each body.
+The pins of the inputs sit at the outer ends of their trunks, mirrored, and
+the pins of vg1, vg1b, vbp, vdd and vss on the axis, because a bench part on a
+shared net that sits off the axis loads one side through more metal than the
+other. Where the M1 row is too short for the two coupling capacitors and
+their resistors side by side, the capacitors and the output risers move out
+past the ends of the row.
 
 The guard ring and the row dummies are invisible to the kit's rules and to
 extraction. The project's own check ``python -m codtank.checks.guardring``
@@ -143,6 +149,34 @@ the two parts were 99 and 22 to 23 fF. The series resistance from each input
 pin to the M1 sources, from Magic's RC network with every M1 terminal shorted,
 is about 0.25 Ω (0.24 Ω before the straps moved). Magic lumps via arrays, so
 the figure is an estimate.
+
+The two sides are held equal by the own check ``make symmetry``
+(``codtank/checks/symmetry.py``) on the same C netlist. It finds the unlabelled
+M2 gate nets through the PMOS devices on the inputs and compares 24 mirrored
+items:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Items
+     - Tolerance
+     - Worst on the drawn layout
+   * - total of in, out and the M2 gate, p against n
+     - 2 fF or 2 % of the larger side, whichever is larger
+     - 0.03 fF (in)
+   * - coupling of in, out and the M2 gate to vg1, vg1b, vbp, vdd and vss
+     - 2 fF or 10 %, whichever is larger
+     - 0.065 fF (in to vss)
+   * - coupling between two signal nets against its mirror (same-side and
+       cross-side out to in, M2 gate to in and out)
+     - 0.5 fF or 1 %, whichever is smaller
+     - 0.005 fF of 0.99 fF (cross-side out to in)
+
+The tolerance between signal nets is the tight one, because such a coupling
+reaches the input multiplied by the stage gain. The two crossing bars of the
+M2 drains, which sit 2 µm apart in height, are the cause of the small
+remaining differences. A net without capacitance, a missing M2 gate net, a
+missing file or a garbled line fails the check.
 
 Benches
 -------
@@ -227,7 +261,7 @@ Results
 -------
 
 Figures of the extracted ``lna_core`` (parasitics "rc") from ``signoff run
-signoff/lna.toml`` in the ``.ci/run`` of commit 46f27e6 on a clean clone,
+signoff/lna.toml`` in the ``.ci/run`` of commit COMMIT16 on a clean clone,
 each at the code its bench chose there. The ctank columns are the worst Sdd11
 half a trim step low and high.
 
@@ -247,33 +281,33 @@ half a trim step low and high.
    * - tt
      - 7 (938 fF)
      - −14.73
-     - −14.88
+     - −14.72
      - 22.03
      - 4.90
      - 2.42
-     - 1.15
-     - −13.40
+     - 1.14
+     - −13.39
      - −16.49
    * - ss_hot
      - 6 (905 fF)
-     - −14.03
-     - −14.14
+     - −14.02
+     - −14.02
      - 21.08
      - 4.67
      - 2.88
-     - 1.35
-     - −13.15
+     - 1.34
+     - −13.14
      - −15.14
    * - ff_cold
      - 7 (938 fF)
-     - −12.80
-     - −12.93
+     - −12.79
+     - −12.79
      - 22.59
      - 4.96
      - 1.95
      - 0.93
      - −11.66
-     - −14.32
+     - −14.31
 
 Every met row stays met with the tank trimmed. The worst Sdd11 sits at the
 lower band edge at every corner. Before this layout and design, the extracted
@@ -281,8 +315,12 @@ core met s11_21_hi (−11.65 dB at tt) only because its fixed bench capacitor
 left the resonance 110 MHz below the band; with the capacitor lowered to centre
 it, the same core read −9.5 to −7.5 dB at tt and down to −6.2 dB at ff_cold.
 
-The two S11 methods still differ by 0.11 to 0.15 dB, although the extracted
-capacitances of the two sides now agree within 0.07 fF.
+The two S11 methods agree within 0.002 dB at every corner. With the wiring
+mirrored but the input pins both at the left ends of their trunks and the
+shared pins at one end of their buses (commit 46f27e6), they still differed by
+0.11 to 0.15 dB. With every resistor of the extraction shorted the two agreed
+within 0.0001 dB, so the difference came from the unequal metal between the
+pins and the devices, which the capacitance check cannot see.
 
 The crossings were run once outside CI on the same circuit, benches and layout
 with ``signoff run signoff/crossings.toml --only spec`` on the working tree of
@@ -352,6 +390,40 @@ reference of the full block. The supply current over the crossings is therefore
 not the one the plan budgets (the engine predicts 7.15 mA at ff_hot_high with
 its reference modelled), and the ff_hot_high figure does not close the second
 review's case SR2.
+
+Planted faults
+--------------
+
+Each is a patch whose first lines say that it is a deliberate test bug, and a
+[[fault]] entry of ``signoff/lna.toml`` that must fail as planned.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - guard_ring_removed
+     - the guard ring is not drawn
+     - ``make guardring``
+   * - dummy_removed
+     - the right row dummy is not drawn
+     - ``make guardring``
+   * - feedback_drain_open
+     - the M2_p drain column is cut from its drain
+     - lvs
+   * - m2_width_doubled
+     - both M2 at twice their width in the schematic
+     - s11_21_hi
+   * - m1_halved
+     - all four M1 halves at 20 fingers in place of 42 in the schematic
+     - s11_21_hi (−9.95 dB at tt, −9.39 dB at ss_hot)
+   * - vg1b_bus_one_sided
+     - the vg1b bus starts at M1B_p, as in the first layout
+     - ``make symmetry`` (in to vg1b 8.8 against 13.1 fF)
+   * - coupling_model_halved
+     - the engine takes half the extracted strip coupling
+     - ``make parasitics``
 
 Known limits
 ------------

@@ -190,6 +190,15 @@ codtank's version, the table code, the deck, the kit's .spiceinit,
 cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and the PSP OSDI
 files. ``codtank tables --force`` rebuilds every table.
 
+``make tables`` runs the command every time and passes it ``--stamp
+build/gmid/stamp``, which it touches only when it built a table. The design
+file depends on the stamp, so one ``make design`` solves again after any
+change of the tables' inputs, and a run that reused every table leaves the
+design alone. Before the stamp, the design depended on the table files
+themselves, whose times make read before the tables recipe rewrote them, so a
+change of ``codtank/tables.py`` rebuilt the tables but left a stale design.
+``tests/test_makefile.py`` holds both, with a stand-in for the venv's python.
+
 Accuracy
 --------
 

@@ -196,9 +196,10 @@ def build(device_dir, output):
     pin_right = ring_inner.right + 3.0
     # Both buses run from pin to pin, so that the two halves see the same gate metal.
     canvas.box("Metal2", pin_left, vg1_y[0], pin_right, vg1_y[1])
-    canvas.label("Metal2", "vg1", pin_left, vg1_y[0], pin_left + 0.6, vg1_y[1])
+    # Pins of the shared nets sit on the axis, so that the bench's parts on them load both sides alike.
+    canvas.label("Metal2", "vg1", centre_x - 0.3, vg1_y[0], centre_x + 0.3, vg1_y[1])
     canvas.box("Metal2", pin_left, vg1b_y[0], pin_right, vg1b_y[1])
-    canvas.label("Metal2", "vg1b", pin_right - 0.6, vg1b_y[0], pin_right, vg1b_y[1])
+    canvas.label("Metal2", "vg1b", centre_x - 0.3, vg1b_y[0], centre_x + 0.3, vg1b_y[1])
 
     # dummies tied to the ring
     for mos in dummies:
@@ -207,7 +208,7 @@ def build(device_dir, output):
     # GUARD RING
     substrate_ring(canvas, ring_inner)
     vss_y = ring_inner.bottom - 0.3
-    canvas.label("Metal1", "vss", ring_inner.left + 1.0, vss_y - 0.15, ring_inner.left + 2.0, vss_y + 0.15)
+    canvas.label("Metal1", "vss", centre_x - 0.5, vss_y - 0.15, centre_x + 0.5, vss_y + 0.15)
 
     # RF TRUNKS
     trunk_bottom = ring_inner.bottom - 6.0
@@ -219,7 +220,8 @@ def build(device_dir, output):
         canvas.box("Metal3", left, trunk_bottom, right, strap_box.top)
         canvas.box("Metal4", left, trunk_bottom, right, ring_inner.bottom - 1.5)
         canvas.cuts("Via3", left, trunk_bottom, right, ring_inner.bottom - 1.5)
-        canvas.label("Metal4", name, left, trunk_bottom, left + 2.0, trunk_bottom + 1.0)
+        outer = left if name == "in_p" else right - 2.0
+        canvas.label("Metal4", name, outer, trunk_bottom, outer + 2.0, trunk_bottom + 1.0)
         input_trunks[name] = db.DBox(left, trunk_bottom, right, ring_inner.bottom - 1.5)
     output_trunks = {}
     for strap_box, name in ((out_p, "out_p"), (out_n, "out_n")):
@@ -256,7 +258,7 @@ def build(device_dir, output):
     well_inner = db.DBox(feedback["M2_p"].left - RING_CLEARANCE - 0.3, pmos_y - 4.0,
                          feedback["M2_n"].right + RING_CLEARANCE + 0.3, pmos_y + 4.0)
     well_ring(canvas, well_inner)
-    canvas.label("Metal1", "vdd", well_inner.left + 1.0, well_inner.top + 0.15, well_inner.left + 2.0, well_inner.top + 0.45)
+    canvas.label("Metal1", "vdd", centre_x - 0.5, well_inner.top + 0.15, centre_x + 0.5, well_inner.top + 0.45)
 
     # sources to the well ring on Metal2
     source = strap(canvas, [feedback["M2_p"], feedback["M2_n"]], lambda mos: mos.sources, (-STRAP_OUTER, -STRAP_INNER))
@@ -296,6 +298,10 @@ def build(device_dir, output):
     res_box = res.dbbox()
     cap_y = well_inner.top + 3.0 + cap_box.height() / 2
     cap_x = out_p.left + 8.0 + cap_box.width() / 2
+    # A short M1 row would bring the two resistors together at the axis, so the
+    # capacitors and the output risers move out past the ends of the row.
+    shift = max(0.0, cap_x + cap_box.width() / 2 + 3.0 + max(res_box.width() / 2, 0.6) + 2.0 - centre_x)
+    cap_x -= shift
     res_x = cap_x + cap_box.width() / 2 + 3.0
     # heads sit just beyond the salicide block, whose length is the resistor body
     body = res.dbbox_per_layer(layout.layer(28, 0)).height() / 2
@@ -335,7 +341,12 @@ def build(device_dir, output):
         # output: trunk riser, stack to TopMetal1 and over to the top plate
         strap_box = out_p if sign > 0 else out_n
         riser = (strap_box.left + 0.5, strap_box.left + 6.5) if sign > 0 else (strap_box.right - 6.5, strap_box.right - 0.5)
+        riser = (riser[0] - sign * shift, riser[1] - sign * shift)
         canvas.box("Metal4", riser[0], trunk_top - 1.0, riser[1], cap_y + 3.0)
+        if shift:
+            # bridge from the moved riser back to the trunk
+            inner = strap_box.left + 6.5 if sign > 0 else strap_box.right - 6.5
+            canvas.box("Metal4", min(riser[0], inner), trunk_top - 1.0, max(riser[1], inner), trunk_top)
         canvas.stack("Metal4", "TopMetal1", riser[0], cap_y - 3.0, riser[1], cap_y + 3.0)
         canvas.box("TopMetal1", min(riser[0], cx), cap_y - 3.0, max(riser[1], cx), cap_y + 3.0)
         pin_top = head_y + 6.0

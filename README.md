@@ -10,15 +10,16 @@ On a new machine, from the project root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the Python environment, the device tables (ngspice), the design (engine), the netlists (xschem), the devices (Magic), the layout (klayout.db), runs the guard-ring and row-dummy rule check, extracts the layout with Magic and holds the layout model against it, and runs `signoff run signoff/lna.toml` |
+| `make` | builds the Python environment, the device tables (ngspice), the design (engine), the netlists (xschem), the devices (Magic), the layout (klayout.db), runs the guard-ring and row-dummy rule check, extracts the layout with Magic, holds its two sides equal and the layout model against it, and runs `signoff run signoff/lna.toml` |
 | `make test` | builds the Python environment, the device tables, the design and the netlists, and runs the tests (pytest) |
 
 Both need the tools of the machine image on PATH (ngspice 45, xschem, Magic, KLayout, signoff) and PDK_ROOT holding ihp-sg13g2. codtank and its Python packages (klayout, numpy, matplotlib, pytest) are installed from the project and PyPI into build/venv, which also gives the `codtank` command. CI runs .ci/run, which calls both on a clean clone with an empty HOME.
 
 Single steps:
-- `make tables` (`codtank tables --plot`, cached in build/gmid/) and `make figures`, which writes the tt plots into doc/figures/;
+- `make tables` (`codtank tables --plot`, cached in build/gmid/, with build/gmid/stamp moved only when a table is built, so that `make design` solves again after any change of the tables and not otherwise) and `make figures`, which writes the tt plots into doc/figures/;
 - `make design` (`codtank design`), which prints the prediction table and the budget rows and writes build/design/lna.json, about 20 s on one core;
 - `make extract`, which extracts build/gds/lna_core.gds with Magic into build/extract/ in a few seconds: lna_core.spice with resistance and lna_core_c.spice with capacitance only. Capacitance must be summed from lna_core_c.spice, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets;
+- `make symmetry`, which holds the p and n sides of that extraction equal in wiring and in every coupling between the signal nets;
 - `make parasitics`, which holds the engine's layout model (the M1 drain-to-source coupling and the wiring) within 10 % of that extraction;
 - `make annotate` (`codtank annotate`), which writes the design's sizes into xschem/lna_core.sch. Run it and commit the schematic after every change of the design, because signoff's rebuilt check compares the committed schematic with the one annotated from the design just built.
 
@@ -43,6 +44,7 @@ The crossings of the corners (slow and cold, fast and hot at low and high supply
 | codtank/layout/ | klayout.db placement and wiring of lna_core |
 | codtank/checks/guardring.py | the guard-ring and row-dummy rule check (KLayout Python) |
 | codtank/checks/extraction.py | reader of extracted netlists, parasitic capacitance summed by net pair |
+| codtank/checks/symmetry.py | the p/n symmetry check of the extraction (`make symmetry`) |
 | codtank/checks/parasitics.py | the engine's layout model against the extraction (`make parasitics`) |
 | signoff/ | signoff configuration, the locked limits, the crossings variant and the pending list |
 | tests/ | pytest; tests/cases for own inputs, tests/faults for planted test bugs |
