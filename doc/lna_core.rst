@@ -261,7 +261,7 @@ Results
 -------
 
 Figures of the extracted ``lna_core`` (parasitics "rc") from ``signoff run
-signoff/lna.toml`` in the ``.ci/run`` of commit COMMIT16 on a clean clone,
+signoff/lna.toml`` in the ``.ci/run`` of commit 0ac41ba on a clean clone,
 each at the code its bench chose there. The ctank columns are the worst Sdd11
 half a trim step low and high.
 
