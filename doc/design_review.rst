@@ -273,8 +273,8 @@ has a matching entry on the pending list.
        has 8.4 GΩ of channel resistance, against 31.5 Ω with its channel at
        ground. The case holds. Not built yet.
 
-The plan changed after the engine's ``lna_core`` was extracted, and the
-changed plan was reviewed in the same way. Its cases are kept below.
+The plan changed after the engine's ``lna_core`` was extracted. The cases
+found on the changed plan are kept below.
 
 .. list-table:: Cases of the review of the changed plan
    :header-rows: 1

@@ -3,6 +3,7 @@ import json
 import math
 import sys
 
+from codtank import checks
 from codtank.checks import extraction
 
 TOLERANCE = 0.10  # the engine's layout model against the extraction
@@ -89,11 +90,7 @@ def main(argv=None):
     parser.add_argument("--design", default="build/design/lna.json")
     parser.add_argument("--top", default="lna_core")
     args = parser.parse_args(argv)
-    ok, message, lines = check(args.netlist, args.design, args.top)
-    for line in lines:
-        print(line)
-    print(message)
-    return 0 if ok else 1
+    return checks.report(check(args.netlist, args.design, args.top))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ import argparse
 import itertools
 import sys
 
+from codtank import checks
 from codtank.checks import extraction
 
 SIGNALS = ("in_p", "in_n", "out_p", "out_n", "gate_p", "gate_n")
@@ -97,11 +98,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="C netlist of the extraction (build/extract/lna_core_c.spice)")
     parser.add_argument("--top", default="lna_core")
     args = parser.parse_args(argv)
-    ok, message, lines = check(args.netlist, args.top)
-    for line in lines:
-        print(line)
-    print(message)
-    return 0 if ok else 1
+    return checks.report(check(args.netlist, args.top))
 
 
 if __name__ == "__main__":
