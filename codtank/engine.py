@@ -681,7 +681,7 @@ def _match_band(design, band):
 
 def _match(design, target=LOOP_TARGET):
     """gm1 (through the reference current) and gm2 of every band for a match at every band centre at
-    tt, with gm1 chosen so that the three loop gains straddle LOOP_TARGET."""
+    tt, with gm1 chosen so that the three loop gains average the target."""
     nmos = design.corners.nmos["tt"]
     vdd = design.corners.corners["tt"].vdd
 
