@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-BENCHES := tb_op tb_sp tb_noise
+BENCHES := tb_op tb_sp tb_noise tb_stab tb_startup tb_iip3 tb_iip2
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim
 
 .PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff test studies clean FORCE

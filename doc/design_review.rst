@@ -96,9 +96,11 @@ has a matching entry on the pending list.
      - The tones sit on a 10 MHz grid (1.84, 2.14 and 2.44 GHz, each with a
        second tone 10 MHz above). The post-processing refuses a record in
        which any tone or product is not a whole number of cycles.
-     - A post-processing test on a synthetic record with a known cubic term,
-       and a test that an off-grid record is refused. Not built yet
-       (pending).
+     - ``tests/test_twotone.py``: the post-processing on a synthetic record
+       with a known cubic term (within 0.1 dB), and records off the grid, a
+       sample short or unevenly sampled, which are refused. The tones sit on a
+       20 MHz grid (2.14 and 2.16 GHz at 2.1 GHz), which halves the window. The
+       2.4 GHz setting waits for the band bank (pending).
    * - DR6
      - On the plan's numbers tt draws 7.18 mA and the fast corner 8.18 mA.
        The constant-gm reference holds gm1 against temperature, so the current
@@ -168,7 +170,9 @@ has a matching entry on the pending list.
      - The engine reports the closed form beside the two-tone figures, and no
        budget rests on it. The IIP3 budget comes from two-tone runs in every
        band and corner.
-     - iip3_18_hi, iip3_21_hi and iip3_24_hi at every corner. Not built yet
+     - iip3_21_hi on the extracted ``lna_core``: −4.39, −2.67 and −6.73 dBm
+       at tt, ss_hot and ff_cold, where eq. 8 gives −8.7, −13.0 and −3.2 dBm
+       (doc/benches.rst). iip3_18_hi and iip3_24_hi wait for the band bank
        (pending).
    * - DR12
      - The rppd corners move gm1 by −9 % and +11 % through the constant-gm
@@ -190,7 +194,10 @@ has a matching entry on the pending list.
        first taken.
      - minor
      - The stab bench covers every band and trim code with the input open.
-     - The stable row (growth_db) at every corner. Not built yet (pending).
+     - The stable row (growth_db) at every corner. On ``lna_core`` the kick
+       runs at codes 0 and 15 of the 2.1 GHz band (−76.8, −81.5 and −68.5 dB
+       at tt, ss_hot and ff_cold). Every band and trim code waits for the
+       banks (pending).
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -215,7 +222,9 @@ has a matching entry on the pending list.
      - Every bank bottom plate gets a DC path to vss through a high-value
        rppd or a small NMOS.
      - The startup bench, which also checks the tank resonance after the
-       supply ramp and after a band change. Not built yet (pending).
+       supply ramp and after a band change. On ``lna_core`` the ramp alone
+       runs (startup_ratio 1.000 at every corner); the banks and the band
+       change are not built yet (pending).
      - Shown by the study deck review_sr1 (tt, two 29.4 µm MIMs from the
        tank pins to floating plates joined by a 40 µm switch, vdd and band
        ramped in 1 µs): 2 µs after the start the plate sits at 1.19 V and the

@@ -236,6 +236,9 @@ and 1.2 V to the corner's temperature and supply (SR3).
        nf_cg_21_db, the worst NF of the reference; nf_cg_minus_fb_21_db, the
        least difference of the two over the band
 
+The iip3, iip2, stab and startup benches hold the same parts and are
+described in doc/benches.rst.
+
 The noise deck runs its trim search first, which reads both outputs, because
 ngspice's .noise takes an output node that does not exist as ground and
 reports a figure.
