@@ -164,7 +164,7 @@ on it:
   time (run 4).
 
 The runs below are on the extracted ``lna_core`` at tt, from the working tree
-of this note. Runs 1 and 2 are ``signoff sim signoff/lna.toml iip3 --corner tt
+that became commit 614682e. Runs 1 and 2 are ``signoff sim signoff/lna.toml iip3 --corner tt
 --at tran_step=1e-11,5e-12`` and ``signoff sim signoff/lna.toml iip2 --corner
 tt --samples 2 --at tran_step=5e-12``. The others are ngspice on a copy of run
 1's folder (run.sp and cells.spice), with the ``.option`` line of run.sp
@@ -314,8 +314,10 @@ Results
 ~~~~~~~
 
 Figures of the extracted ``lna_core`` (parasitics "rc") from ``signoff run
-signoff/lna.toml --only spec -j 4`` on the working tree of this note. Each
-corner ran at the code that its trim search chose.
+signoff/lna.toml --only spec -j 4`` on the working tree that became commit
+614682e. The ``.ci/run`` of that commit on a clean clone gave the same
+figures, IIP2 samples included. Each corner ran at the code that its trim
+search chose.
 
 .. list-table::
    :header-rows: 1
@@ -355,9 +357,9 @@ the 45 dBm of the stretch row. Without mismatch the deck reads 89.8 dBm (the
 group "none" below), a ceiling that the extracted cell's own asymmetry sets.
 
 A sample took 25 to 38 s, the 40 samples 312 s and the whole spec group 430 s
-on four cores, together with the stab and startup benches. The samples are
-about 70 % of the group's simulation time, so the group should take about four
-minutes on eight cores.
+on four cores, together with the stab and startup benches. In the ``.ci/run``
+of commit 614682e on eight cores the spec group took 246 s, the faults 98 s
+and the whole ``signoff run`` 343 s.
 
 Mismatch and IIP2
 ~~~~~~~~~~~~~~~~~
@@ -699,7 +701,8 @@ Results
 From ``signoff sim signoff/lna.toml stab startup --corner
 tt,ss_hot,ff_cold -j 3 --out build/signoff/stab_final`` on the working tree
 over commit e1f0f8b, on the extracted ``lna_core`` (parasitics "rc"). The
-spec run named under Step and solver gave the same figures.
+spec run named under Step and solver and the ``.ci/run`` of commit 614682e on
+a clean clone gave the same figures.
 
 .. list-table::
    :header-rows: 1
