@@ -361,6 +361,41 @@ on four cores, together with the stab and startup benches. In the ``.ci/run``
 of commit 614682e on eight cores the spec group took 246 s, the faults 98 s
 and the whole ``signoff run`` 343 s.
 
+The crossings of signoff/crossings.toml ran once outside CI with ``signoff
+run signoff/crossings.toml --only spec`` on commit 4078670. Every row of the
+four benches holds at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - iip3_21_hi_dbm
+     - growth_db
+     - startup_ratio
+   * - ss_cold
+     - −6.33
+     - −70.4
+     - 1.000
+   * - ff_hot_low
+     - −3.06
+     - −80.4
+     - 1.000
+   * - ff_hot_high
+     - −3.52
+     - −80.1
+     - 1.000
+   * - ss_passives_low
+     - −3.94
+     - −77.9
+     - 1.000
+   * - ff_passives_high
+     - −5.16
+     - −75.4
+     - 1.000
+
+The worst IIP3 of all eight corners stays −6.73 dBm at ff_cold. The IIP2
+samples run at tt only and repeat the figures above.
+
 Mismatch and IIP2
 ~~~~~~~~~~~~~~~~~
 
