@@ -26,3 +26,12 @@ def run_deck(text, folder, timeout=300):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def run_fails(text, folder, figure, timeout=300):
+    """Output of a run that must end in an ngspice error without printing the figure."""
+    result = simulate(text, folder, timeout)
+    output = result.stdout + result.stderr
+    assert re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output[-2000:]
+    assert not re.search(rf"^{figure}\s*=", output, re.MULTILINE), output[-2000:]
+    return output

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 
-from ngspice_deck import run_deck as run, simulate  # noqa: E402
+from ngspice_deck import run_deck as run, run_fails, simulate  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist"
 BAND = [2.10e9 + 5e6 * step for step in range(15)]
@@ -331,6 +331,4 @@ def test_trim_without_step_fails(tmp_path, bench):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_trim_without_any_gain_fails(tmp_path, bench):
     dead = tank_load(5.2).replace("10m", "0")
-    result = simulate(trim_deck(bench, dead), tmp_path)
-    assert "trim_search_found_no_gain" in result.stdout + result.stderr
-    assert re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE)
+    assert "trim_search_found_no_gain" in run_fails(trim_deck(bench, dead), tmp_path, "ctank_21_ff")

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 
-from ngspice_deck import run_deck as run, simulate  # noqa: E402
+from ngspice_deck import run_deck as run, run_fails, simulate  # noqa: E402
 from test_benches import NETLIST, FIRST, STEP, bench_lines, bench_param, control_block, trim  # noqa: E402
 
 KICK = {"ikick": 0.5e-3, "tkick": 1e-9, "rise": 10e-12, "width": 80e-12}
@@ -104,20 +104,12 @@ def test_growing_ring_reads_positive(tmp_path):
 
 # RUNS THAT CANNOT MEASURE
 def test_load_without_ring_fails(tmp_path):
-    result = simulate(stab_deck("RP out_p vdd 1k\nRN out_n 0 1k"), tmp_path)
-    output = result.stdout + result.stderr
-    assert "kick_left_no_ring" in output
-    assert re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE)
-    assert not re.search(r"^growth_db\s*=", output, re.MULTILINE)
+    assert "kick_left_no_ring" in run_fails(stab_deck("RP out_p vdd 1k\nRN out_n 0 1k"), tmp_path, "growth_db")
 
 
 def test_missing_ring_step_fails(tmp_path):
     deck = stab_deck(resonator(1e8, 3e8)).replace(" ring_step=5p", "")
-    result = simulate(deck, tmp_path)
-    output = result.stdout + result.stderr
-    assert "ring_step" in output
-    assert re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE)
-    assert not re.search(r"^growth_db\s*=", output, re.MULTILINE)
+    assert "ring_step" in run_fails(deck, tmp_path, "growth_db")
 
 
 # SUPPLY CURRENT AFTER THE RAMP
@@ -152,16 +144,9 @@ def test_inductor_lagging_reads_low(tmp_path):
 
 
 def test_supply_without_current_fails(tmp_path):
-    result = simulate(startup_deck("C1 vdd 0 1p"), tmp_path)
-    output = result.stdout + result.stderr
-    assert "supply_draws_no_current" in output
-    assert re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE)
-    assert not re.search(r"^startup_ratio\s*=", output, re.MULTILINE)
+    assert "supply_draws_no_current" in run_fails(startup_deck("C1 vdd 0 1p"), tmp_path, "startup_ratio")
 
 
 def test_missing_supply_source_fails(tmp_path):
     deck = startup_deck("R1 vdd 0 1k").replace(bench_lines("tb_startup", ["Vdd"]) + "\n", "Vx vdd 0 1.2\n")
-    result = simulate(deck, tmp_path)
-    output = result.stdout + result.stderr
-    assert re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE)
-    assert not re.search(r"^startup_ratio\s*=", output, re.MULTILINE)
+    run_fails(deck, tmp_path, "startup_ratio")

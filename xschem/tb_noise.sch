@@ -42,9 +42,11 @@ while code < 16
   end
   let const.code = const.code + 1
 end
-* No code with a gain leaves the search without a result, so the missing vector ends the run in an error.
+* No code with a gain leaves the search without a result, so the missing vector ends the run in an error
+* and quit stops it before any figure is printed.
 if const.best_code < 0
   let trim_21 = trim_search_found_no_gain
+  quit 1
 end
 let trim_21 = const.best_code
 let ctank_21_ff = (ctank_first + trim_21*ctank_step)*1e15
