@@ -206,7 +206,8 @@ It runs a one-point .ac at 2.135 GHz for each of the sixteen codes, takes the
 code with the largest |v(out_p) − v(out_n)| (the lower of two codes that agree
 within 1 ppm), prints it as trim_21 with the capacitance as ctank_21_ff, and
 runs every measurement at that code. A search that finds no gain at any code
-ends the run in an ngspice error before any figure is printed. The search costs sixteen operating points,
+ends the run in an ngspice error before any figure is printed. The search
+costs sixteen operating points,
 about 30 s a bench on the extracted cell. The trim is not yet held from 27 °C
 and 1.2 V to the corner's temperature and supply (SR3).
 
