@@ -207,8 +207,7 @@ code with the largest |v(out_p) − v(out_n)| (the lower of two codes that agree
 within 1 ppm), prints it as trim_21 with the capacitance as ctank_21_ff, and
 runs every measurement at that code. A search that finds no gain at any code
 ends the run in an ngspice error before any figure is printed. The search
-costs sixteen operating points,
-about 30 s a bench on the extracted cell. The trim is not yet held from 27 °C
+costs sixteen operating points, about 30 s a bench on the extracted cell. The trim is not yet held from 27 °C
 and 1.2 V to the corner's temperature and supply (SR3).
 
 .. list-table::
