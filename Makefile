@@ -4,9 +4,11 @@ PYTHON := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 BENCHES := tb_op tb_sp tb_noise tb_stab tb_startup tb_iip3 tb_iip2
+LNA_BENCHES := sp op noise
+LNA_CORNERS := tt ss_hot ff_cold
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim
 
-.PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff test studies clean FORCE
+.PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff lna-benches test studies clean FORCE
 
 all: tables design signoff
 
@@ -31,7 +33,7 @@ figures: $(VENV)/.done
 	$(PYTHON) -m codtank tables --figures doc/figures
 
 # DESIGN
-ENGINE := codtank/engine.py codtank/smallsignal.py codtank/bands.py signoff/lna.limits.toml signoff/crossings.toml
+ENGINE := $(wildcard codtank/engine/*.py) codtank/kit.py codtank/smallsignal.py codtank/bands.py signoff/lna.limits.toml signoff/crossings.toml
 
 build/design/lna.json: $(ENGINE) build/gmid/stamp
 	$(PYTHON) -m codtank design --output $@
@@ -42,8 +44,12 @@ design: build/design/lna.json
 build/design/lna_core.sch: build/design/lna.json xschem/lna_core.sch codtank/schematic.py
 	$(PYTHON) -m codtank annotate --design $< --cell lna_core --schematic xschem/lna_core.sch --output $@
 
+build/design/lna.sch: build/design/lna.json xschem/lna.sch codtank/schematic.py
+	$(PYTHON) -m codtank annotate --design $< --cell lna --schematic xschem/lna.sch --output $@
+
 annotate: build/design/lna.json
 	$(PYTHON) -m codtank annotate --design $< --cell lna_core
+	$(PYTHON) -m codtank annotate --design $< --cell lna
 
 # NETLISTS
 build/xhome/.xschem:
@@ -59,7 +65,20 @@ build/netlist/tb_%.spice: xschem/tb_%.sch xschem/lna_core.sym xschem/xschemrc | 
 	$(XSCHEM) -o build/netlist -N tb_$*.spice $< </dev/null
 	grep -q '^x1 .* lna_core$$' $@
 
-netlist: build/netlist/lna_core.spice $(BENCHES:%=build/netlist/%.spice)
+# xschem writes lna_core into the same file, below lna.
+build/netlist/lna.spice: xschem/lna.sch xschem/lna.sym xschem/lna_core.sch xschem/lna_core.sym xschem/xschemrc | build/xhome/.xschem
+	mkdir -p build/netlist
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N lna.spice $< </dev/null
+	grep -q '^\.subckt lna ' $@
+	grep -q '^\.subckt lna_core ' $@
+
+# The shorter stem wins, so these decks do not take the lna_core rule above.
+build/netlist/tb_lna_%.spice: xschem/tb_lna_%.sch xschem/lna.sch xschem/lna.sym xschem/lna_core.sch xschem/lna_core.sym xschem/xschemrc | build/xhome/.xschem
+	mkdir -p build/netlist
+	$(XSCHEM) -o build/netlist -N tb_lna_$*.spice $< </dev/null
+	grep -q '^x1 .* lna$$' $@
+
+netlist: build/netlist/lna_core.spice $(BENCHES:%=build/netlist/%.spice) build/netlist/lna.spice $(LNA_BENCHES:%=build/netlist/tb_lna_%.spice)
 
 # DEVICES AND LAYOUT
 build/devices/.done: magic/devices.tcl build/netlist/lna_core.spice
@@ -96,8 +115,23 @@ parasitics: build/extract/lna_core.spice build/design/lna.json $(VENV)/.done
 	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --design build/design/lna.json --top lna_core
 
 # SIGN-OFF
-signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch
+signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch build/design/lna.sch
 	signoff run signoff/lna.toml
+
+# LNA BENCHES ON THE SCHEMATIC, OUTSIDE CI
+# signoff sim stops at 30 figures on its summary line, so every figure of the run log follows it.
+# A missed row fails signoff sim too, so every run goes ahead and the target fails at the end.
+lna-benches: build/netlist/lna.spice $(LNA_BENCHES:%=build/netlist/tb_lna_%.spice)
+	rm -rf build/lna_benches
+	mkdir -p build/lna_benches
+	failed=; for bench in $(LNA_BENCHES); do for corner in $(LNA_CORNERS); do \
+		run=build/lna_benches/$${bench}_$$corner; \
+		signoff sim signoff/lna_schematic.toml $$bench --schematic --corner $$corner --out $$run > $$run.txt 2>&1 \
+			|| failed="$$failed $$run.txt"; \
+		log=$$run/spec/$$bench/$$corner/run.log; \
+		if [ -f $$log ]; then sed -nE 's/^([a-z][a-z0-9_]*) *= *([-+0-9.e]+).*/\1 = \2/p' $$log >> $$run.txt; fi; \
+	done; done; \
+	test -z "$$failed" || { echo "lna-benches: a missed row or a failed run in$$failed"; false; }
 
 # TESTS
 test: $(VENV)/.done tables design netlist

@@ -5,7 +5,7 @@ import shutil
 import sys
 import time
 
-from codtank import engine, schematic, tables
+from codtank import engine, kit, schematic, tables
 
 
 def run_tables(arguments):
@@ -48,7 +48,7 @@ def main(argv=None):
     command = commands.add_parser("tables", help="gm/ID, fT and intrinsic-gain tables from ngspice")
     command.add_argument("--corner", action="append", help="table corner such as tt_27 (default: every corner)")
     command.add_argument("--device", action="append", help="device model (default: sg13_lv_nmos and sg13_lv_pmos)")
-    command.add_argument("--kit", default=tables.KIT)
+    command.add_argument("--kit", default=kit.KIT)
     command.add_argument("--output", type=pathlib.Path, default=tables.OUTPUT)
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--force", action="store_true", help="rebuild cached tables")
@@ -66,6 +66,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (tables.TableError, engine.EngineError, schematic.SchematicError) as error:
+    except (kit.KitError, tables.TableError, engine.EngineError, schematic.SchematicError) as error:
         print(f"{arguments.command}: error: {error}", file=sys.stderr)
         return 1

@@ -96,6 +96,7 @@ class Network:
     cc: float = 1.0  # M2 gate coupling capacitor
     rb: float = 1e12  # M2 gate bias resistor
     rl: float = math.inf  # differential load shunt
+    c_shunt: float = 0.0  # off capacitance of the load shunt's switch at each output
     rs: float = 50.0
     c_board: float = math.inf  # AC coupling in series with each port
     c_coupling: float = 0.0  # layout, M1 drain to source of one side
@@ -209,7 +210,7 @@ def _build(network, omega, with_source):
         # TANK
         matrix.inductor(out, tank, network.tank_l)
         noisy_resistor(tank, None, network.tank_r, "tank")
-        matrix.capacitor(out, None, network.tank_cend + network.c_fixed)
+        matrix.capacitor(out, None, network.tank_cend + network.c_fixed + network.c_shunt)
         if network.c_switched > 0:
             matrix.capacitor(out, bank, network.c_switched)
             noisy_resistor(bank, None, network.r_switched, "bank")

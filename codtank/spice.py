@@ -2,6 +2,8 @@ import os
 import pathlib
 import shutil
 
+from codtank.kit import KIT, kit_paths
+
 # One thread a run, because the kit's models otherwise take about two cores each; the
 # parallelism comes from separate runs.
 THREAD_LINE = "set num_threads=1"
@@ -9,9 +11,7 @@ THREAD_LINE = "set num_threads=1"
 
 def prepare(folder, kit=None):
     """A run folder holding the kit's .spiceinit with the thread limit appended."""
-    from codtank import tables
-
-    spiceinit, _, _ = tables.kit_paths(kit or tables.KIT)
+    spiceinit, _, _ = kit_paths(kit or KIT)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
@@ -21,6 +21,4 @@ def prepare(folder, kit=None):
 
 
 def environment(folder, kit=None):
-    from codtank import tables
-
-    return dict(os.environ, PDK=kit or tables.KIT, HOME=str(folder), OMP_NUM_THREADS="1")
+    return dict(os.environ, PDK=kit or KIT, HOME=str(folder), OMP_NUM_THREADS="1")

@@ -13,15 +13,12 @@ import numpy as np
 
 import codtank
 from codtank import rawfile, spice
+from codtank.kit import CORNER_LIBRARY, KIT, MODEL_FILES, OSDI_FILES, kit_paths
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build" / "gmid"
 CORNER_FILES = [ROOT / "signoff" / "lna.limits.toml", ROOT / "signoff" / "crossings.toml"]
 
-KIT = "ihp-sg13g2"
-CORNER_LIBRARY = "cornerMOSlv.lib"
-MODEL_FILES = ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"]
-OSDI_FILES = ["psp103.osdi", "psp103_nqs.osdi"]
 DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 # GRID
@@ -119,21 +116,6 @@ def table_corners(files=CORNER_FILES):
 
 
 # KIT
-def kit_paths(kit=KIT):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise TableError("PDK_ROOT is not set")
-    ngspice = pathlib.Path(pdk_root) / kit / "libs.tech" / "ngspice"
-    if not (pathlib.Path(pdk_root) / kit).is_dir():
-        raise TableError(f"kit {kit} is not under PDK_ROOT ({pdk_root})")
-    spiceinit = ngspice / ".spiceinit"
-    models = ngspice / "models"
-    for path in [spiceinit, models / CORNER_LIBRARY]:
-        if not path.is_file():
-            raise TableError(f"kit {kit} has no {path.relative_to(pathlib.Path(pdk_root) / kit)}")
-    return spiceinit, models, ngspice / "osdi"
-
-
 def check_devices(devices, models):
     try:
         text = (models / "sg13g2_moslv_mod.lib").read_text().lower()

@@ -108,7 +108,7 @@ extract``, the C-only netlist). The coupling between the drain and source
 strips of M1 is a second feedback path rather than wiring. The drain moves in
 phase with the source at A ≈ 13 times its amplitude, so a capacitance C from
 an input to its own output loads the input with (1 − A)·C. The constants of
-``codtank/engine.py`` are:
+``codtank/engine/tank.py`` are:
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from codtank import engine, tables  # noqa: E402
+from codtank import engine, kit  # noqa: E402
 from ngspice_deck import run_deck  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist"
@@ -51,7 +51,7 @@ def bench_values(text):
 
 
 def header(corner, passive):
-    _, models, _ = tables.kit_paths()
+    _, models, _ = kit.kit_paths()
     lines = [f"* engine agreement at {corner.name}, res and cap {passive}",
              f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
              f".lib {models / 'cornerRES.lib'} res_{passive}",
@@ -80,27 +80,29 @@ def op_deck(text):
                                "let gm1_cg_ms = @n.x1.xm1a_p.nsg13_lv_nmos[gm]*1000", "print gm1_cg_ms"])
 
 
-def reference_deck(text, sizes):
-    """The op deck with its fixed bias currents taken from a constant-gm reference of kit devices.
-    The reference mirror is ideal, as in the engine, so that only the devices and the rppd count."""
-    width, length = sizes["reference_width_um"], sizes["m1_length_um"]
+def reference_deck(text, devices):
+    """The op deck with its M1 replica fed from the constant-gm reference of lna as drawn, its PMOS
+    mirror and start-up included, in place of the bench's fixed current."""
+    def mos(name, drain, gate, source, bulk, model):
+        size = devices[name]
+        return (f"X{name} {drain} {gate} {source} {bulk} {model} w={size['w'] * 1e6:.6g}u l={size['l'] * 1e6:.6g}u "
+                f"ng={size['ng']}")
+
+    resistor = devices["R_REF"]
     reference = "\n".join([
-        f"XREFD refd refd 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=2",
-        f"XREFW refw refd refs 0 sg13_lv_nmos w={width * sizes['reference_ratio']:g}u l={length:g}u "
-        f"ng={2 * sizes['reference_ratio']}",
-        f"XREFR refs 0 0 rppd w={sizes['r_reference_width_um']:g}e-6 l={sizes['r_reference_length_um']:g}u m=1 b=0",
-        "EREF refx 0 refd 0 1",
-        "VREF refx refw 0",
-        "* mirror of currents from 0 to 1 mA only, and a start-up that is off once the diode is above 0.3 V,",
-        "* because an ideal mirror also rests at zero, at a negative and at a runaway current",
-        "BREF 0 refd I = min(max(i(VREF), 0), 1m)",
-        "BSTART 0 refd I = 10u*max(0, 0.3 - v(refd))"])
-    leg = sizes["leg_ua"]["21"] / sizes["reference_ua"]
-    replaced, count = re.subn(r"^I1 vbias nrep \{iref_n\}$", "F1 vbias nrep VREF 1", text, flags=re.MULTILINE)
-    replaced, second = re.subn(r"^I2 prep 0 \{iref_p\}$", f"F2 prep 0 VREF {leg:.6g}\n" + reference, replaced,
-                               flags=re.MULTILINE)
-    if count != 1 or second != 1:
-        raise ValueError("the op bench has no single I1 and I2 to feed from the reference")
+        mos("MP_A", "refn", "refp", "vbias", "vbias", "sg13_lv_pmos"),
+        mos("MP_B", "refp", "refp", "vbias", "vbias", "sg13_lv_pmos"),
+        mos("MP_R", "refr", "refp", "vbias", "vbias", "sg13_lv_pmos"),
+        mos("MN_A", "refn", "refn", "0", "0", "sg13_lv_nmos"),
+        mos("MN_B", "refp", "refn", "refs", "0", "sg13_lv_nmos"),
+        f"XR_REF refs 0 0 rppd w={resistor['w'] * 1e6:.6g}e-6 l={resistor['l'] * 1e6:.6g}u m=1 b=0",
+        mos("MS_P", "start", "refn", "vbias", "vbias", "sg13_lv_pmos"),
+        mos("MS_SENSE", "start", "refn", "0", "0", "sg13_lv_nmos"),
+        mos("MS_KICK", "refp", "start", "0", "0", "sg13_lv_nmos"),
+        "VREF refr nrep 0"])
+    replaced, count = re.subn(r"^I1 vbias nrep \{iref_n\}$", reference, text, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError("the op bench has no single I1 to feed from the reference")
     return with_control(replaced, ["op", "let reference_ua = i(VREF)*1e6", "print reference_ua", *GM1_HI])
 
 
@@ -138,7 +140,7 @@ def simulated_point(folder, corner, passive, decks):
 def simulated(tmp_path_factory):
     sp = fixed_trim(netlist("tb_sp"))
     _, data = engine.load_design()
-    decks = {"op": op_deck(netlist("tb_op")), "reference": reference_deck(netlist("tb_op"), data["sizes"]),
+    decks = {"op": op_deck(netlist("tb_op")), "reference": reference_deck(netlist("tb_op"), data["schematic"]["lna"]),
              "sp": sp, "sp_cg": common_gate(sp), "noise": fixed_trim(netlist("tb_noise"))}
     corners = engine.read_corners()
     folder = tmp_path_factory.mktemp("agreement")
@@ -260,10 +262,10 @@ def test_common_gate_needs_one_switch():
         common_gate(".param iref_n=16.6u\n")
 
 
-def test_reference_needs_both_bias_sources():
+def test_reference_needs_the_bias_source():
     _, data = engine.load_design()
-    with pytest.raises(ValueError, match="I1 and I2"):
-        reference_deck("I1 vbias nrep {iref_n}\n.control\nop\n.endc\n", data["sizes"])
+    with pytest.raises(ValueError, match="single I1"):
+        reference_deck("I2 prep 0 {iref_p}\n.control\nop\n.endc\n", data["schematic"]["lna"])
 
 
 def test_failed_run_fails(tmp_path):

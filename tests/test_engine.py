@@ -1,5 +1,6 @@
 import copy
 import dataclasses
+import importlib
 import json
 import math
 import os
@@ -18,7 +19,14 @@ sys.path.insert(0, str(CASES))
 import engine_paper as paper  # noqa: E402
 from codtank import bands, cli, engine, files, smallsignal, tables  # noqa: E402
 from codtank.engine import EngineError  # noqa: E402
+from codtank.engine.predict import _describe, _failed  # noqa: E402
+from codtank.engine.tank import _resonance  # noqa: E402
 from codtank.smallsignal import Device, Network  # noqa: E402
+
+# The package's function predict hides the module of that name, so the modules whose names the
+# tests replace are taken from importlib.
+predict_module = importlib.import_module("codtank.engine.predict")
+design_module = importlib.import_module("codtank.engine.design")
 
 # Tank of the nodal limit case, Q = 10 at 2.1 GHz as in the corner files
 TANK_L = 3.4e-9
@@ -175,7 +183,7 @@ def test_band_search_on_straddled_centre(solved, shift):
     centre = bands.centre("21")
     bias = design.corners.bias("tt", design.sizes, 1)
     needed = engine.required_capacitance(shifted, "tt", 1, bias, centre)
-    resonances = [engine._resonance(shifted, "tt", 1, code, needed) for code in engine.CODES]
+    resonances = [_resonance(shifted, "tt", 1, code, needed) for code in engine.CODES]
     below = next(code for code, resonance in enumerate(resonances) if resonance < centre)
     assert below > 0 and resonances[below - 1] >= centre
     assert result["code"] in (below - 1, below)
@@ -284,9 +292,9 @@ def test_missing_tables_write_nothing(tmp_path, monkeypatch, capsys):
 
 def test_missed_budget_writes_nothing(tmp_path, monkeypatch, solved):
     design, _ = solved
-    monkeypatch.setattr(engine, "solve", lambda corners, report: design)
-    monkeypatch.setattr(engine, "BUDGETS", [("idd_tt", "supply current at tt", "max", 0.1, "mA")
-                                            if row[0] == "idd_tt" else row for row in engine.BUDGETS])
+    monkeypatch.setattr(design_module, "solve", lambda corners, report: design)
+    monkeypatch.setattr(predict_module, "BUDGETS", [("idd_tt", "supply current at tt", "max", 0.1, "mA")
+                                                    if row[0] == "idd_tt" else row for row in engine.BUDGETS])
     output = tmp_path / "lna.json"
     with pytest.raises(EngineError, match=r"budget idd_tt .* is \d+\.\d\d mA against at most 0.1 mA"):
         engine.run(output, report=lambda line: None)
@@ -436,10 +444,10 @@ def test_impossible_budget_is_missed(monkeypatch, solved):
     _, data = solved
     budgets = [("idd_tt", about, sense, 0.1, unit) if name == "idd_tt" else (name, about, sense, limit, unit)
                for name, about, sense, limit, unit in engine.BUDGETS]
-    monkeypatch.setattr(engine, "BUDGETS", budgets)
+    monkeypatch.setattr(predict_module, "BUDGETS", budgets)
     rows = engine.budgets(data["predictions"], data["core_tt"])
-    assert [row["name"] for row in engine._failed(rows)] == ["idd_tt"]
-    message = engine._describe(engine._failed(rows))
+    assert [row["name"] for row in _failed(rows)] == ["idd_tt"]
+    message = _describe(_failed(rows))
     assert message.startswith("budget idd_tt (supply current at tt, largest band) is ")
     assert message.endswith(" mA against at most 0.1 mA")
 
@@ -451,7 +459,7 @@ def test_budget_just_past_its_limit(monkeypatch, solved, name):
     sense = next(row[2] for row in engine.BUDGETS if row[0] == name)
     for limit, met in ((value, True), (np.nextafter(value, -math.inf if sense == "max" else math.inf), False)):
         budgets = [(row[0], row[1], row[2], float(limit), row[4]) if row[0] == name else row for row in engine.BUDGETS]
-        monkeypatch.setattr(engine, "BUDGETS", budgets)
+        monkeypatch.setattr(predict_module, "BUDGETS", budgets)
         rows = {row["name"]: row for row in engine.budgets(data["predictions"], data["core_tt"])}
         assert rows[name]["met"] is met
 
@@ -492,7 +500,7 @@ def test_budget_takes_the_worst_in_both_orders(solved, position, name, scope, ke
 def test_unitless_budget_description_is_clean(solved):
     _, data = solved
     rows = [row for row in data["budgets"] if row["unit"] == ""]
-    assert "  " not in engine._describe(rows) and " ;" not in engine._describe(rows)
+    assert "  " not in _describe(rows) and " ;" not in _describe(rows)
 
 
 # SECOND METHOD, GM1 FROM THE TABLES

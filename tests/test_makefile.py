@@ -43,7 +43,10 @@ def test_stamp_moved_when_a_table_is_built(monkeypatch, tmp_path):
 @pytest.fixture
 def tree(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
-    engine_inputs = re.search(r"^ENGINE := (.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE).group(1).split()
+    engine_line = re.search(r"^ENGINE := (.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE).group(1)
+    engine_inputs = []
+    for word in re.sub(r"\$\(wildcard ([^)]*)\)", r"\1", engine_line).split():
+        engine_inputs += [str(path.relative_to(ROOT)) for path in sorted(ROOT.glob(word))] if "*" in word else [word]
     for name in ["pyproject.toml", *engine_inputs]:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("")

@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
-from codtank import cli, engine, rawfile, tables  # noqa: E402
+from codtank import cli, engine, kit, rawfile, tables  # noqa: E402
 from ngspice_deck import run_deck  # noqa: E402
 from tables_raw import sweep, write_raw  # noqa: E402
 
@@ -182,16 +182,16 @@ def test_cache_reused_only_when_unchanged(tmp_path, monkeypatch):
 
 
 def test_cache_rebuilt_when_a_model_file_changes(tmp_path, monkeypatch):
-    spiceinit, models, osdi = tables.kit_paths()
+    spiceinit, models, osdi = kit.kit_paths()
     copies = [tmp_path / "kit" / "models", tmp_path / "kit" / "osdi"]
     for folder in copies:
         folder.mkdir(parents=True)
     shutil.copy(spiceinit, tmp_path / "kit" / ".spiceinit")
-    for name in tables.MODEL_FILES:
+    for name in kit.MODEL_FILES:
         shutil.copy(models / name, copies[0] / name)
-    for name in tables.OSDI_FILES:
+    for name in kit.OSDI_FILES:
         shutil.copy(osdi / name, copies[1] / name)
-    monkeypatch.setattr(tables, "kit_paths", lambda kit=tables.KIT: (tmp_path / "kit" / ".spiceinit", *copies))
+    monkeypatch.setattr(tables, "kit_paths", lambda name=kit.KIT: (tmp_path / "kit" / ".spiceinit", *copies))
     monkeypatch.setattr(tables, "run_ngspice", lambda folder, text, kit: sweep())
     output = tmp_path / "tables"
     assert tables.make_corner("tt_27", "tt", 27.0, output)[0] == "built"

@@ -1,0 +1,209 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {noise: NF of lna at 2.10 to 2.17 and 2.40 to 2.4835 GHz, high gain, and of the common-gate reference at 2.1 GHz, stated tank and choke} 100 -760 0 0 0.4 0.4 {}
+C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
+value="
+* STATED TANK AND CHOKE
+* L and choke are the engine's values. The block brings its own bias, banks and switches.
+.param ltank=3.8n lchoke=10n
+.param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
+.param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
+* CONTROL LEVELS
+* band_code 0, 1, 2 is the 1.8, 2.1, 2.4 GHz band, and trim0 is the least bit of trim_code.
+.param band_code=1 trim_code=0 lg_on=0 att_on=0
+.param level_band0=\{vdd*(band_code-2*floor(band_code/2))\} level_band1=\{vdd*floor(band_code/2)\}
+.param level_trim0=\{vdd*(trim_code-2*floor(trim_code/2))\} level_trim1=\{vdd*(floor(trim_code/2)-2*floor(trim_code/4))\}
+.param level_trim2=\{vdd*(floor(trim_code/4)-2*floor(trim_code/8))\} level_trim3=\{vdd*floor(trim_code/8)\}
+.param level_lg=\{vdd*lg_on\} level_att=\{vdd*att_on\}
+"}
+C {code_shown.sym} 1300 -700 0 0 {name=CONTROL only_toplevel=false
+value="
+.control
+* Made before the first analysis, these vectors sit in the const plot and outlive the plot of each run.
+let band_index = 0
+let best_gain = 0
+let best_code = -1
+let code = 0
+
+* noise takes an output node that does not exist as ground without a word, so the search, which reads both outputs, comes first.
+foreach band 21 24
+  * BAND SETTING AND GRID
+  let const.band_index = ($band - 18)/3
+  alterparam band_code = $&const.band_index
+  if $band = 21
+    set centre = 2.135e9 start = 2.10e9 stop = 2.17e9 points = 15
+  end
+  if $band = 24
+    set centre = 2.44175e9 start = 2.40e9 stop = 2.4835e9 points = 18
+  end
+  alterparam lg_on = 0
+
+  * TRIM AT THE BAND CENTRE
+  * A code is taken only if it beats the best gain by 1 ppm, so that codes equal to rounding keep the lower one.
+  let const.best_gain = 0
+  let const.best_code = -1
+  let const.code = 0
+  while const.code < 16
+    alterparam trim_code = $&const.code
+    reset
+    ac lin 1 $centre $centre
+    let gain = mag(v(out_p) - v(out_n))
+    if gain > const.best_gain*(1 + 1e-6)
+      let const.best_gain = gain
+      let const.best_code = const.code
+    end
+    let const.code = const.code + 1
+  end
+  * No code with a gain leaves the search without a result, so the missing vector ends the run in an error
+  * and quit stops it before any figure is printed.
+  if const.best_code < 0
+    let trim_\{$band\} = trim_search_found_no_gain
+    quit 1
+  end
+  let trim_\{$band\} = const.best_code
+  print trim_\{$band\}
+  alterparam trim_code = $&const.best_code
+  reset
+
+  * HIGH GAIN
+  * The source resistors are noiseless, so the source noise is taken at 290 K here.
+  noise v(out_p,out_n) Vsrc lin $points $start $stop
+  setplot previous
+  set feedback_plot = $curplot
+  let nf_fb = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))
+  let nf_\{$band\}_hi_db = vecmax(nf_fb)
+  print nf_\{$band\}_hi_db
+
+  * COMMON-GATE REFERENCE AT THE HIGH-GAIN CODE
+  if $band = 21
+    alterparam lg_on = 1
+    reset
+    noise v(out_p,out_n) Vsrc lin $points $start $stop
+    setplot previous
+    let nf_cg = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))
+    let nf_cg_21_db = vecmax(nf_cg)
+    let nf_cg_minus_fb_21_db = vecmin(nf_cg - \{$feedback_plot\}.nf_fb)
+    print nf_cg_21_db nf_cg_minus_fb_21_db
+  end
+end
+.endc
+"}
+C {vsource.sym} 2600 -600 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} 2600 -630 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2600 -570 0 1 {name=l2 sig_type=std_logic lab=0}
+C {ind.sym} 2740 -600 0 0 {name=LTP value=\{ltank\} m=1}
+C {lab_pin.sym} 2740 -630 0 1 {name=l3 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2740 -570 0 1 {name=l4 sig_type=std_logic lab=tank_p}
+C {res.sym} 2880 -600 0 0 {name=RTP value=\{rtank\} m=1}
+C {lab_pin.sym} 2880 -630 0 1 {name=l5 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 2880 -570 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {capa.sym} 3020 -600 0 0 {name=CEP1 value=\{cend\} m=1}
+C {lab_pin.sym} 3020 -630 0 1 {name=l7 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 3020 -570 0 1 {name=l8 sig_type=std_logic lab=0}
+C {capa.sym} 3160 -600 0 0 {name=CEP2 value=\{cend\} m=1}
+C {lab_pin.sym} 3160 -630 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3160 -570 0 1 {name=l10 sig_type=std_logic lab=0}
+C {ind.sym} 3300 -600 0 0 {name=LTN value=\{ltank\} m=1}
+C {lab_pin.sym} 3300 -630 0 1 {name=l11 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 3300 -570 0 1 {name=l12 sig_type=std_logic lab=tank_n}
+C {res.sym} 3440 -600 0 0 {name=RTN value=\{rtank\} m=1}
+C {lab_pin.sym} 3440 -630 0 1 {name=l13 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 3440 -570 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {capa.sym} 3580 -600 0 0 {name=CEN1 value=\{cend\} m=1}
+C {lab_pin.sym} 3580 -630 0 1 {name=l15 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 3580 -570 0 1 {name=l16 sig_type=std_logic lab=0}
+C {capa.sym} 2600 -440 0 0 {name=CEN2 value=\{cend\} m=1}
+C {lab_pin.sym} 2600 -470 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2600 -410 0 1 {name=l18 sig_type=std_logic lab=0}
+C {ind.sym} 2740 -440 0 0 {name=LCP value=\{lchoke\} m=1}
+C {lab_pin.sym} 2740 -470 0 1 {name=l19 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 2740 -410 0 1 {name=l20 sig_type=std_logic lab=choke_p}
+C {res.sym} 2880 -440 0 0 {name=RCP value=\{rchoke\} m=1}
+C {lab_pin.sym} 2880 -470 0 1 {name=l21 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 2880 -410 0 1 {name=l22 sig_type=std_logic lab=choke_p}
+C {capa.sym} 3020 -440 0 0 {name=CCP value=\{cchoke\} m=1}
+C {lab_pin.sym} 3020 -470 0 1 {name=l23 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 3020 -410 0 1 {name=l24 sig_type=std_logic lab=choke_p}
+C {res.sym} 3160 -440 0 0 {name=RDP value=\{choke_rdc_ohm\} m=1}
+C {lab_pin.sym} 3160 -470 0 1 {name=l25 sig_type=std_logic lab=choke_p}
+C {lab_pin.sym} 3160 -410 0 1 {name=l26 sig_type=std_logic lab=0}
+C {ind.sym} 3300 -440 0 0 {name=LCN value=\{lchoke\} m=1}
+C {lab_pin.sym} 3300 -470 0 1 {name=l27 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 3300 -410 0 1 {name=l28 sig_type=std_logic lab=choke_n}
+C {res.sym} 3440 -440 0 0 {name=RCN value=\{rchoke\} m=1}
+C {lab_pin.sym} 3440 -470 0 1 {name=l29 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 3440 -410 0 1 {name=l30 sig_type=std_logic lab=choke_n}
+C {capa.sym} 3580 -440 0 0 {name=CCN value=\{cchoke\} m=1}
+C {lab_pin.sym} 3580 -470 0 1 {name=l31 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 3580 -410 0 1 {name=l32 sig_type=std_logic lab=choke_n}
+C {res.sym} 2600 -280 0 0 {name=RDN value=\{choke_rdc_ohm\} m=1}
+C {lab_pin.sym} 2600 -310 0 1 {name=l33 sig_type=std_logic lab=choke_n}
+C {lab_pin.sym} 2600 -250 0 1 {name=l34 sig_type=std_logic lab=0}
+C {capa.sym} 2740 -280 0 0 {name=CBP value=100p m=1}
+C {lab_pin.sym} 2740 -310 0 1 {name=l35 sig_type=std_logic lab=port_p}
+C {lab_pin.sym} 2740 -250 0 1 {name=l36 sig_type=std_logic lab=in_p}
+C {res.sym} 2880 -280 0 0 {name=RSP value="50 noisy=0" m=1}
+C {lab_pin.sym} 2880 -310 0 1 {name=l37 sig_type=std_logic lab=port_p}
+C {lab_pin.sym} 2880 -250 0 1 {name=l38 sig_type=std_logic lab=emf_p}
+C {capa.sym} 3020 -280 0 0 {name=CBN value=100p m=1}
+C {lab_pin.sym} 3020 -310 0 1 {name=l39 sig_type=std_logic lab=port_n}
+C {lab_pin.sym} 3020 -250 0 1 {name=l40 sig_type=std_logic lab=in_n}
+C {res.sym} 3160 -280 0 0 {name=RSN value="50 noisy=0" m=1}
+C {lab_pin.sym} 3160 -310 0 1 {name=l41 sig_type=std_logic lab=port_n}
+C {lab_pin.sym} 3160 -250 0 1 {name=l42 sig_type=std_logic lab=emf_n}
+C {vsource.sym} 3300 -280 0 0 {name=Vsrc value="dc 0 ac 1"}
+C {lab_pin.sym} 3300 -310 0 1 {name=l43 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3300 -250 0 1 {name=l44 sig_type=std_logic lab=0}
+C {vcvs.sym} 3440 -280 0 0 {name=EP value=0.5}
+C {lab_pin.sym} 3440 -310 0 1 {name=l45 sig_type=std_logic lab=emf_p}
+C {lab_pin.sym} 3440 -250 0 1 {name=l46 sig_type=std_logic lab=0}
+C {lab_pin.sym} 3400 -300 0 0 {name=l47 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3400 -260 0 0 {name=l48 sig_type=std_logic lab=0}
+C {vcvs.sym} 3580 -280 0 0 {name=EN value=-0.5}
+C {lab_pin.sym} 3580 -310 0 1 {name=l49 sig_type=std_logic lab=emf_n}
+C {lab_pin.sym} 3580 -250 0 1 {name=l50 sig_type=std_logic lab=0}
+C {lab_pin.sym} 3540 -300 0 0 {name=l51 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3540 -260 0 0 {name=l52 sig_type=std_logic lab=0}
+C {vsource.sym} 2600 -120 0 0 {name=Vband0 value=\{level_band0\}}
+C {lab_pin.sym} 2600 -150 0 1 {name=l53 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 2600 -90 0 1 {name=l54 sig_type=std_logic lab=0}
+C {vsource.sym} 2740 -120 0 0 {name=Vband1 value=\{level_band1\}}
+C {lab_pin.sym} 2740 -150 0 1 {name=l55 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 2740 -90 0 1 {name=l56 sig_type=std_logic lab=0}
+C {vsource.sym} 2880 -120 0 0 {name=Vtrim0 value=\{level_trim0\}}
+C {lab_pin.sym} 2880 -150 0 1 {name=l57 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 2880 -90 0 1 {name=l58 sig_type=std_logic lab=0}
+C {vsource.sym} 3020 -120 0 0 {name=Vtrim1 value=\{level_trim1\}}
+C {lab_pin.sym} 3020 -150 0 1 {name=l59 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 3020 -90 0 1 {name=l60 sig_type=std_logic lab=0}
+C {vsource.sym} 3160 -120 0 0 {name=Vtrim2 value=\{level_trim2\}}
+C {lab_pin.sym} 3160 -150 0 1 {name=l61 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 3160 -90 0 1 {name=l62 sig_type=std_logic lab=0}
+C {vsource.sym} 3300 -120 0 0 {name=Vtrim3 value=\{level_trim3\}}
+C {lab_pin.sym} 3300 -150 0 1 {name=l63 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 3300 -90 0 1 {name=l64 sig_type=std_logic lab=0}
+C {vsource.sym} 3440 -120 0 0 {name=Vlg value=\{level_lg\}}
+C {lab_pin.sym} 3440 -150 0 1 {name=l65 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 3440 -90 0 1 {name=l66 sig_type=std_logic lab=0}
+C {vsource.sym} 3580 -120 0 0 {name=Vatt value=\{level_att\}}
+C {lab_pin.sym} 3580 -150 0 1 {name=l67 sig_type=std_logic lab=att}
+C {lab_pin.sym} 3580 -90 0 1 {name=l68 sig_type=std_logic lab=0}
+C {lna.sym} 4000 -200 0 0 {name=x1}
+C {lab_pin.sym} 3880 -400 0 0 {name=l69 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 3880 -360 0 0 {name=l70 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 3880 -320 0 0 {name=l71 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 3880 -280 0 0 {name=l72 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 3880 -240 0 0 {name=l73 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 3880 -200 0 0 {name=l74 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 3880 -160 0 0 {name=l75 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 3880 -120 0 0 {name=l76 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 3880 -80 0 0 {name=l77 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 3880 -40 0 0 {name=l78 sig_type=std_logic lab=att}
+C {lab_pin.sym} 4120 -400 0 1 {name=l79 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 4120 -360 0 1 {name=l80 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 4000 -460 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4000 60 0 1 {name=l82 sig_type=std_logic lab=0}

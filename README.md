@@ -27,17 +27,18 @@ Single steps:
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at tt, ss_hot and ff_cold, and holds every figure against the specification table in signoff/lna.limits.toml, a copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The crossings of the corners (slow and cold, fast and hot at low and high supply, passives against transistors) run outside CI with `signoff run signoff/crossings.toml --only spec`, and the short decks of the design-review cases with `make studies`.
+The crossings of the corners (slow and cold, fast and hot at low and high supply, passives against transistors) run outside CI with `signoff run signoff/crossings.toml --only spec`, the short decks of the design-review cases with `make studies`, and the benches of the full block lna on its schematic at tt, ss_hot and ff_cold with `make lna-benches` (signoff/lna_schematic.toml, printouts in build/lna_benches).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/ | lna_core schematic and symbol, the op, sp, noise, iip3, iip2, stab and startup testbenches |
+| xschem/ | lna and lna_core schematics and symbols, the op, sp, noise, iip3, iip2, stab and startup testbenches of lna_core, and the sp, op and noise testbenches of lna (tb_lna_*) |
 | benches/ | post scripts of the two-tone benches: coherent single-bin DFT, IIP3 and IIP2 |
 | codtank/tables.py | device table runs, cache and lookup; `codtank tables` is in codtank/cli.py |
 | codtank/spice.py | the run folder of every ngspice run the project starts: the kit's .spiceinit with one thread |
-| codtank/engine.py, codtank/smallsignal.py | the paper's equations, the nodal model, the operating point and the solver (`codtank design`) |
+| codtank/engine/, codtank/smallsignal.py | the paper's equations, the nodal model, the solver and the design file (`codtank design`), one module a step: corners and kit passives, operating point and bias generator, tank and banks, solve, predictions and budgets, design file |
+| codtank/kit.py | the kit's paths and model files, read by the tables, the engine and the ngspice runner |
 | codtank/bands.py | the band search of the trim code |
 | codtank/schematic.py | annotation of the xschem schematic (`codtank annotate`) |
 | magic/devices.tcl | device generation with the kit's Magic generators |
