@@ -347,3 +347,103 @@ found on the changed plan are kept below.
      - The fault has one entry, on s11_21_hi.
      - The [[fault]] m1_halved (DR7).
 
+
+The plan changed again around the bias generator, the banks and the switches
+of the full block ``lna``. One reviewer who had no part in it got the
+requirements and the plan only, and worked cases by hand and in short ngspice
+decks on devices sized from the plan, since ``lna`` had no sizes yet. Each
+deck is kept in studies/ and runs with ``make studies``.
+
+.. list-table:: Cases of the review of the full block's plan
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV1
+     - A constant-gm reference with the textbook one-device start-up (a
+       diode-connected NMOS from the PMOS gate line to the NMOS gate line)
+       never turns off at the fast corners. At ff_cold its branch carries
+       8.15 µA against 5.41 µA for the same reference kicked once without
+       it (1.51 times), 1.54 times at ff_hot_high. startup_ratio would not
+       see it, because the .op holds the same wrong state (study
+       review_rv1).
+     - medium
+     - The start-up of ``lna`` forces its own off state. A weak
+       sg13_lv_pmos source (0.15/1 µm, gated by the reference's own gate
+       line) pulls the start node up, and a sense device, a copy of the
+       reference diode, pulls it down as soon as the reference runs. The
+       start-up device on the mirror's gate sees the start node as its gate.
+       The engine reports that device's current at every corner and holds
+       it below 1 % of the reference (at most 6 nA, at ff_hot_high).
+     - tests/test_agreement_lna.py (the start-up device's current in the
+       schematic at tt, every band), the op bench of ``lna``, which prints
+       the start node in every setting, and the startup bench of the
+       extracted ``lna`` at ss_cold (pending).
+   * - RV2
+     - A bank switch sized at the nominal capacitance (177 µm for 2.27 Ω a
+       side at 1.3 pF) leaves Q = 26.6 at ss_hot with cap_wcs (1.43 pF a
+       side) at 1.84 GHz. 200 µm gives 29.9 (study review_rv2).
+     - low
+     - The engine sizes every bank switch for Q = 30 at 1.8 GHz at the corner
+       of the largest on resistance times MIM capacitance, 147.6 µm of
+       switch per pF of drawn capacitor.
+     - The gain rows of the 1.8 GHz band at ss_hot, and the engine's bank
+       model, which takes each switch's on resistance from the tables at the
+       corner.
+   * - RV3
+     - With an rppd of about 12 kΩ as the bottom-plate DC path, an off
+       1.3 pF cell at ss_hot and 2.44 GHz leaves 119 fF a side at Q = 24.6,
+       about 3 % of Rp in the 2.4 GHz band (study review_rv3).
+     - low
+     - Each bottom plate is pulled to vss by a small NMOS gated by its own
+       bit. A plate has its DC path whenever its switch is on, which is the
+       state that SR1 fails in, and an off cell carries no resistive path at
+       all, so it adds no loss.
+     - The sp bench of ``lna`` in every band. The band change of SR1 is
+       the startup bench's (pending).
+   * - RV4
+     - A band leg whose drain sits at vbp while its diode sits at VGS
+       carries −18 % to +23 % of its tt ratio over the corners at
+       L = 0.13 µm (0.85 at ss_cold, 1.28 at ff_hot_high; study
+       review_rv4).
+     - low
+     - The engine computes every leg's current at the replica's gate
+       voltage and with its switch's drop, at every corner, and the loop
+       budget (gm2·Rp at most 0.7 with the input open) holds over them. The
+       legs stay at the reference diode's length; the reviewer found no
+       failing row at 0.13 µm, and longer legs would not mirror the diode.
+     - tests/test_agreement_lna.py (the leg current of each band within 5 %
+       at tt), and the loop_worst budget of the engine at every corner and
+       crossing.
+   * - RV5
+     - If L is the largest that the smallest capacitance at 2.44 GHz allows
+       and the device capacitance is low (0.52 pF assumed), L comes to
+       6.81 nH and a 40 fF trim step moves the tank 58.5 MHz at 2.4 GHz,
+       ±29 MHz of residual (study review_rv5).
+     - medium
+     - No change: the engine already sets the trim step from the ±20 MHz
+       residual at every corner (TRIM_RESIDUAL in its capacitance plan), so
+       a larger L gets a smaller step. On ``lna`` the step is 33.3 fF at
+       3.8 nH.
+     - The engine's capacitance plan, and the s11 rows detuned by half a
+       step.
+
+Two more faults were found while ``lna`` was sized, and are kept here.
+
+- The legs that mirror the reference first came to 3 µm for the
+  2.4 GHz band. A 3 µm finger carries about 16 % less current per width than
+  the tables' 5 µm finger (ngspice at tt, VGS 0.4175 V, VDS 0.777 V), and a
+  10 mV drop across the leg switch cost about as much again, so the band legs
+  ran 19 to 28 % below the engine's currents on the schematic. The reference diode is now twice the
+  replicas' width, so that every leg comes to fingers near 5 µm, every device
+  of the block takes the finger count nearest to 5 µm a finger, and the leg
+  switches drop 2 mV, which the engine carries.
+- The first engine reference took its PMOS mirror as exact. With the drawn
+  mirror the replica ran 25 % above the engine's figure at tt. The engine now
+  models the mirror, each copy at its own drain voltage, and
+  tests/test_agreement.py feeds the M1 replica of the op bench from the
+  reference of ``lna`` as drawn.

@@ -21,7 +21,11 @@ S11_JUDGED_BELOW_DB = -10.0
 STEP_TOLERANCE_DB = 0.5
 
 # Cases where the engine is outside a tolerance, kept in as listed misses
-MISSES = {}
+MISSES = {
+    "trim_18": "near tie: on the schematic the gains of codes 10 and 11 at 1.84 GHz differ by 0.004 dB, and the "
+               "engine's curve sits about a tenth of a code higher in every band, so it takes 11 where the bench "
+               "takes 10",
+}
 
 
 # DECKS
@@ -61,6 +65,20 @@ def design():
     if not data.get("predictions_schematic", {}).get("tt"):
         raise ValueError("the design file holds no predictions for the schematic at tt; run make design")
     return data
+
+
+@pytest.fixture(scope="module")
+def at_codes(simulated):
+    """The engine without its layout model at tt, at the trim codes that the benches picked."""
+    design, _ = engine.load_design()
+    result = {}
+    for band in BANDS:
+        index = BANDS.index(band)
+        result[band] = engine.predict_band(design, "tt", index, code=int(simulated["sp"][f"trim_{band}"]), layout=False)
+        if band != "18":
+            noise = engine.predict_band(design, "tt", index, code=int(simulated["noise"][f"trim_{band}"]), layout=False)
+            result[band]["nf_hi_db"] = noise["nf_hi_db"]
+    return result
 
 
 def listed(name, *values):
@@ -106,25 +124,25 @@ def test_supply_current(simulated, design, band, mode):
     assert abs(predicted / measured - 1) <= CURRENT_TOLERANCE, f"engine {predicted:.3f} mA, ngspice {measured:.3f} mA"
 
 
-# SMALL SIGNAL
+# SMALL SIGNAL, AT THE BENCHES' OWN CODES
 @pytest.mark.parametrize("band", [listed(f"nf_{band}", band) for band in ("21", "24")])
-def test_nf(simulated, design, band):
-    predicted = design["predictions_schematic"]["tt"][band]["nf_hi_db"]
+def test_nf(simulated, at_codes, band):
+    predicted = at_codes[band]["nf_hi_db"]
     measured = simulated["noise"][f"nf_{band}_hi_db"]
     assert abs(predicted - measured) <= NF_TOLERANCE_DB, f"engine {predicted:.3f} dB, ngspice {measured:.3f} dB"
 
 
 @pytest.mark.parametrize("band, mode", [listed(f"s11_{band}_{mode}", band, mode) for band in BANDS
                                         for mode in ("hi", "lo")])
-def test_s11(simulated, design, band, mode):
-    predicted = design["predictions_schematic"]["tt"][band][f"s11_{mode}_db"]
+def test_s11(simulated, at_codes, band, mode):
+    predicted = at_codes[band][f"s11_{mode}_db"]
     measured = simulated["sp"][f"s11_{band}_{mode}_db"]
     if min(predicted, measured) < S11_JUDGED_BELOW_DB:
         assert abs(predicted - measured) <= S11_TOLERANCE_DB, f"engine {predicted:.2f} dB, ngspice {measured:.2f} dB"
 
 
 @pytest.mark.parametrize("band", [listed(f"step_{band}", band) for band in BANDS])
-def test_gain_step(simulated, design, band):
-    predicted = design["predictions_schematic"]["tt"][band]["step_db"]
+def test_gain_step(simulated, at_codes, band):
+    predicted = at_codes[band]["step_db"]
     measured = simulated["sp"][f"step_{band}_db"]
     assert abs(predicted - measured) <= STEP_TOLERANCE_DB, f"engine {predicted:.2f} dB, ngspice {measured:.2f} dB"

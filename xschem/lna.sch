@@ -105,17 +105,17 @@ C {lab_pin.sym} 120 -530 0 1 {name=lMN_LEG_ALL_d lab=vbp_rep}
 C {lab_pin.sym} 80 -500 0 0 {name=lMN_LEG_ALL_g lab=ref_n}
 C {lab_pin.sym} 120 -470 0 1 {name=lMN_LEG_ALL_s lab=leg_all}
 C {lab_pin.sym} 120 -500 0 1 {name=lMN_LEG_ALL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -500 0 0 {name=MN_LEG_LOW l=0.15u w=10.72u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -500 0 0 {name=MN_LEG_LOW l=0.15u w=10.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -530 0 1 {name=lMN_LEG_LOW_d lab=vbp_rep}
 C {lab_pin.sym} 240 -500 0 0 {name=lMN_LEG_LOW_g lab=ref_n}
 C {lab_pin.sym} 280 -470 0 1 {name=lMN_LEG_LOW_s lab=leg_low}
 C {lab_pin.sym} 280 -500 0 1 {name=lMN_LEG_LOW_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MN_LEG_18 l=0.15u w=27.33u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MN_LEG_18 l=0.15u w=27.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -530 0 1 {name=lMN_LEG_18_d lab=vbp_rep}
 C {lab_pin.sym} 400 -500 0 0 {name=lMN_LEG_18_g lab=ref_n}
 C {lab_pin.sym} 440 -470 0 1 {name=lMN_LEG_18_s lab=leg_18}
 C {lab_pin.sym} 440 -500 0 1 {name=lMN_LEG_18_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -500 0 0 {name=MSW_LEG_ALL l=0.13u w=3.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -500 0 0 {name=MSW_LEG_ALL l=0.13u w=3.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -530 0 1 {name=lMSW_LEG_ALL_d lab=leg_all}
 C {lab_pin.sym} 560 -500 0 0 {name=lMSW_LEG_ALL_g lab=lgb}
 C {lab_pin.sym} 600 -470 0 1 {name=lMSW_LEG_ALL_s lab=vss}
@@ -125,12 +125,12 @@ C {lab_pin.sym} 760 -530 0 1 {name=lMSW_LEG_LOW_d lab=leg_low}
 C {lab_pin.sym} 720 -500 0 0 {name=lMSW_LEG_LOW_g lab=leg_low_on}
 C {lab_pin.sym} 760 -470 0 1 {name=lMSW_LEG_LOW_s lab=vss}
 C {lab_pin.sym} 760 -500 0 1 {name=lMSW_LEG_LOW_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MSW_LEG_18 l=0.13u w=17.83u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MSW_LEG_18 l=0.13u w=17.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=lMSW_LEG_18_d lab=leg_18}
 C {lab_pin.sym} 880 -500 0 0 {name=lMSW_LEG_18_g lab=leg_18_on}
 C {lab_pin.sym} 920 -470 0 1 {name=lMSW_LEG_18_s lab=vss}
 C {lab_pin.sym} 920 -500 0 1 {name=lMSW_LEG_18_b lab=vss}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R_REF w=1e-6 l=9.99u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R_REF w=1e-6 l=9.98u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=lR_REF_p lab=ref_s}
 C {lab_pin.sym} 100 -270 0 1 {name=lR_REF_m lab=vss}
 C {sg13g2_pr/rppd.sym} 260 -300 0 0 {name=R_ISO_N w=0.5e-6 l=38.7u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -148,10 +148,10 @@ C {lab_pin.sym} 740 -270 0 1 {name=lC_DEC_B_b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C_DEC_P model=cap_cmim w=28.1u l=28.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 1 {name=lC_DEC_P_t lab=vdd}
 C {lab_pin.sym} 900 -270 0 1 {name=lC_DEC_P_b lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 1060 -300 0 0 {name=C0_p model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 -300 0 0 {name=C0_p model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 1 {name=lC0_p_t lab=out_p}
 C {lab_pin.sym} 1060 -270 0 1 {name=lC0_p_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1220 -300 0 0 {name=C0_n model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 -300 0 0 {name=C0_n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=lC0_n_t lab=out_n}
 C {lab_pin.sym} 1220 -270 0 1 {name=lC0_n_b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=CB_LOW_p model=cap_cmim w=16u l=16u m=1 spiceprefix=X}

@@ -43,12 +43,15 @@ foreach band 18 21 24
     op
 
     * SUPPLY CURRENT AND BIAS NODES
-    * Vdd feeds the block and the tank inductors alike.
+    * Vdd feeds the block and the tank inductors alike. start is the gate of the start-up device,
+    * which must sit near vss once the reference runs.
     let idd_\{$band\}_\{$mode\}_ma = -vdd#branch*1000
     let vg1_\{$band\}_\{$mode\}_v = v(x1.vg1)
     let vg1b_\{$band\}_\{$mode\}_v = v(x1.vg1b)
     let vbp_\{$band\}_\{$mode\}_v = v(x1.vbp)
+    let start_\{$band\}_\{$mode\}_v = v(x1.start)
     print idd_\{$band\}_\{$mode\}_ma vg1_\{$band\}_\{$mode\}_v vg1b_\{$band\}_\{$mode\}_v vbp_\{$band\}_\{$mode\}_v
+    print start_\{$band\}_\{$mode\}_v
     let const.supply_\{$mode\}[const.band_index] = idd_\{$band\}_\{$mode\}_ma
   end
 end

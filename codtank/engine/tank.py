@@ -20,8 +20,12 @@ COUPLING_PER_WIDTH = DEVICE_COUPLING + STRAP_COUPLING
 CROSS_COUPLING = 1.03e-15  # each input to the opposite output, beside CN
 INPUT_COUPLING = 5.05e-15  # in_p to in_n
 OUTPUT_COUPLING = 0.48e-15  # out_p to out_n
-WIRE_IN = 32.4e-15  # each input to everything but the other three signal nets
-WIRE_OUT = 30.2e-15  # each output likewise
+# The rest of each net's wiring grows with the rows of M1: 32.4 and 30.2 fF at 420 um a side
+# (commit 46f27e6), 37.31 and 33.79 fF at 500 um (the CI run of commit 96e228d).
+WIRE_IN = 6.62e-15  # each input to everything but the other three signal nets, at no M1 width
+WIRE_IN_PER_WIDTH = 0.0614e-15 / 1e-6  # F per m of M1 width
+WIRE_OUT = 11.35e-15  # each output likewise
+WIRE_OUT_PER_WIDTH = 0.0449e-15 / 1e-6
 # Estimated from the floorplan of lna until its layout is extracted: the outputs run on the thick
 # metals across the banks, C0 and RL, and each bottom plate has a short lower-metal strap to its switch.
 BANK_WIRING = 40e-15  # each output to the banks, C0 and RL
@@ -203,8 +207,9 @@ def network(design, name, band, capacitance, bias, mode="hi", rl=None, ideal=Fal
 
 def layout_capacitances(sizes, block=True):
     return {"c_coupling": COUPLING_PER_WIDTH * sizes.m1_width, "c_cross": CROSS_COUPLING,
-            "c_inputs": INPUT_COUPLING, "c_outputs": OUTPUT_COUPLING, "c_wire_in": WIRE_IN,
-            "c_wire_out": WIRE_OUT + (BANK_WIRING if block else 0.0)}
+            "c_inputs": INPUT_COUPLING, "c_outputs": OUTPUT_COUPLING,
+            "c_wire_in": WIRE_IN + WIRE_IN_PER_WIDTH * sizes.m1_width,
+            "c_wire_out": WIRE_OUT + WIRE_OUT_PER_WIDTH * sizes.m1_width + (BANK_WIRING if block else 0.0)}
 
 
 def required_capacitance(design, name, band, bias, frequency):
