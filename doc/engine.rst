@@ -6,8 +6,12 @@ shunt positive-feedback common-gate LNA from the device tables of
 ``doc/tables.rst`` and the stated tank and choke of every locked corner and
 crossing. It writes ``build/design/lna.json`` whole or not at all, prints the
 prediction table and the budget rows, and ``codtank annotate`` then writes the
-sizes of ``lna_core`` into ``xschem/lna_core.sch``. signoff's rebuilt check holds
-the committed schematic equal to the one annotated from the design just built.
+sizes of ``lna_core`` into ``xschem/lna_core.sch`` and those of the full block
+into ``xschem/lna.sch`` (doc/lna.rst). signoff's rebuilt check holds each
+committed schematic equal to the one annotated from the design just built. The
+engine is the package ``codtank/engine/``, one module a step: corners and the
+kit's passives, operating point and bias generator, tank and banks, solve,
+predictions and budgets, and the design file.
 
 Equations
 ---------
@@ -129,12 +133,23 @@ an input to its own output loads the input with (1 − A)·C. The constants of
      - 5.05 fF, 0.48 fF
      - lna_core
    * - WIRE_IN, WIRE_OUT, everything else to ground
-     - 32.4 fF, 30.2 fF
-     - lna_core
+     - 6.62 fF + 0.0614 fF/µm, 11.35 fF + 0.0449 fF/µm of M1 width (37.3 and
+       33.8 fF at 500 µm)
+     - lna_core at 420 µm (commit 46f27e6) and 500 µm (``.ci/run`` of commit
+       96e228d)
+   * - BANK_WIRING, each output to the banks, C0 and RL
+     - 40 fF
+     - an estimate from the floorplan of lna, not measured yet
+   * - PLATE_WIRING, each bank bottom plate's wiring
+     - 0.03 of its capacitor
+     - an estimate from the floorplan of lna, not measured yet
 
-The values were measured with ``make extract`` on the layout of the design
-below, in the working tree of commit 46f27e6, and the ``.ci/run`` of that
-commit gave the same worst figure. ``make parasitics``
+The coupling values were measured with ``make extract`` on the layout of the
+42-finger design, in the working tree of commit 46f27e6, and the ``.ci/run``
+of that commit gave the same worst figure. At 50 fingers (commit 96e228d) the
+couplings held within 1 %, but the rest of the wiring of each input and output
+came 15 and 12 % above the constants, so that wiring now grows with M1's
+width, from the two layouts. ``make parasitics``
 (``codtank/checks/parasitics.py``) holds every constant within 10 % or 0.5 fF,
 whichever is larger, of the extraction of the current layout, and counts each
 coupling once. On the old layout with 760 µm a side the same extraction gave
@@ -159,22 +174,27 @@ predictions carry.
 Operating point
 ---------------
 
-- A beta multiplier (a 10 µm diode and a device four times wider with the
-  reference rppd in its source) is solved from the tables at every corner with
-  the corner's rppd sheet resistance and temperature coefficients, read from
-  the kit's cornerRES.lib and resistors_mod.lib. gm1 therefore moves with the
-  rppd corner (DR12): 41.3 mS at ss_hot, 47.5 mS at tt and 52.7 mS at ff_cold.
-- vg1 is the gate voltage of a 10 µm diode replica fed with the reference
-  current. M1 runs at that gate voltage with its source lifted by the choke's
-  DC resistance and its drain lowered by the tank's series R. The body effect
-  of the lifted source is taken to first order through gmb/gm, because the
-  tables hold VSB = 0 only.
-- vbp comes from a 10 µm sg13_lv_pmos diode fed by a leg current per band.
-  The legs are set at tt from the tables at the real drain voltages of the
-  replica and of M2 (DR10), and follow the reference current at the other
-  corners.
-- The supply current is both M1, both M2, three reference-sized branches and
-  the band's leg.
+- The bias generator of ``lna`` is solved from the tables at every corner
+  with the corner's rppd sheet resistance and temperature coefficients, read
+  from the kit's cornerRES.lib and resistors_mod.lib. Its beta multiplier has
+  a 20 µm diode and a device four times wider with the reference rppd in its
+  source. A PMOS mirror (10 µm, L = 0.5 µm) feeds both branches and the 10 µm
+  M1 replica from its diode on the wide branch, and each copy follows its own
+  drain voltage. gm1 therefore moves with the rppd corner (DR12). The rppd is
+  the one that gives the replica the design's reference current at tt.
+- vg1 is the gate voltage of the replica. M1 runs at that gate voltage with
+  its source lifted by the choke's DC resistance and its drain lowered by the
+  tank's series R. The body effect of the lifted source is taken to first order
+  through gmb/gm, because the tables hold VSB = 0 only.
+- vbp comes from a 10 µm sg13_lv_pmos diode fed by the band legs, NMOS
+  mirrors of the reference diode with their switches in their sources. Their
+  widths give each band its target current at tt, taken from the tables at
+  the replica's gate voltage and the switches' drop (DR10). At the other
+  corners each leg's current is solved at that corner's drain voltage and
+  switch resistance.
+- The supply current is both M1, both M2, the reference's two branches, the
+  replica, the start-up source and the band's legs. In low gain the legs are
+  off.
 
 Solve
 -----
@@ -183,12 +203,23 @@ The MIM capacitance comes from the kit's cornerCAP.lib (±10 % at wcs and bcs).
 For a given tank L, the capacitance each band needs at its centre is found at
 every corner from the model's own output admittance, wiring and CN included.
 The trim step is the largest that leaves at most 20 MHz of detuning at half a
-step, the band bank centres the corner spread in the sixteen codes, and C0 must
-stay above 50 fF. C0 no longer keeps a 150 fF reserve for wiring, because the
-wiring is in the model.
+step, and the band bank centres the corner spread in the sixteen codes.
 
-The solver then works down from the largest tank L that this plan allows, in
-0.2 nH steps. At each L it takes:
+Every bank bit has an NMOS switch between its two bottom plates, 147.6 µm per
+pF of its capacitor, which keeps Q = 30 at 1.8 GHz at the corner of the largest
+on resistance times MIM capacitance. Its on resistance at each corner comes
+from the tables. An off bit leaves its capacitor in series with its plate's
+capacitance (the switch's junction, drawn, and PLATE_WIRING), 13 % of the
+capacitor, which counts as fixed. Each capacitor is therefore drawn 13 % above
+the step it gives, C0 is what the plan's fixed capacitance leaves, and C0 as
+drawn must stay above 50 fF. The RL switch's off capacitance sits on each
+output too. Once sized, every prediction takes the bits of its code as drawn
+on the generator's 0.1 µm grid. On the schematic (layout=False) the plate
+carries the switch junction of its own finger count and no wiring.
+
+The solver then works down in 0.2 nH steps from the largest tank L that the
+plan allows with the narrowest M1, because a wider M1 only leaves less
+capacitance to the tank. At each L it takes:
 
 1. the fewest M1 fingers (5 µm each, 30 to 100 a half in steps of two) whose
    supply current meets the two current budgets at every corner and crossing,
@@ -224,8 +255,8 @@ Budgets
 
 The S11 budgets are held at the band edges. The band search picks the code at
 each corner, and the worst Sdd11 is taken over the band with the tank at that
-code and moved half a trim step each way, with the Q = 30 bank and the layout
-model. The gain, step and NF targets at tt are held on the core with ideal
+code and moved half a trim step each way, with the drawn banks and the layout
+model. The budgets below are from ``make design`` at commit a8b0b89. The gain, step and NF targets at tt are held on the core with ideal
 bank switches, because the sizing plan carries bank and switch loss as a
 separate allowance.
 
@@ -237,31 +268,31 @@ separate allowance.
      - Solved design
    * - supply current at tt, largest band
      - ≤ 6.6 mA
-     - 5.34 mA
+     - 5.11 mA
    * - supply current, worst corner or crossing, either mode
      - ≤ 7.8 mA
-     - 7.15 mA (ff_hot_high, 1.8 GHz band)
+     - 7.78 mA (ff_hot_high, 1.8 GHz band)
    * - NF over the 2.1 GHz band at tt
      - ≤ 3.2 dB
-     - 2.29 dB
+     - 2.17 dB
    * - least gain over every band at tt
      - ≥ 19 dB
-     - 20.42 dB (1.8 GHz band)
+     - 20.55 dB (1.8 GHz band)
    * - worst Sdd11 over every band at tt, trimmed and half a step off
      - ≤ −12 dB
-     - −12.08 dB (1.8 GHz band, half a step low)
+     - −12.75 dB (1.8 GHz band)
    * - the same at every other corner and crossing
      - ≤ −11 dB
-     - −11.03 dB (ff_hot_high, 1.8 GHz band)
+     - −11.26 dB (ff_hot_high, 1.8 GHz band)
    * - gain step at every band centre at tt
      - ≥ 6.5 dB
-     - 6.86 dB
+     - 6.81 dB
    * - gm2·Rp at every band centre at tt
      - 0.2 to 0.55
-     - 0.25 to 0.45
+     - 0.27 to 0.43
    * - open-input loop gain, every corner, band and trim code
      - ≤ 0.7
-     - 0.54 (ff_cold, 1.8 GHz band)
+     - 0.58 (ff_cold, 1.8 GHz band)
 
 The S11 budgets replace the Sdd11 target of −18 dB at the band centres, which
 the first engine met at −19.6 dB while the worst in-band figure on its own
@@ -271,8 +302,8 @@ old target.
 Solved design
 -------------
 
-From ``make design`` at commit 46f27e6. The ``.ci/run`` of that commit on a
-clean clone wrote the same design file.
+From ``make design`` at commit a8b0b89. The sizes of the rest of ``lna`` are
+in doc/lna.rst.
 
 .. list-table::
    :header-rows: 1
@@ -280,39 +311,40 @@ clean clone wrote the same design file.
    * - Part
      - Value
    * - M1A, M1B (each, per side)
-     - 42 fingers of 5 µm (210 µm), L = 0.15 µm
+     - 50 fingers of 5 µm (250 µm), L = 0.15 µm
    * - M2 (per side)
      - 4 fingers of 5 µm (20 µm), L = 0.26 µm
    * - CN (per side)
-     - 4.9 × 4.9 µm, 36.8 fF
+     - 5.3 × 5.3 µm, 43.0 fF
    * - tank inductor
      - 3.8 nH
    * - input choke
-     - 8.2 nH
-   * - C0, band bank, trim step (per side, typical MIM)
-     - 364 fF; 846 fF (1.8 GHz), 341 fF (2.1 GHz), 0 (2.4 GHz); 33.3 fF
+     - 10 nH
+   * - fixed capacitance, band bank, trim step (per side, effective, typical MIM)
+     - 254 fF (74.6 fF of it drawn as C0); 843 fF (1.8 GHz), 340 fF (2.1 GHz), 0 (2.4 GHz); 33.3 fF
    * - CC
      - 16.3 × 16.3 µm, 401 fF
    * - RB
      - rppd 0.5 × 14.3 µm, 7.49 kΩ
-   * - RL (differential)
-     - 2.02 kΩ
-   * - reference
-     - 33.0 µA, 1.68 kΩ rppd, ratio 4
-   * - vbp legs
-     - 78.1, 29.7 and 9.9 µA (1.8, 2.1, 2.4 GHz)
+   * - RL (differential, switch included)
+     - 2.13 kΩ
+   * - reference (M1 replica current at tt)
+     - 25.4 µA, 2.65 kΩ rppd, ratio 4
+   * - vbp legs at tt
+     - 72.2, 29.8 and 11.1 µA (1.8, 2.1, 2.4 GHz)
 
-M1 is now 420 µm a side against 760 µm before, because its coupling costs
-match and the lower loop gain needs less gm1 (37.9 mS at tt against 47.5 mS).
-The previous design (commit 1b27ed8) had 76 fingers a half, a 3.6 nH tank and a
-12 nH choke.
+The previous design (commit 46f27e6) had 42 fingers a half, an 8.2 nH choke,
+a 33.0 µA reference and 364 fF of fixed capacitance. With the drawn PMOS
+mirror the reference moves more over the corners, and the current budget at
+ff_hot_high needs the wider M1. The banks' off capacitance, their wiring and
+the RL switch took the capacitance from C0.
 
 Predictions
 -----------
 
 Worst in-band Sdd11 in high gain, over the chosen code and half a trim step
 each way, least gain, worst low-gain Sdd11, least step, worst NF and the
-open-input loop gain over every trim code, with the Q = 30 bank and the layout
+open-input loop gain over every trim code, with the drawn banks and the layout
 model, from the same run. Every corner uses the code the band search picks
 there.
 
@@ -330,87 +362,87 @@ there.
      - Loop
    * - tt
      - 1.8 / 2.1 / 2.4
-     - 7 / 7 / 7
-     - −12.1 / −14.1 / −14.3
-     - 19.2 / 21.0 / 22.4
-     - −16.6 / −19.9 / −23.2
-     - 6.3 / 6.4 / 6.3
-     - 2.75 / 2.37 / 2.11
-     - 0.44 / 0.37 / 0.29
+     - 6 / 7 / 7
+     - −12.7 / −16.6 / −14.6
+     - 19.3 / 21.6 / 23.0
+     - −20.9 / −27.5 / −25.5
+     - 6.1 / 6.2 / 6.1
+     - 2.56 / 2.24 / 2.01
+     - 0.43 / 0.38 / 0.31
    * - ss_hot
      - 1.8 / 2.1 / 2.4
-     - 3 / 4 / 5
-     - −13.3 / −14.9 / −15.7
-     - 18.5 / 20.3 / 21.8
-     - −15.9 / −18.2 / −18.8
-     - 5.9 / 6.0 / 5.9
-     - 3.27 / 2.85 / 2.56
-     - 0.36 / 0.30 / 0.24
+     - 3 / 4 / 6
+     - −16.3 / −17.3 / −14.2
+     - 18.4 / 20.1 / 22.1
+     - −19.9 / −20.5 / −17.5
+     - 5.5 / 5.8 / 5.4
+     - 3.12 / 2.76 / 2.51
+     - 0.31 / 0.28 / 0.23
    * - ff_cold
      - 1.8 / 2.1 / 2.4
-     - 12 / 11 / 9
-     - −11.0 / −14.2 / −12.2
-     - 20.0 / 22.0 / 22.7
-     - −16.3 / −19.7 / −22.3
-     - 6.9 / 6.8 / 6.7
-     - 2.22 / 1.89 / 1.67
-     - 0.54 / 0.46 / 0.37
+     - 11 / 10 / 9
+     - −11.4 / −14.7 / −12.7
+     - 20.7 / 22.8 / 24.0
+     - −18.4 / −22.0 / −25.4
+     - 7.0 / 7.0 / 6.6
+     - 2.05 / 1.77 / 1.58
+     - 0.58 / 0.50 / 0.41
    * - ss_cold
      - 1.8 / 2.1 / 2.4
-     - 3 / 4 / 5
-     - −13.4 / −15.3 / −16.1
-     - 18.8 / 20.6 / 22.2
-     - −15.9 / −18.4 / −19.1
-     - 6.2 / 6.4 / 6.4
-     - 2.49 / 2.16 / 1.92
-     - 0.38 / 0.33 / 0.28
+     - 3 / 4 / 6
+     - −17.1 / −18.3 / −15.3
+     - 18.4 / 20.2 / 22.3
+     - −17.9 / −18.0 / −16.1
+     - 5.8 / 6.1 / 5.9
+     - 2.42 / 2.14 / 1.95
+     - 0.31 / 0.27 / 0.23
    * - ff_hot_low
      - 1.8 / 2.1 / 2.4
-     - 12 / 10 / 9
-     - −11.3 / −12.6 / −13.0
-     - 19.4 / 21.0 / 22.1
-     - −16.2 / −19.2 / −22.3
-     - 6.5 / 6.4 / 6.2
-     - 3.00 / 2.58 / 2.29
-     - 0.50 / 0.41 / 0.32
+     - 11 / 9 / 8
+     - −12.2 / −13.2 / −13.5
+     - 19.8 / 21.4 / 22.7
+     - −19.0 / −22.5 / −26.6
+     - 6.4 / 6.4 / 6.3
+     - 2.80 / 2.43 / 2.17
+     - 0.51 / 0.44 / 0.36
    * - ff_hot_high
      - 1.8 / 2.1 / 2.4
-     - 12 / 11 / 10
-     - −11.0 / −14.2 / −15.1
-     - 19.6 / 21.5 / 22.8
-     - −16.1 / −19.5 / −23.3
-     - 6.5 / 6.4 / 6.2
-     - 2.96 / 2.55 / 2.26
-     - 0.50 / 0.42 / 0.32
+     - 11 / 10 / 8
+     - −11.3 / −14.7 / −12.2
+     - 20.4 / 22.4 / 23.1
+     - −17.4 / −20.6 / −21.7
+     - 6.7 / 6.6 / 6.5
+     - 2.75 / 2.37 / 2.11
+     - 0.57 / 0.49 / 0.40
    * - ss_passives_low
      - 1.8 / 2.1 / 2.4
-     - 12 / 10 / 9
-     - −11.8 / −13.2 / −13.6
-     - 19.4 / 21.1 / 22.4
-     - −16.5 / −19.7 / −23.2
-     - 6.6 / 6.6 / 6.5
-     - 2.75 / 2.38 / 2.12
-     - 0.48 / 0.41 / 0.32
+     - 11 / 9 / 8
+     - −13.7 / −14.8 / −15.0
+     - 19.2 / 21.1 / 22.6
+     - −21.0 / −26.1 / −24.9
+     - 6.2 / 6.4 / 6.5
+     - 2.62 / 2.30 / 2.08
+     - 0.41 / 0.35 / 0.28
    * - ff_passives_high
      - 1.8 / 2.1 / 2.4
-     - 3 / 4 / 5
-     - −12.5 / −13.7 / −13.9
-     - 19.1 / 20.8 / 22.1
-     - −16.8 / −20.0 / −23.2
-     - 6.1 / 6.0 / 5.9
-     - 2.74 / 2.36 / 2.09
-     - 0.39 / 0.33 / 0.27
+     - 3 / 5 / 6
+     - −13.6 / −15.2 / −13.4
+     - 19.9 / 21.9 / 23.2
+     - −21.2 / −28.3 / −25.8
+     - 6.3 / 6.1 / 6.0
+     - 2.53 / 2.20 / 1.97
+     - 0.44 / 0.39 / 0.34
 
-The supply current is 4.99 to 5.34 mA at tt and 7.15 mA at its worst
-(ff_hot_high, 1.8 GHz band), and 2.58 mA in low gain at tt.
+The supply current is 4.80 to 5.11 mA at tt and 7.78 mA at its worst
+(ff_hot_high, 1.8 GHz band), and 2.47 mA in low gain at tt.
 
 The common-gate reference (M1B off, loop open, RL off) at 2.1 GHz has gm1 of
-19.3 mS at tt, close to 1/Rs. Its predicted NF is 3.50 dB at tt against 2.37 dB
-for the feedback design, and it is higher at every corner (by 0.89 to 1.35 dB).
-Eq. 7 gives 3.74 and 2.48 dB.
+20.1 mS at tt, close to 1/Rs. Its predicted NF is 3.29 dB at tt against 2.24 dB
+for the feedback design, and it is higher at every corner (by 0.79 to 1.33 dB).
+Eq. 7 gives 3.56 and 2.37 dB.
 
-The 1.8 GHz band now sets the margins: its worst Sdd11 half a step off is
-−12.08 dB at tt and −11.03 dB at ff_hot_high, against budgets of −12 and −11 dB.
+The 1.8 GHz band sets the margins: its worst Sdd11 half a step off is
+−12.75 dB at tt and −11.26 dB at ff_hot_high, against budgets of −12 and −11 dB.
 
 Agreement with ngspice
 ----------------------
@@ -425,11 +457,12 @@ corner, temperature and supply are the corner's own and the passives are
 swept. Each point is four ngspice runs (op, sp, sp of the reference, noise),
 one thread each, all in parallel.
 
-The op deck also runs with its bias currents taken from a constant-gm
-reference of kit devices (a 10 µm diode, a 40 µm device with the drawn rppd in
-its source, an ideal 1:1 mirror), which the engine models at the same corner
-(DR12). That mirror is limited to 0 to 1 mA and given a start-up, because an
-ideal mirror also rests at zero, at a negative current and at a runaway one.
+The op deck also runs with its M1 replica fed from the constant-gm reference
+of ``lna`` as drawn (its diode, wide device, rppd, PMOS mirror and start-up,
+with the sizes of the design file), which the engine models at the same corner
+(DR12). The vbp leg keeps the bench's current. An earlier form of this deck
+used an ideal mirror with a behavioural start-up, and it failed to converge at
+some of the nine points once the reference diode was widened to 20 µm.
 
 .. list-table::
    :header-rows: 1
@@ -595,18 +628,31 @@ Known limits
   at 0.13 µm missed the worst-corner current budget at every finger count
   tried and M2 at 0.13 µm missed the open-input loop gain at ff_cold. Those
   runs used code that is not committed and their figures are not kept.
-- The bank switches' own capacitance and resistance are not sized yet. The
-  model takes a Q of 30 at 1.8 GHz for every switched capacitor.
+- The capacitance plan takes the off bits' plate capacitance as scaling with
+  the MIM corner, which it does not, and the sized design's predictions use
+  the drawn bits. The trim search absorbs the difference, and the codes stay
+  inside the bank at every corner and crossing.
+- On the schematic the engine's gain over the trim codes sits about a tenth
+  of a code above the bench's in every band at tt (doc/lna.rst). Where two
+  codes tie within a few hundredths of a dB the two pick different codes.
 - LOOP_TARGET and NEUTRAL_RATIO are constants chosen from a scan of the model
   (Solve), not searched by the solver.
-- The layout model covers lna_core. The full block's banks, C0, RL and their
-  switches add wiring at the outputs that is not modelled yet.
+- The layout model is measured on lna_core. The wiring of the banks, C0, RL
+  and their switches (BANK_WIRING, PLATE_WIRING) are estimates until lna is
+  laid out and extracted.
 - The model has no series resistance of the wiring. Extraction adds about
   0.13 dB of NF at tt and moves the worst Sdd11 by up to 0.6 dB.
 - The reference's wide device and the body effect of M1 use first-order gmb
-  corrections on tables taken at VSB = 0. The agreement test holds the result
-  within 0.6 % of gm1 at nine points, with the reference's mirror ideal.
-- A full solve takes about 20 s on one core. The finger bisection assumes the
+  corrections on tables taken at VSB = 0, and the leg switches' drop is taken
+  without body effect. The agreement tests hold gm1 through the drawn
+  reference within 5 % at nine points, and the replica and leg currents of
+  ``lna`` at tt within 2 and 5 %.
+- The tables hold 5 µm fingers only. A narrower finger carries less current
+  per width (16 % less at 3 µm), so every device takes the finger count
+  nearest to 5 µm a finger, and the logic and the small switches, whose
+  current does not matter, are the only narrower ones.
+- A full solve takes about 80 to 100 s on one core, against 20 s before the
+  drawn mirror and the band legs joined the operating point. The finger bisection assumes the
   current falls monotonically with width, below the widest M1 that leaves a
   capacitance plan.
 - Halving M1, the fault first planned for s11_21_lo (DR7), is predicted to
@@ -630,6 +676,8 @@ search has its own tests in ``tests/test_bands.py`` and the annotation in
 ``tests/test_schematic.py``. ``tests/test_agreement.py`` holds the engine
 against ngspice as above, and its own deck handling against a missing netlist,
 a bench without its values or its switch, and a garbled run.
+``tests/test_agreement_lna.py`` and ``tests/test_engine_block.py`` hold the
+block's parts (doc/lna.rst).
 
 Four planted faults, each a patch on a copy of codtank, must be caught in
 signoff's faults check:

@@ -1,10 +1,20 @@
+import pathlib
 import re
 import subprocess
 
 from codtank import spice
 
+NETLIST = pathlib.Path(__file__).resolve().parents[1] / "build" / "netlist"
+
 # ngspice goes on past an instance line that it cannot read, so that warning voids a run too
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|is not a valid .* line, ignored", re.I)
+
+
+def netlist(name, folder=NETLIST):
+    path = folder / f"{name}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run make netlist")
+    return path.read_text()
 
 
 def simulate(text, folder, timeout=300):

@@ -11,9 +11,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
 from codtank import engine, kit  # noqa: E402
-from ngspice_deck import run_deck  # noqa: E402
+from ngspice_deck import netlist, run_deck  # noqa: E402
 
-NETLIST = ROOT / "build" / "netlist"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 PASSIVES = ["typ", "wcs", "bcs"]  # cornerRES and cornerCAP, both at once
 POINTS = [(corner, passive) for corner in CORNERS for passive in PASSIVES]
@@ -28,13 +27,6 @@ MISSES = {}
 
 
 # DECKS
-def netlist(name, folder=NETLIST):
-    path = folder / f"{name}.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run make netlist")
-    return path.read_text()
-
-
 def bench_values(text):
     """The bench's values, with the tank capacitor at its own trim_code, which is what a deck that
     replaces the control block runs at."""

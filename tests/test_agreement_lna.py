@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
 from codtank import engine  # noqa: E402
-from ngspice_deck import run_deck  # noqa: E402
-from test_agreement import body, header, netlist, with_control  # noqa: E402
+from ngspice_deck import netlist, run_deck  # noqa: E402
+from test_agreement import body, header, with_control  # noqa: E402
 
 BANDS = ["18", "21", "24"]
 CURRENT_TOLERANCE = 0.05

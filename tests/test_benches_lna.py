@@ -7,21 +7,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 
-from ngspice_deck import run_deck as run, run_fails  # noqa: E402
+from ngspice_deck import netlist, run_deck as run, run_fails  # noqa: E402
 
-NETLIST = ROOT / "build" / "netlist"
 BENCHES = ["tb_lna_sp", "tb_lna_op", "tb_lna_noise"]
 PINS = "in_p in_n band0 band1 trim0 trim1 trim2 trim3 lg att out_p out_n vdd vss".split()
 CONTROLS = PINS[2:10]
 SUPPLY_AND_PORTS = {"Vdd", "V1", "V2", "Vsrc"}
 CORNER = ".param vdd=1.2 tank_q=10 tank_cend_ff_per_nh=25 choke_q=30 choke_rdc_ohm=1 choke_cpar_ff=50"
-
-
-def deck(bench, folder=NETLIST):
-    path = folder / f"{bench}.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run make netlist")
-    return path.read_text()
 
 
 def without_subcircuits(text):
@@ -30,7 +22,7 @@ def without_subcircuits(text):
 
 def top_level(bench):
     """Element lines of the bench itself, outside its subcircuits and its control block."""
-    text = re.sub(r"^\.control$.*?^\.endc$", "", without_subcircuits(deck(bench)), flags=re.MULTILINE | re.DOTALL)
+    text = re.sub(r"^\.control$.*?^\.endc$", "", without_subcircuits(netlist(bench)), flags=re.MULTILINE | re.DOTALL)
     return [line.split() for line in text.splitlines() if line.strip() and line[0] not in "*."]
 
 
@@ -45,14 +37,14 @@ def test_lna_only_through_its_pins(bench):
         assert sources.pop(f"V{pin}") == [pin, "0", f"{{level_{pin}}}"]
     assert set(sources) <= SUPPLY_AND_PORTS
     assert sources["Vdd"] == ["vdd", "0", "{vdd}"]
-    subcircuit = re.search(r"^\.subckt lna (.*)$", (NETLIST / "lna.spice").read_text(), re.MULTILINE)
+    subcircuit = re.search(r"^\.subckt lna (.*)$", netlist("lna"), re.MULTILINE)
     assert subcircuit.group(1).split() == PINS
 
 
 # TRIM AND BAND BITS
 def levels_deck(bench):
     """The bench's own control levels and their sources, stepped through every trim and band code."""
-    text = deck(bench)
+    text = netlist(bench)
     params = re.findall(r"^\.param (?:band_code|level_).*$", text, re.MULTILINE)
     sources = [" ".join(words) for words in top_level(bench) if words[0] in {f"V{pin}" for pin in CONTROLS}]
     control = [".control",
@@ -87,5 +79,5 @@ DEAD = "\n".join([".subckt lna " + " ".join(PINS),
 
 @pytest.mark.parametrize("bench, first", [("tb_lna_sp", "trim_18"), ("tb_lna_noise", "trim_21")])
 def test_no_gain_stops_before_any_figure(tmp_path, bench, first):
-    text = "\n".join([f"* {bench} on a block without gain", CORNER, DEAD, without_subcircuits(deck(bench))])
+    text = "\n".join([f"* {bench} on a block without gain", CORNER, DEAD, without_subcircuits(netlist(bench))])
     assert "trim_search_found_no_gain" in run_fails(text, tmp_path, first)
