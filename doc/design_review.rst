@@ -124,11 +124,16 @@ has a matching entry on the pending list.
      - The plan first named s11_21_lo for the fault. On the engine's designs
        the case does not hold in high gain, and the fault has the one entry
        m1_halved on s11_21_hi (ER5).
-     - The [[fault]] m1_halved, which draws all four M1 halves with 20
-       fingers in place of 42 and rebuilds the layout. The extracted core
-       then reads s11_21_hi of −9.95, −9.39 and −10.04 dB at tt, ss_hot and
-       ff_cold (against −14.73, −14.03 and −12.80 dB), so the row fails. On
-       the previous core (76 to 38 fingers) it read −8.9 to −8.0 dB. The
+     - The fault m1_halved draws all four M1 halves at half their fingers
+       and rebuilds the layout. At 42 fingers (20 in the copy) the extracted
+       core read s11_21_hi of −9.95, −9.39 and −10.04 dB at tt, ss_hot and
+       ff_cold, so the row failed. At 50 fingers, sized with the bias
+       generator of lna (24 in the copy, CI of a8b0b89), it reads −11.02,
+       −10.37 and −11.45 dB and the row holds, so the fault is not caught on
+       lna_core and stands on the pending list. The engine puts the same copy
+       of lna at −9.79 dB in the 1.8 GHz band at ff_cold, which the benches of
+       the extracted lna must show. On the core before (76 to 38 fingers) it
+       read −8.9 to −8.0 dB. The
        engine test that holds the faulted s11_21_lo above −9 dB stays as a
        listed miss. The engine now predicts −9.35 dB there at tt, and the
        study deck review_dr7 was run on the sizes of commit 26d52e0 only.

@@ -49,7 +49,7 @@ Devices
      - Size
    * - M1A, M1B
      - sg13_lv_nmos
-     - W = 210 µm each, 42 fingers of 5 µm, L = 0.15 µm (420 µm per side)
+     - W = 250 µm each, 50 fingers of 5 µm, L = 0.15 µm (500 µm per side)
    * - M2
      - sg13_lv_pmos
      - W = 20 µm, 4 fingers, L = 0.26 µm
@@ -61,7 +61,7 @@ Devices
      - w = 0.5 µm, l = 14.3 µm, about 7.5 kΩ, so RB·CC is about 3 ns
    * - CN
      - cap_cmim
-     - 4.9 × 4.9 µm, about 37 fF, from the input to the opposite output
+     - 5.3 × 5.3 µm, about 43 fF, from the input to the opposite output
 
 Layout
 ------
@@ -186,8 +186,8 @@ and choke of the locked corners. Bench-level parts stand in for what is not
 built:
 
 - vg1 comes from a diode-connected sg13_lv_nmos replica (10 µm, L = 0.15 µm)
-  fed by 32.98 µA, and vbp from an sg13_lv_pmos replica (10 µm, L = 0.26 µm)
-  fed by 29.7 µA, each through 10 kΩ and decoupled by 10 pF. These are the
+  fed by 25.42 µA, and vbp from an sg13_lv_pmos replica (10 µm, L = 0.26 µm)
+  fed by 29.77 µA, each through 10 kΩ and decoupled by 10 pF. These are the
   engine's reference current and 2.1 GHz leg current at tt. The replicas draw
   from their own supply, so idd_hi_ma is the current of the core alone.
 - vg1b and the bias end of vbp are fed through ideal voltage-controlled
@@ -197,8 +197,10 @@ built:
   exist.
 - A capacitor ctank from each tank pin to ground stands in for the fixed
   capacitor and the banks. It takes the sixteen values of the engine's
-  2.1 GHz trim range, ctank_first + code·ctank_step (704.9 fF and 33.3 fF).
-- The tank inductor is 3.8 nH and the input choke 8.2 nH, the engine's values,
+  2.1 GHz trim range, ctank_first + code·ctank_step (641.3 fF and 33.3 fF).
+  It carries the bank wiring and the RL switch's off capacitance that lna puts
+  on each output, beside the plan's capacitance.
+- The tank inductor is 3.8 nH and the input choke 10 nH, the engine's values,
   both with the locked loss models. Every port is AC-coupled through 100 pF.
 
 Each bench first trims its tank by the plan's rule, at the corner it runs at.
@@ -419,8 +421,10 @@ Each is a patch whose first lines say that it is a deliberate test bug, and a
      - both M2 at twice their width in the schematic
      - s11_21_hi
    * - m1_halved
-     - all four M1 halves at 20 fingers in place of 42 in the schematic
-     - s11_21_hi (−9.95 dB at tt, −9.39 dB at ss_hot)
+     - all four M1 halves at 24 fingers in place of 50 in the schematic
+     - not caught: s11_21_hi holds at −11.02, −10.37 and −11.45 dB (CI of
+       a8b0b89), so the entry is out of signoff/lna.toml and on the pending
+       list
    * - vg1b_bus_one_sided
      - the vg1b bus starts at M1B_p, as in the first layout
      - ``make symmetry`` (in to vg1b 8.8 against 13.1 fF)

@@ -203,7 +203,6 @@ def table(data):
 def run(output=OUTPUT, report=print):
     corners = Corners(read_corners(), read_passives())
     design = solve(corners, report)
-    design.drawn = drawn_bank(design)
     predictions, core, rows = evaluate(design)
     failed = _failed(rows)
     if failed:

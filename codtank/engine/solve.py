@@ -10,8 +10,8 @@ from codtank.engine.constants import (CC_RATIO, CHOKES, F_STATED, FINGER_WIDTH, 
                                       EngineError)
 from codtank.engine.corners import mim_scale, mim_side, mim_value, rppd_length
 from codtank.engine.predict import BUDGETS, _describe, _failed, evaluate, predict_band, size_load_shunt
-from codtank.engine.tank import (BAND_KEYS, COUPLING_PER_WIDTH, MIDDLE_CODE, Design, network, plan_tank,
-                                 required_capacitance, tank_rp)
+from codtank.engine.tank import (BAND_KEYS, COUPLING_PER_WIDTH, MIDDLE_CODE, Design, drawn_bank, network,
+                                 plan_tank, required_capacitance, tank_rp)
 
 
 # SIZING
@@ -281,6 +281,8 @@ def _attempt(corners, inductance, report):
             raise EngineError(f"no choke from {CHOKES[first] * 1e9:g} nH matches with the loop gain in its budget")
         design = best[1]
         design.sizes = dataclasses.replace(design.sizes, rl=size_load_shunt(design))
+        # The budgets are judged with the capacitors as drawn, as the design file will hold them.
+        design.drawn = drawn_bank(design)
         _, _, rows = evaluate(design)
     except EngineError as error:
         report(f"design: {label}: {error}")
