@@ -485,95 +485,95 @@ take the search out and run at the bench's own trim_code, the engine's code at
 tt, so that both sides see the same capacitor.
 
 Engine against ngspice (engine / ngspice), written to build/agreement/table.rst
-by the test in the ``.ci/run`` of commit 46f27e6 on a clean clone. "gm1 ref."
+by the test in the ``.ci/run`` of commit 775ff1b on a clean clone. "gm1 ref."
 is gm1 with the bias from the reference.
 
 .. list-table::
    :header-rows: 1
 
-   * − corner
-     − res, cap
-     − gm1 mS
-     − gm1 ref. mS
-     − NF dB
-     − NF CG dB
-     − S11 dB
-     − S11 CG dB
-   * − tt
-     − typ
-     − 37.90 / 37.89
-     − 37.90 / 37.86
-     − 2.29 / 2.32
-     − 3.40 / 3.43
-     − −13.88 / −13.83
-     − −18.41 / −18.38
-   * − tt
-     − wcs
-     − 37.90 / 37.89
-     − 35.79 / 35.81
-     − 2.29 / 2.32
-     − 3.40 / 3.42
-     − −14.57 / −14.51
-     − −18.53 / −18.51
-   * − tt
-     − bcs
-     − 37.90 / 37.89
-     − 40.45 / 40.28
-     − 2.29 / 2.33
-     − 3.41 / 3.43
-     − −13.26 / −13.22
-     − −18.25 / −18.21
-   * − ss_hot
-     − typ
-     − 34.15 / 34.13
-     − 35.41 / 35.44
-     − 2.74 / 2.78
-     − 4.06 / 4.09
-     − −14.87 / −14.83
-     − −15.87 / −15.90
-   * − ss_hot
-     − wcs
-     − 34.15 / 34.13
-     − 33.38 / 33.46
-     − 2.74 / 2.77
-     − 4.06 / 4.08
-     − −15.54 / −15.49
-     − −15.72 / −15.76
-   * − ss_hot
-     − bcs
-     − 34.15 / 34.13
-     − 37.83 / 37.76
-     − 2.74 / 2.78
-     − 4.07 / 4.10
-     − −14.26 / −14.24
-     − −15.98 / −16.00
-   * − ff_cold
-     − typ
-     − 41.40 / 41.38
-     − 39.19 / 39.01
-     − 1.83 / 1.86
-     − 2.72 / 2.74
-     − −12.97 / −12.92
-     − −20.83 / −20.74
-   * − ff_cold
-     − wcs
-     − 41.40 / 41.38
-     − 36.93 / 36.90
-     − 1.83 / 1.85
-     − 2.71 / 2.74
-     − −13.65 / −13.59
-     − −21.36 / −21.25
-   * − ff_cold
-     − bcs
-     − 41.40 / 41.38
-     − 41.74 / 41.49
-     − 1.83 / 1.86
-     − 2.73 / 2.75
-     − −12.36 / −12.33
-     − −20.30 / −20.21
+   * - corner
+     - res, cap
+     - gm1 mS
+     - gm1 ref. mS
+     - NF dB
+     - NF CG dB
+     - S11 dB
+     - S11 CG dB
+   * - tt
+     - typ
+     - 39.58 / 39.56
+     - 39.58 / 39.65
+     - 2.16 / 2.19
+     - 3.19 / 3.21
+     - −15.90 / −15.84
+     - −19.81 / −19.95
+   * - tt
+     - wcs
+     - 39.58 / 39.56
+     - 37.78 / 37.86
+     - 2.16 / 2.19
+     - 3.19 / 3.20
+     - −17.11 / −17.02
+     - −18.70 / −18.87
+   * - tt
+     - bcs
+     - 39.58 / 39.56
+     - 41.69 / 41.68
+     - 2.17 / 2.19
+     - 3.20 / 3.21
+     - −14.88 / −14.84
+     - −20.93 / −21.05
+   * - ss_hot
+     - typ
+     - 35.50 / 35.49
+     - 35.09 / 35.18
+     - 2.60 / 2.63
+     - 3.83 / 3.85
+     - −17.97 / −17.90
+     - −16.38 / −16.46
+   * - ss_hot
+     - wcs
+     - 35.50 / 35.49
+     - 33.41 / 33.55
+     - 2.59 / 2.63
+     - 3.83 / 3.84
+     - −18.34 / −18.50
+     - −15.74 / −15.83
+   * - ss_hot
+     - bcs
+     - 35.50 / 35.49
+     - 37.01 / 37.03
+     - 2.60 / 2.63
+     - 3.84 / 3.86
+     - −16.80 / −16.76
+     - −17.01 / −17.07
+   * - ff_cold
+     - typ
+     - 43.40 / 43.36
+     - 42.55 / 42.55
+     - 1.73 / 1.76
+     - 2.55 / 2.57
+     - −14.34 / −14.29
+     - −24.11 / −24.43
+   * - ff_cold
+     - wcs
+     - 43.40 / 43.36
+     - 40.68 / 40.67
+     - 1.73 / 1.76
+     - 2.54 / 2.56
+     - −15.40 / −15.32
+     - −21.93 / −22.24
+   * - ff_cold
+     - bcs
+     - 43.40 / 43.36
+     - 44.79 / 44.71
+     - 1.74 / 1.76
+     - 2.55 / 2.57
+     - −13.44 / −13.41
+     - −26.79 / −27.13
 
 Every figure is within its tolerance at all nine points, so the test lists no
-miss. gm1 agrees within 0.6 %, NF within 0.04 dB and Sdd11 within 0.1 dB. The
+miss. gm1 agrees within 0.5 %, NF within 0.04 dB and Sdd11 within 0.35 dB. The
 Sdd11 offset of 0.7 to 0.9 dB of the first engine is gone with the source and
 drain charges of the nodal model.
 
@@ -583,7 +583,7 @@ Engine against the extracted core
 ``engine.predict_bench(..., layout=True)`` puts the layout model and the
 drawn capacitances in the bench's conditions. At the code that the extracted
 sp bench chose at each corner, signoff's figures of the extracted
-``lna_core`` (``.ci/run`` of commit 46f27e6 on a clean clone) against the
+``lna_core`` (``.ci/run`` of commit 775ff1b on a clean clone) against the
 engine are:
 
 .. list-table::
@@ -596,29 +596,27 @@ engine are:
      - half a step high
    * - tt
      - 7
-     - −14.18 / −14.73 dB
-     - −12.99 / −13.40 dB
-     - −15.74 / −16.49 dB
+     - −17.02 / −17.85 dB
+     - −15.17 / −15.76 dB
+     - −15.52 / −16.33 dB
    * - ss_hot
      - 6
-     - −13.64 / −14.03 dB
-     - −12.86 / −13.15 dB
-     - −14.63 / −15.14 dB
+     - −16.55 / −17.20 dB
+     - −15.25 / −15.72 dB
+     - −17.13 / −18.11 dB
    * - ff_cold
      - 7
-     - −12.36 / −12.80 dB
-     - −11.35 / −11.66 dB
-     - −13.72 / −14.32 dB
+     - −13.96 / −14.52 dB
+     - −12.58 / −12.97 dB
+     - −15.88 / −16.67 dB
 
-The engine reads the worst in-band Sdd11 of the trimmed core 0.4 to 0.8 dB
-worse than the extraction. The engine's code at tt is the one the extracted
-bench picks. The bench's stand-in capacitor does not follow the MIM corner, so
-at ss_hot it picks code 6 where the engine with the Q = 30 bank picks 4. The
-model has no series resistance, and the extraction's NF at tt is 2.42 dB
-against 2.29 dB from the engine. On the previous core with the bench's fixed
-capacitor moved from 0.986 to 0.81 pF, the model followed the extracted worst
-Sdd11 from −11.7 to −7.5 dB at tt within 1.5 dB, and placed its best value at
-the same capacitor.
+The engine reads the worst in-band Sdd11 of the trimmed core 0.4 to 1.0 dB
+worse than the extraction, as it did on the 42-finger core of commit 46f27e6
+(0.4 to 0.8 dB). The engine's code at tt in the 2.1 GHz band is the one the
+extracted bench picks. The bench's stand-in capacitor does not follow the MIM
+corner, so the corners' codes are the bench's own. The model has no series
+resistance, and the extraction's NF at tt is 2.31 dB against 2.17 dB from the
+engine.
 
 Known limits
 ------------

@@ -266,9 +266,11 @@ Results
 -------
 
 Figures of the extracted ``lna_core`` (parasitics "rc") from ``signoff run
-signoff/lna.toml`` in the ``.ci/run`` of commit 0ac41ba on a clean clone,
+signoff/lna.toml`` in the ``.ci/run`` of commit 775ff1b on a clean clone,
 each at the code its bench chose there. The ctank columns are the worst Sdd11
-half a trim step low and high.
+half a trim step low and high. The core has 50 fingers a half since the bias
+generator of lna joined the engine (doc/lna.rst); the figures of the 42-finger
+core are in the history of this file.
 
 .. list-table::
    :header-rows: 1
@@ -284,35 +286,35 @@ half a trim step low and high.
      - ctank low
      - ctank high
    * - tt
-     - 7 (938 fF)
-     - −14.73
-     - −14.72
-     - 22.03
-     - 4.90
-     - 2.42
-     - 1.14
-     - −13.39
-     - −16.49
+     - 7 (874 fF)
+     - −17.85
+     - −17.85
+     - 22.26
+     - 4.71
+     - 2.31
+     - 1.08
+     - −15.76
+     - −16.33
    * - ss_hot
-     - 6 (905 fF)
-     - −14.02
-     - −14.02
-     - 21.08
-     - 4.67
-     - 2.88
-     - 1.34
-     - −13.14
-     - −15.14
+     - 6 (841 fF)
+     - −17.20
+     - −17.20
+     - 21.40
+     - 4.48
+     - 2.75
+     - 1.28
+     - −15.72
+     - −18.11
    * - ff_cold
-     - 7 (938 fF)
-     - −12.79
-     - −12.79
-     - 22.59
-     - 4.96
-     - 1.95
-     - 0.93
-     - −11.66
-     - −14.31
+     - 7 (874 fF)
+     - −14.52
+     - −14.52
+     - 22.86
+     - 4.79
+     - 1.86
+     - 0.87
+     - −12.97
+     - −16.67
 
 Every met row stays met with the tank trimmed. The worst Sdd11 sits at the
 lower band edge at every corner. Before this layout and design, the extracted
@@ -327,9 +329,9 @@ shared pins at one end of their buses (commit 46f27e6), they still differed by
 within 0.0001 dB, so the difference came from the unequal metal between the
 pins and the devices, which the capacitance check cannot see.
 
-The crossings were run once outside CI on the same circuit, benches and layout
-with ``signoff run signoff/crossings.toml --only spec`` on the working tree of
-commit 46f27e6. Every row holds at every crossing, and the worst s11_21_hi of
+The crossings were run once outside CI on the 42-finger core, its benches and
+layout, with ``signoff run signoff/crossings.toml --only spec`` on the working
+tree of commit 46f27e6. Every row holds at every crossing, and the worst s11_21_hi of
 all eight corners is −12.80 dB at ff_cold.
 
 .. list-table::

@@ -99,7 +99,8 @@ def test_replica_current(simulated, design):
     predicted = design["block"]["reference_ua"]["tt"]
     for band in BANDS:
         measured = simulated["probe"][f"replica_{band}_ua"]
-        assert abs(predicted / measured - 1) <= REPLICA_TOLERANCE, f"engine {predicted:.2f} uA, ngspice {measured:.2f} uA"
+        assert abs(predicted / measured - 1) <= REPLICA_TOLERANCE, \
+            f"engine {predicted:.2f} uA, ngspice {measured:.2f} uA"
 
 
 @pytest.mark.parametrize("band", [listed(f"leg_{band}", band) for band in BANDS])

@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 
-from ngspice_deck import run_deck as run, run_fails, simulate  # noqa: E402
+from ngspice_deck import run_deck as run, run_fails  # noqa: E402
 from test_benches import NETLIST, FIRST, STEP, bench_lines, bench_param, control_block, trim  # noqa: E402
 
 KICK = {"ikick": 0.5e-3, "tkick": 1e-9, "rise": 10e-12, "width": 80e-12}

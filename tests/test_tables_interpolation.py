@@ -3,7 +3,6 @@ import pathlib
 import sys
 import tempfile
 
-import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

@@ -7,9 +7,9 @@ import codtank
 from codtank import files
 from codtank.engine.bias import Corners, Sizes, bias_devices, mos
 from codtank.engine.constants import (BANK_Q, FINGER_WIDTH, LOGIC_EDGE, LOGIC_LEAST, LOOP_TARGET, M1_LENGTH,
-                                      M2_LENGTH, NEUTRAL_RATIO, RB_WIDTH, REFERENCE_RATIO, REFERENCE_WIDTH, REPLICA_WIDTH,
-                                      SWITCH_LENGTH, EngineError)
-from codtank.engine.corners import mim_side, read_corners, read_passives, rppd_length
+                                      M2_LENGTH, NEUTRAL_RATIO, RB_WIDTH, REFERENCE_RATIO, REFERENCE_WIDTH,
+                                      REPLICA_WIDTH, SWITCH_LENGTH, EngineError)
+from codtank.engine.corners import mim_side, read_corners, read_passives
 from codtank.engine.predict import _describe, _failed, evaluate, predict_schematic
 from codtank.engine.solve import _all_biases, _coupling, solve
 from codtank.engine.tank import (BAND_KEYS, BANK_WIRING, DEVICE_COUPLING, PLATE_WIRING, STRAP_COUPLING,
