@@ -112,7 +112,7 @@ symmetry: build/extract/lna_core.spice $(VENV)/.done
 	$(PYTHON) -m codtank.checks.symmetry build/extract/lna_core_c.spice --top lna_core
 
 parasitics: build/extract/lna_core.spice build/design/lna.json $(VENV)/.done
-	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --design build/design/lna.json --top lna_core
+	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --rc build/extract/lna_core.spice --design build/design/lna.json --top lna_core
 
 # SIGN-OFF
 signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch build/design/lna.sch

@@ -145,10 +145,26 @@ commit 46f27e6, per side (p and n agree within 0.07 fF):
 Of the 59.4 fF between each input and its own output, 54.8 fF are the
 generated devices' own strips (0.1305 fF/µm, from the m1_half cell extracted
 alone) and 4.6 fF the straps. On the previous layout with 760 µm of M1 a side
-the two parts were 99 and 22 to 23 fF. The series resistance from each input
-pin to the M1 sources, from Magic's RC network with every M1 terminal shorted,
-is about 0.25 Ω (0.24 Ω before the straps moved). Magic lumps via arrays, so
-the figure is an estimate.
+the two parts were 99 and 22 to 23 fF. ``make parasitics`` also holds the layout's two budgets on the same
+extraction:
+
+- The series resistance from each input pin to the sources of its M1
+  devices, all joined, through the RC netlist's resistors of that net, is at
+  most 0.5 Ω. The M2 drain and CN on the same net carry no current in it.
+- The wiring capacitance of each output to everything but its own input,
+  from the C netlist, beyond the devices, is at most 150 fF. The M1
+  drain-to-source coupling is reported beside it and counted once.
+
+At 50 fingers (``.ci/run`` of commit 775ff1b's layout, checked in the working
+tree that added the budgets) the series resistance is 0.245 Ω on in_p and
+0.232 Ω on in_n, the output wiring 35.3 fF on each side, and the coupling
+70.7 fF. Magic lumps via arrays, so the resistance is an estimate. The test
+``tests/test_parasitics_strap.py`` draws a Metal1 strap of 100 and of 200 µm
+from a generated device's drain, extracts both with ``magic/extract.tcl`` and
+reads them with the check's own resistance solver: the difference is 11.000 Ω
+against 11.0 Ω from the kit's sheet resistance (0.110 Ω per square in its
+process file), within the test's 10 %. The budgets are held on ``lna_core``
+only; the full block's layout is not drawn yet.
 
 The two sides are held equal by the own check ``make symmetry``
 (``codtank/checks/symmetry.py``) on the same C netlist. It finds the unlabelled

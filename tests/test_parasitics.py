@@ -12,12 +12,15 @@ import parasitics_cases as cases  # noqa: E402
 from codtank.checks import parasitics  # noqa: E402
 
 
-def run(tmp_path, netlist=None, design=None):
+def run(tmp_path, netlist=None, design=None, resistive=None):
+    """The check on a synthetic extraction, which serves as both its C and its RC netlist."""
     netlist_path = tmp_path / "lna_core_c.spice"
     design_path = tmp_path / "lna.json"
+    rc_path = tmp_path / "lna_core.spice"
     netlist_path.write_text(cases.netlist() if netlist is None else netlist)
     design_path.write_text(cases.design() if design is None else design)
-    return parasitics.check(netlist_path, design_path)
+    rc_path.write_text(netlist_path.read_text() if resistive is None else resistive)
+    return parasitics.check(netlist_path, design_path, rc_path)
 
 
 # HAND SUMS
@@ -65,7 +68,7 @@ def test_worse_side_is_named(tmp_path, worse):
 
 # INPUTS THAT MUST FAIL
 def test_missing_netlist_fails(tmp_path):
-    ok, message, _ = parasitics.check(tmp_path / "none.spice", tmp_path / "none.json")
+    ok, message, _ = parasitics.check(tmp_path / "none.spice", tmp_path / "none.json", tmp_path / "none_rc.spice")
     assert not ok and message.startswith("parasitics: FAIL: ")
 
 
@@ -95,7 +98,92 @@ def test_bad_design_fails(tmp_path, design, reason):
 def test_command_exit_codes(tmp_path, capsys):
     (tmp_path / "lna_core_c.spice").write_text(cases.netlist())
     (tmp_path / "lna.json").write_text(cases.design())
-    assert parasitics.main([str(tmp_path / "lna_core_c.spice"), "--design", str(tmp_path / "lna.json")]) == 0
+    arguments = [str(tmp_path / "lna_core_c.spice"), "--rc", str(tmp_path / "lna_core_c.spice"),
+                 "--design", str(tmp_path / "lna.json")]
+    assert parasitics.main(arguments) == 0
     (tmp_path / "lna.json").write_text(cases.design(wire_in_ff=40.0))
-    assert parasitics.main([str(tmp_path / "lna_core_c.spice"), "--design", str(tmp_path / "lna.json")]) == 1
+    assert parasitics.main(arguments) == 1
     assert capsys.readouterr().out.strip().endswith("(+25.0%, tolerance 10% or 0.5 fF)")
+
+
+# SERIES RESISTANCE AND OUTPUT WIRING BUDGETS
+def test_series_resistance_equals_the_hand_sum(tmp_path):
+    path = tmp_path / "lna_core.spice"
+    path.write_text(cases.netlist(p={"series": (0.1, 0.3, 0.6)}))
+    netlist = parasitics.extraction.read(path, "lna_core")
+    # 0.1 ohm, then 0.3 and 0.6 ohm in parallel; the M2 drain's 0.01 ohm branch carries nothing
+    assert parasitics.series_resistance(netlist, "in_p") == pytest.approx(0.1 + 0.3 * 0.6 / 0.9, rel=1e-9)
+    assert parasitics.series_resistance(netlist, "in_n") == pytest.approx(0.4, rel=1e-9)
+
+
+def test_output_wiring_equals_the_hand_sum(tmp_path):
+    path = tmp_path / "lna_core.spice"
+    path.write_text(cases.netlist())
+    figures = parasitics.budgets(*(2 * [parasitics.extraction.read(path, "lna_core")]))
+    # to vss and vg1, from the other input and to the other output; not the 100 fF to its own input
+    assert figures["p"]["wiring_out_ff"] == pytest.approx((35.0 + 15.0 + 2.0 + 3.0) * 1e-15, rel=1e-9)
+    assert figures["p"]["coupling_ff"] == pytest.approx(100e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("last, ok", [(1.18, True), (1.22, False)])
+def test_series_limit_edges(tmp_path, last, ok):
+    # 0.2 ohm, then 0.4 and last in parallel: 0.4985 and 0.5012 ohm
+    result, message, _ = run(tmp_path, netlist=cases.netlist(n={"series": (0.2, 0.4, last)}))
+    assert result is ok, message
+    if not ok:
+        assert "n series 0.501 ohm above 0.5 ohm" in message
+
+
+@pytest.mark.parametrize("extra, ok", [(94.9, True), (95.1, False)])
+def test_wiring_limit_edges(tmp_path, extra, ok):
+    # 55 fF of wiring, and extra to vss; the model's wire_out moves with it, so only the budget judges
+    netlist = cases.netlist(p={"out_vss": 35.0 + extra})
+    design = cases.design(wire_out_ff=50.0 + extra)
+    result, message, _ = run(tmp_path, netlist=netlist, design=design)
+    if ok:
+        assert "wiring_out" not in message, message
+    else:
+        assert not result and "p wiring_out 150.100 fF above 150 fF" in message, message
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_worse_side_of_each_budget_is_named(tmp_path, worse):
+    other = "n" if worse == "p" else "p"
+    netlist = cases.netlist(**{worse: {"series": (0.3, 0.5, 0.5), "out_vss": 140.0},
+                               other: {"series": (0.28, 0.5, 0.5), "out_vss": 130.0}})
+    design = cases.design(wire_out_ff=150.0)
+    ok, message, _ = run(tmp_path, netlist=netlist, design=design)
+    assert not ok
+    assert f"{worse} series 0.550 ohm above 0.5 ohm" in message, message
+    assert f"{worse} wiring_out 160.000 fF above 150 fF" in message, message
+
+
+def test_capacitance_only_netlist_fails_for_resistance(tmp_path):
+    capacitive = "\n".join(line for line in cases.netlist().splitlines() if not line.startswith("R"))
+    ok, message, _ = run(tmp_path, resistive=capacitive)
+    assert not ok and "RC extraction is needed" in message, message
+
+
+def test_garbled_rc_netlist_fails(tmp_path):
+    ok, message, _ = run(tmp_path, resistive=cases.netlist().replace(" 0.3\n", " three\n"))
+    assert not ok and "not a number" in message, message
+
+
+def test_missing_rc_netlist_fails(tmp_path):
+    (tmp_path / "lna_core_c.spice").write_text(cases.netlist())
+    (tmp_path / "lna.json").write_text(cases.design())
+    ok, message, _ = parasitics.check(tmp_path / "lna_core_c.spice", tmp_path / "lna.json", tmp_path / "none.spice")
+    assert not ok and message.startswith("parasitics: FAIL: ")
+
+
+def test_input_without_m1_fails(tmp_path):
+    netlist = cases.netlist().replace("vg1 in_p.t5", "gate_p in_p.t5").replace("vg1b out_p.t3", "gate_p out_p.t3")
+    ok, message, _ = run(tmp_path, resistive=netlist)
+    assert not ok and "no M1 device has its source on in_p" in message, message
+
+
+def test_source_cut_from_the_pin_fails(tmp_path):
+    netlist = cases.netlist().replace("Rp3 in_p.n1 in_p.t5", "Rp3 in_p.t8 in_p.t5").replace(
+        "Rp4 in_p.n1 in_p.t6", "Rp4 in_p.t8 in_p.t6")
+    ok, message, _ = run(tmp_path, resistive=netlist)
+    assert not ok and "do not join its pin" in message, message

@@ -3,6 +3,8 @@ import json
 import math
 import sys
 
+import numpy as np
+
 from codtank import checks
 from codtank.checks import extraction
 
@@ -10,6 +12,11 @@ TOLERANCE = 0.10  # the engine's layout model against the extraction
 FLOOR = 0.5e-15  # least tolerance, for the small couplings between the sides
 SIDES = (("p", "in_p", "out_p", "in_n", "out_n"), ("n", "in_n", "out_n", "in_p", "out_p"))
 MODEL = ("coupling_ff", "cross_ff", "inputs_ff", "outputs_ff", "wire_in_ff", "wire_out_ff")
+
+# BUDGETS OF THE LAYOUT
+SERIES_LIMIT = 0.5  # ohm, each input pin to the sources of its M1 devices
+WIRING_LIMIT = 150e-15  # F, each output to everything but its own input, beyond the devices
+GATES = ("vg1", "vg1b")  # gate nets of M1A and M1B
 
 
 class ParasiticsError(Exception):
@@ -66,31 +73,122 @@ def compare(figures, model, tolerance=TOLERANCE, floor=FLOOR):
     return rows, worst
 
 
-def check(netlist_path, design_path, top="lna_core", tolerance=TOLERANCE):
+def m1_sources(netlist, net):
+    """Pieces of net at the source of every M1 device, the sg13_lv_nmos devices gated by vg1 or vg1b."""
+    sources = []
+    for device in netlist.devices:
+        if device.model != "sg13_lv_nmos" or len(device.pins) != 4 or device.nets[1] not in GATES:
+            continue
+        sources += [pin for pin, owner in zip(device.pins[0:3:2], device.nets[0:3:2]) if owner == net]
+    if not sources:
+        raise ParasiticsError(f"no M1 device has its source on {net}")
+    return sources
+
+
+def series_resistance(netlist, net):
+    """Resistance from the pin of net to the sources of its M1 devices, all joined."""
+    return resistance(netlist, net, m1_sources(netlist, net), "an M1 source")
+
+
+def resistance(netlist, net, terminals, what="a terminal"):
+    """Resistance from the pin of net to the terminal pieces, all joined, through the extraction's
+    resistors within net."""
+    if not netlist.resistive:
+        raise ParasiticsError(f"{netlist.path} holds no wiring resistance; an RC extraction is needed")
+    sources = set(terminals)
+    nodes, edges = {net: 0}, []
+    for resistor in netlist.resistors:
+        if netlist.net_of(resistor.first) != net or netlist.net_of(resistor.second) != net:
+            continue
+        if not resistor.ohms > 0 or not math.isfinite(resistor.ohms):
+            raise ParasiticsError(f"resistor {resistor.name} of {net} has {resistor.ohms!r} ohm")
+        ends = []
+        for piece in (resistor.first, resistor.second):
+            piece = "sources" if piece in sources else piece
+            ends.append(nodes.setdefault(piece, len(nodes)))
+        edges.append((*ends, 1 / resistor.ohms))
+    if "sources" not in nodes:
+        raise ParasiticsError(f"no resistor of {net} reaches {what}")
+
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for first, second, siemens in edges:
+        if first != second:
+            conductance[first, first] += siemens
+            conductance[second, second] += siemens
+            conductance[first, second] -= siemens
+            conductance[second, first] -= siemens
+
+    # the sources are the reference node; the pin takes 1 A
+    kept = [index for piece, index in nodes.items() if piece != "sources"]
+    reduced = conductance[np.ix_(kept, kept)]
+    current = np.zeros(len(kept))
+    current[kept.index(0)] = 1.0
+    try:
+        voltages = np.linalg.solve(reduced, current)
+    except np.linalg.LinAlgError:
+        raise ParasiticsError(f"the resistors of {net} do not join its pin to {what}") from None
+    return float(voltages[kept.index(0)])
+
+
+def budgets(resistive, capacitive):
+    """Per side: the series resistance of the input and the output wiring to everything but its own
+    input, with the drain-to-source coupling beside it, counted once."""
+    figures = {}
+    for side, node_in, node_out, _, _ in SIDES:
+        coupling = capacitive.coupling(node_in, node_out)
+        figures[side] = {"series_ohm": series_resistance(resistive, node_in),
+                         "wiring_out_ff": capacitive.total(node_out) - coupling, "coupling_ff": coupling}
+    return figures
+
+
+def judge_budgets(figures):
+    """Lines of the budget figures and the failures, the worse side of each budget first."""
+    lines, failures = [], []
+    for key, limit, unit, scale in (("series_ohm", SERIES_LIMIT, "ohm", 1.0),
+                                    ("wiring_out_ff", WIRING_LIMIT, "fF", 1e15)):
+        worst = max(figures, key=lambda side: figures[side][key])
+        for side in sorted(figures, key=lambda side: side != worst):
+            value = figures[side][key]
+            lines.append(f"  {side} {key.rsplit('_', 1)[0]:<11} {value * scale:8.3f} {unit}  limit {limit * scale:g} {unit}")
+        if figures[worst][key] > limit:
+            failures.append(f"{worst} {key.rsplit('_', 1)[0]} {figures[worst][key] * scale:.3f} {unit} "
+                            f"above {limit * scale:g} {unit}")
+    for side in figures:
+        lines.append(f"  {side} coupling    {figures[side]['coupling_ff'] * 1e15:8.2f} fF  input to its own output, "
+                     "counted once, not in the wiring")
+    return lines, failures
+
+
+def check(netlist_path, design_path, rc_path, top="lna_core", tolerance=TOLERANCE):
     try:
         model = read_model(design_path)
         netlist = extraction.read(netlist_path, top)
         rows, worst = compare(measure(netlist), model, tolerance)
+        budget_lines, failures = judge_budgets(budgets(extraction.read(rc_path, top), netlist))
     except (ParasiticsError, extraction.ExtractionError) as error:
         return False, f"parasitics: FAIL: {' '.join(str(error).split())}", []
     lines = [f"  {side} {key[:-3]:<9} {measured * 1e15:8.2f} fF  model {modelled * 1e15:8.2f} fF  {error:+7.1%}"
-             for side, key, measured, modelled, error, _ in rows]
+             for side, key, measured, modelled, error, _ in rows] + budget_lines
     side, key, measured, modelled, error, excess = worst
     summary = (f"{side} {key[:-3]} {measured * 1e15:.2f} fF against the model's {modelled * 1e15:.2f} fF "
                f"({error:+.1%}, tolerance {tolerance:.0%} or {FLOOR * 1e15:g} fF)")
+    if failures:
+        return False, "parasitics: FAIL: " + "; ".join(failures), lines
     if excess > 1:
         return False, f"parasitics: FAIL: {summary}", lines
-    return True, f"parasitics: PASS: worst {summary}", lines
+    return True, f"parasitics: PASS: worst {summary}; series and wiring budgets met", lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m codtank.checks.parasitics",
-                                     description="Hold the engine's layout model against an extraction of the cell.")
+                                     description="Hold the engine's layout model against an extraction of the cell, and the "
+                                                 "cell's series resistance and output wiring against their budgets.")
     parser.add_argument("netlist", help="C netlist of the extraction (build/extract/lna_core_c.spice)")
+    parser.add_argument("--rc", required=True, help="RC netlist of the same extraction (build/extract/lna_core.spice)")
     parser.add_argument("--design", default="build/design/lna.json")
     parser.add_argument("--top", default="lna_core")
     args = parser.parse_args(argv)
-    return checks.report(check(args.netlist, args.design, args.top))
+    return checks.report(check(args.netlist, args.design, args.rc, args.top))
 
 
 if __name__ == "__main__":

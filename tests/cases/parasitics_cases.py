@@ -2,7 +2,10 @@ import json
 
 # Femtofarads of one side: the drain-to-source coupling in two pieces, the input to the opposite
 # output, the input wiring to vss and vg1b, the output wiring to vss and vg1; and between the sides.
-SIDE = {"coupling": (60.0, 40.0), "cross": 2.0, "in_vss": 30.0, "in_vg1b": 20.0, "out_vss": 35.0, "out_vg1": 15.0}
+# Ohms of one side: the pin to a node, and that node to the sources of two M1 devices, one on each
+# pin of its channel; the M2 drain on the input hangs off the same node.
+SIDE = {"coupling": (60.0, 40.0), "cross": 2.0, "in_vss": 30.0, "in_vg1b": 20.0, "out_vss": 35.0, "out_vg1": 15.0,
+        "series": (0.2, 0.4, 0.4)}
 BETWEEN = {"inputs": 4.0, "outputs": 3.0}
 MODEL = {"coupling_ff": 100.0, "cross_ff": 2.0, "inputs_ff": 4.0, "outputs_ff": 3.0, "wire_in_ff": 50.0,
          "wire_out_ff": 50.0}
@@ -23,8 +26,14 @@ def netlist(p=None, n=None, **between):
                   f"C{side}4 in_{side}.n1 vg1b {values['in_vg1b']}f",
                   f"C{side}5 out_{side} vss {values['out_vss']}f",
                   f"C{side}6 out_{side}.t3 vg1 {values['out_vg1']}f",
-                  f"R{side}1 in_{side} in_{side}.n1 0.2",
-                  f"R{side}2 out_{side} out_{side}.t3 0.3"]
+                  f"R{side}1 in_{side} in_{side}.n1 {values['series'][0]}",
+                  f"R{side}2 out_{side} out_{side}.t3 0.3",
+                  f"R{side}3 in_{side}.n1 in_{side}.t5 {values['series'][1]}",
+                  f"R{side}4 in_{side}.n1 in_{side}.t6 {values['series'][2]}",
+                  f"R{side}5 in_{side}.n1 in_{side}.t7 0.01",
+                  f"X{side}1 out_{side}.t3 vg1 in_{side}.t5 vss sg13_lv_nmos w=5u l=0.15u",
+                  f"X{side}2 in_{side}.t6 vg1b out_{side}.t3 vss sg13_lv_nmos w=5u l=0.15u",
+                  f"X{side}3 in_{side}.t7 gate_{side} vdd vdd sg13_lv_pmos w=5u l=0.26u"]
     lines += [f"CI in_p in_n.n1 {between['inputs']}f", f"CO out_p.t3 out_n {between['outputs']}f", ".ends", ".end"]
     return "\n".join(lines) + "\n"
 
