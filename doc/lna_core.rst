@@ -345,10 +345,14 @@ shared pins at one end of their buses (commit 46f27e6), they still differed by
 within 0.0001 dB, so the difference came from the unequal metal between the
 pins and the devices, which the capacitance check cannot see.
 
-The crossings were run once outside CI on the 42-finger core, its benches and
-layout, with ``signoff run signoff/crossings.toml --only spec`` on the working
-tree of commit 46f27e6. Every row holds at every crossing, and the worst s11_21_hi of
-all eight corners is −12.80 dB at ff_cold.
+The crossings were run once outside CI on the 50-finger core, its benches and
+layout, with ``signoff run signoff/crossings.toml --only spec`` on the clean
+clone of commit 775ff1b after its ``.ci/run`` (6 min 49 s on eight cores).
+Every row holds at every crossing: the worst s11_21_hi of all eight corners is
+−14.52 dB at ff_cold, the least gain 21.40 dB at ss_hot, the worst NF 2.75 dB
+at ss_hot, IIP3 at least −6.72 dBm, growth_db at most −69.5 dB and
+startup_ratio 1.000. The 42-finger core of commit 46f27e6 also held every row,
+with −12.80 dB at worst.
 
 .. list-table::
    :header-rows: 1
@@ -364,55 +368,55 @@ all eight corners is −12.80 dB at ff_cold.
      - ctank high
    * - ss_cold (ss, −40 °C, 1.14 V, wcs)
      - 6
-     - −13.47
-     - 22.11
-     - 4.21
-     - 2.05
-     - 1.01
-     - −12.46
-     - −14.80
+     - −16.33
+     - 22.44
+     - 4.03
+     - 1.97
+     - 0.95
+     - −14.69
+     - −16.54
    * - ff_hot_low (ff, 85 °C, 1.14 V, bcs)
      - 7
-     - −13.73
-     - 21.43
-     - 5.20
-     - 2.76
-     - 1.27
-     - −12.70
-     - −15.05
+     - −16.15
+     - 21.68
+     - 5.02
+     - 2.63
+     - 1.20
+     - −14.63
+     - −18.17
    * - ff_hot_high (ff, 85 °C, 1.26 V, bcs)
      - 7
-     - −13.32
-     - 21.65
-     - 5.50
-     - 2.71
-     - 1.24
-     - −12.28
-     - −14.67
+     - −15.22
+     - 21.90
+     - 5.32
+     - 2.58
+     - 1.16
+     - −13.78
+     - −17.16
    * - ss_passives_low (ss, 27 °C, 1.2 V, bcs)
      - 7
-     - −14.15
-     - 21.88
-     - 4.60
-     - 2.48
-     - 1.19
-     - −12.98
-     - −15.70
-   * - ff_passives_high (ff, 27 °C, 1.2 V, wcs)
-     - 7
-     - −15.45
-     - 22.28
-     - 5.13
+     - −16.75
+     - 22.15
+     - 4.41
      - 2.36
      - 1.11
-     - −13.89
-     - −17.57
+     - −14.98
+     - −17.92
+   * - ff_passives_high (ff, 27 °C, 1.2 V, wcs)
+     - 6
+     - −14.77
+     - 22.02
+     - 4.95
+     - 2.25
+     - 1.04
+     - −13.43
+     - −16.59
 
 Note that the bench bias is an ideal current into a replica, not the constant-gm
 reference of the full block. The supply current over the crossings is therefore
-not the one the plan budgets (the engine predicts 7.15 mA at ff_hot_high with
-its reference modelled), and the ff_hot_high figure does not close the second
-review's case SR2.
+not the one the plan budgets (the engine predicts 7.78 mA at ff_hot_high with
+the bias generator of lna modelled), and the ff_hot_high figure does not close
+the second review's case SR2.
 
 Planted faults
 --------------
