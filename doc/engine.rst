@@ -178,7 +178,7 @@ Operating point
   with the corner's rppd sheet resistance and temperature coefficients, read
   from the kit's cornerRES.lib and resistors_mod.lib. Its beta multiplier has
   a 20 µm diode and a device four times wider with the reference rppd in its
-  source. A PMOS mirror (10 µm, L = 0.5 µm) feeds both branches and the 10 µm
+  source. A PMOS mirror (20 µm, L = 0.5 µm) feeds both branches and the 10 µm
   M1 replica from its diode on the wide branch, and each copy follows its own
   drain voltage. gm1 therefore moves with the rppd corner (DR12). The rppd is
   the one that gives the replica the design's reference current at tt.

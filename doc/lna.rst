@@ -51,7 +51,7 @@ Bias generator
 
 - The reference is a beta multiplier: a 20 µm diode MN_A and an 80 µm device
   MN_B with R_REF (rppd, 1 × 9.98 µm, 2.65 kΩ) in its source, both at
-  L = 0.15 µm. A PMOS mirror (MP_A, MP_B, MP_R, 10 µm at L = 0.5 µm) feeds
+  L = 0.15 µm. A PMOS mirror (MP_A, MP_B, MP_R, 20 µm at L = 0.5 µm) feeds
   both branches and the M1 replica MN_R (10 µm, as M1's fingers). MN_R's gate
   drives vg1 through R_ISO_N (20 kΩ).
 - The reference diode is twice the replica's width so that the band legs,

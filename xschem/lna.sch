@@ -35,17 +35,17 @@ C {lab_pin.sym} 1600 -680 0 1 {name=lx1_out_p lab=out_p}
 C {lab_pin.sym} 1600 -640 0 1 {name=lx1_out_n lab=out_n}
 C {lab_pin.sym} 1500 -720 0 1 {name=lx1_vdd lab=vdd}
 C {lab_pin.sym} 1500 -480 0 1 {name=lx1_vss lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -900 0 0 {name=MP_A l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -900 0 0 {name=MP_A l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -930 0 1 {name=lMP_A_s lab=vdd}
 C {lab_pin.sym} 80 -900 0 0 {name=lMP_A_g lab=ref_p}
 C {lab_pin.sym} 120 -870 0 1 {name=lMP_A_d lab=ref_n}
 C {lab_pin.sym} 120 -900 0 1 {name=lMP_A_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -900 0 0 {name=MP_B l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -900 0 0 {name=MP_B l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -930 0 1 {name=lMP_B_s lab=vdd}
 C {lab_pin.sym} 240 -900 0 0 {name=lMP_B_g lab=ref_p}
 C {lab_pin.sym} 280 -870 0 1 {name=lMP_B_d lab=ref_p}
 C {lab_pin.sym} 280 -900 0 1 {name=lMP_B_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -900 0 0 {name=MP_R l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -900 0 0 {name=MP_R l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -930 0 1 {name=lMP_R_s lab=vdd}
 C {lab_pin.sym} 400 -900 0 0 {name=lMP_R_g lab=ref_p}
 C {lab_pin.sym} 440 -870 0 1 {name=lMP_R_d lab=vg1_rep}

@@ -479,7 +479,7 @@ def bias_devices(corners, sizes, rb):
     devices["MN_R"] = mos(REPLICA_WIDTH, M1_LENGTH)
     devices["MN_B"] = mos(REFERENCE_RATIO * REFERENCE_WIDTH, M1_LENGTH)
     for name in ("MP_A", "MP_B", "MP_R"):
-        devices[name] = mos(MIRROR_WIDTH, MIRROR_LENGTH, 2)
+        devices[name] = mos(MIRROR_WIDTH, MIRROR_LENGTH)
     devices["MS_P"] = mos(START_WIDTH, START_LENGTH, 1)
     devices["MS_KICK"] = mos(KICK_WIDTH, SWITCH_LENGTH, 1)
     resistance = corners.reference_resistor(sizes)
