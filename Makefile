@@ -44,12 +44,11 @@ design: build/design/lna.json
 build/design/lna_core.sch: build/design/lna.json xschem/lna_core.sch codtank/schematic.py
 	$(PYTHON) -m codtank annotate --design $< --cell lna_core --schematic xschem/lna_core.sch --output $@
 
-build/design/lna.sch: build/design/lna.json xschem/lna.sch codtank/schematic.py
-	$(PYTHON) -m codtank annotate --design $< --cell lna --schematic xschem/lna.sch --output $@
+build/design/lna_bias.sch build/design/lna_banks.sch: build/design/%.sch: build/design/lna.json xschem/%.sch codtank/schematic.py
+	$(PYTHON) -m codtank annotate --design $< --cell $* --schematic xschem/$*.sch --output $@
 
 annotate: build/design/lna.json
-	$(PYTHON) -m codtank annotate --design $< --cell lna_core
-	$(PYTHON) -m codtank annotate --design $< --cell lna
+	for cell in lna_core lna_bias lna_banks; do $(PYTHON) -m codtank annotate --design $< --cell $$cell || exit 1; done
 
 # NETLISTS
 build/xhome/.xschem:
@@ -66,14 +65,16 @@ build/netlist/tb_%.spice: xschem/tb_%.sch xschem/lna_core.sym xschem/xschemrc | 
 	grep -q '^x1 .* lna_core$$' $@
 
 # xschem writes lna_core into the same file, below lna.
-build/netlist/lna.spice: xschem/lna.sch xschem/lna.sym xschem/lna_core.sch xschem/lna_core.sym xschem/xschemrc | build/xhome/.xschem
+LNA_SOURCES := xschem/lna.sch xschem/lna.sym xschem/lna_bias.sch xschem/lna_bias.sym xschem/lna_banks.sch xschem/lna_banks.sym xschem/lna_core.sch xschem/lna_core.sym
+
+build/netlist/lna.spice: $(LNA_SOURCES) xschem/xschemrc | build/xhome/.xschem
 	mkdir -p build/netlist
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N lna.spice $< </dev/null
 	grep -q '^\.subckt lna ' $@
 	grep -q '^\.subckt lna_core ' $@
 
 # The shorter stem wins, so these decks do not take the lna_core rule above.
-build/netlist/tb_lna_%.spice: xschem/tb_lna_%.sch xschem/lna.sch xschem/lna.sym xschem/lna_core.sch xschem/lna_core.sym xschem/xschemrc | build/xhome/.xschem
+build/netlist/tb_lna_%.spice: xschem/tb_lna_%.sch $(LNA_SOURCES) xschem/xschemrc | build/xhome/.xschem
 	mkdir -p build/netlist
 	$(XSCHEM) -o build/netlist -N tb_lna_$*.spice $< </dev/null
 	grep -q '^x1 .* lna$$' $@
@@ -115,7 +116,7 @@ parasitics: build/extract/lna_core.spice build/design/lna.json $(VENV)/.done
 	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --rc build/extract/lna_core.spice --design build/design/lna.json --top lna_core
 
 # SIGN-OFF
-signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch build/design/lna.sch
+signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch build/design/lna_bias.sch build/design/lna_banks.sch
 	signoff run signoff/lna.toml
 
 # LNA BENCHES ON THE SCHEMATIC, OUTSIDE CI

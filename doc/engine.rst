@@ -6,8 +6,9 @@ shunt positive-feedback common-gate LNA from the device tables of
 ``doc/tables.rst`` and the stated tank and choke of every locked corner and
 crossing. It writes ``build/design/lna.json`` whole or not at all, prints the
 prediction table and the budget rows, and ``codtank annotate`` then writes the
-sizes of ``lna_core`` into ``xschem/lna_core.sch`` and those of the full block
-into ``xschem/lna.sch`` (doc/lna.rst). signoff's rebuilt check holds each
+sizes of ``lna_core`` into ``xschem/lna_core.sch`` and those of the rest of
+the full block into ``xschem/lna_bias.sch`` and ``xschem/lna_banks.sch``
+(doc/lna.rst). signoff's rebuilt check holds each
 committed schematic equal to the one annotated from the design just built. The
 engine is the package ``codtank/engine/``, one module a step: corners and the
 kit's passives, operating point and bias generator, tank and banks, solve,

@@ -2,13 +2,15 @@ Full block lna
 ==============
 
 ``lna`` is the block that a receiver instantiates. It holds ``lna_core``
-(doc/lna_core.rst) and everything around it that the plan puts on chip: the
-constant-gm bias generator with its start-up and the band legs of the vbp
-replica, the gain-step and loop switches, the fixed tank capacitor C0, the
-band bank, the 4-bit trim bank, the load shunt RL and the control logic.
-Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd),
-and the engine sizes all of them; ``codtank annotate --cell lna`` writes them
-into ``xschem/lna.sch``, and signoff's rebuilt check holds the committed
+(doc/lna_core.rst) and everything around it that the plan puts on chip, in two
+cells. ``lna_bias`` holds the constant-gm bias generator with its start-up and
+the band legs of the vbp replica, the gain-step and loop switches, the
+isolation and decoupling and the gates of lg. ``lna_banks`` holds the fixed
+tank capacitor C0, the band bank, the 4-bit trim bank, the load shunt RL and
+the gates of band and att. Every device is a kit device (sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim, rppd), and the engine sizes all of them; ``codtank
+annotate`` writes them into ``xschem/lna_bias.sch`` and
+``xschem/lna_banks.sch``, and signoff's rebuilt check holds each committed
 schematic equal to the annotated one. The layout of ``lna`` is not drawn yet,
 so its benches run on the schematic only.
 

@@ -132,7 +132,7 @@ def simulated_point(folder, corner, passive, decks):
 def simulated(tmp_path_factory):
     sp = fixed_trim(netlist("tb_sp"))
     _, data = engine.load_design()
-    decks = {"op": op_deck(netlist("tb_op")), "reference": reference_deck(netlist("tb_op"), data["schematic"]["lna"]),
+    decks = {"op": op_deck(netlist("tb_op")), "reference": reference_deck(netlist("tb_op"), data["schematic"]["lna_bias"]),
              "sp": sp, "sp_cg": common_gate(sp), "noise": fixed_trim(netlist("tb_noise"))}
     corners = engine.read_corners()
     folder = tmp_path_factory.mktemp("agreement")
@@ -257,7 +257,7 @@ def test_common_gate_needs_one_switch():
 def test_reference_needs_the_bias_source():
     _, data = engine.load_design()
     with pytest.raises(ValueError, match="single I1"):
-        reference_deck("I2 prep 0 {iref_p}\n.control\nop\n.endc\n", data["schematic"]["lna"])
+        reference_deck("I2 prep 0 {iref_p}\n.control\nop\n.endc\n", data["schematic"]["lna_bias"])
 
 
 def test_failed_run_fails(tmp_path):

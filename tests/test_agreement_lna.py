@@ -40,9 +40,9 @@ def probe_deck(corner):
     lines = []
     for band in range(len(BANDS)):
         lines += [f"alterparam band_code = {band}", "alterparam lg_on = 0", "alterparam att_on = 0", "reset", "op",
-                  f"let replica_{BANDS[band]}_ua = @n.x1.xmn_r.nsg13_lv_nmos[ids]*1e6",
-                  f"let leg_{BANDS[band]}_ua = @n.x1.xmp_rep.nsg13_lv_pmos[ids]*1e6",
-                  f"let kick_{BANDS[band]}_ua = @n.x1.xms_kick.nsg13_lv_nmos[ids]*1e6",
+                  f"let replica_{BANDS[band]}_ua = @n.x1.x2.xmn_r.nsg13_lv_nmos[ids]*1e6",
+                  f"let leg_{BANDS[band]}_ua = @n.x1.x2.xmp_rep.nsg13_lv_pmos[ids]*1e6",
+                  f"let kick_{BANDS[band]}_ua = @n.x1.x2.xms_kick.nsg13_lv_nmos[ids]*1e6",
                   f"print replica_{BANDS[band]}_ua leg_{BANDS[band]}_ua kick_{BANDS[band]}_ua"]
     return with_control(block_deck("tb_lna_op", corner), lines)
 

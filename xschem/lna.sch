@@ -4,13 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna: lna_core with its constant-gm bias generator, band legs, gain-step and loop switches, tank banks, load shunt and control logic; device sizes written by codtank annotate} 40 -1300 0 0 0.4 0.4 {}
-T {BIAS GENERATOR} 40 -1000 0 0 0.3 0.3 {}
-T {BAND LEGS} 40 -580 0 0 0.3 0.3 {}
-T {ISOLATION, DECOUPLING AND C0} 40 -380 0 0 0.3 0.3 {}
-T {BAND BANK AND TRIM BANK} 40 -180 0 0 0.3 0.3 {}
-T {LOAD SHUNT} 40 1020 0 0 0.3 0.3 {}
-T {CONTROL LOGIC} 40 1220 0 0 0.3 0.3 {}
+T {lna: lna_core with its bias generator (lna_bias) and its tank banks and load shunt (lna_banks)} 40 -1300 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -1200 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -200 -1170 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -200 -1140 0 0 {name=p3 lab=out_p}
@@ -25,369 +19,34 @@ C {ipin.sym} -200 -900 0 0 {name=p11 lab=lg}
 C {ipin.sym} -200 -870 0 0 {name=p12 lab=att}
 C {iopin.sym} -200 -840 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -200 -810 0 0 {name=p14 lab=vss}
-C {lna_core.sym} 1500 -600 0 0 {name=x1}
-C {lab_pin.sym} 1400 -680 0 0 {name=lx1_in_p lab=in_p}
-C {lab_pin.sym} 1400 -640 0 0 {name=lx1_in_n lab=in_n}
-C {lab_pin.sym} 1400 -600 0 0 {name=lx1_vg1 lab=vg1}
-C {lab_pin.sym} 1400 -560 0 0 {name=lx1_vg1b lab=vg1b}
-C {lab_pin.sym} 1400 -520 0 0 {name=lx1_vbp lab=vbp}
-C {lab_pin.sym} 1600 -680 0 1 {name=lx1_out_p lab=out_p}
-C {lab_pin.sym} 1600 -640 0 1 {name=lx1_out_n lab=out_n}
-C {lab_pin.sym} 1500 -720 0 1 {name=lx1_vdd lab=vdd}
-C {lab_pin.sym} 1500 -480 0 1 {name=lx1_vss lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -900 0 0 {name=MP_A l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -930 0 1 {name=lMP_A_s lab=vdd}
-C {lab_pin.sym} 80 -900 0 0 {name=lMP_A_g lab=ref_p}
-C {lab_pin.sym} 120 -870 0 1 {name=lMP_A_d lab=ref_n}
-C {lab_pin.sym} 120 -900 0 1 {name=lMP_A_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -900 0 0 {name=MP_B l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -930 0 1 {name=lMP_B_s lab=vdd}
-C {lab_pin.sym} 240 -900 0 0 {name=lMP_B_g lab=ref_p}
-C {lab_pin.sym} 280 -870 0 1 {name=lMP_B_d lab=ref_p}
-C {lab_pin.sym} 280 -900 0 1 {name=lMP_B_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -900 0 0 {name=MP_R l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 -930 0 1 {name=lMP_R_s lab=vdd}
-C {lab_pin.sym} 400 -900 0 0 {name=lMP_R_g lab=ref_p}
-C {lab_pin.sym} 440 -870 0 1 {name=lMP_R_d lab=vg1_rep}
-C {lab_pin.sym} 440 -900 0 1 {name=lMP_R_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -900 0 0 {name=MS_P l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 -930 0 1 {name=lMS_P_s lab=vdd}
-C {lab_pin.sym} 560 -900 0 0 {name=lMS_P_g lab=ref_n}
-C {lab_pin.sym} 600 -870 0 1 {name=lMS_P_d lab=start}
-C {lab_pin.sym} 600 -900 0 1 {name=lMS_P_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -900 0 0 {name=MP_REP l=0.26u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -930 0 1 {name=lMP_REP_s lab=vdd}
-C {lab_pin.sym} 720 -900 0 0 {name=lMP_REP_g lab=vbp_rep}
-C {lab_pin.sym} 760 -870 0 1 {name=lMP_REP_d lab=vbp_rep}
-C {lab_pin.sym} 760 -900 0 1 {name=lMP_REP_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=MP_LOOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -930 0 1 {name=lMP_LOOP_s lab=vdd}
-C {lab_pin.sym} 880 -900 0 0 {name=lMP_LOOP_g lab=lgb}
-C {lab_pin.sym} 920 -870 0 1 {name=lMP_LOOP_d lab=vbp}
-C {lab_pin.sym} 920 -900 0 1 {name=lMP_LOOP_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -700 0 0 {name=MN_A l=0.15u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -730 0 1 {name=lMN_A_d lab=ref_n}
-C {lab_pin.sym} 80 -700 0 0 {name=lMN_A_g lab=ref_n}
-C {lab_pin.sym} 120 -670 0 1 {name=lMN_A_s lab=vss}
-C {lab_pin.sym} 120 -700 0 1 {name=lMN_A_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -700 0 0 {name=MN_B l=0.15u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -730 0 1 {name=lMN_B_d lab=ref_p}
-C {lab_pin.sym} 240 -700 0 0 {name=lMN_B_g lab=ref_n}
-C {lab_pin.sym} 280 -670 0 1 {name=lMN_B_s lab=ref_s}
-C {lab_pin.sym} 280 -700 0 1 {name=lMN_B_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -700 0 0 {name=MN_R l=0.15u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -730 0 1 {name=lMN_R_d lab=vg1_rep}
-C {lab_pin.sym} 400 -700 0 0 {name=lMN_R_g lab=vg1_rep}
-C {lab_pin.sym} 440 -670 0 1 {name=lMN_R_s lab=vss}
-C {lab_pin.sym} 440 -700 0 1 {name=lMN_R_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -700 0 0 {name=MS_SENSE l=0.15u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 -730 0 1 {name=lMS_SENSE_d lab=start}
-C {lab_pin.sym} 560 -700 0 0 {name=lMS_SENSE_g lab=ref_n}
-C {lab_pin.sym} 600 -670 0 1 {name=lMS_SENSE_s lab=vss}
-C {lab_pin.sym} 600 -700 0 1 {name=lMS_SENSE_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -700 0 0 {name=MS_KICK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -730 0 1 {name=lMS_KICK_d lab=ref_p}
-C {lab_pin.sym} 720 -700 0 0 {name=lMS_KICK_g lab=start}
-C {lab_pin.sym} 760 -670 0 1 {name=lMS_KICK_s lab=vss}
-C {lab_pin.sym} 760 -700 0 1 {name=lMS_KICK_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -700 0 0 {name=MN_GAIN_PASS l=0.13u w=1.21u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -730 0 1 {name=lMN_GAIN_PASS_d lab=vg1}
-C {lab_pin.sym} 880 -700 0 0 {name=lMN_GAIN_PASS_g lab=lgb}
-C {lab_pin.sym} 920 -670 0 1 {name=lMN_GAIN_PASS_s lab=vg1b}
-C {lab_pin.sym} 920 -700 0 1 {name=lMN_GAIN_PASS_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -700 0 0 {name=MN_GAIN_PULL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -730 0 1 {name=lMN_GAIN_PULL_d lab=vg1b}
-C {lab_pin.sym} 1040 -700 0 0 {name=lMN_GAIN_PULL_g lab=lg}
-C {lab_pin.sym} 1080 -670 0 1 {name=lMN_GAIN_PULL_s lab=vss}
-C {lab_pin.sym} 1080 -700 0 1 {name=lMN_GAIN_PULL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -500 0 0 {name=MN_LEG_ALL l=0.15u w=5.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -530 0 1 {name=lMN_LEG_ALL_d lab=vbp_rep}
-C {lab_pin.sym} 80 -500 0 0 {name=lMN_LEG_ALL_g lab=ref_n}
-C {lab_pin.sym} 120 -470 0 1 {name=lMN_LEG_ALL_s lab=leg_all}
-C {lab_pin.sym} 120 -500 0 1 {name=lMN_LEG_ALL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -500 0 0 {name=MN_LEG_LOW l=0.15u w=10.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -530 0 1 {name=lMN_LEG_LOW_d lab=vbp_rep}
-C {lab_pin.sym} 240 -500 0 0 {name=lMN_LEG_LOW_g lab=ref_n}
-C {lab_pin.sym} 280 -470 0 1 {name=lMN_LEG_LOW_s lab=leg_low}
-C {lab_pin.sym} 280 -500 0 1 {name=lMN_LEG_LOW_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MN_LEG_18 l=0.15u w=27.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -530 0 1 {name=lMN_LEG_18_d lab=vbp_rep}
-C {lab_pin.sym} 400 -500 0 0 {name=lMN_LEG_18_g lab=ref_n}
-C {lab_pin.sym} 440 -470 0 1 {name=lMN_LEG_18_s lab=leg_18}
-C {lab_pin.sym} 440 -500 0 1 {name=lMN_LEG_18_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -500 0 0 {name=MSW_LEG_ALL l=0.13u w=3.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 -530 0 1 {name=lMSW_LEG_ALL_d lab=leg_all}
-C {lab_pin.sym} 560 -500 0 0 {name=lMSW_LEG_ALL_g lab=lgb}
-C {lab_pin.sym} 600 -470 0 1 {name=lMSW_LEG_ALL_s lab=vss}
-C {lab_pin.sym} 600 -500 0 1 {name=lMSW_LEG_ALL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -500 0 0 {name=MSW_LEG_LOW l=0.13u w=6.99u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -530 0 1 {name=lMSW_LEG_LOW_d lab=leg_low}
-C {lab_pin.sym} 720 -500 0 0 {name=lMSW_LEG_LOW_g lab=leg_low_on}
-C {lab_pin.sym} 760 -470 0 1 {name=lMSW_LEG_LOW_s lab=vss}
-C {lab_pin.sym} 760 -500 0 1 {name=lMSW_LEG_LOW_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MSW_LEG_18 l=0.13u w=17.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -530 0 1 {name=lMSW_LEG_18_d lab=leg_18}
-C {lab_pin.sym} 880 -500 0 0 {name=lMSW_LEG_18_g lab=leg_18_on}
-C {lab_pin.sym} 920 -470 0 1 {name=lMSW_LEG_18_s lab=vss}
-C {lab_pin.sym} 920 -500 0 1 {name=lMSW_LEG_18_b lab=vss}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R_REF w=1e-6 l=9.98u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -330 0 1 {name=lR_REF_p lab=ref_s}
-C {lab_pin.sym} 100 -270 0 1 {name=lR_REF_m lab=vss}
-C {sg13g2_pr/rppd.sym} 260 -300 0 0 {name=R_ISO_N w=0.5e-6 l=38.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 -330 0 1 {name=lR_ISO_N_p lab=vg1_rep}
-C {lab_pin.sym} 260 -270 0 1 {name=lR_ISO_N_m lab=vg1}
-C {sg13g2_pr/rppd.sym} 420 -300 0 0 {name=R_ISO_P w=0.5e-6 l=38.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 -330 0 1 {name=lR_ISO_P_p lab=vbp_rep}
-C {lab_pin.sym} 420 -270 0 1 {name=lR_ISO_P_m lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 580 -300 0 0 {name=C_DEC_N model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 580 -330 0 1 {name=lC_DEC_N_t lab=vg1}
-C {lab_pin.sym} 580 -270 0 1 {name=lC_DEC_N_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 740 -300 0 0 {name=C_DEC_B model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 740 -330 0 1 {name=lC_DEC_B_t lab=vg1b}
-C {lab_pin.sym} 740 -270 0 1 {name=lC_DEC_B_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C_DEC_P model=cap_cmim w=28.1u l=28.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 1 {name=lC_DEC_P_t lab=vdd}
-C {lab_pin.sym} 900 -270 0 1 {name=lC_DEC_P_b lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 1060 -300 0 0 {name=C0_p model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -330 0 1 {name=lC0_p_t lab=out_p}
-C {lab_pin.sym} 1060 -270 0 1 {name=lC0_p_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1220 -300 0 0 {name=C0_n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 1 {name=lC0_n_t lab=out_n}
-C {lab_pin.sym} 1220 -270 0 1 {name=lC0_n_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=CB_LOW_p model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -130 0 1 {name=lCB_LOW_p_t lab=out_p}
-C {lab_pin.sym} 100 -70 0 1 {name=lCB_LOW_p_b lab=plate_low_p}
-C {sg13g2_pr/cap_cmim.sym} 260 -100 0 0 {name=CB_LOW_n model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 -130 0 1 {name=lCB_LOW_n_t lab=out_n}
-C {lab_pin.sym} 260 -70 0 1 {name=lCB_LOW_n_b lab=plate_low_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=MS_LOW l=0.13u w=57.04u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -130 0 1 {name=lMS_LOW_d lab=plate_low_p}
-C {lab_pin.sym} 400 -100 0 0 {name=lMS_LOW_g lab=bank_low}
-C {lab_pin.sym} 440 -70 0 1 {name=lMS_LOW_s lab=plate_low_n}
-C {lab_pin.sym} 440 -100 0 1 {name=lMS_LOW_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -100 0 0 {name=MD_LOW_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 -130 0 1 {name=lMD_LOW_p_d lab=plate_low_p}
-C {lab_pin.sym} 560 -100 0 0 {name=lMD_LOW_p_g lab=bank_low}
-C {lab_pin.sym} 600 -70 0 1 {name=lMD_LOW_p_s lab=vss}
-C {lab_pin.sym} 600 -100 0 1 {name=lMD_LOW_p_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -100 0 0 {name=MD_LOW_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -130 0 1 {name=lMD_LOW_n_d lab=plate_low_n}
-C {lab_pin.sym} 720 -100 0 0 {name=lMD_LOW_n_g lab=bank_low}
-C {lab_pin.sym} 760 -70 0 1 {name=lMD_LOW_n_s lab=vss}
-C {lab_pin.sym} 760 -100 0 1 {name=lMD_LOW_n_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=CB_18_p model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 70 0 1 {name=lCB_18_p_t lab=out_p}
-C {lab_pin.sym} 100 130 0 1 {name=lCB_18_p_b lab=plate_18_p}
-C {sg13g2_pr/cap_cmim.sym} 260 100 0 0 {name=CB_18_n model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 70 0 1 {name=lCB_18_n_t lab=out_n}
-C {lab_pin.sym} 260 130 0 1 {name=lCB_18_n_b lab=plate_18_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 100 0 0 {name=MS_18 l=0.13u w=84.63u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 70 0 1 {name=lMS_18_d lab=plate_18_p}
-C {lab_pin.sym} 400 100 0 0 {name=lMS_18_g lab=bank_18}
-C {lab_pin.sym} 440 130 0 1 {name=lMS_18_s lab=plate_18_n}
-C {lab_pin.sym} 440 100 0 1 {name=lMS_18_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=MD_18_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 70 0 1 {name=lMD_18_p_d lab=plate_18_p}
-C {lab_pin.sym} 560 100 0 0 {name=lMD_18_p_g lab=bank_18}
-C {lab_pin.sym} 600 130 0 1 {name=lMD_18_p_s lab=vss}
-C {lab_pin.sym} 600 100 0 1 {name=lMD_18_p_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 100 0 0 {name=MD_18_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 70 0 1 {name=lMD_18_n_d lab=plate_18_n}
-C {lab_pin.sym} 720 100 0 0 {name=lMD_18_n_g lab=bank_18}
-C {lab_pin.sym} 760 130 0 1 {name=lMD_18_n_s lab=vss}
-C {lab_pin.sym} 760 100 0 1 {name=lMD_18_n_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=CB_T0_p model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 270 0 1 {name=lCB_T0_p_t lab=out_p}
-C {lab_pin.sym} 100 330 0 1 {name=lCB_T0_p_b lab=plate_t0_p}
-C {sg13g2_pr/cap_cmim.sym} 260 300 0 0 {name=CB_T0_n model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 270 0 1 {name=lCB_T0_n_t lab=out_n}
-C {lab_pin.sym} 260 330 0 1 {name=lCB_T0_n_b lab=plate_t0_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MS_T0 l=0.13u w=5.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 270 0 1 {name=lMS_T0_d lab=plate_t0_p}
-C {lab_pin.sym} 400 300 0 0 {name=lMS_T0_g lab=trim0}
-C {lab_pin.sym} 440 330 0 1 {name=lMS_T0_s lab=plate_t0_n}
-C {lab_pin.sym} 440 300 0 1 {name=lMS_T0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 300 0 0 {name=MD_T0_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 270 0 1 {name=lMD_T0_p_d lab=plate_t0_p}
-C {lab_pin.sym} 560 300 0 0 {name=lMD_T0_p_g lab=trim0}
-C {lab_pin.sym} 600 330 0 1 {name=lMD_T0_p_s lab=vss}
-C {lab_pin.sym} 600 300 0 1 {name=lMD_T0_p_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 300 0 0 {name=MD_T0_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 270 0 1 {name=lMD_T0_n_d lab=plate_t0_n}
-C {lab_pin.sym} 720 300 0 0 {name=lMD_T0_n_g lab=trim0}
-C {lab_pin.sym} 760 330 0 1 {name=lMD_T0_n_s lab=vss}
-C {lab_pin.sym} 760 300 0 1 {name=lMD_T0_n_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=CB_T1_p model=cap_cmim w=7.1u l=7.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 470 0 1 {name=lCB_T1_p_t lab=out_p}
-C {lab_pin.sym} 100 530 0 1 {name=lCB_T1_p_b lab=plate_t1_p}
-C {sg13g2_pr/cap_cmim.sym} 260 500 0 0 {name=CB_T1_n model=cap_cmim w=7.1u l=7.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 470 0 1 {name=lCB_T1_n_t lab=out_n}
-C {lab_pin.sym} 260 530 0 1 {name=lCB_T1_n_b lab=plate_t1_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 500 0 0 {name=MS_T1 l=0.13u w=11.33u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 470 0 1 {name=lMS_T1_d lab=plate_t1_p}
-C {lab_pin.sym} 400 500 0 0 {name=lMS_T1_g lab=trim1}
-C {lab_pin.sym} 440 530 0 1 {name=lMS_T1_s lab=plate_t1_n}
-C {lab_pin.sym} 440 500 0 1 {name=lMS_T1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 500 0 0 {name=MD_T1_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 470 0 1 {name=lMD_T1_p_d lab=plate_t1_p}
-C {lab_pin.sym} 560 500 0 0 {name=lMD_T1_p_g lab=trim1}
-C {lab_pin.sym} 600 530 0 1 {name=lMD_T1_p_s lab=vss}
-C {lab_pin.sym} 600 500 0 1 {name=lMD_T1_p_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 500 0 0 {name=MD_T1_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 470 0 1 {name=lMD_T1_n_d lab=plate_t1_n}
-C {lab_pin.sym} 720 500 0 0 {name=lMD_T1_n_g lab=trim1}
-C {lab_pin.sym} 760 530 0 1 {name=lMD_T1_n_s lab=vss}
-C {lab_pin.sym} 760 500 0 1 {name=lMD_T1_n_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 700 0 0 {name=CB_T2_p model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 670 0 1 {name=lCB_T2_p_t lab=out_p}
-C {lab_pin.sym} 100 730 0 1 {name=lCB_T2_p_b lab=plate_t2_p}
-C {sg13g2_pr/cap_cmim.sym} 260 700 0 0 {name=CB_T2_n model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 670 0 1 {name=lCB_T2_n_t lab=out_n}
-C {lab_pin.sym} 260 730 0 1 {name=lCB_T2_n_b lab=plate_t2_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 700 0 0 {name=MS_T2 l=0.13u w=22.37u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 670 0 1 {name=lMS_T2_d lab=plate_t2_p}
-C {lab_pin.sym} 400 700 0 0 {name=lMS_T2_g lab=trim2}
-C {lab_pin.sym} 440 730 0 1 {name=lMS_T2_s lab=plate_t2_n}
-C {lab_pin.sym} 440 700 0 1 {name=lMS_T2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 700 0 0 {name=MD_T2_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 670 0 1 {name=lMD_T2_p_d lab=plate_t2_p}
-C {lab_pin.sym} 560 700 0 0 {name=lMD_T2_p_g lab=trim2}
-C {lab_pin.sym} 600 730 0 1 {name=lMD_T2_p_s lab=vss}
-C {lab_pin.sym} 600 700 0 1 {name=lMD_T2_p_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 700 0 0 {name=MD_T2_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 670 0 1 {name=lMD_T2_n_d lab=plate_t2_n}
-C {lab_pin.sym} 720 700 0 0 {name=lMD_T2_n_g lab=trim2}
-C {lab_pin.sym} 760 730 0 1 {name=lMD_T2_n_s lab=vss}
-C {lab_pin.sym} 760 700 0 1 {name=lMD_T2_n_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 900 0 0 {name=CB_T3_p model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 870 0 1 {name=lCB_T3_p_t lab=out_p}
-C {lab_pin.sym} 100 930 0 1 {name=lCB_T3_p_b lab=plate_t3_p}
-C {sg13g2_pr/cap_cmim.sym} 260 900 0 0 {name=CB_T3_n model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 870 0 1 {name=lCB_T3_n_t lab=out_n}
-C {lab_pin.sym} 260 930 0 1 {name=lCB_T3_n_b lab=plate_t3_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 900 0 0 {name=MS_T3 l=0.13u w=44.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 870 0 1 {name=lMS_T3_d lab=plate_t3_p}
-C {lab_pin.sym} 400 900 0 0 {name=lMS_T3_g lab=trim3}
-C {lab_pin.sym} 440 930 0 1 {name=lMS_T3_s lab=plate_t3_n}
-C {lab_pin.sym} 440 900 0 1 {name=lMS_T3_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 900 0 0 {name=MD_T3_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 870 0 1 {name=lMD_T3_p_d lab=plate_t3_p}
-C {lab_pin.sym} 560 900 0 0 {name=lMD_T3_p_g lab=trim3}
-C {lab_pin.sym} 600 930 0 1 {name=lMD_T3_p_s lab=vss}
-C {lab_pin.sym} 600 900 0 1 {name=lMD_T3_p_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 900 0 0 {name=MD_T3_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 870 0 1 {name=lMD_T3_n_d lab=plate_t3_n}
-C {lab_pin.sym} 720 900 0 0 {name=lMD_T3_n_g lab=trim3}
-C {lab_pin.sym} 760 930 0 1 {name=lMD_T3_n_s lab=vss}
-C {lab_pin.sym} 760 900 0 1 {name=lMD_T3_n_b lab=vss}
-C {sg13g2_pr/rppd.sym} 100 1100 0 0 {name=RL_p w=1e-6 l=3.54u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1070 0 1 {name=lRL_p_p lab=out_p}
-C {lab_pin.sym} 100 1130 0 1 {name=lRL_p_m lab=rl_p}
-C {sg13g2_pr/rppd.sym} 260 1100 0 0 {name=RL_n w=1e-6 l=3.54u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 1070 0 1 {name=lRL_n_p lab=out_n}
-C {lab_pin.sym} 260 1130 0 1 {name=lRL_n_m lab=rl_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1100 0 0 {name=MP_RL l=0.13u w=12.55u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1070 0 1 {name=lMP_RL_s lab=rl_p}
-C {lab_pin.sym} 400 1100 0 0 {name=lMP_RL_g lab=attb}
-C {lab_pin.sym} 440 1130 0 1 {name=lMP_RL_d lab=rl_n}
-C {lab_pin.sym} 440 1100 0 1 {name=lMP_RL_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MN_INV_LG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1270 0 1 {name=lMN_INV_LG_d lab=lgb}
-C {lab_pin.sym} 80 1300 0 0 {name=lMN_INV_LG_g lab=lg}
-C {lab_pin.sym} 120 1330 0 1 {name=lMN_INV_LG_s lab=vss}
-C {lab_pin.sym} 120 1300 0 1 {name=lMN_INV_LG_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1300 0 0 {name=MP_INV_LG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1270 0 1 {name=lMP_INV_LG_s lab=vdd}
-C {lab_pin.sym} 240 1300 0 0 {name=lMP_INV_LG_g lab=lg}
-C {lab_pin.sym} 280 1330 0 1 {name=lMP_INV_LG_d lab=lgb}
-C {lab_pin.sym} 280 1300 0 1 {name=lMP_INV_LG_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1300 0 0 {name=MN_INV_ATT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1270 0 1 {name=lMN_INV_ATT_d lab=attb}
-C {lab_pin.sym} 400 1300 0 0 {name=lMN_INV_ATT_g lab=att}
-C {lab_pin.sym} 440 1330 0 1 {name=lMN_INV_ATT_s lab=vss}
-C {lab_pin.sym} 440 1300 0 1 {name=lMN_INV_ATT_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 1300 0 0 {name=MP_INV_ATT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 1 {name=lMP_INV_ATT_s lab=vdd}
-C {lab_pin.sym} 560 1300 0 0 {name=lMP_INV_ATT_g lab=att}
-C {lab_pin.sym} 600 1330 0 1 {name=lMP_INV_ATT_d lab=attb}
-C {lab_pin.sym} 600 1300 0 1 {name=lMP_INV_ATT_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 1300 0 0 {name=MN_INV_BAND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 1270 0 1 {name=lMN_INV_BAND_d lab=bank_low}
-C {lab_pin.sym} 720 1300 0 0 {name=lMN_INV_BAND_g lab=band1}
-C {lab_pin.sym} 760 1330 0 1 {name=lMN_INV_BAND_s lab=vss}
-C {lab_pin.sym} 760 1300 0 1 {name=lMN_INV_BAND_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MP_INV_BAND l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1270 0 1 {name=lMP_INV_BAND_s lab=vdd}
-C {lab_pin.sym} 880 1300 0 0 {name=lMP_INV_BAND_g lab=band1}
-C {lab_pin.sym} 920 1330 0 1 {name=lMP_INV_BAND_d lab=bank_low}
-C {lab_pin.sym} 920 1300 0 1 {name=lMP_INV_BAND_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1500 0 0 {name=MP_B18_0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1470 0 1 {name=lMP_B18_0_s lab=vdd}
-C {lab_pin.sym} 80 1500 0 0 {name=lMP_B18_0_g lab=band0}
-C {lab_pin.sym} 120 1530 0 1 {name=lMP_B18_0_d lab=b18_mid}
-C {lab_pin.sym} 120 1500 0 1 {name=lMP_B18_0_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1500 0 0 {name=MP_B18_1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1470 0 1 {name=lMP_B18_1_s lab=b18_mid}
-C {lab_pin.sym} 240 1500 0 0 {name=lMP_B18_1_g lab=band1}
-C {lab_pin.sym} 280 1530 0 1 {name=lMP_B18_1_d lab=bank_18}
-C {lab_pin.sym} 280 1500 0 1 {name=lMP_B18_1_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1500 0 0 {name=MN_B18_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1470 0 1 {name=lMN_B18_0_d lab=bank_18}
-C {lab_pin.sym} 400 1500 0 0 {name=lMN_B18_0_g lab=band0}
-C {lab_pin.sym} 440 1530 0 1 {name=lMN_B18_0_s lab=vss}
-C {lab_pin.sym} 440 1500 0 1 {name=lMN_B18_0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 1500 0 0 {name=MN_B18_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 1470 0 1 {name=lMN_B18_1_d lab=bank_18}
-C {lab_pin.sym} 560 1500 0 0 {name=lMN_B18_1_g lab=band1}
-C {lab_pin.sym} 600 1530 0 1 {name=lMN_B18_1_s lab=vss}
-C {lab_pin.sym} 600 1500 0 1 {name=lMN_B18_1_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 1500 0 0 {name=MP_LL_0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 1470 0 1 {name=lMP_LL_0_s lab=vdd}
-C {lab_pin.sym} 720 1500 0 0 {name=lMP_LL_0_g lab=band1}
-C {lab_pin.sym} 760 1530 0 1 {name=lMP_LL_0_d lab=ll_mid}
-C {lab_pin.sym} 760 1500 0 1 {name=lMP_LL_0_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MP_LL_1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1470 0 1 {name=lMP_LL_1_s lab=ll_mid}
-C {lab_pin.sym} 880 1500 0 0 {name=lMP_LL_1_g lab=lg}
-C {lab_pin.sym} 920 1530 0 1 {name=lMP_LL_1_d lab=leg_low_on}
-C {lab_pin.sym} 920 1500 0 1 {name=lMP_LL_1_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1500 0 0 {name=MN_LL_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 1470 0 1 {name=lMN_LL_0_d lab=leg_low_on}
-C {lab_pin.sym} 1040 1500 0 0 {name=lMN_LL_0_g lab=band1}
-C {lab_pin.sym} 1080 1530 0 1 {name=lMN_LL_0_s lab=vss}
-C {lab_pin.sym} 1080 1500 0 1 {name=lMN_LL_0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1500 0 0 {name=MN_LL_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1240 1470 0 1 {name=lMN_LL_1_d lab=leg_low_on}
-C {lab_pin.sym} 1200 1500 0 0 {name=lMN_LL_1_g lab=lg}
-C {lab_pin.sym} 1240 1530 0 1 {name=lMN_LL_1_s lab=vss}
-C {lab_pin.sym} 1240 1500 0 1 {name=lMN_LL_1_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1700 0 0 {name=MP_L18_0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1670 0 1 {name=lMP_L18_0_s lab=vdd}
-C {lab_pin.sym} 80 1700 0 0 {name=lMP_L18_0_g lab=band0}
-C {lab_pin.sym} 120 1730 0 1 {name=lMP_L18_0_d lab=l18_mid0}
-C {lab_pin.sym} 120 1700 0 1 {name=lMP_L18_0_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1700 0 0 {name=MP_L18_1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1670 0 1 {name=lMP_L18_1_s lab=l18_mid0}
-C {lab_pin.sym} 240 1700 0 0 {name=lMP_L18_1_g lab=band1}
-C {lab_pin.sym} 280 1730 0 1 {name=lMP_L18_1_d lab=l18_mid1}
-C {lab_pin.sym} 280 1700 0 1 {name=lMP_L18_1_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1700 0 0 {name=MP_L18_2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1670 0 1 {name=lMP_L18_2_s lab=l18_mid1}
-C {lab_pin.sym} 400 1700 0 0 {name=lMP_L18_2_g lab=lg}
-C {lab_pin.sym} 440 1730 0 1 {name=lMP_L18_2_d lab=leg_18_on}
-C {lab_pin.sym} 440 1700 0 1 {name=lMP_L18_2_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 1700 0 0 {name=MN_L18_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 1670 0 1 {name=lMN_L18_0_d lab=leg_18_on}
-C {lab_pin.sym} 560 1700 0 0 {name=lMN_L18_0_g lab=band0}
-C {lab_pin.sym} 600 1730 0 1 {name=lMN_L18_0_s lab=vss}
-C {lab_pin.sym} 600 1700 0 1 {name=lMN_L18_0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 1700 0 0 {name=MN_L18_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 1670 0 1 {name=lMN_L18_1_d lab=leg_18_on}
-C {lab_pin.sym} 720 1700 0 0 {name=lMN_L18_1_g lab=band1}
-C {lab_pin.sym} 760 1730 0 1 {name=lMN_L18_1_s lab=vss}
-C {lab_pin.sym} 760 1700 0 1 {name=lMN_L18_1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1700 0 0 {name=MN_L18_2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1670 0 1 {name=lMN_L18_2_d lab=leg_18_on}
-C {lab_pin.sym} 880 1700 0 0 {name=lMN_L18_2_g lab=lg}
-C {lab_pin.sym} 920 1730 0 1 {name=lMN_L18_2_s lab=vss}
-C {lab_pin.sym} 920 1700 0 1 {name=lMN_L18_2_b lab=vss}
+C {lna_core.sym} 400 -600 0 0 {name=x1}
+C {lab_pin.sym} 300 -680 0 0 {name=lx1_in_p lab=in_p}
+C {lab_pin.sym} 300 -640 0 0 {name=lx1_in_n lab=in_n}
+C {lab_pin.sym} 300 -600 0 0 {name=lx1_vg1 lab=vg1}
+C {lab_pin.sym} 300 -560 0 0 {name=lx1_vg1b lab=vg1b}
+C {lab_pin.sym} 300 -520 0 0 {name=lx1_vbp lab=vbp}
+C {lab_pin.sym} 500 -680 0 1 {name=lx1_out_p lab=out_p}
+C {lab_pin.sym} 500 -640 0 1 {name=lx1_out_n lab=out_n}
+C {lab_pin.sym} 400 -720 0 1 {name=lx1_vdd lab=vdd}
+C {lab_pin.sym} 400 -480 0 1 {name=lx1_vss lab=vss}
+C {lna_bias.sym} 400 -200 0 0 {name=x2}
+C {lab_pin.sym} 300 -260 0 0 {name=lx2_lg lab=lg}
+C {lab_pin.sym} 300 -220 0 0 {name=lx2_band0 lab=band0}
+C {lab_pin.sym} 300 -180 0 0 {name=lx2_band1 lab=band1}
+C {lab_pin.sym} 500 -260 0 1 {name=lx2_vg1 lab=vg1}
+C {lab_pin.sym} 500 -220 0 1 {name=lx2_vg1b lab=vg1b}
+C {lab_pin.sym} 500 -180 0 1 {name=lx2_vbp lab=vbp}
+C {lab_pin.sym} 400 -320 0 1 {name=lx2_vdd lab=vdd}
+C {lab_pin.sym} 400 -80 0 1 {name=lx2_vss lab=vss}
+C {lna_banks.sym} 900 -600 0 0 {name=x3}
+C {lab_pin.sym} 800 -740 0 0 {name=lx3_band0 lab=band0}
+C {lab_pin.sym} 800 -700 0 0 {name=lx3_band1 lab=band1}
+C {lab_pin.sym} 800 -660 0 0 {name=lx3_trim0 lab=trim0}
+C {lab_pin.sym} 800 -620 0 0 {name=lx3_trim1 lab=trim1}
+C {lab_pin.sym} 800 -580 0 0 {name=lx3_trim2 lab=trim2}
+C {lab_pin.sym} 800 -540 0 0 {name=lx3_trim3 lab=trim3}
+C {lab_pin.sym} 800 -500 0 0 {name=lx3_att lab=att}
+C {lab_pin.sym} 1000 -740 0 1 {name=lx3_out_p lab=out_p}
+C {lab_pin.sym} 1000 -700 0 1 {name=lx3_out_n lab=out_n}
+C {lab_pin.sym} 900 -800 0 1 {name=lx3_vdd lab=vdd}
+C {lab_pin.sym} 900 -400 0 1 {name=lx3_vss lab=vss}

@@ -49,7 +49,7 @@ foreach band 18 21 24
     let vg1_\{$band\}_\{$mode\}_v = v(x1.vg1)
     let vg1b_\{$band\}_\{$mode\}_v = v(x1.vg1b)
     let vbp_\{$band\}_\{$mode\}_v = v(x1.vbp)
-    let start_\{$band\}_\{$mode\}_v = v(x1.start)
+    let start_\{$band\}_\{$mode\}_v = v(x1.x2.start)
     print idd_\{$band\}_\{$mode\}_ma vg1_\{$band\}_\{$mode\}_v vg1b_\{$band\}_\{$mode\}_v vbp_\{$band\}_\{$mode\}_v
     print start_\{$band\}_\{$mode\}_v
     let const.supply_\{$mode\}[const.band_index] = idd_\{$band\}_\{$mode\}_ma

@@ -67,14 +67,20 @@ def logic_devices(corners, devices):
     return sized
 
 
+# The gates of band and att sit with the banks they drive, those of lg with the bias generator.
+BANK_GATES = ("attb", "bank_low", "bank_18")
+
+
 def block_devices(design):
-    """Every instance of lna around lna_core, and the figures that set them."""
-    devices, figures = bias_devices(design.corners, design.sizes, design.sizes.rb)
+    """The instances of lna_bias and of lna_banks, and the figures that set them."""
+    bias, figures = bias_devices(design.corners, design.sizes, design.sizes.rb)
     banks, bank_figures = bank_devices(design)
-    devices.update(banks)
-    devices.update(logic_devices(design.corners, devices))
+    logic = logic_devices(design.corners, dict(bias, **banks))
+    for output, (nmos, pmos, _) in GATES.items():
+        for name in nmos + pmos:
+            (banks if output in BANK_GATES else bias)[name] = logic[name]
     figures.update(bank_figures)
-    return devices, figures
+    return {"lna_bias": bias, "lna_banks": banks}, figures
 
 
 def record(design, predictions, core, rows, unlaid=None):
@@ -133,7 +139,7 @@ def record(design, predictions, core, rows, unlaid=None):
         "core_tt": core,
         "predictions_schematic": unlaid or {},
         "block": figures,
-        "schematic": {"lna_core": schematic, "lna": devices},
+        "schematic": dict({"lna_core": schematic}, **devices),
     })
 
 
