@@ -73,13 +73,19 @@ build/netlist/lna.spice: $(LNA_SOURCES) xschem/xschemrc | build/xhome/.xschem
 	grep -q '^\.subckt lna ' $@
 	grep -q '^\.subckt lna_core ' $@
 
+build/netlist/lna_bias.spice build/netlist/lna_banks.spice: build/netlist/%.spice: xschem/%.sch xschem/xschemrc | build/xhome/.xschem
+	mkdir -p build/netlist
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $< </dev/null
+	grep -q '^\.subckt $* ' $@
+
 # The shorter stem wins, so these decks do not take the lna_core rule above.
 build/netlist/tb_lna_%.spice: xschem/tb_lna_%.sch $(LNA_SOURCES) xschem/xschemrc | build/xhome/.xschem
 	mkdir -p build/netlist
 	$(XSCHEM) -o build/netlist -N tb_lna_$*.spice $< </dev/null
 	grep -q '^x1 .* lna$$' $@
 
-netlist: build/netlist/lna_core.spice $(BENCHES:%=build/netlist/%.spice) build/netlist/lna.spice $(LNA_BENCHES:%=build/netlist/tb_lna_%.spice)
+netlist: build/netlist/lna_core.spice $(BENCHES:%=build/netlist/%.spice) build/netlist/lna.spice build/netlist/lna_bias.spice \
+	build/netlist/lna_banks.spice $(LNA_BENCHES:%=build/netlist/tb_lna_%.spice)
 
 # DEVICES AND LAYOUT
 build/devices/.done: magic/devices.tcl build/netlist/lna_core.spice
@@ -94,10 +100,22 @@ devices: build/devices/.done
 build/gds/lna_core.gds: build/devices/.done codtank/layout/lna_core.py codtank/layout/geometry.py $(VENV)/.done
 	$(PYTHON) -m codtank.layout.lna_core --devices build/devices --output $@
 
-layout: build/gds/lna_core.gds
+build/devices_%/.done: magic/devices_%.tcl build/netlist/lna_%.spice
+	rm -rf build/devices_$*
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) magic/devices_$*.tcl </dev/null > build/devices_$*.log 2>&1 || (cat build/devices_$*.log; false)
+	touch $@
 
-guardring: build/gds/lna_core.gds $(VENV)/.done
+build/gds/lna_bias.gds build/gds/lna_banks.gds: build/gds/lna_%.gds: build/devices_%/.done codtank/layout/lna_%.py codtank/layout/geometry.py $(VENV)/.done
+	$(PYTHON) -m codtank.layout.lna_$* --devices build/devices_$* --output $@
+
+build/gds/lna.gds: build/gds/lna_core.gds build/gds/lna_bias.gds build/gds/lna_banks.gds codtank/layout/lna.py $(VENV)/.done
+	$(PYTHON) -m codtank.layout.lna --output $@
+
+layout: build/gds/lna_core.gds build/gds/lna_bias.gds build/gds/lna_banks.gds build/gds/lna.gds
+
+guardring: build/gds/lna_core.gds build/gds/lna.gds $(VENV)/.done
 	$(PYTHON) -m codtank.checks.guardring build/gds/lna_core.gds --top lna_core
+	$(PYTHON) -m codtank.checks.guardring build/gds/lna.gds --top lna
 
 # RC EXTRACTION
 build/extract/lna_core.spice: magic/extract.tcl build/gds/lna_core.gds
@@ -107,13 +125,25 @@ build/extract/lna_core.spice: magic/extract.tcl build/gds/lna_core.gds
 	for netlist in $@ build/extract/lna_core_c.spice; do grep -q '^\.subckt lna_core ' $$netlist || (echo "extract: $$netlist has no .subckt lna_core"; rm -f $@; false) || exit 1; done
 	grep '^extract: ' build/extract/extract.log
 
-extract: build/extract/lna_core.spice
+build/extract_lna/lna.spice: magic/extract.tcl build/gds/lna.gds
+	rm -rf build/extract_lna
+	mkdir -p build/extract_lna
+	EXTRACT_GDS=build/gds/lna.gds EXTRACT_TOP=lna EXTRACT_DIR=build/extract_lna magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		magic/extract.tcl </dev/null > build/extract_lna/extract.log 2>&1 || (cat build/extract_lna/extract.log; rm -f $@; false)
+	for netlist in $@ build/extract_lna/lna_c.spice; do grep -q '^\.subckt lna ' $$netlist || (echo "extract: $$netlist has no .subckt lna"; rm -f $@; false) || exit 1; done
+	grep '^extract: ' build/extract_lna/extract.log
 
-symmetry: build/extract/lna_core.spice $(VENV)/.done
+extract: build/extract/lna_core.spice build/extract_lna/lna.spice
+
+symmetry: build/extract/lna_core.spice build/extract_lna/lna.spice $(VENV)/.done
 	$(PYTHON) -m codtank.checks.symmetry build/extract/lna_core_c.spice --top lna_core
+	$(PYTHON) -m codtank.checks.symmetry build/extract_lna/lna_c.spice --top lna
 
-parasitics: build/extract/lna_core.spice build/design/lna.json $(VENV)/.done
-	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --rc build/extract/lna_core.spice --design build/design/lna.json --top lna_core
+parasitics: build/extract/lna_core.spice build/extract_lna/lna.spice build/design/lna.json $(VENV)/.done
+	$(PYTHON) -m codtank.checks.parasitics build/extract/lna_core_c.spice --rc build/extract/lna_core.spice \
+		--design build/design/lna.json --top lna_core
+	$(PYTHON) -m codtank.checks.parasitics build/extract_lna/lna_c.spice --rc build/extract_lna/lna.spice --banks \
+		--design build/design/lna.json --top lna
 
 # SIGN-OFF
 signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch build/design/lna_bias.sch build/design/lna_banks.sch

@@ -22,9 +22,10 @@ STEP_TOLERANCE_DB = 0.5
 
 # Cases where the engine is outside a tolerance, kept in as listed misses
 MISSES = {
-    "trim_18": "near tie: on the schematic the gains of codes 10 and 11 at 1.84 GHz differ by 0.004 dB, and the "
-               "engine's curve sits about a tenth of a code higher in every band, so it takes 11 where the bench "
-               "takes 10",
+    "leg_21": "finger width: the legs of the 2.1 GHz band have fingers of 6.31 and 5.81 um, and a finger "
+              "wider than the tables' 5 um carries more current per width (ngspice 34.75 uA, engine 32.66 uA)",
+    "leg_24": "finger width: the leg of the 2.4 GHz band is one finger of 6.31 um (ngspice 13.34 uA, engine "
+              "12.30 uA); the tables hold 5 um fingers only",
 }
 
 

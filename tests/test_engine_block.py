@@ -128,7 +128,16 @@ def test_drawn_capacitors_follow_the_plan():
     design, _ = engine.load_design()
     typical = tank.bank(design.corners).plate["tt"]
     for bit, value in tank.bank_bits(design.plan).items():
-        assert design.drawn[bit] == pytest.approx(value * (1 + typical), rel=0.03)
+        assert design.drawn[bit] == pytest.approx(tank.drawn_bit(value, typical), rel=0.03)
+
+
+@pytest.mark.parametrize("value", [30e-15, 600e-15])
+def test_a_drawn_bit_gives_its_step(value):
+    # closed it adds the capacitor; open it leaves the capacitor in series with its plate
+    plate = 0.15
+    drawn = tank.drawn_bit(value, plate)
+    share = plate + tank.PLATE_FIXED / drawn
+    assert drawn - drawn * share / (1 + share) == pytest.approx(value, rel=1e-9)
 
 
 # CONTROL LOGIC

@@ -72,7 +72,7 @@ C {lab_pin.sym} 760 -730 0 1 {name=lMS_KICK_d lab=ref_p}
 C {lab_pin.sym} 720 -700 0 0 {name=lMS_KICK_g lab=start}
 C {lab_pin.sym} 760 -670 0 1 {name=lMS_KICK_s lab=vss}
 C {lab_pin.sym} 760 -700 0 1 {name=lMS_KICK_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -700 0 0 {name=MN_GAIN_PASS l=0.13u w=1.21u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -700 0 0 {name=MN_GAIN_PASS l=0.13u w=1.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 1 {name=lMN_GAIN_PASS_d lab=vg1}
 C {lab_pin.sym} 880 -700 0 0 {name=lMN_GAIN_PASS_g lab=lgb}
 C {lab_pin.sym} 920 -670 0 1 {name=lMN_GAIN_PASS_s lab=vg1b}
@@ -82,37 +82,37 @@ C {lab_pin.sym} 1080 -730 0 1 {name=lMN_GAIN_PULL_d lab=vg1b}
 C {lab_pin.sym} 1040 -700 0 0 {name=lMN_GAIN_PULL_g lab=lg}
 C {lab_pin.sym} 1080 -670 0 1 {name=lMN_GAIN_PULL_s lab=vss}
 C {lab_pin.sym} 1080 -700 0 1 {name=lMN_GAIN_PULL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -500 0 0 {name=MN_LEG_ALL l=0.15u w=5.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -500 0 0 {name=MN_LEG_ALL l=0.15u w=6.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -530 0 1 {name=lMN_LEG_ALL_d lab=vbp_rep}
 C {lab_pin.sym} 80 -500 0 0 {name=lMN_LEG_ALL_g lab=ref_n}
 C {lab_pin.sym} 120 -470 0 1 {name=lMN_LEG_ALL_s lab=leg_all}
 C {lab_pin.sym} 120 -500 0 1 {name=lMN_LEG_ALL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -500 0 0 {name=MN_LEG_LOW l=0.15u w=10.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -500 0 0 {name=MN_LEG_LOW l=0.15u w=11.62u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -530 0 1 {name=lMN_LEG_LOW_d lab=vbp_rep}
 C {lab_pin.sym} 240 -500 0 0 {name=lMN_LEG_LOW_g lab=ref_n}
 C {lab_pin.sym} 280 -470 0 1 {name=lMN_LEG_LOW_s lab=leg_low}
 C {lab_pin.sym} 280 -500 0 1 {name=lMN_LEG_LOW_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MN_LEG_18 l=0.15u w=27.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MN_LEG_18 l=0.15u w=29.79u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -530 0 1 {name=lMN_LEG_18_d lab=vbp_rep}
 C {lab_pin.sym} 400 -500 0 0 {name=lMN_LEG_18_g lab=ref_n}
 C {lab_pin.sym} 440 -470 0 1 {name=lMN_LEG_18_s lab=leg_18}
 C {lab_pin.sym} 440 -500 0 1 {name=lMN_LEG_18_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -500 0 0 {name=MSW_LEG_ALL l=0.13u w=3.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -500 0 0 {name=MSW_LEG_ALL l=0.13u w=4.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -530 0 1 {name=lMSW_LEG_ALL_d lab=leg_all}
 C {lab_pin.sym} 560 -500 0 0 {name=lMSW_LEG_ALL_g lab=lgb}
 C {lab_pin.sym} 600 -470 0 1 {name=lMSW_LEG_ALL_s lab=vss}
 C {lab_pin.sym} 600 -500 0 1 {name=lMSW_LEG_ALL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -500 0 0 {name=MSW_LEG_LOW l=0.13u w=6.99u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -500 0 0 {name=MSW_LEG_LOW l=0.13u w=7.59u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 -530 0 1 {name=lMSW_LEG_LOW_d lab=leg_low}
 C {lab_pin.sym} 720 -500 0 0 {name=lMSW_LEG_LOW_g lab=leg_low_on}
 C {lab_pin.sym} 760 -470 0 1 {name=lMSW_LEG_LOW_s lab=vss}
 C {lab_pin.sym} 760 -500 0 1 {name=lMSW_LEG_LOW_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MSW_LEG_18 l=0.13u w=17.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MSW_LEG_18 l=0.13u w=19.47u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=lMSW_LEG_18_d lab=leg_18}
 C {lab_pin.sym} 880 -500 0 0 {name=lMSW_LEG_18_g lab=leg_18_on}
 C {lab_pin.sym} 920 -470 0 1 {name=lMSW_LEG_18_s lab=vss}
 C {lab_pin.sym} 920 -500 0 1 {name=lMSW_LEG_18_b lab=vss}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R_REF w=1e-6 l=9.98u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R_REF w=1e-6 l=9.83u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=lR_REF_p lab=ref_s}
 C {lab_pin.sym} 100 -270 0 1 {name=lR_REF_m lab=vss}
 C {sg13g2_pr/rppd.sym} 260 -300 0 0 {name=R_ISO_N w=0.5e-6 l=38.7u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -121,10 +121,10 @@ C {lab_pin.sym} 260 -270 0 1 {name=lR_ISO_N_m lab=vg1}
 C {sg13g2_pr/rppd.sym} 420 -300 0 0 {name=R_ISO_P w=0.5e-6 l=38.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -330 0 1 {name=lR_ISO_P_p lab=vbp_rep}
 C {lab_pin.sym} 420 -270 0 1 {name=lR_ISO_P_m lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 580 -300 0 0 {name=C_DEC_N model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 -300 0 0 {name=C_DEC_N model=cap_cmim w=61.6u l=61.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=lC_DEC_N_t lab=vg1}
 C {lab_pin.sym} 580 -270 0 1 {name=lC_DEC_N_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 740 -300 0 0 {name=C_DEC_B model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 -300 0 0 {name=C_DEC_B model=cap_cmim w=61.6u l=61.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -330 0 1 {name=lC_DEC_B_t lab=vg1b}
 C {lab_pin.sym} 740 -270 0 1 {name=lC_DEC_B_b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C_DEC_P model=cap_cmim w=28.1u l=28.1u m=1 spiceprefix=X}

@@ -10,14 +10,14 @@ value="
 * STATED TANK AND CHOKE
 * L, choke, trim bank and bias currents are the engine's tt values for the 2.1 GHz band
 * The control block picks trim_code at the corner that it runs at. The code here serves decks that replace it.
-.param ltank=3.8n lchoke=10n
-.param ctank_first=641.3f ctank_step=33.3f trim_code=7 ctank_detune=0
+.param ltank=3.6n lchoke=10n
+.param ctank_first=730.7f ctank_step=35.15f trim_code=7 ctank_detune=0
 .param ctank=\{ctank_first+trim_code*ctank_step+ctank_detune\}
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
 .param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
 * BENCH BIAS
 * feedback=0 puts vg1b at vss and vbp at vdd, the common-gate reference
-.param iref_n=25.42u iref_p=29.77u feedback=1
+.param iref_n=25.79u iref_p=32.66u feedback=1
 * TWO TONES
 * Out of band, with f1+f2 at 2.16 GHz in the band. No other product below order 27 falls there (80 MHz grid).
 * Each tone is ptone_dbm available from the 100 ohm differential source, whose EMF drive peaks at vtone.

@@ -9,7 +9,7 @@ C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
 * L and choke are the engine's values. The block brings its own bias, banks and switches.
-.param ltank=3.8n lchoke=10n
+.param ltank=3.6n lchoke=10n
 .param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
 .param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
 * CONTROL LEVELS

@@ -24,11 +24,12 @@ class ExtractionError(Exception):
 
 
 class Device:
-    def __init__(self, name, pins, model, nets):
+    def __init__(self, name, pins, model, nets, parameters=None):
         self.name = name
         self.pins = pins
         self.model = model
         self.nets = nets
+        self.parameters = parameters or {}
 
 
 class Resistor:
@@ -59,15 +60,15 @@ class Extraction:
             pieces.update((first, second))
         for resistor in resistors:
             pieces.update((resistor.first, resistor.second))
-        for _, pins, _ in devices:
+        for _, pins, _, _ in devices:
             pieces.update(pins)
         known = {piece for piece in pieces
                  if not MAGIC_PIECE.fullmatch(piece) and not SIGNOFF_PIECE.fullmatch(piece)}
         known.update(ports)
         self._net = {piece: _net_of(piece, known) for piece in pieces}
 
-        self.devices = [Device(name, pins, model, [self._net[pin] for pin in pins])
-                        for name, pins, model in devices]
+        self.devices = [Device(name, pins, model, [self._net[pin] for pin in pins], parameters)
+                        for name, pins, model, parameters in devices]
 
         # resistance pieces of one net, as in Magic's and signoff's RC netlists
         self.resistive = any(self._net[resistor.first] == self._net[resistor.second] for resistor in resistors)
@@ -224,7 +225,15 @@ def _elements(path, lines, subcircuits):
             if letter == "X" and model in subcircuits:
                 raise ExtractionError(f"{where}: {name} instantiates .subckt {model} of the same file;"
                                       " only flat netlists are summed")
-            devices.append((name, pins, model))
+            parameters = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, _, text = word.partition("=")
+                    try:
+                        parameters[key.lower()] = value(text)
+                    except ValueError:
+                        parameters[key.lower()] = text
+            devices.append((name, pins, model, parameters))
         else:
             raise ExtractionError(f"{where}: unknown element {name}")
     return capacitors, resistors, devices

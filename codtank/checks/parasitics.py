@@ -23,7 +23,7 @@ class ParasiticsError(Exception):
     pass
 
 
-def read_model(path):
+def read_design(path):
     try:
         with open(path) as handle:
             data = json.load(handle)
@@ -31,7 +31,14 @@ def read_model(path):
         raise ParasiticsError(f"cannot read design {path} ({error.strerror})")
     except json.JSONDecodeError as error:
         raise ParasiticsError(f"design {path} is garbled: {error}")
-    model = data.get("layout_model") if isinstance(data, dict) else None
+    if not isinstance(data, dict):
+        raise ParasiticsError(f"design {path} is garbled: not an object")
+    return data
+
+
+def read_model(path):
+    data = read_design(path)
+    model = data.get("layout_model")
     if not isinstance(model, dict):
         raise ParasiticsError(f"design {path} has no layout_model")
     values = {}
@@ -71,6 +78,69 @@ def compare(figures, model, tolerance=TOLERANCE, floor=FLOOR):
                          abs(difference) / max(tolerance * model[key], floor)))
     worst = max(rows, key=lambda row: row[5])
     return rows, worst
+
+
+# BANK PLATES
+BANK_MODEL = ("bank_wiring_ff", "plate_wiring", "plate_fixed_ff")
+
+
+def read_banks(path):
+    """The banks' part of the layout model, and each bank capacitor's drawn side and value."""
+    data = read_design(path)
+    model = data.get("layout_model") or {}
+    values = {}
+    for key in BANK_MODEL:
+        value = model.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ParasiticsError(f"design {path}: layout_model {key} is "
+                                  f"{'missing' if value is None else f'not a positive number ({value!r})'}")
+        values[key] = value
+    try:
+        sizes = data["schematic"]["lna_banks"]
+        drawn = data["block"]["drawn_ff"]
+        sides = {name[3:-2]: sizes[name]["w"] for name in sizes if name.startswith("CB_") and name.endswith("_p")}
+        capacitors = {bit: (side, drawn[bit] * 1e-15) for bit, side in sides.items()}
+    except (KeyError, TypeError) as error:
+        raise ParasiticsError(f"design {path} has no bank capacitors ({error!r})") from None
+    if not capacitors:
+        raise ParasiticsError(f"design {path} has no bank capacitors")
+    return values, capacitors
+
+
+def plates(netlist, capacitors):
+    """Per bank bit and side, the plate's capacitance as the differential signal sees it: to
+    everything but its own output, with the coupling to the other plate of its bit counted twice."""
+    plate_of = {}
+    for device in netlist.devices:
+        if device.model != "cap_cmim" or len(device.nets) != 2 or device.nets[0] not in ("out_p", "out_n"):
+            continue
+        side = device.parameters.get("w")
+        bit = next((bit for bit, (drawn, _) in capacitors.items()
+                    if isinstance(side, float) and abs(side - drawn) < 1e-9), None)
+        if bit is not None:
+            plate_of[bit, device.nets[0][-1]] = device.nets[1]
+    figures = {}
+    for bit in capacitors:
+        if (bit, "p") not in plate_of or (bit, "n") not in plate_of:
+            raise ParasiticsError(f"no pair of bank capacitors of bit {bit} from out_p and out_n")
+        for side, other in (("p", "n"), ("n", "p")):
+            plate, mirror = plate_of[bit, side], plate_of[bit, other]
+            across = netlist.coupling(plate, mirror)
+            figures[bit, side] = netlist.total(plate) - netlist.coupling(plate, f"out_{side}") + across
+    return figures
+
+
+def judge_plates(figures, model, capacitors, tolerance=TOLERANCE, floor=FLOOR):
+    lines, failures = [], []
+    for (bit, side), measured in figures.items():
+        modelled = model["plate_fixed_ff"] * 1e-15 + model["plate_wiring"] * capacitors[bit][1]
+        difference = measured - modelled
+        lines.append(f"  {side} plate {bit:<4} {measured * 1e15:8.2f} fF  model {modelled * 1e15:8.2f} fF  "
+                     f"{difference / modelled:+7.1%}")
+        if abs(difference) > max(tolerance * modelled, floor):
+            failures.append(f"{side} plate {bit} {measured * 1e15:.2f} fF against the model's "
+                            f"{modelled * 1e15:.2f} fF")
+    return lines, failures
 
 
 def m1_sources(netlist, net):
@@ -159,12 +229,22 @@ def judge_budgets(figures):
     return lines, failures
 
 
-def check(netlist_path, design_path, rc_path, top="lna_core", tolerance=TOLERANCE):
+def check(netlist_path, design_path, rc_path, top="lna_core", tolerance=TOLERANCE, banks=False):
+    """banks holds the full block to the model: its outputs carry the banks' wiring beside
+    lna_core's, and every bank plate its own."""
     try:
         model = read_model(design_path)
         netlist = extraction.read(netlist_path, top)
+        if banks:
+            bank_model, capacitors = read_banks(design_path)
+            model["wire_out_ff"] += bank_model["bank_wiring_ff"] * 1e-15
         rows, worst = compare(measure(netlist), model, tolerance)
         budget_lines, failures = judge_budgets(budgets(extraction.read(rc_path, top), netlist))
+        if banks:
+            plate_lines, plate_failures = judge_plates(plates(netlist, capacitors), bank_model, capacitors,
+                                                       tolerance)
+            budget_lines += plate_lines
+            failures += plate_failures
     except (ParasiticsError, extraction.ExtractionError) as error:
         return False, f"parasitics: FAIL: {' '.join(str(error).split())}", []
     lines = [f"  {side} {key[:-3]:<9} {measured * 1e15:8.2f} fF  model {modelled * 1e15:8.2f} fF  {error:+7.1%}"
@@ -187,8 +267,9 @@ def main(argv=None):
     parser.add_argument("--rc", required=True, help="RC netlist of the same extraction (build/extract/lna_core.spice)")
     parser.add_argument("--design", default="build/design/lna.json")
     parser.add_argument("--top", default="lna_core")
+    parser.add_argument("--banks", action="store_true", help="the cell holds lna_banks: hold its wiring too")
     args = parser.parse_args(argv)
-    return checks.report(check(args.netlist, args.design, args.rc, args.top))
+    return checks.report(check(args.netlist, args.design, args.rc, args.top, banks=args.banks))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from codtank.engine.constants import (BANK_Q, FINGER_WIDTH, LOGIC_EDGE, LOGIC_LE
 from codtank.engine.corners import mim_side, read_corners, read_passives
 from codtank.engine.predict import _describe, _failed, evaluate, predict_schematic
 from codtank.engine.solve import _all_biases, _coupling, solve
-from codtank.engine.tank import (BAND_KEYS, BANK_WIRING, DEVICE_COUPLING, PLATE_WIRING, STRAP_COUPLING,
+from codtank.engine.tank import (BAND_KEYS, BANK_WIRING, DEVICE_COUPLING, PLATE_FIXED, PLATE_WIRING, STRAP_COUPLING,
                                  WIRE_IN_PER_WIDTH, WIRE_OUT_PER_WIDTH, Design, Plan,
                                  bank, bank_devices, drawn_bank, layout_capacitances, rl_switch_width)
 
@@ -126,7 +126,7 @@ def record(design, predictions, core, rows, unlaid=None):
         "layout_model": dict(
             {"device_coupling_ff_per_um": DEVICE_COUPLING * 1e9, "strap_coupling_ff_per_um": STRAP_COUPLING * 1e9},
             **{name[2:] + "_ff": value * 1e15 for name, value in layout_capacitances(sizes, block=False).items()},
-            bank_wiring_ff=BANK_WIRING * 1e15, plate_wiring=PLATE_WIRING,
+            bank_wiring_ff=BANK_WIRING * 1e15, plate_wiring=PLATE_WIRING, plate_fixed_ff=PLATE_FIXED * 1e15,
             wire_in_ff_per_um=WIRE_IN_PER_WIDTH * 1e9, wire_out_ff_per_um=WIRE_OUT_PER_WIDTH * 1e9),
         "bench": {
             "ltank": sizes.tank_l, "lchoke": sizes.choke_l, "ctank_centre_21": plan.capacitance(1, code) + outside,

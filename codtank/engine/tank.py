@@ -26,10 +26,11 @@ WIRE_IN = 6.62e-15  # each input to everything but the other three signal nets, 
 WIRE_IN_PER_WIDTH = 0.0614e-15 / 1e-6  # F per m of M1 width
 WIRE_OUT = 11.35e-15  # each output likewise
 WIRE_OUT_PER_WIDTH = 0.0449e-15 / 1e-6
-# Estimated from the floorplan of lna until its layout is extracted: the outputs run on the thick
-# metals across the banks, C0 and RL, and each bottom plate has a short lower-metal strap to its switch.
-BANK_WIRING = 40e-15  # each output to the banks, C0 and RL
-PLATE_WIRING = 0.03  # each bottom plate's wiring over its capacitor
+# From the extraction of the first layout of lna (make extract, C netlist). A bottom plate's wiring
+# counts its coupling to the other plate of its bit twice, as the differential signal sees it.
+BANK_WIRING = 44.8e-15  # each output to the banks, C0 and RL
+PLATE_WIRING = 0.072  # each bottom plate's wiring over its capacitor, and
+PLATE_FIXED = 2.96e-15  # a part that does not grow with it
 
 
 # BANKS AND LOAD SHUNT
@@ -114,8 +115,9 @@ def _bank_capacitances(design, name, band, capacitance, scale, layout=True, detu
         lossless = design.drawn["C0"] * scale + detune
         for bit in BITS:
             if bit not in on:
-                share = plate if layout else _unlaid_plate(model, name, design.drawn[bit])
-                lossless += design.drawn[bit] * scale * share / (scale + share)
+                drawn = design.drawn[bit]
+                share = plate + PLATE_FIXED / drawn if layout else _unlaid_plate(model, name, drawn)
+                lossless += drawn * scale * share / (scale + share)
         return lossless, switched * scale, model.resistance[name] / switched if switched > 0 else 0.0
     capacitance += detune
     delta = capacitance - plan.c_fixed
@@ -141,9 +143,11 @@ class Plan:
         """Every bit of the band and trim banks, as the tank sees it when on."""
         return self.c_band[0] + (len(bands.CODES) - 1) * self.c_step
 
-    def drawn_fixed(self, plate):
-        """C0 as drawn, with plate the off plate capacitance over drawn capacitor at tt."""
-        return self.c_fixed - plate * self.bits()
+    def drawn_fixed(self, plate, fixed=PLATE_FIXED):
+        """C0 as drawn, with plate the off plate capacitance over drawn capacitor at tt and fixed
+        the part of it that does not grow with the capacitor."""
+        return self.c_fixed - sum(value * (plate + fixed / drawn_bit(value, plate, fixed))
+                                  for value in bank_bits(self).values())
 
 
 @dataclasses.dataclass
@@ -320,11 +324,18 @@ def bank_bits(plan):
     return dict(zip(BITS, values))
 
 
+def drawn_bit(value, plate, fixed=PLATE_FIXED):
+    """Capacitor that gives the tank value when its switch closes, its plate being plate times
+    the capacitor and fixed beside that when the switch is open."""
+    scaled = value * (1 + plate)
+    return (scaled + (scaled ** 2 + 4 * value * fixed) ** 0.5) / 2
+
+
 def drawn_bank(design):
     """C0 and every bank bit as drawn, square cap_cmim on the generator's grid."""
     passives, plan = design.corners.passives, design.plan
     typical = bank(design.corners).plate["tt"]
-    values = {bit: value * (1 + typical) for bit, value in bank_bits(plan).items()}
+    values = {bit: drawn_bit(value, typical) for bit, value in bank_bits(plan).items()}
     values["C0"] = plan.drawn_fixed(typical)
     return {bit: mim_value(passives, square(passives, value)["w"] * 1e6) for bit, value in values.items()}
 
@@ -340,7 +351,7 @@ def bank_devices(design):
         devices[f"C0_{side}"] = square(passives, plan.drawn_fixed(typical))
     drawn = drawn_bank(design)
     for bit in BITS:
-        capacitor = square(passives, bank_bits(plan)[bit] * (1 + typical))
+        capacitor = square(passives, drawn_bit(bank_bits(plan)[bit], typical))
         capacitance = drawn[bit]
         for side in ("p", "n"):
             devices[f"CB_{bit}_{side}"] = capacitor
