@@ -9,69 +9,17 @@ if {[info exists ::env(NETLIST)]} {
     set netlist $::env(NETLIST)
 }
 
-# SIZES FROM THE SCHEMATIC
-proc microns {value} {
-    if {[regexp {^([-+0-9.eE]+)u$} $value -> number]} {
-        return [expr {double($number)}]
-    }
-    if {[string is double -strict $value]} {
-        return [expr {$value * 1e6}]
-    }
-    error "cannot read size '$value'"
-}
+source [file join [file dirname [file normalize [info script]]] device_sizes.tcl]
 
-proc instance_sizes {netlist instance} {
-    set handle [open $netlist]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    foreach line $lines {
-        if {[lindex $line 0] ne $instance} {
-            continue
-        }
-        set sizes [dict create]
-        foreach word $line {
-            if {[regexp {^(w|l|ng)=(.+)$} $word -> key value]} {
-                dict set sizes $key [expr {$key eq "ng" ? int($value) : [microns $value]}]
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $sizes $key]} {
-                error "$instance in $netlist has no $key"
-            }
-        }
-        return $sizes
-    }
-    error "$instance is missing from $netlist"
-}
-
-set m1 [instance_sizes $netlist XM1A_p]
-set m2 [instance_sizes $netlist XM2_p]
-set cc [instance_sizes $netlist XCC_p]
-set rb [instance_sizes $netlist XRB_p]
-set cn [instance_sizes $netlist XCN_p]
+set lines [read_lines $netlist]
+set m1 [instance_sizes $lines XM1A_p]
+set m2 [instance_sizes $lines XM2_p]
+set cc [instance_sizes $lines XCC_p]
+set rb [instance_sizes $lines XRB_p]
+set cn [instance_sizes $lines XCN_p]
 
 file mkdir $out_dir
 cd $out_dir
-
-# Gate contacts top and bottom with strapped gates, and no via stacks, because
-# the generator's default stacks break M1.b and M2.d. Straps are drawn in klayout.db.
-set mos_options {guard 0 conn_gates 1 gtc 1 gbc 1 viasrc 0 viadrn 0 viagate 0}
-
-proc draw_device {cell generator parameters} {
-    load $cell -silent
-    box 0 0 0 0
-    set merged [dict merge [sg13g2::${generator}_defaults] $parameters]
-    sg13g2::${generator}_draw $merged
-    save $cell
-    gds write $cell.gds
-    puts "device $cell: $generator $parameters"
-}
-
-proc mos_parameters {sizes} {
-    set fingers [dict get $sizes ng]
-    set width [expr {[dict get $sizes w] / $fingers}]
-    return [list w $width l [dict get $sizes l] nf $fingers]
-}
 
 # M1 HALVES AND DUMMIES
 set m1_parameters [mos_parameters $m1]

@@ -9,66 +9,11 @@ if {[info exists ::env(NETLIST)]} {
     set netlist $::env(NETLIST)
 }
 
-# SIZES FROM THE SCHEMATIC
-proc microns {value} {
-    if {[regexp {^([-+0-9.eE]+)u$} $value -> number]} {
-        return [expr {double($number)}]
-    }
-    if {[string is double -strict $value]} {
-        return [expr {$value * 1e6}]
-    }
-    error "cannot read size '$value'"
-}
+source [file join [file dirname [file normalize [info script]]] device_sizes.tcl]
 
-proc instance_sizes {netlist instance} {
-    set handle [open $netlist]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    foreach line $lines {
-        if {[lindex $line 0] ne $instance} {
-            continue
-        }
-        set sizes [dict create ng 1]
-        foreach word $line {
-            if {[regexp {^(w|l|ng)=(.+)$} $word -> key value]} {
-                dict set sizes $key [expr {$key eq "ng" ? int($value) : [microns $value]}]
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $sizes $key]} {
-                error "$instance in $netlist has no $key"
-            }
-        }
-        return $sizes
-    }
-    error "$instance is missing from $netlist"
-}
-
+set lines [read_lines $netlist]
 file mkdir $out_dir
-set netlist [file normalize $netlist]
 cd $out_dir
-
-# Same options as the core's devices: gate contacts top and bottom with
-# strapped gates, and no via stacks. Taps and straps are drawn in klayout.db.
-set mos_options {guard 0 conn_gates 1 gtc 1 gbc 1 viasrc 0 viadrn 0 viagate 0}
-
-# Magic would load a cell of the same name from the folder and draw over it.
-proc draw_device {cell generator parameters} {
-    file delete -force $cell.mag $cell.gds
-    load $cell -silent
-    box 0 0 0 0
-    set merged [dict merge [sg13g2::${generator}_defaults] $parameters]
-    sg13g2::${generator}_draw $merged
-    save $cell
-    gds write $cell.gds
-    puts "device $cell: $generator $parameters"
-}
-
-proc mos_parameters {sizes} {
-    set fingers [dict get $sizes ng]
-    set width [expr {[dict get $sizes w] / $fingers}]
-    return [list w $width l [dict get $sizes l] nf $fingers]
-}
 
 # TRANSISTORS
 # one cell for each distinct size, named after the first instance that uses it
@@ -93,19 +38,19 @@ set transistors {
     msw_leg_18    sg13_lv_nmos XMSW_LEG_18
 }
 foreach {cell generator instance} $transistors {
-    set sizes [instance_sizes $netlist $instance]
+    set sizes [instance_sizes $lines $instance]
     draw_device $cell $generator [dict merge $mos_options [mos_parameters $sizes]]
 }
 
 # RESISTORS
 foreach {cell instance} {r_ref XR_REF r_iso XR_ISO_N} {
-    set sizes [instance_sizes $netlist $instance]
+    set sizes [instance_sizes $lines $instance]
     draw_device $cell rppd [list w [dict get $sizes w] l [dict get $sizes l] bar 0]
 }
 
 # DECOUPLING CAPACITORS
 foreach {cell instance} {c_dec XC_DEC_N c_dec_p XC_DEC_P} {
-    set sizes [instance_sizes $netlist $instance]
+    set sizes [instance_sizes $lines $instance]
     draw_device $cell cap_cmim [list w [dict get $sizes w] l [dict get $sizes l]]
 }
 
