@@ -11,8 +11,8 @@ the gates of band and att. Every device is a kit device (sg13_lv_nmos,
 sg13_lv_pmos, cap_cmim, rppd), and the engine sizes all of them; ``codtank
 annotate`` writes them into ``xschem/lna_bias.sch`` and
 ``xschem/lna_banks.sch``, and signoff's rebuilt check holds each committed
-schematic equal to the annotated one. The layout of ``lna`` is not drawn yet,
-so its benches run on the schematic only.
+schematic equal to the annotated one. The benches of ``lna`` run on its
+schematic; the signed-off benches still run on the extracted ``lna_core``.
 
 Ports
 -----
@@ -52,7 +52,7 @@ Bias generator
 ~~~~~~~~~~~~~~
 
 - The reference is a beta multiplier: a 20 µm diode MN_A and an 80 µm device
-  MN_B with R_REF (rppd, 1 × 9.98 µm, 2.65 kΩ) in its source, both at
+  MN_B with R_REF (rppd, 1 × 9.83 µm, 2.61 kΩ) in its source, both at
   L = 0.15 µm. A PMOS mirror (MP_A, MP_B, MP_R, 20 µm at L = 0.5 µm) feeds
   both branches and the M1 replica MN_R (10 µm, as M1's fingers). MN_R's gate
   drives vg1 through R_ISO_N (20 kΩ).
@@ -65,15 +65,15 @@ Bias generator
   near vss as soon as the reference runs, so MS_KICK is off by construction.
   The engine puts MS_KICK's current below 7 nA at every corner and crossing
   (1 % of the reference is the limit), and the op bench reads the start node
-  at 2.5 to 8.2 mV at the three corners.
+  at 2.5 to 8.1 mV at the three corners.
 - vbp: the PMOS replica MP_REP (10 µm, L = 0.26 µm as M2) is fed by three
   NMOS legs that mirror MN_A, one on in every band, one more in the 1.8 and
-  2.1 GHz bands and a third in the 1.8 GHz band alone (5.72, 10.70 and
-  27.25 µm). Each leg has its switch in its source. MP_REP's gate drives vbp
+  2.1 GHz bands and a third in the 1.8 GHz band alone (6.31, 11.62 and
+  29.79 µm). Each leg has its switch in its source. MP_REP's gate drives vbp
   through R_ISO_P (20 kΩ). In low gain every leg is off and MP_LOOP pulls vbp
   to vdd.
 - vg1b is fed from vg1 through MN_GAIN_PASS alone in high gain and pulled to
-  vss by MN_GAIN_PULL in low gain (DR9). vg1 and vg1b each have 5.93 pF of
+  vss by MN_GAIN_PULL in low gain (DR9). vg1 and vg1b each have 5.70 pF of
   cap_cmim to vss (ten times the M1A or M1B gate capacitance of both sides),
   and vbp has 1.19 pF to vdd (reactance at 1.8 GHz a hundredth of RB).
 
@@ -88,20 +88,21 @@ Tank capacitance and load shunt
 - The switches are 147.6 µm per pF of their capacitor, which keeps Q = 30 at
   1.8 GHz at the corner of the largest on resistance times MIM capacitance
   (RV2).
-- An off bit leaves its capacitor in series with its plate's own capacitance
-  (the switch junction, 13 % of the capacitor with the estimated plate
-  wiring). The engine counts that as fixed capacitance, so each capacitor is
-  drawn 13 % above the tank step it gives.
+- An off bit leaves its capacitor in series with its plate's own capacitance:
+  the switch junction (10 % of the capacitor) and the plate's wiring, 7.2 %
+  of the capacitor and 2.96 fF, measured on the layout of lna. The engine
+  counts that as fixed capacitance, so each capacitor is drawn above the tank
+  step it gives (by 25 % for the least trim bit and 19 % for the band bits).
 - The band bits are set by the control logic from band0 and band1: the
   2.1 GHz bit is on in the 1.8 and 2.1 GHz bands, the 1.8 GHz bit in the
   1.8 GHz band. The trim pins drive the trim switches directly.
-- RL is two rppd halves (1 × 3.54 µm, 983 Ω each) with an sg13_lv_pmos switch
-  between them (12.55 µm, n-well at vdd, gate from the inverse of att, SR4).
+- RL is two rppd halves (1 × 3.43 µm, 956 Ω each) with an sg13_lv_pmos switch
+  between them (12.91 µm, n-well at vdd, gate from the inverse of att, SR4).
   The switch is in the middle so that both outputs see the same off
-  capacitance. Its on resistance is 162 Ω at tt, a tenth of RL at its slowest
+  capacitance. Its on resistance is 157 Ω at tt, a tenth of RL at its slowest
   corner.
 
-.. list-table:: Drawn tank capacitors, per side (from ``make design`` at commit a8b0b89)
+.. list-table:: Drawn tank capacitors, per side (from ``make design`` at commit 84eb406)
    :header-rows: 1
 
    * - Part
@@ -109,21 +110,21 @@ Tank capacitance and load shunt
      - Capacitance (typical)
      - Switch
    * - C0
-     - 7.0 × 7.0 µm
-     - 74.6 fF
+     - 6.1 × 6.1 µm
+     - 56.8 fF
      - none
    * - bit of the 1.8 and 2.1 GHz bands (CB_LOW)
-     - 16.0 × 16.0 µm
-     - 386.6 fF
-     - 57.0 µm, 11 fingers
+     - 16.8 × 16.8 µm
+     - 426.0 fF
+     - 62.9 µm, 13 fingers
    * - bit of the 1.8 GHz band (CB_18)
-     - 19.5 × 19.5 µm
-     - 573.5 fF
-     - 84.6 µm, 17 fingers
+     - 20.4 × 20.4 µm
+     - 627.5 fF
+     - 92.6 µm, 19 fingers
    * - trim0 to trim3 (CB_T0 to CB_T3)
-     - 5.0, 7.1, 10.0, 14.2 µm square
-     - 38.3, 76.8, 151.6, 304.7 fF
-     - 5.7, 11.3, 22.4, 45.0 µm
+     - 5.4, 7.5, 10.6, 14.9 µm square
+     - 44.6, 85.6, 170.2, 335.4 fF
+     - 6.6, 12.6, 25.1, 49.5 µm
 
 Control logic
 ~~~~~~~~~~~~~
@@ -140,30 +141,82 @@ Sizing
 ------
 
 The engine (doc/engine.rst) solves the core and the block together. The new
-parts changed the core:
+parts changed the core against the design of commit 46f27e6:
 
 - The drawn PMOS mirror of the reference moves its current more over the
-  corners than the exact mirror of the first engine did. The supply current
-  at ff_hot_high then pushed M1 from 42 to 50 fingers a half (7.78 mA against
-  the 7.8 mA budget), and the reference fell from 33.0 to 25.4 µA at tt.
-- The choke moved from 8.2 to 10 nH, CN from 36.8 to 43.0 fF (it follows M1's
-  width), and RL from 2.02 to 2.13 kΩ.
-- The banks' off-state capacitance, their estimated wiring (40 fF an output)
-  and the RL switch took capacitance from C0. The effective fixed capacitance
-  fell from 364 to 254 fF, of which 74.6 fF is drawn as C0.
-- The wiring of lna_core that is not coupling now grows with M1's width
-  (doc/engine.rst), because the 50-finger rows carried 37.3 and 33.8 fF at the
-  input and output against 32.4 and 30.2 fF at 42 fingers.
-- The tank stayed at 3.8 nH, the trim step at 33.3 fF and M2 at 20 µm.
+  corners than the exact mirror of the first engine did, and the supply
+  current at ff_hot_high sets the width of M1 (7.65 mA against the 7.8 mA
+  budget).
+- The banks' off-state capacitance, their wiring and the RL switch take
+  capacitance that C0 held before. With the plate wiring measured on the
+  layout of lna, the tank at 3.8 nH left C0 no room with the M1 that the
+  current budget needs, so the tank is now 3.6 nH, M1 48 fingers a half
+  (it was 42), the trim step 35.15 fF, the choke 10 nH (it was 8.2 nH) and the
+  reference 25.8 µA (it was 33.0 µA). The effective fixed capacitance is
+  319 fF, of which 56.8 fF is drawn as C0.
+- The wiring of lna_core that is not coupling grows with M1's width
+  (doc/engine.rst).
+- M2 stays at 20 µm.
 
 The lna_core benches follow: their bench capacitor is the plan's capacitance
-at each code plus the 40 fF of bank wiring and the RL switch's off
+at each code plus the banks' wiring (44.8 fF) and the RL switch's off
 capacitance, so that the core sees the tank that ``lna`` gives it.
+
+Layout
+------
+
+``make layout`` draws ``lna_core`` (doc/lna_core.rst), ``lna_bias`` and
+``lna_banks``, each from its own device cells (``magic/devices_bias.tcl`` and
+``magic/devices_banks.tcl``, with the sizing helpers of
+``magic/device_sizes.tcl``) and klayout.db script (``codtank/layout/``), and
+places them in ``lna`` (``codtank/layout/lna.py``). The floorplan is symmetric
+about the core's axis:
+
+- ``lna_core`` in the middle, its inputs at the bottom edge.
+- ``lna_banks`` above it, 131 × 120 µm. The out_p and out_n buses on
+  TopMetal1 continue the core's output straps upwards, every capacitor of the
+  p side sits left of the axis and its mirror right of it, and each bit's
+  switch and pull-downs sit on the axis. C0 is at the bottom, then the trim
+  bits, the band bits, RL with its switch and the logic of band and att at
+  the top, where the trim and att pins are.
+- ``lna_bias`` below it, 147 × 132 µm: the PMOS row of the mirror and the
+  replicas, the matched NMOS row (MS_SENSE, MN_A, MN_B, MN_R and the legs),
+  the switches and the logic of lg, the isolation resistors and the two
+  decoupling capacitors of vg1 and vg1b at the bottom, where the lg, band0
+  and band1 pins are.
+- vg1, vg1b, vbp, vdd and vss leave the bias block on columns at both sides
+  of the core, so that the two signal sides see the same wiring. vg1 and vg1b
+  meet the core's gate bars at its side edges, vss its guard ring, vdd its
+  well ring from above, and vbp its bar between the two RB from above on
+  Metal5 over the core's top edge. vdd and vss continue to the banks, and
+  band0 and band1 run from the bias block's top edge up the left side to the
+  banks.
+
+signoff checks each of the four cells in DRC on the kit's full deck and in LVS
+with pins and device sizes, and extracts them. In the ``.ci/run`` of commit
+84eb406 the areas are 6 607 µm² (lna_core), 19 430 µm² (lna_bias),
+15 759 µm² (lna_banks) and 50 236 µm² for ``lna``, 0.5 % above the stretch
+row's 50 000 µm². The two decoupling capacitors of 5.7 pF take 7 600 µm² of it.
+
+The own checks run on ``lna`` too (``make guardring symmetry parasitics``):
+the M1 row inside its closed p+ ring with dummies at both ends, the 24 p/n
+items of the symmetry check, and the parasitic budgets and the layout model:
+
+- the series resistance from each input pin to its M1 sources is 0.246 and
+  0.245 Ω (at most 0.5 Ω);
+- the output wiring to everything but the own input is 80.1 and 80.0 fF (at
+  most 150 fF), with the 67.9 fF of M1 drain-to-source coupling beside it;
+- the banks add 45.6 fF to each output's wiring against the model's 44.8 fF,
+  and every bottom plate is within 3 % of the model.
+
+The extraction, the symmetry check and the parasitic check were run on the
+working tree of commit 84eb406 with ``make``; the numbers above are from that
+run. The benches still run on ``lna_core``.
 
 Results on the schematic
 ------------------------
 
-From ``make lna-benches`` on commit a8b0b89 (``signoff sim`` of
+From ``make lna-benches`` on commit 84eb406 (``signoff sim`` of
 signoff/lna_schematic.toml with ``--schematic``), beside the engine's
 prediction without its layout model (``predictions_schematic`` in
 build/design/lna.json of the same commit). Each pair is bench / engine, each
@@ -185,129 +238,124 @@ for the 2.1 and 2.4 GHz bands only.
      - idd hi (mA)
    * - tt
      - 1.8
-     - 10 / 11
-     - −15.49 / −13.47
-     - −14.31 / −12.66
-     - 19.23 / 19.56
-     - −25.58 / −26.92
-     - 6.23 / 5.98
+     - 11 / 11
+     - −14.36 / −14.42
+     - −13.48 / −13.52
+     - 18.98 / 18.96
+     - −24.96 / −25.00
+     - 5.97 / 6.01
      -
-     - 5.13 / 5.11
+     - 5.04 / 5.02
    * - tt
      - 2.1
-     - 11 / 11
-     - −13.10 / −13.29
-     - −11.89 / −12.02
-     - 21.05 / 21.00
-     - −22.85 / −22.68
-     - 6.25 / 6.32
-     - 2.28 / 2.25
-     - 4.90 / 4.90
+     - 12 / 12
+     - −12.72 / −13.02
+     - −11.69 / −11.92
+     - 20.71 / 20.63
+     - −23.55 / −23.35
+     - 6.09 / 6.15
+     - 2.38 / 2.35
+     - 4.81 / 4.79
    * - tt
      - 2.4
-     - 12 / 12
-     - −9.26 / −9.50
-     - −8.52 / −8.67
-     - 22.52 / 22.44
-     - −16.31 / −16.28
-     - 5.74 / 5.93
-     - 2.07 / 2.03
-     - 4.80 / 4.80
+     - 13 / 13
+     - −9.82 / −10.00
+     - −9.03 / −9.15
+     - 21.99 / 21.92
+     - −17.08 / −16.98
+     - 5.78 / 5.90
+     - 2.16 / 2.12
+     - 4.70 / 4.68
    * - ss_hot
      - 1.8
-     - 6 / 7
-     - −17.49 / −15.35
-     - −16.36 / −14.58
-     - 17.92 / 18.21
-     - −19.96 / −20.18
-     - 5.66 / 5.37
+     - 7 / 7
+     - −16.49 / −16.52
+     - −15.63 / −15.66
+     - 17.62 / 17.60
+     - −19.24 / −19.09
+     - 5.39 / 5.41
      -
-     - 4.41 / 4.39
+     - 4.34 / 4.31
    * - ss_hot
      - 2.1
      - 9 / 9
-     - −12.56 / −12.72
-     - −11.83 / −11.95
-     - 20.07 / 20.03
-     - −18.47 / −18.24
-     - 5.39 / 5.46
-     - 2.82 / 2.79
-     - 4.24 / 4.21
+     - −14.94 / −15.19
+     - −13.82 / −14.03
+     - 19.23 / 19.15
+     - −18.38 / −18.13
+     - 5.72 / 5.74
+     - 2.94 / 2.90
+     - 4.15 / 4.12
    * - ss_hot
      - 2.4
-     - 10 / 10
-     - −10.32 / −10.57
-     - −9.57 / −9.74
-     - 21.29 / 21.19
-     - −14.32 / −14.19
-     - 5.52 / 5.67
-     - 2.58 / 2.54
-     - 4.15 / 4.13
+     - 11 / 11
+     - −11.13 / −11.32
+     - −10.31 / −10.44
+     - 20.67 / 20.58
+     - −14.76 / −14.59
+     - 5.58 / 5.66
+     - 2.69 / 2.64
+     - 4.06 / 4.03
    * - ff_cold
      - 1.8
      - 15 / 15
-     - −13.80 / −13.90
-     - −12.64 / −12.70
-     - 20.41 / 20.37
-     - −22.75 / −22.80
-     - 6.99 / 6.96
+     - −14.46 / −14.53
+     - −13.25 / −13.29
+     - 19.85 / 19.83
+     - −22.98 / −23.08
+     - 6.94 / 6.93
      -
-     - 5.49 / 5.50
+     - 5.41 / 5.41
    * - ff_cold
      - 2.1
      - 15 / 15
-     - −10.49 / −10.58
-     - −9.60 / −9.65
-     - 22.52 / 22.49
-     - −21.34 / −21.25
-     - 6.69 / 6.81
-     - 1.81 / 1.78
-     - 5.24 / 5.25
+     - −12.12 / −12.31
+     - −10.91 / −11.04
+     - 21.80 / 21.73
+     - −23.75 / −23.65
+     - 7.01 / 7.06
+     - 1.88 / 1.85
+     - 5.14 / 5.13
    * - ff_cold
      - 2.4
-     - 14 / 14
-     - −8.81 / −9.05
-     - −7.95 / −8.09
-     - 23.47 / 23.39
-     - −17.12 / −17.15
-     - 6.49 / 6.71
-     - 1.62 / 1.59
-     - 5.12 / 5.13
+     - 15 / 15
+     - −9.25 / −9.43
+     - −8.36 / −8.46
+     - 22.99 / 22.91
+     - −18.05 / −18.00
+     - 6.52 / 6.66
+     - 1.69 / 1.65
+     - 5.01 / 5.01
 
-- Low gain draws 2.47, 2.13 and 2.63 mA at tt, ss_hot and ff_cold (engine
-  2.47, 2.12 and 2.64 mA), the same in every band.
+- Low gain draws 2.41, 2.08 and 2.57 mA at tt, ss_hot and ff_cold (engine
+  2.40, 2.06 and 2.57 mA), the same in every band.
 - The common-gate reference (lg on, att off, 2.1 GHz band) is noisier than
-  high gain by 1.03, 1.31 and 0.78 dB at the three corners (engine 1.04, 1.33
-  and 0.79 dB).
-- With the tank half a step off, the least step is 5.35, 5.17 and 6.04 dB
-  and the least high-gain gain 19.00, 17.72 and 20.12 dB.
-- The start node sits at 4.6, 2.5 and 8.2 mV, so the start-up device is off.
+  high gain by 1.06, 1.35 and 0.81 dB at the three corners (engine 1.08, 1.38
+  and 0.82 dB).
+- With the tank half a step off, the least step is 5.40, 5.25 and 6.07 dB
+  and the least high-gain gain 18.79, 17.46 and 19.57 dB.
+- The start node sits at 4.5, 2.5 and 8.1 mV, so the start-up device is off.
 - Run times at tt, one core each: sp 11 s, noise 7 s, op 2 s.
 
-Where the bench and the engine pick the same code, they agree within 0.25 dB
-in S11, 0.22 dB in the step, 0.1 dB in gain, 0.04 dB in NF and 1 % in supply
-current. In the 1.8 GHz band at tt and ss_hot the codes differ by one. The
-gains of the two neighbouring codes at the band centre differ there by a few
-thousandths of a dB on the schematic, and the engine's gain curve over the
-codes sits about a tenth of a code higher than the bench's in every band, so a
-few fF decide the pick. At the bench's own code the engine's S11, step and NF
-are inside the tolerances of tests/test_agreement_lna.py.
+The bench and the engine pick the same code at every band and corner, and
+agree within 0.3 dB in S11, 0.14 dB in the step, 0.1 dB in gain, 0.05 dB in
+NF and 1 % in supply current.
 
 The schematic is not the block that the rows judge. It has none of the
-layout's capacitance: about 71 fF a side of M1 drain-to-source coupling,
-which CN (43 fF, 0.6 of it) is there to neutralise, and about 70 fF of
+layout's capacitance: about 68 fF a side of M1 drain-to-source coupling,
+which CN (41 fF, 0.6 of it) is there to neutralise, and about 80 fF of
 wiring at each output. Two results follow, and the engine predicts both:
 
-- s11_24_hi misses −10 dB on the schematic at tt and ff_cold (−9.26 and
-  −8.81 dB), because CN alone couples each output to the opposite input.
+- s11_24_hi misses −10 dB on the schematic at tt and ff_cold (−9.82 and
+  −9.25 dB), because CN alone couples each output to the opposite input.
   With the layout model the engine puts the worst S11 of every band, half a
-  step off included, at −12.7 dB at tt and −11.3 dB over the corners and
+  step off included, at −12.9 dB at tt and −11.2 dB over the corners and
   crossings.
-- The trim reaches codes 14 and 15 at ff_cold, because the plan centres the
-  codes on the tank with its wiring.
+- The trim reaches code 15 at ff_cold, because the plan centres the codes on
+  the tank with its wiring.
 
-The rows of the limits file are judged on the extracted ``lna`` once it is
-drawn and its benches move to it, and stay on ``lna_core`` until then.
+The rows of the limits file are judged on the extracted ``lna`` once the
+benches move to it, and stay on ``lna_core`` until then.
 
 Tests
 -----

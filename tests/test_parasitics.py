@@ -187,3 +187,73 @@ def test_source_cut_from_the_pin_fails(tmp_path):
         "Rp4 in_p.n1 in_p.t6", "Rp4 in_p.t8 in_p.t6")
     ok, message, _ = run(tmp_path, resistive=netlist)
     assert not ok and "do not join its pin" in message, message
+
+
+# BANK PLATES OF THE FULL BLOCK
+def bank_netlist(p_ground=5.0, n_ground=5.0, across=3.0, own=1.0):
+    return "\n".join([
+        "* synthetic extraction of a bank bit",
+        ".subckt lna in_p in_n out_p out_n vss",
+        "XC1 out_p plate_p cap_cmim w=16u l=16u",
+        "XC2 out_n plate_n cap_cmim w=16u l=16u",
+        "XC3 out_p gate_p cap_cmim w=16.3u l=16.3u",
+        "XS1 plate_p bank plate_n vss sg13_lv_nmos w=60u l=0.13u",
+        f"C1 plate_p vss {p_ground}f", f"C2 plate_n vss {n_ground}f", f"C3 plate_p plate_n {across}f",
+        f"C4 plate_p out_p {own}f", f"C5 plate_n out_n {own}f",
+        ".ends", ".end"]) + "\n"
+
+
+def bank_design(**model):
+    values = dict(cases.MODEL, bank_wiring_ff=40.0, plate_wiring=0.02, plate_fixed_ff=3.0)
+    values.update(model)
+    return {"layout_model": values, "schematic": {"lna_banks": {"CB_LOW_p": {"w": 16e-6, "l": 16e-6}}},
+            "block": {"drawn_ff": {"LOW": 400.0}}}
+
+
+def read_bank(tmp_path, netlist, design):
+    (tmp_path / "lna_c.spice").write_text(netlist)
+    (tmp_path / "lna.json").write_text(json.dumps(design))
+    model, capacitors = parasitics.read_banks(tmp_path / "lna.json")
+    return model, capacitors, parasitics.extraction.read(tmp_path / "lna_c.spice", "lna")
+
+
+def test_plate_equals_the_hand_sum(tmp_path):
+    model, capacitors, netlist = read_bank(tmp_path, bank_netlist(), bank_design())
+    figures = parasitics.plates(netlist, capacitors)
+    # to vss, and the other plate twice; not the coupling to its own output
+    assert figures["LOW", "p"] == pytest.approx((5.0 + 2 * 3.0) * 1e-15, rel=1e-9)
+    assert figures["LOW", "n"] == pytest.approx((5.0 + 2 * 3.0) * 1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("ground, ok", [(6.1, True), (6.3, False)])
+def test_plate_tolerance_edges(tmp_path, ground, ok):
+    # the model gives 3 + 0.02 * 400 = 11 fF; 11 * 1.1 = 12.1 fF is the edge
+    model, capacitors, netlist = read_bank(tmp_path, bank_netlist(p_ground=ground), bank_design())
+    _, failures = parasitics.judge_plates(parasitics.plates(netlist, capacitors), model, capacitors)
+    assert (not failures) is ok, failures
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_worse_plate_is_named(tmp_path, worse):
+    grounds = {"p_ground": 5.0, "n_ground": 5.0, f"{worse}_ground": 7.0}
+    model, capacitors, netlist = read_bank(tmp_path, bank_netlist(**grounds), bank_design())
+    _, failures = parasitics.judge_plates(parasitics.plates(netlist, capacitors), model, capacitors)
+    assert failures == [f"{worse} plate LOW 13.00 fF against the model's 11.00 fF"]
+
+
+def test_bit_without_its_mirror_fails(tmp_path):
+    netlist = bank_netlist().replace("XC2 out_n plate_n cap_cmim w=16u", "XC2 out_n plate_n cap_cmim w=15u")
+    _, capacitors, extracted = read_bank(tmp_path, netlist, bank_design())
+    with pytest.raises(parasitics.ParasiticsError, match="no pair of bank capacitors of bit LOW"):
+        parasitics.plates(extracted, capacitors)
+
+
+@pytest.mark.parametrize("design, reason", [
+    ({"layout_model": dict(cases.MODEL)}, "bank_wiring_ff is missing"),
+    (dict(bank_design(), block={}), "no bank capacitors"),
+    (dict(bank_design(), schematic={"lna_banks": {}}), "no bank capacitors"),
+])
+def test_bad_bank_design_fails(tmp_path, design, reason):
+    (tmp_path / "lna.json").write_text(json.dumps(design))
+    with pytest.raises(parasitics.ParasiticsError, match=reason):
+        parasitics.read_banks(tmp_path / "lna.json")
