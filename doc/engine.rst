@@ -139,11 +139,12 @@ an input to its own output loads the input with (1 − A)·C. The constants of
      - lna_core at 420 µm (commit 46f27e6) and 500 µm (``.ci/run`` of commit
        96e228d)
    * - BANK_WIRING, each output to the banks, C0 and RL
-     - 40 fF
-     - an estimate from the floorplan of lna, not measured yet
-   * - PLATE_WIRING, each bank bottom plate's wiring
-     - 0.03 of its capacitor
-     - an estimate from the floorplan of lna, not measured yet
+     - 44.8 fF
+     - lna, less lna_core (78.6 − 33.8 fF), first layout of lna
+   * - PLATE_WIRING, PLATE_FIXED, each bank bottom plate
+     - 0.072 of its capacitor and 2.96 fF, with the coupling to the other
+       plate of its bit counted twice
+     - lna, a fit of the six bits of the first layout of lna
 
 The coupling values were measured with ``make extract`` on the layout of the
 42-finger design, in the working tree of commit 46f27e6, and the ``.ci/run``
@@ -210,10 +211,11 @@ Every bank bit has an NMOS switch between its two bottom plates, 147.6 µm per
 pF of its capacitor, which keeps Q = 30 at 1.8 GHz at the corner of the largest
 on resistance times MIM capacitance. Its on resistance at each corner comes
 from the tables. An off bit leaves its capacitor in series with its plate's
-capacitance (the switch's junction, drawn, and PLATE_WIRING), 13 % of the
-capacitor, which counts as fixed. Each capacitor is therefore drawn 13 % above
-the step it gives, C0 is what the plan's fixed capacitance leaves, and C0 as
-drawn must stay above 50 fF. The RL switch's off capacitance sits on each
+capacitance (the switch's junction, drawn, and the plate's wiring,
+PLATE_WIRING times the capacitor and PLATE_FIXED), which counts as fixed.
+Each capacitor is therefore drawn above the step it gives (19 to 25 %), C0 is
+what the plan's fixed capacitance leaves, and C0 as drawn must stay above
+50 fF. The RL switch's off capacitance sits on each
 output too. Once sized, every prediction takes the bits of its code as drawn
 on the generator's 0.1 µm grid. On the schematic (layout=False) the plate
 carries the switch junction of its own finger count and no wiring.
@@ -257,7 +259,7 @@ Budgets
 The S11 budgets are held at the band edges. The band search picks the code at
 each corner, and the worst Sdd11 is taken over the band with the tank at that
 code and moved half a trim step each way, with the drawn banks and the layout
-model. The budgets below are from ``make design`` at commit a8b0b89. The gain, step and NF targets at tt are held on the core with ideal
+model. The budgets below are from ``make design`` at commit 84eb406. The gain, step and NF targets at tt are held on the core with ideal
 bank switches, because the sizing plan carries bank and switch loss as a
 separate allowance.
 
@@ -269,31 +271,31 @@ separate allowance.
      - Solved design
    * - supply current at tt, largest band
      - ≤ 6.6 mA
-     - 5.11 mA
+     - 5.02 mA
    * - supply current, worst corner or crossing, either mode
      - ≤ 7.8 mA
-     - 7.78 mA (ff_hot_high, 1.8 GHz band)
+     - 7.65 mA (ff_hot_high, 1.8 GHz band)
    * - NF over the 2.1 GHz band at tt
      - ≤ 3.2 dB
-     - 2.17 dB
+     - 2.25 dB
    * - least gain over every band at tt
      - ≥ 19 dB
-     - 20.55 dB (1.8 GHz band)
+     - 20.05 dB (1.8 GHz band)
    * - worst Sdd11 over every band at tt, trimmed and half a step off
      - ≤ −12 dB
-     - −12.75 dB (1.8 GHz band)
+     - −12.90 dB (1.8 GHz band)
    * - the same at every other corner and crossing
      - ≤ −11 dB
-     - −11.26 dB (ff_hot_high, 1.8 GHz band)
+     - −11.21 dB (ff_hot_high, 1.8 GHz band)
    * - gain step at every band centre at tt
      - ≥ 6.5 dB
-     - 6.81 dB
+     - 6.85 dB
    * - gm2·Rp at every band centre at tt
      - 0.2 to 0.55
      - 0.27 to 0.43
    * - open-input loop gain, every corner, band and trim code
      - ≤ 0.7
-     - 0.58 (ff_cold, 1.8 GHz band)
+     - 0.57 (ff_cold, 1.8 GHz band)
 
 The S11 budgets replace the Sdd11 target of −18 dB at the band centres, which
 the first engine met at −19.6 dB while the worst in-band figure on its own
@@ -303,7 +305,7 @@ old target.
 Solved design
 -------------
 
-From ``make design`` at commit a8b0b89. The sizes of the rest of ``lna`` are
+From ``make design`` at commit 84eb406. The sizes of the rest of ``lna`` are
 in doc/lna.rst.
 
 .. list-table::
@@ -312,33 +314,35 @@ in doc/lna.rst.
    * - Part
      - Value
    * - M1A, M1B (each, per side)
-     - 50 fingers of 5 µm (250 µm), L = 0.15 µm
+     - 48 fingers of 5 µm (240 µm), L = 0.15 µm
    * - M2 (per side)
      - 4 fingers of 5 µm (20 µm), L = 0.26 µm
    * - CN (per side)
-     - 5.3 × 5.3 µm, 43.0 fF
+     - 5.2 × 5.2 µm, 41.4 fF
    * - tank inductor
-     - 3.8 nH
+     - 3.6 nH
    * - input choke
      - 10 nH
    * - fixed capacitance, band bank, trim step (per side, effective, typical MIM)
-     - 254 fF (74.6 fF of it drawn as C0); 843 fF (1.8 GHz), 340 fF (2.1 GHz), 0 (2.4 GHz); 33.3 fF
+     - 319 fF (56.8 fF of it drawn as C0); 890 fF (1.8 GHz), 360 fF (2.1 GHz), 0 (2.4 GHz); 35.15 fF
    * - CC
      - 16.3 × 16.3 µm, 401 fF
    * - RB
      - rppd 0.5 × 14.3 µm, 7.49 kΩ
    * - RL (differential, switch included)
-     - 2.13 kΩ
+     - 2.07 kΩ
    * - reference (M1 replica current at tt)
-     - 25.4 µA, 2.65 kΩ rppd, ratio 4
+     - 25.8 µA, 2.61 kΩ rppd, ratio 4
    * - vbp legs at tt
-     - 72.2, 29.8 and 11.1 µA (1.8, 2.1, 2.4 GHz)
+     - 78.9, 32.7 and 12.3 µA (1.8, 2.1, 2.4 GHz)
 
-The previous design (commit 46f27e6) had 42 fingers a half, an 8.2 nH choke,
-a 33.0 µA reference and 364 fF of fixed capacitance. With the drawn PMOS
-mirror the reference moves more over the corners, and the current budget at
-ff_hot_high needs the wider M1. The banks' off capacitance, their wiring and
-the RL switch took the capacitance from C0.
+The previous design (commit 46f27e6) had 42 fingers a half, a 3.8 nH tank, an
+8.2 nH choke, a 33.0 µA reference and 364 fF of fixed capacitance. With the
+drawn PMOS mirror the reference moves more over the corners, and the current
+budget at ff_hot_high needs the wider M1. The banks' off capacitance, their
+wiring as measured on the layout of lna and the RL switch took the
+capacitance from C0, and at 3.8 nH no M1 that meets the current budget left
+C0 its 50 fF, so the tank came down to 3.6 nH.
 
 Predictions
 -----------
@@ -364,86 +368,86 @@ there.
    * - tt
      - 1.8 / 2.1 / 2.4
      - 6 / 7 / 7
-     - −12.7 / −16.6 / −14.6
-     - 19.3 / 21.6 / 23.0
-     - −20.9 / −27.5 / −25.5
-     - 6.1 / 6.2 / 6.1
-     - 2.56 / 2.24 / 2.01
-     - 0.43 / 0.38 / 0.31
+     - −12.9 / −16.7 / −14.5
+     - 18.8 / 21.1 / 22.5
+     - −20.9 / −27.1 / −24.5
+     - 6.1 / 6.1 / 6.1
+     - 2.67 / 2.33 / 2.09
+     - 0.43 / 0.38 / 0.32
    * - ss_hot
      - 1.8 / 2.1 / 2.4
-     - 3 / 4 / 6
-     - −16.3 / −17.3 / −14.2
-     - 18.4 / 20.1 / 22.1
-     - −19.9 / −20.5 / −17.5
-     - 5.5 / 5.8 / 5.4
-     - 3.12 / 2.76 / 2.51
-     - 0.31 / 0.28 / 0.23
+     - 3 / 4 / 5
+     - −16.5 / −17.7 / −17.6
+     - 17.8 / 19.6 / 21.1
+     - −19.1 / −19.6 / −17.9
+     - 5.5 / 5.8 / 5.8
+     - 3.25 / 2.87 / 2.59
+     - 0.31 / 0.28 / 0.24
    * - ff_cold
      - 1.8 / 2.1 / 2.4
-     - 11 / 10 / 9
-     - −11.4 / −14.7 / −12.7
-     - 20.7 / 22.8 / 24.0
-     - −18.4 / −22.0 / −25.4
-     - 7.0 / 7.0 / 6.6
-     - 2.05 / 1.77 / 1.58
-     - 0.58 / 0.50 / 0.41
+     - 11 / 10 / 8
+     - −11.4 / −14.8 / −12.5
+     - 20.0 / 22.2 / 23.0
+     - −18.9 / −22.9 / −24.8
+     - 6.9 / 7.0 / 6.9
+     - 2.14 / 1.84 / 1.64
+     - 0.57 / 0.50 / 0.41
    * - ss_cold
      - 1.8 / 2.1 / 2.4
      - 3 / 4 / 6
-     - −17.1 / −18.3 / −15.3
-     - 18.4 / 20.2 / 22.3
-     - −17.9 / −18.0 / −16.1
+     - −17.2 / −18.9 / −15.5
+     - 17.8 / 19.7 / 21.7
+     - −17.0 / −17.2 / −15.7
      - 5.8 / 6.1 / 5.9
-     - 2.42 / 2.14 / 1.95
-     - 0.31 / 0.27 / 0.23
+     - 2.53 / 2.23 / 2.03
+     - 0.31 / 0.27 / 0.24
    * - ff_hot_low
      - 1.8 / 2.1 / 2.4
      - 11 / 9 / 8
-     - −12.2 / −13.2 / −13.5
-     - 19.8 / 21.4 / 22.7
-     - −19.0 / −22.5 / −26.6
-     - 6.4 / 6.4 / 6.3
-     - 2.80 / 2.43 / 2.17
+     - −12.2 / −13.4 / −13.8
+     - 19.2 / 20.9 / 22.3
+     - −19.3 / −23.2 / −28.1
+     - 6.4 / 6.4 / 6.4
+     - 2.92 / 2.53 / 2.25
      - 0.51 / 0.44 / 0.36
    * - ff_hot_high
      - 1.8 / 2.1 / 2.4
      - 11 / 10 / 8
-     - −11.3 / −14.7 / −12.2
-     - 20.4 / 22.4 / 23.1
-     - −17.4 / −20.6 / −21.7
-     - 6.7 / 6.6 / 6.5
-     - 2.75 / 2.37 / 2.11
-     - 0.57 / 0.49 / 0.40
+     - −11.2 / −14.7 / −12.4
+     - 19.8 / 21.9 / 22.7
+     - −17.7 / −21.3 / −22.8
+     - 6.6 / 6.6 / 6.5
+     - 2.86 / 2.47 / 2.19
+     - 0.56 / 0.49 / 0.40
    * - ss_passives_low
      - 1.8 / 2.1 / 2.4
      - 11 / 9 / 8
-     - −13.7 / −14.8 / −15.0
-     - 19.2 / 21.1 / 22.6
-     - −21.0 / −26.1 / −24.9
+     - −13.6 / −15.0 / −15.3
+     - 18.6 / 20.5 / 22.1
+     - −20.7 / −25.3 / −23.7
      - 6.2 / 6.4 / 6.5
-     - 2.62 / 2.30 / 2.08
-     - 0.41 / 0.35 / 0.28
+     - 2.73 / 2.39 / 2.16
+     - 0.41 / 0.35 / 0.29
    * - ff_passives_high
      - 1.8 / 2.1 / 2.4
      - 3 / 5 / 6
-     - −13.6 / −15.2 / −13.4
-     - 19.9 / 21.9 / 23.2
-     - −21.2 / −28.3 / −25.8
-     - 6.3 / 6.1 / 6.0
-     - 2.53 / 2.20 / 1.97
+     - −13.7 / −15.1 / −13.3
+     - 19.3 / 21.4 / 22.8
+     - −21.3 / −28.8 / −25.2
+     - 6.2 / 6.0 / 5.9
+     - 2.64 / 2.29 / 2.04
      - 0.44 / 0.39 / 0.34
 
-The supply current is 4.80 to 5.11 mA at tt and 7.78 mA at its worst
-(ff_hot_high, 1.8 GHz band), and 2.47 mA in low gain at tt.
+The supply current is 4.68 to 5.02 mA at tt and 7.65 mA at its worst
+(ff_hot_high, 1.8 GHz band), and 2.40 mA in low gain at tt.
 
 The common-gate reference (M1B off, loop open, RL off) at 2.1 GHz has gm1 of
-20.1 mS at tt, close to 1/Rs. Its predicted NF is 3.29 dB at tt against 2.24 dB
-for the feedback design, and it is higher at every corner (by 0.79 to 1.33 dB).
-Eq. 7 gives 3.56 and 2.37 dB.
+19.5 mS at tt, close to 1/Rs. Its predicted NF is 3.41 dB at tt against 2.33 dB
+for the feedback design, and it is higher at every corner (by 0.82 to 1.37 dB).
+Eq. 7 gives 3.70 and 2.47 dB.
 
 The 1.8 GHz band sets the margins: its worst Sdd11 half a step off is
-−12.75 dB at tt and −11.26 dB at ff_hot_high, against budgets of −12 and −11 dB.
+−12.90 dB at tt and −11.21 dB at ff_hot_high, against budgets of −12 and −11 dB.
 
 Agreement with ngspice
 ----------------------
@@ -636,9 +640,11 @@ Known limits
   codes tie within a few hundredths of a dB the two pick different codes.
 - LOOP_TARGET and NEUTRAL_RATIO are constants chosen from a scan of the model
   (Solve), not searched by the solver.
-- The layout model is measured on lna_core. The wiring of the banks, C0, RL
-  and their switches (BANK_WIRING, PLATE_WIRING) are estimates until lna is
-  laid out and extracted.
+- The banks' wiring (BANK_WIRING, PLATE_WIRING, PLATE_FIXED) was measured on
+  the first layout of lna, extracted in the working tree of commit 304f8d4
+  with the layouts of lna_bias and lna_banks, and ``make parasitics`` holds it
+  within 10 % of the extraction of the current lna. The plate's coupling to
+  its own output, about 0.6 % of the capacitor, is left out.
 - The model has no series resistance of the wiring. Extraction adds about
   0.13 dB of NF at tt and moves the worst Sdd11 by up to 0.6 dB.
 - The reference's wide device and the body effect of M1 use first-order gmb

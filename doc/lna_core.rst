@@ -49,7 +49,7 @@ Devices
      - Size
    * - M1A, M1B
      - sg13_lv_nmos
-     - W = 250 µm each, 50 fingers of 5 µm, L = 0.15 µm (500 µm per side)
+     - W = 240 µm each, 48 fingers of 5 µm, L = 0.15 µm (480 µm per side)
    * - M2
      - sg13_lv_pmos
      - W = 20 µm, 4 fingers, L = 0.26 µm
@@ -61,7 +61,7 @@ Devices
      - w = 0.5 µm, l = 14.3 µm, about 7.5 kΩ, so RB·CC is about 3 ns
    * - CN
      - cap_cmim
-     - 5.3 × 5.3 µm, about 43 fF, from the input to the opposite output
+     - 5.2 × 5.2 µm, about 41 fF, from the input to the opposite output
 
 Layout
 ------
@@ -155,16 +155,16 @@ extraction:
   from the C netlist, beyond the devices, is at most 150 fF. The M1
   drain-to-source coupling is reported beside it and counted once.
 
-At 50 fingers (``.ci/run`` of commit 775ff1b's layout, checked in the working
-tree that added the budgets) the series resistance is 0.245 Ω on in_p and
-0.232 Ω on in_n, the output wiring 35.3 fF on each side, and the coupling
-70.7 fF. Magic lumps via arrays, so the resistance is an estimate. The test
+At 48 fingers (``make parasitics`` in the working tree of commit 84eb406) the
+series resistance is 0.246 Ω on in_p and 0.233 Ω on in_n, the output wiring
+34.4 fF on each side, and the coupling 67.9 fF. Magic lumps via arrays, so the
+resistance is an estimate. The test
 ``tests/test_parasitics_strap.py`` draws a Metal1 strap of 100 and of 200 µm
 from a generated device's drain, extracts both with ``magic/extract.tcl`` and
 reads them with the check's own resistance solver: the difference is 11.000 Ω
 against 11.0 Ω from the kit's sheet resistance (0.110 Ω per square in its
-process file), within the test's 10 %. The budgets are held on ``lna_core``
-only; the full block's layout is not drawn yet.
+process file), within the test's 10 %. The same budgets are held on the full
+block ``lna`` (doc/lna.rst).
 
 The two sides are held equal by the own check ``make symmetry``
 (``codtank/checks/symmetry.py``) on the same C netlist. It finds the unlabelled
@@ -202,8 +202,8 @@ and choke of the locked corners. Bench-level parts stand in for what is not
 built:
 
 - vg1 comes from a diode-connected sg13_lv_nmos replica (10 µm, L = 0.15 µm)
-  fed by 25.42 µA, and vbp from an sg13_lv_pmos replica (10 µm, L = 0.26 µm)
-  fed by 29.77 µA, each through 10 kΩ and decoupled by 10 pF. These are the
+  fed by 25.79 µA, and vbp from an sg13_lv_pmos replica (10 µm, L = 0.26 µm)
+  fed by 32.66 µA, each through 10 kΩ and decoupled by 10 pF. These are the
   engine's reference current and 2.1 GHz leg current at tt. The replicas draw
   from their own supply, so idd_hi_ma is the current of the core alone.
 - vg1b and the bias end of vbp are fed through ideal voltage-controlled
@@ -213,10 +213,10 @@ built:
   exist.
 - A capacitor ctank from each tank pin to ground stands in for the fixed
   capacitor and the banks. It takes the sixteen values of the engine's
-  2.1 GHz trim range, ctank_first + code·ctank_step (641.3 fF and 33.3 fF).
+  2.1 GHz trim range, ctank_first + code·ctank_step (730.7 fF and 35.15 fF).
   It carries the bank wiring and the RL switch's off capacitance that lna puts
   on each output, beside the plan's capacitance.
-- The tank inductor is 3.8 nH and the input choke 10 nH, the engine's values,
+- The tank inductor is 3.6 nH and the input choke 10 nH, the engine's values,
   both with the locked loss models. Every port is AC-coupled through 100 pF.
 
 Each bench first trims its tank by the plan's rule, at the corner it runs at.
@@ -443,7 +443,7 @@ Each is a patch whose first lines say that it is a deliberate test bug, and a
      - both M2 at twice their width in the schematic
      - s11_21_hi
    * - m1_halved
-     - all four M1 halves at 24 fingers in place of 50 in the schematic
+     - all four M1 halves at 24 fingers in place of 48 in the schematic
      - not caught: s11_21_hi holds at −11.02, −10.37 and −11.45 dB (CI of
        a8b0b89), so the entry is out of signoff/lna.toml and on the pending
        list

@@ -12,6 +12,16 @@ import parasitics_cases as cases  # noqa: E402
 from codtank.checks import parasitics  # noqa: E402
 
 
+@pytest.fixture(autouse=True)
+def engine_model(monkeypatch):
+    """Sets the engine's layout constants to the cases' model, changed by the keywords given."""
+    def apply(**changes):
+        for name, value in cases.constants(**changes).items():
+            monkeypatch.setattr(parasitics.tank, name, value)
+    apply()
+    return apply
+
+
 def run(tmp_path, netlist=None, design=None, resistive=None):
     """The check on a synthetic extraction, which serves as both its C and its RC netlist."""
     netlist_path = tmp_path / "lna_core_c.spice"
@@ -42,17 +52,19 @@ def test_model_equal_to_extraction_passes(tmp_path):
 # JUST INSIDE AND JUST PAST THE TOLERANCE
 @pytest.mark.parametrize("key", ["coupling_ff", "wire_in_ff", "wire_out_ff"])
 @pytest.mark.parametrize("modelled, ok", [(91.0, True), (90.5, False), (111.0, True), (111.2, False)])
-def test_tolerance_edges(tmp_path, key, modelled, ok):
+def test_tolerance_edges(tmp_path, engine_model, key, modelled, ok):
     scale = cases.MODEL[key] / 100.0
-    result, message, _ = run(tmp_path, design=cases.design(**{key: modelled * scale}))
+    engine_model(**{key: modelled * scale})
+    result, message, _ = run(tmp_path)
     assert result is ok, message
 
 
 # Below 5 fF the 0.5 fF floor is the tolerance
 @pytest.mark.parametrize("key", ["cross_ff", "inputs_ff", "outputs_ff"])
 @pytest.mark.parametrize("offset, ok", [(0.49, True), (0.51, False), (-0.49, True), (-0.51, False)])
-def test_floor_edges(tmp_path, key, offset, ok):
-    result, message, _ = run(tmp_path, design=cases.design(**{key: cases.MODEL[key] + offset}))
+def test_floor_edges(tmp_path, engine_model, key, offset, ok):
+    engine_model(**{key: cases.MODEL[key] + offset})
+    result, message, _ = run(tmp_path)
     assert result is ok, message
 
 
@@ -85,23 +97,42 @@ def test_netlist_without_an_output_fails(tmp_path):
 
 @pytest.mark.parametrize("design, reason", [
     ("{", "garbled"),
-    (json.dumps({"sizes": {}}), "no layout_model"),
-    (json.dumps({"layout_model": dict(cases.MODEL, wire_out_ff=None)}), "wire_out_ff is missing"),
-    (cases.design(coupling_ff=0.0), "not a positive number"),
-    (cases.design(coupling_ff="100"), "not a positive number"),
+    ("[]", "not an object"),
+    (json.dumps({}), "no sizes.m1_width_per_side_um"),
+    (json.dumps({"sizes": {}}), "no sizes.m1_width_per_side_um"),
+    (cases.design(width=0.0), "not a positive number"),
+    (cases.design(width="100"), "not a positive number"),
 ])
 def test_bad_design_fails(tmp_path, design, reason):
     ok, message, _ = run(tmp_path, design=design)
     assert not ok and reason in message, message
 
 
-def test_command_exit_codes(tmp_path, capsys):
+# THE MODEL IS THE ENGINE'S, AT THE FILE'S WIDTH
+def test_model_scales_with_the_width(tmp_path):
+    # the coupling grows with M1; at half the width the model gives 50 fF against 100 fF extracted
+    ok, message, _ = run(tmp_path, design=cases.design(width=50.0))
+    assert not ok and "coupling 100.00 fF against the model's 50.00 fF" in message, message
+
+
+def test_model_equals_the_engine_constants_by_hand(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    (tmp_path / "lna.json").write_text(cases.design(width=100.0))
+    model = parasitics.read_model(tmp_path / "lna.json")
+    # (0.1305 + 0.0109) fF/um, 6.62 + 0.0614 fF/um and 11.35 + 0.0449 fF/um, at 100 um
+    assert model["coupling_ff"] == pytest.approx(14.14e-15, rel=1e-9)
+    assert model["wire_in_ff"] == pytest.approx(12.76e-15, rel=1e-9)
+    assert model["wire_out_ff"] == pytest.approx(15.84e-15, rel=1e-9)
+    assert model["cross_ff"] == pytest.approx(1.03e-15, rel=1e-9)
+
+
+def test_command_exit_codes(tmp_path, engine_model, capsys):
     (tmp_path / "lna_core_c.spice").write_text(cases.netlist())
     (tmp_path / "lna.json").write_text(cases.design())
     arguments = [str(tmp_path / "lna_core_c.spice"), "--rc", str(tmp_path / "lna_core_c.spice"),
                  "--design", str(tmp_path / "lna.json")]
     assert parasitics.main(arguments) == 0
-    (tmp_path / "lna.json").write_text(cases.design(wire_in_ff=40.0))
+    engine_model(wire_in_ff=40.0)
     assert parasitics.main(arguments) == 1
     assert capsys.readouterr().out.strip().endswith("(+25.0%, tolerance 10% or 0.5 fF)")
 
@@ -135,11 +166,11 @@ def test_series_limit_edges(tmp_path, last, ok):
 
 
 @pytest.mark.parametrize("extra, ok", [(94.9, True), (95.1, False)])
-def test_wiring_limit_edges(tmp_path, extra, ok):
+def test_wiring_limit_edges(tmp_path, engine_model, extra, ok):
     # 55 fF of wiring, and extra to vss; the model's wire_out moves with it, so only the budget judges
     netlist = cases.netlist(p={"out_vss": 35.0 + extra})
-    design = cases.design(wire_out_ff=50.0 + extra)
-    result, message, _ = run(tmp_path, netlist=netlist, design=design)
+    engine_model(wire_out_ff=50.0 + extra)
+    result, message, _ = run(tmp_path, netlist=netlist)
     if ok:
         assert "wiring_out" not in message, message
     else:
@@ -147,12 +178,12 @@ def test_wiring_limit_edges(tmp_path, extra, ok):
 
 
 @pytest.mark.parametrize("worse", ["p", "n"])
-def test_worse_side_of_each_budget_is_named(tmp_path, worse):
+def test_worse_side_of_each_budget_is_named(tmp_path, engine_model, worse):
     other = "n" if worse == "p" else "p"
     netlist = cases.netlist(**{worse: {"series": (0.3, 0.5, 0.5), "out_vss": 140.0},
                                other: {"series": (0.28, 0.5, 0.5), "out_vss": 130.0}})
-    design = cases.design(wire_out_ff=150.0)
-    ok, message, _ = run(tmp_path, netlist=netlist, design=design)
+    engine_model(wire_out_ff=150.0)
+    ok, message, _ = run(tmp_path, netlist=netlist)
     assert not ok
     assert f"{worse} series 0.550 ohm above 0.5 ohm" in message, message
     assert f"{worse} wiring_out 160.000 fF above 150 fF" in message, message
@@ -203,10 +234,8 @@ def bank_netlist(p_ground=5.0, n_ground=5.0, across=3.0, own=1.0):
         ".ends", ".end"]) + "\n"
 
 
-def bank_design(**model):
-    values = dict(cases.MODEL, bank_wiring_ff=40.0, plate_wiring=0.02, plate_fixed_ff=3.0)
-    values.update(model)
-    return {"layout_model": values, "schematic": {"lna_banks": {"CB_LOW_p": {"w": 16e-6, "l": 16e-6}}},
+def bank_design():
+    return {"sizes": {"m1_width_per_side_um": cases.WIDTH}, "schematic": {"lna_banks": {"CB_LOW_p": {"w": 16e-6, "l": 16e-6}}},
             "block": {"drawn_ff": {"LOW": 400.0}}}
 
 
@@ -249,7 +278,7 @@ def test_bit_without_its_mirror_fails(tmp_path):
 
 
 @pytest.mark.parametrize("design, reason", [
-    ({"layout_model": dict(cases.MODEL)}, "bank_wiring_ff is missing"),
+    ({"sizes": {"m1_width_per_side_um": cases.WIDTH}}, "no bank capacitors"),
     (dict(bank_design(), block={}), "no bank capacitors"),
     (dict(bank_design(), schematic={"lna_banks": {}}), "no bank capacitors"),
 ])

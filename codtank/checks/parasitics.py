@@ -2,11 +2,13 @@ import argparse
 import json
 import math
 import sys
+import types
 
 import numpy as np
 
 from codtank import checks
 from codtank.checks import extraction
+from codtank.engine import tank
 
 TOLERANCE = 0.10  # the engine's layout model against the extraction
 FLOOR = 0.5e-15  # least tolerance, for the small couplings between the sides
@@ -37,18 +39,17 @@ def read_design(path):
 
 
 def read_model(path):
+    """The engine's layout model at the M1 width of the design file. The model comes from the engine
+    as it stands, not from the file, so that a model that no longer solves is still held here."""
     data = read_design(path)
-    model = data.get("layout_model")
-    if not isinstance(model, dict):
-        raise ParasiticsError(f"design {path} has no layout_model")
-    values = {}
-    for key in MODEL:
-        value = model.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ParasiticsError(f"design {path}: layout_model {key} is "
-                                  f"{'missing' if value is None else f'not a positive number ({value!r})'}")
-        values[key] = value * 1e-15
-    return values
+    try:
+        width = data["sizes"]["m1_width_per_side_um"]
+    except (KeyError, TypeError):
+        raise ParasiticsError(f"design {path} has no sizes.m1_width_per_side_um") from None
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
+        raise ParasiticsError(f"design {path}: sizes.m1_width_per_side_um is not a positive number ({width!r})")
+    capacitances = tank.layout_capacitances(types.SimpleNamespace(m1_width=width * 1e-6), block=False)
+    return {key: capacitances["c_" + key[:-3]] for key in MODEL}
 
 
 def measure(netlist):
@@ -81,20 +82,11 @@ def compare(figures, model, tolerance=TOLERANCE, floor=FLOOR):
 
 
 # BANK PLATES
-BANK_MODEL = ("bank_wiring_ff", "plate_wiring", "plate_fixed_ff")
-
-
 def read_banks(path):
-    """The banks' part of the layout model, and each bank capacitor's drawn side and value."""
+    """The engine's model of the banks' wiring, and each bank capacitor's drawn side and value."""
     data = read_design(path)
-    model = data.get("layout_model") or {}
-    values = {}
-    for key in BANK_MODEL:
-        value = model.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ParasiticsError(f"design {path}: layout_model {key} is "
-                                  f"{'missing' if value is None else f'not a positive number ({value!r})'}")
-        values[key] = value
+    values = {"bank_wiring_ff": tank.BANK_WIRING * 1e15, "plate_wiring": tank.PLATE_WIRING,
+              "plate_fixed_ff": tank.PLATE_FIXED * 1e15}
     try:
         sizes = data["schematic"]["lna_banks"]
         drawn = data["block"]["drawn_ff"]

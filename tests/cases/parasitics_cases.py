@@ -38,5 +38,23 @@ def netlist(p=None, n=None, **between):
     return "\n".join(lines) + "\n"
 
 
-def design(**model):
-    return json.dumps({"layout_model": dict(MODEL, **model)})
+# The engine's model, set by the tests as the engine's constants, at the design file's M1 width
+WIDTH = 100.0  # um of M1 a side
+BANKS = {"bank_wiring_ff": 40.0, "plate_wiring": 0.02, "plate_fixed_ff": 3.0}
+
+
+def constants(**model):
+    """The engine's layout constants that give MODEL and BANKS, changed by model, at WIDTH."""
+    values = dict(MODEL, **BANKS)
+    values.update(model)
+    return {"COUPLING_PER_WIDTH": values["coupling_ff"] * 1e-15 / (WIDTH * 1e-6),
+            "CROSS_COUPLING": values["cross_ff"] * 1e-15, "INPUT_COUPLING": values["inputs_ff"] * 1e-15,
+            "OUTPUT_COUPLING": values["outputs_ff"] * 1e-15,
+            "WIRE_IN": values["wire_in_ff"] * 1e-15, "WIRE_IN_PER_WIDTH": 0.0,
+            "WIRE_OUT": values["wire_out_ff"] * 1e-15, "WIRE_OUT_PER_WIDTH": 0.0,
+            "BANK_WIRING": values["bank_wiring_ff"] * 1e-15, "PLATE_WIRING": values["plate_wiring"],
+            "PLATE_FIXED": values["plate_fixed_ff"] * 1e-15}
+
+
+def design(width=WIDTH):
+    return json.dumps({"sizes": {"m1_width_per_side_um": width}})
