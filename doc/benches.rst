@@ -356,13 +356,13 @@ Over the 40 samples at tt, iip2_21_hi_dbm runs from 50.25 dBm (sample 19) to
 the 45 dBm of the stretch row. Without mismatch the deck reads 89.8 dBm (the
 group "none" below), a ceiling that the extracted cell's own asymmetry sets.
 
-The core now has 50 fingers a half (doc/lna.rst). In the ``.ci/run`` of commit
-775ff1b on a clean clone, iip3_21_hi_dbm reads −4.20, −2.47 and −6.72 dBm at
-tt, ss_hot and ff_cold (codes 7, 6 and 7, slope 3.06, 3.03 and 3.11),
-growth_db −77.3, −83.1 and −69.5 dB, startup_ratio 1.000 at every corner, and
-iip2_21_hi_dbm runs from 46.98 to 75.55 dBm over the 40 samples at tt (mean
-57.98 dBm, sigma 7.73 dB). Every sample still holds the 45 dBm of the stretch
-row, with 2 dB to spare at the worst against 5 dB before.
+The core now has 48 fingers a half (doc/lna.rst). In the ``.ci/run`` of commit
+3d6754f on a clean clone, iip3_21_hi_dbm reads −3.21, −1.49 and −5.70 dBm at
+tt, ss_hot and ff_cold (codes 7, 6 and 7, slope 3.05, 3.03 and 3.10),
+growth_db −76.4, −82.0 and −68.9 dB, startup_ratio 1.000 at every corner, and
+iip2_21_hi_dbm runs from 45.37 dBm (sample 36) to 81.59 dBm over the 40
+samples at tt (mean 59.24 dBm, sigma 7.72 dB). Every sample still holds the
+45 dBm of the stretch row, by 0.4 dB at the worst.
 
 A sample took 25 to 38 s, the 40 samples 312 s and the whole spec group 430 s
 on four cores, together with the stab and startup benches. In the ``.ci/run``

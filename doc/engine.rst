@@ -490,7 +490,7 @@ take the search out and run at the bench's own trim_code, the engine's code at
 tt, so that both sides see the same capacitor.
 
 Engine against ngspice (engine / ngspice), written to build/agreement/table.rst
-by the test in the ``.ci/run`` of commit 775ff1b on a clean clone. "gm1 ref."
+by the test in the ``.ci/run`` of commit 3d6754f on a clean clone. "gm1 ref."
 is gm1 with the bias from the reference.
 
 .. list-table::
@@ -506,76 +506,76 @@ is gm1 with the bias from the reference.
      - S11 CG dB
    * - tt
      - typ
-     - 39.58 / 39.56
-     - 39.58 / 39.65
-     - 2.16 / 2.19
-     - 3.19 / 3.21
-     - −15.90 / −15.84
-     - −19.81 / −19.95
+     - 38.32 / 38.30
+     - 38.32 / 38.42
+     - 2.25 / 2.28
+     - 3.31 / 3.33
+     - −16.28 / −16.21
+     - −19.42 / −19.55
    * - tt
      - wcs
-     - 39.58 / 39.56
-     - 37.78 / 37.86
-     - 2.16 / 2.19
-     - 3.19 / 3.20
-     - −17.11 / −17.02
-     - −18.70 / −18.87
+     - 38.32 / 38.30
+     - 36.60 / 36.69
+     - 2.25 / 2.27
+     - 3.31 / 3.32
+     - −17.45 / −17.36
+     - −18.52 / −18.67
    * - tt
      - bcs
-     - 39.58 / 39.56
-     - 41.69 / 41.68
-     - 2.17 / 2.19
-     - 3.20 / 3.21
-     - −14.88 / −14.84
-     - −20.93 / −21.05
+     - 38.32 / 38.30
+     - 40.36 / 40.39
+     - 2.25 / 2.28
+     - 3.32 / 3.33
+     - −15.28 / −15.24
+     - −20.31 / −20.41
    * - ss_hot
      - typ
-     - 35.50 / 35.49
-     - 35.09 / 35.18
-     - 2.60 / 2.63
-     - 3.83 / 3.85
-     - −17.97 / −17.90
-     - −16.38 / −16.46
+     - 34.39 / 34.37
+     - 33.97 / 34.10
+     - 2.69 / 2.73
+     - 3.97 / 3.99
+     - −18.22 / −18.16
+     - −16.15 / −16.22
    * - ss_hot
      - wcs
-     - 35.50 / 35.49
-     - 33.41 / 33.55
-     - 2.59 / 2.63
-     - 3.83 / 3.84
-     - −18.34 / −18.50
-     - −15.74 / −15.83
+     - 34.39 / 34.37
+     - 32.36 / 32.52
+     - 2.69 / 2.72
+     - 3.96 / 3.98
+     - −17.92 / −18.07
+     - −15.63 / −15.71
    * - ss_hot
      - bcs
-     - 35.50 / 35.49
-     - 37.01 / 37.03
-     - 2.60 / 2.63
-     - 3.84 / 3.86
-     - −16.80 / −16.76
-     - −17.01 / −17.07
+     - 34.39 / 34.37
+     - 35.83 / 35.89
+     - 2.70 / 2.73
+     - 3.97 / 3.99
+     - −17.12 / −17.08
+     - −16.66 / −16.71
    * - ff_cold
      - typ
-     - 43.40 / 43.36
-     - 42.55 / 42.55
-     - 1.73 / 1.76
-     - 2.55 / 2.57
-     - −14.34 / −14.29
-     - −24.11 / −24.43
+     - 42.01 / 41.97
+     - 41.22 / 41.22
+     - 1.80 / 1.83
+     - 2.65 / 2.67
+     - −14.75 / −14.70
+     - −23.59 / −23.87
    * - ff_cold
      - wcs
-     - 43.40 / 43.36
-     - 40.68 / 40.67
-     - 1.73 / 1.76
-     - 2.54 / 2.56
-     - −15.40 / −15.32
-     - −21.93 / −22.24
+     - 42.01 / 41.97
+     - 39.39 / 39.40
+     - 1.80 / 1.83
+     - 2.64 / 2.66
+     - −15.80 / −15.71
+     - −21.76 / −22.04
    * - ff_cold
      - bcs
-     - 43.40 / 43.36
-     - 44.79 / 44.71
-     - 1.74 / 1.76
-     - 2.55 / 2.57
-     - −13.44 / −13.41
-     - −26.79 / −27.13
+     - 42.01 / 41.97
+     - 43.35 / 43.31
+     - 1.81 / 1.83
+     - 2.65 / 2.67
+     - −13.86 / −13.83
+     - −25.68 / −25.96
 
 Every figure is within its tolerance at all nine points, so the test lists no
 miss. gm1 agrees within 0.5 %, NF within 0.04 dB and Sdd11 within 0.35 dB. The
@@ -588,7 +588,7 @@ Engine against the extracted core
 ``engine.predict_bench(..., layout=True)`` puts the layout model and the
 drawn capacitances in the bench's conditions. At the code that the extracted
 sp bench chose at each corner, signoff's figures of the extracted
-``lna_core`` (``.ci/run`` of commit 775ff1b on a clean clone) against the
+``lna_core`` (``.ci/run`` of commit 3d6754f on a clean clone) against the
 engine are:
 
 .. list-table::
@@ -601,27 +601,28 @@ engine are:
      - half a step high
    * - tt
      - 7
-     - −17.02 / −17.85 dB
-     - −15.17 / −15.76 dB
-     - −15.52 / −16.33 dB
+     - −17.13 / −17.92 dB
+     - −15.31 / −15.87 dB
+     - −15.76 / −16.53 dB
    * - ss_hot
      - 6
-     - −16.55 / −17.20 dB
-     - −15.25 / −15.72 dB
-     - −17.13 / −18.11 dB
+     - −16.53 / −17.11 dB
+     - −15.30 / −15.73 dB
+     - −17.49 / −18.44 dB
    * - ff_cold
      - 7
-     - −13.96 / −14.52 dB
-     - −12.58 / −12.97 dB
-     - −15.88 / −16.67 dB
+     - −14.26 / −14.81 dB
+     - −12.86 / −13.25 dB
+     - −16.21 / −16.99 dB
 
-The engine reads the worst in-band Sdd11 of the trimmed core 0.4 to 1.0 dB
-worse than the extraction, as it did on the 42-finger core of commit 46f27e6
-(0.4 to 0.8 dB). The engine's code at tt in the 2.1 GHz band is the one the
-extracted bench picks. The bench's stand-in capacitor does not follow the MIM
-corner, so the corners' codes are the bench's own. The model has no series
-resistance, and the extraction's NF at tt is 2.31 dB against 2.17 dB from the
-engine.
+The engine reads the worst in-band Sdd11 of the trimmed 48-finger core 0.4 to
+1.0 dB worse than the extraction, as it did on the 42-finger core of commit
+46f27e6 (0.4 to 0.8 dB). The engine's code at tt in the 2.1 GHz band is the
+one the extracted bench picks. The bench's stand-in capacitor does not follow
+the MIM corner, so the corners' codes are the bench's own. The model has no
+series resistance, and the extraction's NF at tt is 2.39 dB against 2.25 dB
+from the engine. The engine's figures were computed with
+``engine.predict_bench(..., layout=True)`` on the design of that run.
 
 Known limits
 ------------

@@ -282,11 +282,11 @@ Results
 -------
 
 Figures of the extracted ``lna_core`` (parasitics "rc") from ``signoff run
-signoff/lna.toml`` in the ``.ci/run`` of commit 775ff1b on a clean clone,
+signoff/lna.toml`` in the ``.ci/run`` of commit 3d6754f on a clean clone,
 each at the code its bench chose there. The ctank columns are the worst Sdd11
-half a trim step low and high. The core has 50 fingers a half since the bias
-generator of lna joined the engine (doc/lna.rst); the figures of the 42-finger
-core are in the history of this file.
+half a trim step low and high. The core has 48 fingers a half since the banks'
+measured wiring joined the engine (doc/lna.rst); the figures of the 42- and
+50-finger cores are in the history of this file.
 
 .. list-table::
    :header-rows: 1
@@ -302,35 +302,35 @@ core are in the history of this file.
      - ctank low
      - ctank high
    * - tt
-     - 7 (874 fF)
-     - −17.85
-     - −17.85
-     - 22.26
-     - 4.71
-     - 2.31
-     - 1.08
-     - −15.76
-     - −16.33
+     - 7 (977 fF)
+     - −17.92
+     - −17.92
+     - 21.84
+     - 4.61
+     - 2.39
+     - 1.10
+     - −15.87
+     - −16.53
    * - ss_hot
-     - 6 (841 fF)
-     - −17.20
-     - −17.20
-     - 21.40
-     - 4.48
-     - 2.75
-     - 1.28
-     - −15.72
-     - −18.11
+     - 6 (942 fF)
+     - −17.11
+     - −17.12
+     - 20.93
+     - 4.37
+     - 2.84
+     - 1.31
+     - −15.73
+     - −18.44
    * - ff_cold
-     - 7 (874 fF)
-     - −14.52
-     - −14.52
-     - 22.86
-     - 4.79
-     - 1.86
-     - 0.87
-     - −12.97
-     - −16.67
+     - 7 (977 fF)
+     - −14.81
+     - −14.82
+     - 22.42
+     - 4.68
+     - 1.92
+     - 0.89
+     - −13.25
+     - −16.99
 
 Every met row stays met with the tank trimmed. The worst Sdd11 sits at the
 lower band edge at every corner. Before this layout and design, the extracted
@@ -338,7 +338,7 @@ core met s11_21_hi (−11.65 dB at tt) only because its fixed bench capacitor
 left the resonance 110 MHz below the band; with the capacitor lowered to centre
 it, the same core read −9.5 to −7.5 dB at tt and down to −6.2 dB at ff_cold.
 
-The two S11 methods agree within 0.002 dB at every corner. With the wiring
+The two S11 methods agree within 0.005 dB at every corner. With the wiring
 mirrored but the input pins both at the left ends of their trunks and the
 shared pins at one end of their buses (commit 46f27e6), they still differed by
 0.11 to 0.15 dB. With every resistor of the extraction shorted the two agreed
@@ -352,7 +352,8 @@ Every row holds at every crossing: the worst s11_21_hi of all eight corners is
 −14.52 dB at ff_cold, the least gain 21.40 dB at ss_hot, the worst NF 2.75 dB
 at ss_hot, IIP3 at least −6.72 dBm, growth_db at most −69.5 dB and
 startup_ratio 1.000. The 42-finger core of commit 46f27e6 also held every row,
-with −12.80 dB at worst.
+with −12.80 dB at worst. The crossings were not run again on the 48-finger core;
+the full block takes them over (doc/lna.rst).
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sp: Sdd11, differential gain and gain step of lna in each band, high and low gain, trim searched at the band centre, stated tank and choke} 100 -760 0 0 0.4 0.4 {}
+T {sp: Sdd11, differential gain and gain step of lna in each band, high and low gain, trim searched at the band centre at 27 C and 1.2 V and held at the corner, stated tank and choke} 100 -760 0 0 0.4 0.4 {}
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
@@ -26,15 +26,26 @@ value="
 "}
 C {code_shown.sym} 1300 -700 0 0 {name=CONTROL only_toplevel=false
 value="
+* CORNER'S TEMPERATURE AND SUPPLY
+* The trim is chosen at 27 C and 1.2 V and then held at the corner's own temperature and supply (SR3).
+* BTEMP reads the temperature of the run, which the control block cannot read otherwise.
+BTEMP corner_temp 0 V=temper
+RTEMP corner_temp 0 1k
+.csparam corner_vdd=\{vdd\}
 .csparam ctank_step=\{ctank_step\}
 .control
 * Made before the first analysis, these vectors sit in the const plot and outlive the plot of each run.
+* .csparam is read again at each reset, so the corner's supply is kept in a vector of its own.
+let corner_temp = 0
+let supply = corner_vdd
 let half_step = ctank_step/2
 let detune = 0
 let band_index = 0
 let best_gain = 0
 let best_code = -1
 let code = 0
+op
+let const.corner_temp = v(corner_temp)
 
 foreach band 18 21 24
   * BAND SETTING AND GRID
@@ -53,14 +64,17 @@ foreach band 18 21 24
   alterparam att_on = 0
   alterparam ctank_detune = 0
 
-  * TRIM AT THE BAND CENTRE
+  * TRIM AT THE BAND CENTRE, AT 27 C AND 1.2 V
   * A code is taken only if it beats the best gain by 1 ppm, so that codes equal to rounding keep the lower one.
+  * reset takes the temperature back to the deck's, so the option follows each reset.
+  alterparam vdd = 1.2
   let const.best_gain = 0
   let const.best_code = -1
   let const.code = 0
   while const.code < 16
     alterparam trim_code = $&const.code
     reset
+    option temp = 27
     ac lin 1 $centre $centre
     let gain = mag(v(out_p) - v(out_n))
     if gain > const.best_gain*(1 + 1e-6)
@@ -78,6 +92,7 @@ foreach band 18 21 24
   let trim_\{$band\} = const.best_code
   print trim_\{$band\}
   alterparam trim_code = $&const.best_code
+  alterparam vdd = $&const.supply
 
   * NOMINAL TANK, THEN HALF A TRIM STEP LOW AND HIGH
   * The trim is set once per die, so a die between codes sees this residual.
@@ -96,6 +111,7 @@ foreach band 18 21 24
     alterparam lg_on = 0
     alterparam att_on = 0
     reset
+    option temp = $&const.corner_temp
     sp lin $points $start $stop
     let sdd11_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
     meas sp s11_\{$band\}_hi\{$suffix\} max sdd11_db
@@ -111,6 +127,7 @@ foreach band 18 21 24
     alterparam lg_on = 1
     alterparam att_on = 1
     reset
+    option temp = $&const.corner_temp
     sp lin $points $start $stop
     let sdd11_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
     meas sp s11_\{$band\}_lo\{$suffix\} max sdd11_db
