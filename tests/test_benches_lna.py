@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -31,7 +32,10 @@ def top_level(bench):
 def test_lna_only_through_its_pins(bench):
     lines = top_level(bench)
     assert [words for words in lines if words[0][0] in "Xx"] == [["x1", *PINS[:-1], "0", "lna"]]
-    assert not [words for words in lines if words[0][0] in "IiGgFfHhBb"]
+    # BTEMP reads the run's temperature on a node of its own and touches no pin of the block
+    controlled = [words for words in lines if words[0][0] in "IiGgFfHhBb"]
+    assert controlled in ([], [["BTEMP", "corner_temp", "0", "V=temper"]])
+    assert not [words for words in lines if "corner_temp" in words[1:3] and words[0] not in ("BTEMP", "RTEMP")]
     sources = {words[0]: words[1:] for words in lines if words[0][0] in "Vv"}
     for pin in CONTROLS:
         assert sources.pop(f"V{pin}") == [pin, "0", f"{{level_{pin}}}"]
@@ -81,3 +85,35 @@ DEAD = "\n".join([".subckt lna " + " ".join(PINS),
 def test_no_gain_stops_before_any_figure(tmp_path, bench, first):
     text = "\n".join([f"* {bench} on a block without gain", CORNER, DEAD, without_subcircuits(netlist(bench))])
     assert "trim_search_found_no_gain" in run_fails(text, tmp_path, first)
+
+
+# TRIM CHOSEN AT 27 C AND 1.2 V, HELD AT THE CORNER
+# The stand-in block's gain peaks at the trim code target, 3 at 27 C and 1.2 V and 14.8 at 85 C and 1.14 V.
+def held_block():
+    code = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
+    target = "(3 + 0.1*(temper - 27) + 100*(1.2 - v(vdd)))"
+    return "\n".join([".subckt lna " + " ".join(PINS),
+                      "R1 in_p vss 50", "R2 in_n vss 50",
+                      f"B1 drive_p vss V=0.3*v(in_p,in_n)/(1 + ({code} - {target})^2)",
+                      f"B2 drive_n vss V=-0.3*v(in_p,in_n)/(1 + ({code} - {target})^2)",
+                      "R3 drive_p out_p 1k", "R4 drive_n out_n 1k", ".ends"])
+
+
+def held_deck(bench, temperature, supply):
+    corner = CORNER.replace("vdd=1.2", f"vdd={supply}")
+    return "\n".join([f"* {bench} at {temperature} C and {supply} V", corner, f".temp {temperature}", held_block(),
+                      without_subcircuits(netlist(bench))])
+
+
+@pytest.mark.parametrize("bench", ["tb_lna_sp", "tb_lna_noise"])
+def test_trim_chosen_at_27c_and_held(tmp_path, bench):
+    nominal = run(held_deck(bench, 27, 1.2), tmp_path / "nominal")
+    corner = run(held_deck(bench, 85, 1.14), tmp_path / "corner")
+    bands = ("18", "21", "24") if bench == "tb_lna_sp" else ("21", "24")
+    for band in bands:
+        assert nominal[f"trim_{band}"] == 3 and corner[f"trim_{band}"] == 3, band
+    if bench == "tb_lna_sp":
+        # at code 3 the corner's gain is 1/(1 + 11.8^2) of the nominal one
+        for band in bands:
+            drop = corner[f"gain_{band}_hi_db"] - nominal[f"gain_{band}_hi_db"]
+            assert drop == pytest.approx(-20 * math.log10(1 + 11.8 ** 2), abs=0.05), band

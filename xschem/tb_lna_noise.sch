@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {noise: NF of lna at 2.10 to 2.17 and 2.40 to 2.4835 GHz, high gain, and of the common-gate reference at 2.1 GHz, stated tank and choke} 100 -760 0 0 0.4 0.4 {}
+T {noise: NF of lna at 2.10 to 2.17 and 2.40 to 2.4835 GHz, high gain, and of the common-gate reference at 2.1 GHz, trim chosen at 27 C and 1.2 V and held at the corner, stated tank and choke} 100 -760 0 0 0.4 0.4 {}
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
@@ -22,12 +22,23 @@ value="
 "}
 C {code_shown.sym} 1300 -700 0 0 {name=CONTROL only_toplevel=false
 value="
+* CORNER'S TEMPERATURE AND SUPPLY
+* The trim is chosen at 27 C and 1.2 V and then held at the corner's own temperature and supply (SR3).
+* BTEMP reads the temperature of the run, which the control block cannot read otherwise.
+BTEMP corner_temp 0 V=temper
+RTEMP corner_temp 0 1k
+.csparam corner_vdd=\{vdd\}
 .control
 * Made before the first analysis, these vectors sit in the const plot and outlive the plot of each run.
+* .csparam is read again at each reset, so the corner's supply is kept in a vector of its own.
+let corner_temp = 0
+let supply = corner_vdd
 let band_index = 0
 let best_gain = 0
 let best_code = -1
 let code = 0
+op
+let const.corner_temp = v(corner_temp)
 
 * noise takes an output node that does not exist as ground without a word, so the search, which reads both outputs, comes first.
 foreach band 21 24
@@ -42,14 +53,17 @@ foreach band 21 24
   end
   alterparam lg_on = 0
 
-  * TRIM AT THE BAND CENTRE
+  * TRIM AT THE BAND CENTRE, AT 27 C AND 1.2 V
   * A code is taken only if it beats the best gain by 1 ppm, so that codes equal to rounding keep the lower one.
+  * reset takes the temperature back to the deck's, so the option follows each reset.
+  alterparam vdd = 1.2
   let const.best_gain = 0
   let const.best_code = -1
   let const.code = 0
   while const.code < 16
     alterparam trim_code = $&const.code
     reset
+    option temp = 27
     ac lin 1 $centre $centre
     let gain = mag(v(out_p) - v(out_n))
     if gain > const.best_gain*(1 + 1e-6)
@@ -67,7 +81,9 @@ foreach band 21 24
   let trim_\{$band\} = const.best_code
   print trim_\{$band\}
   alterparam trim_code = $&const.best_code
+  alterparam vdd = $&const.supply
   reset
+  option temp = $&const.corner_temp
 
   * HIGH GAIN
   * The source resistors are noiseless, so the source noise is taken at 290 K here.
@@ -82,6 +98,7 @@ foreach band 21 24
   if $band = 21
     alterparam lg_on = 1
     reset
+    option temp = $&const.corner_temp
     noise v(out_p,out_n) Vsrc lin $points $start $stop
     setplot previous
     let nf_cg = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))

@@ -17,8 +17,8 @@ BANK_STUBS = {"vss": 62.0, "vdd": 65.0}
 VDD_RUN = (20.0, 21.0)  # Metal3 run from the sides to the well ring
 VBP_RUN = (46.5, 47.5)  # Metal5 run over the core's top edge to the axis
 JOGS = {"vdd": (48.0, 48.5), "vss": (49.0, 49.5)}  # Metal2 jogs onto the banks' stubs
-# y span under the core, column left of it, and height of the run above the banks
-BAND_RUNS = {"band0": (-13.5, -13.0, 20.0, 4.0), "band1": (-12.5, -12.0, 22.0, 2.0)}
+# y span under the core, column left of it, gap left of the vss column, and height of the run above the banks
+BAND_RUNS = {"band0": (-13.5, -13.0, 20.0, 6.5, 4.0), "band1": (-12.5, -12.0, 22.0, 8.5, 2.0)}
 HALF = 0.5  # half width of every route
 PORTS = ["in_p", "in_n", "out_p", "out_n", "band0", "band1", "trim0", "trim1", "trim2", "trim3", "lg", "att",
          "vdd", "vss"]
@@ -104,6 +104,18 @@ class Core:
         raise LayoutError(f"lna_core has no {metal} under its label {net}")
 
 
+def bank_outputs(layout, banks, trans, axis):
+    """x spans of the banks' two TopMetal1 output straps at their bottom edge, left one first."""
+    index = layout.layer(*LAYERS["TopMetal1"])
+    edge = db.Region(db.DBox(-1e4, 0.0, 1e4, 0.5).to_itype(layout.dbu))
+    found = (db.Region(banks.begin_shapes_rec(index)).merged() & edge).each()
+    boxes = [trans * polygon.bbox().to_dtype(layout.dbu) for polygon in found]
+    spans = sorted((box.left, box.right) for box in boxes)
+    if len(spans) != 2 or not spans[0][1] <= axis <= spans[1][0]:
+        raise LayoutError("lna_banks has not one output strap on each side of the axis at its bottom edge")
+    return spans
+
+
 def metal_of(number):
     return next(name for name, spec in LAYERS.items() if spec == (number, 0))
 
@@ -129,8 +141,13 @@ def build(core_path, bias_path, banks_path, output):
     canvas = Canvas(layout, top)
 
     # OUTPUTS
+    # A core of another width can leave its strap short of the banks' one, and the strap then widens to reach it.
     outputs = geometry.outputs
+    landing = bank_outputs(layout, banks, banks_trans, axis)
     for left, right in (outputs, (2 * axis - outputs[1], 2 * axis - outputs[0])):
+        side = landing[0] if right <= axis else landing[1]
+        if min(right, side[1]) - max(left, side[0]) < (right - left) / 2:
+            left, right = min(left, side[0]), max(right, side[1])
         canvas.box("TopMetal1", left, geometry.top - 0.5, right, BANKS_BOTTOM + 0.5)
 
     for side in (-1, 1):
@@ -182,11 +199,12 @@ def build(core_path, bias_path, banks_path, output):
     bias_pins = {name: (number, point) for name, number, point in labels(layout, bias, bias_trans)}
     bank_pins = {name: (number, point) for name, number, point in labels(layout, banks, banks_trans)}
     banks_top = banks_trans * db.DPoint(0, banks.dbbox().top)
-    for net, (low, high, offset, rise) in BAND_RUNS.items():
+    for net, (low, high, offset, gap, rise) in BAND_RUNS.items():
         if net not in bias_pins or net not in bank_pins:
             raise LayoutError(f"{net} is not labelled in both blocks")
         start, end = bias_pins[net][1], bank_pins[net][1]
-        column = box.left - offset
+        # A core narrower than the shared-net columns would put the run across them.
+        column = min(box.left - offset, axis - COLUMNS["vss"] - gap)
         above = banks_top.y + rise
         canvas.box("Metal2", start.x - HALF, BIAS_TOP - HALF, start.x + HALF, high)
         canvas.box("Metal2", column - HALF, low, start.x + HALF, high)
