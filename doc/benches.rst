@@ -837,7 +837,10 @@ layout``, and the stab bench run with ``signoff sim signoff/lna.toml stab
      - −49.50 dB
 
 The ring lasts far longer, but the row stable still holds at −25.37 dB at
-ff_cold, so the fault is left to s11_21_hi and has no stab entry.
+ff_cold. On the extracted ``lna`` the same fault misses stable by 0.57 dB
+(Stab bench of lna, below), and signoff's fault entry holds it to s11_18_hi,
+which it misses at ff_cold (−7.83 dB in a ``signoff sim`` of the sp bench on
+the planted copy of 0f7a297's tree).
 
 Known limits
 ~~~~~~~~~~~~
@@ -855,3 +858,313 @@ Known limits
   2 GHz ring, so the bench does not show a start-up oscillation directly.
   The stab bench covers the small-signal ring.
 - The tank capacitor is ideal, as in the other benches.
+
+Stab bench of lna
+-----------------
+
+``tb_lna_stab`` holds the full block ``lna`` through its pins, with the stated
+tank and choke of ``tb_lna_sp`` and a source on every control pin. The inputs
+see the chokes only. lg and att stay low, because high gain closes the
+feedback loop and leaves RL off. ``Ikick`` is the kick of the ``lna_core``
+bench (0.5 mA for 80 ps with 10 ps edges, from out_n into out_p at
+tkick = 1 ns), and it also carries 1 A of AC.
+
+A kick at each of the 48 band and trim settings would take about 22 minutes a
+corner, so the bench works in two steps. An AC check of the tank admittance
+covers every band and trim code, and the kick then runs at the worst code of
+each band. growth_db is the worst of those three kicks.
+
+Admittance check
+~~~~~~~~~~~~~~~~
+
+With the kick source as the only AC source, 1/(v(out_p) − v(out_n)) is the
+differential admittance at the tank nodes, Ydiff = G + jB. Where B rises
+through zero the tank has a resonance, and to first order about that point
+its ring decays at σ = G/(dB/dω). A negative G means a growing ring. The check
+turns σ into the growth that the kick would read between its two windows,
+−8.686·σ·20 ns, so that it speaks in the unit of the row stable.
+
+- The sweep runs from 1.2 to 3.6 GHz in 40 MHz steps at every band and trim
+  code, each after its own operating point.
+- The zero and G are interpolated linearly between the two points that
+  bracket the zero, and dB/dω is a central difference one step either side.
+- Every rising zero in the sweep counts, and a code is judged by its worst.
+- The worst code of a band is the one with the largest predicted growth, and
+  its margin is −20 dB minus that growth.
+
+A code without a rising zero ends the run in an ngspice error
+(``code_shows_no_resonance``), as does a zero in the first or last step of the
+sweep (``resonance_at_sweep_edge``). Neither leaves a growth_db. We left
+``pz`` aside, as it is often unreliable on extracted netlists of this size,
+and did not take the half-power width of \|Zdiff\|, which cannot tell a
+growing ring from a decaying one.
+
+Kick
+~~~~
+
+The kick at the worst code of each band follows the ``lna_core`` bench. A
+transient from the operating point to tkick + 30 ns with a step and largest
+step of ring_step = 10 ps gives the peak to peak of v(out_p) − v(out_n) before
+the kick, 5 to 10 ns after it and 25 to 30 ns after it, and the growth is
+20·log10(late/early). An early ring below 1 µV ends the run in an error
+(``kick_left_no_ring``), as does a band without a kick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - adm_B_codeN_freq_mhz
+     - rising zero of B in band B (18, 21, 24) at trim code N, the worst one
+       if there are several
+   * - adm_B_codeN_g_us
+     - G at that zero, in µS
+   * - adm_B_codeN_growth_db
+     - growth predicted from the admittance
+   * - stab_worst_code_B
+     - the code of band B with the largest predicted growth
+   * - stab_margin_B_db
+     - −20 dB minus the predicted growth of that code
+   * - kick_code_B
+     - the code kicked in band B
+   * - ring_B_before_uv, ring_B_early_uv, ring_B_late_uv
+     - peak to peak before the kick, 5 to 10 ns and 25 to 30 ns after it, in µV
+   * - growth_B_db
+     - 20·log10(late/early) of the kick in band B
+   * - growth_db
+     - the largest growth_B_db, judged by the row stable (at most −20 dB)
+
+Results
+~~~~~~~
+
+From ``signoff sim`` on the tree of 9c09381 plus this bench, with a scratch
+configuration that holds the cells of ``signoff/lna.toml``, ``lna`` at
+parasitics "rc" and the stab bench only, one run a corner. The layout of
+``lna`` built from 0f7a297, with and without the fault below, compares equal
+to the one simulated (KLayout LayoutDiff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Worst code
+     - Margin
+     - Growth from the admittance
+     - Growth of the kick
+   * - tt
+     - 1.8 GHz
+     - 0
+     - 71.42 dB
+     - −91.42 dB
+     - −90.10 dB
+   * - tt
+     - 2.1 GHz
+     - 0
+     - 77.35 dB
+     - −97.35 dB
+     - −96.57 dB
+   * - tt
+     - 2.4 GHz
+     - 0
+     - 79.38 dB
+     - −99.38 dB
+     - −98.36 dB
+   * - ss_hot
+     - 1.8 GHz
+     - 0
+     - 89.15 dB
+     - −109.15 dB
+     - −108.26 dB
+   * - ss_hot
+     - 2.1 GHz
+     - 0
+     - 93.31 dB
+     - −113.31 dB
+     - −111.42 dB
+   * - ss_hot
+     - 2.4 GHz
+     - 0
+     - 88.79 dB
+     - −108.79 dB
+     - −107.79 dB
+   * - ff_cold
+     - 1.8 GHz
+     - 0
+     - 52.41 dB
+     - −72.41 dB
+     - −71.59 dB
+   * - ff_cold
+     - 2.1 GHz
+     - 0
+     - 60.51 dB
+     - −80.51 dB
+     - −79.52 dB
+   * - ff_cold
+     - 2.4 GHz
+     - 0
+     - 67.70 dB
+     - −87.70 dB
+     - −86.16 dB
+
+growth_db is −90.10 dB at tt, −107.79 dB at ss_hot and −71.59 dB at ff_cold,
+so the row stable holds with wide margin. Code 0, the smallest tank capacitor,
+is the worst code of every band at every corner, and ff_cold is the worst
+corner, as DR13 expects. The worst band is not the highest one, though. At
+ff_cold the 2.4 GHz band at code 0 reads −87.70 dB, and the 1.8 GHz band is
+worse by 15 dB. That band has the largest vbp leg, and the engine puts its
+largest open-input loop gain there too (Design engine, Budgets).
+
+The ring before the kick stays below 0.00002 µV in every run.
+
+Admittance against kick
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run compares the two at the kicked code. In all the runs above, those
+at 5 ps and those with the fault, the kick reads 0.1 to 1.9 dB less decay
+than the admittance (0.2 to 1.8 %), never more. Once, a
+code that the check did not pick was kicked as well. At ff_cold, 1.8 GHz,
+code 15 the admittance gives −85.09 dB and the kick −84.23 dB, from a copy of
+the ff_cold deck reduced to that band and code and run by hand with ngspice.
+
+Step and solver
+~~~~~~~~~~~~~~~
+
+The same bench with ring_step = 5 ps was run once at tt and once at ff_cold.
+The admittance figures do not depend on the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Kick at 10 ps
+     - Kick at 5 ps
+   * - tt
+     - 1.8 GHz
+     - −90.10 dB
+     - −90.27 dB
+   * - tt
+     - 2.1 GHz
+     - −96.57 dB
+     - −96.82 dB
+   * - tt
+     - 2.4 GHz
+     - −98.36 dB
+     - −99.23 dB
+   * - ff_cold
+     - 1.8 GHz
+     - −71.59 dB
+     - −71.71 dB
+   * - ff_cold
+     - 2.1 GHz
+     - −79.52 dB
+     - −79.74 dB
+   * - ff_cold
+     - 2.4 GHz
+     - −86.16 dB
+     - −87.28 dB
+
+The 10 ps step reads up to 1.3 % less decay, which errs toward instability and
+is 0.26 dB at the row's −20 dB. The error grows with frequency. On the test
+resonator at 2.45 GHz it is 1.4 % at 10 ps and 0.1 % at 5 ps. We kept 10 ps
+because the 5 ps runs took 4 min 15 s (tt) and 4 min 42 s (ff_cold).
+
+The bench sets ``.option klu``. A copy of the deck without it (SPARSE 1.3) at
+ff_cold gave every growth figure within 0.002 dB and every early and late ring
+within 0.03 %, in 5 min 12 s against 3 min 1 s.
+
+Run time
+~~~~~~~~
+
+One thread a run, two of our runs at once on the shared 8-core machine, with
+a load average of 5 to 13:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall time
+   * - tt
+     - 3 min 15 s
+   * - ss_hot
+     - 3 min 0 s
+   * - ff_cold
+     - 3 min 1 s
+
+Each code of the admittance check takes about 1.1 s, most of it the reset and
+operating point, so the check takes about 55 s. Each kick takes about 28 s
+when run alone.
+
+Planted fault m2_width_doubled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault was planted in a copy of the tree and its build, the layout rebuilt
+with ``make layout``, and the bench run at ff_cold on the copy's extracted
+``lna``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Worst code
+     - Margin
+     - Growth from the admittance
+     - Growth of the kick
+   * - 1.8 GHz
+     - 0
+     - −0.39 dB
+     - −19.61 dB
+     - −19.43 dB
+   * - 2.1 GHz
+     - 0
+     - 12.87 dB
+     - −32.87 dB
+     - −32.55 dB
+   * - 2.4 GHz
+     - 0
+     - 30.27 dB
+     - −50.27 dB
+     - −49.62 dB
+
+growth_db is −19.43 dB, so the row stable misses, and the admittance check
+flags the same setting with a margin of −0.39 dB. With ring_step = 5 ps the
+kick read −19.47 dB. Half the kick (0.25 mA, band and code as above, run by
+hand) read −19.43 dB as well, so the ring is read in the linear range. The
+fault misses the row by 0.57 dB only, and was not run at tt or ss_hot.
+
+Tests
+~~~~~
+
+``tests/test_benches_lna_stab.py`` runs the control block with its own
+stimulus lines on known loads. The load is a parallel RLC at each output whose
+C steps with the trim code and whose decay is set for every band and code. It
+rings at 1.85, 2.1 and 2.45 GHz, so the windows are whole periods apart.
+
+- Every code's zero, G and predicted growth must equal the closed form within
+  0.01 %, 0.1 % and 0.2 %.
+- The worst code lies at 0, 6 and 15 in different bands, and the worst band
+  is once the lowest and once the highest. Each kick must equal the closed
+  form within 1.5 %.
+- A worst growth of −19.9 and of −20.1 dB must read on either side of the
+  row, and a growing ring (+6 dB) must read positive with a negative G.
+- A second, lighter-damped tank in series at 2.9 GHz must be reported at
+  every code.
+- Resistors alone, a resonance in the sweep's first step, a kick of zero and
+  a deck without ring_step must each end in an error without their figure.
+
+The tests also hold that ``lna`` is reached through its pins only, that the
+inputs see the chokes only, that the tank and choke equal those of
+``tb_lna_sp``, and that every band and trim code sets the pin levels.
+
+Known limits
+~~~~~~~~~~~~
+
+- Only high gain is checked. Low gain opens the loop and adds RL, but it has
+  not been run.
+- The kick and the admittance are differential. A common-mode ring is not
+  measured.
+- The admittance check is a first-order estimate about each zero. A ring
+  outside 1.2 to 3.6 GHz is not seen by it, and the kick sees it only at the
+  kicked codes.
+- The m2_width_doubled fault is caught by 0.57 dB at one corner.

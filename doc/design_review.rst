@@ -199,10 +199,12 @@ has a matching entry on the pending list.
        first taken.
      - minor
      - The stab bench covers every band and trim code with the input open.
-     - The stable row (growth_db) at every corner. On ``lna_core`` the kick
-       runs at codes 0 and 15 of the 2.1 GHz band (−76.8, −81.5 and −68.5 dB
-       at tt, ss_hot and ff_cold). Every band and trim code waits for the
-       banks (pending).
+     - The stable row (growth_db) at every corner. The stab bench of the
+       extracted ``lna`` checks the tank admittance at all 48 band and trim
+       codes and kicks the worst code of each band. Code 0 and ff_cold are
+       the worst, as the case says, but the worst band is 1.8 GHz, 15 dB
+       worse than 2.4 GHz at ff_cold (doc/benches.rst, Stab bench of lna).
+       growth_db is −90.1, −107.8 and −71.6 dB at tt, ss_hot and ff_cold.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -244,13 +246,12 @@ has a matching entry on the pending list.
      - A crossing at mos_ff, 85 °C, 1.26 V and rppd bcs is added, and M1 is
        sized for it. idd_hi_ma and idd_lo_ma are reported as the largest
        value over the three bands.
-     - That crossing of the op bench on the full block. Not built yet
-       (pending).
-     - Still open. The crossing ff_hot_high is in the crossings variant of
-       the configuration and was run on lna_core outside CI: 6.70 mA against
-       5.96 mA at tt. That bench feeds ideal bias currents, so it cannot show
-       the constant-gm peak, and the row stays pending until the bias
-       generator and the bands exist.
+     - That crossing of the op bench on the full block.
+     - The op bench of the extracted ``lna`` reports idd_hi_ma and idd_lo_ma
+       as the largest over the three bands, with the bias generator's own
+       current (5.45 mA at ff_cold, 1.8 GHz band, CI of 0f7a297). The
+       crossing ff_hot_high on the extracted ``lna`` is in the crossings
+       study (doc/lna.rst).
    * - SR3
      - The sp bench picks the trim code again at each corner's own temperature
        and supply, so each row sees only the residual of one capacitance
@@ -263,13 +264,13 @@ has a matching entry on the pending list.
      - Each process corner's code is chosen at 27 °C and 1.2 V and then held
        at that corner's temperature and supply. The worst S11, gain and step
        are also reported with the tank detuned by half a trim step each way.
-     - The s11, gain and step rows of the sp bench with the held code and
-       the detuned tank. Not built yet (pending).
-     - Not built yet. As a first look at 2.1 GHz, the sp bench of lna_core
-       also prints s11_21_hi_ctank_low_db and s11_21_hi_ctank_high_db, with
-       its tank capacitor moved by −20 fF and +20 fF (half a 40 fF step).
-       These figures are printed in every CI run and judged by no row. The
-       2.4 GHz band of the case is not built.
+     - The s11, gain and step rows of the sp bench with the held code, and
+       the figures with the detuned tank, printed and judged by no row.
+     - Built. The sp and noise benches of the extracted ``lna`` choose each
+       band's code at 27 °C and 1.2 V and hold it at the corner. With the
+       tank half a step off, the worst high-gain S11 over the bands and
+       corners is −12.47 dB (1.8 GHz, ff_cold, CI of 0f7a297), and −13.17 dB
+       or better in the 2.4 GHz band of the case.
    * - SR4
      - The case holds as stated. The external inductors hold out_p and out_n
        at vdd, so the source and drain of an NMOS switch across them sit at

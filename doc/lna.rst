@@ -11,8 +11,9 @@ the gates of band and att. Every device is a kit device (sg13_lv_nmos,
 sg13_lv_pmos, cap_cmim, rppd), and the engine sizes all of them; ``codtank
 annotate`` writes them into ``xschem/lna_bias.sch`` and
 ``xschem/lna_banks.sch``, and signoff's rebuilt check holds each committed
-schematic equal to the annotated one. The benches of ``lna`` run on its
-schematic; the signed-off benches still run on the extracted ``lna_core``.
+schematic equal to the annotated one. signoff runs the sp, op, noise and
+stab benches on the extracted ``lna``; the iip3, iip2 and startup benches
+still run on the extracted ``lna_core`` with bench bias.
 
 Ports
 -----
@@ -354,8 +355,402 @@ wiring at each output. Two results follow, and the engine predicts both:
 - The trim reaches code 15 at ff_cold, because the plan centres the codes on
   the tank with its wiring.
 
-The rows of the limits file are judged on the extracted ``lna`` once the
-benches move to it, and stay on ``lna_core`` until then.
+Results on the extracted block
+------------------------------
+
+signoff's sp, op, noise and stab benches run on the extracted ``lna``
+(parasitics "rc"), driven only through its pins. Each band's code is chosen
+at the band centre at 27 °C and 1.2 V with the corner's process, and held at
+the corner's own temperature and supply (SR3). From ``signoff run
+signoff/lna.toml`` in the ``.ci/run`` of commit 0f7a297 on a clean clone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Code
+     - S11 hi (dB)
+     - S11 hi, half a step off (dB)
+     - Gain hi (dB)
+     - S11 lo (dB)
+     - Step (dB)
+     - NF (dB)
+     - idd hi (mA)
+     - idd lo (mA)
+   * - tt
+     - 1.8
+     - 6
+     - −14.46
+     - −13.69
+     - 18.38
+     - −20.27
+     - 5.74
+     -
+     - 5.07
+     - 2.42
+   * - tt
+     - 2.1
+     - 6
+     - −16.24
+     - −14.86
+     - 20.27
+     - −24.81
+     - 5.92
+     - 2.47
+     - 4.83
+     - 2.42
+   * - tt
+     - 2.4
+     - 6
+     - −15.72
+     - −14.12
+     - 21.59
+     - −28.04
+     - 5.99
+     - 2.25
+     - 4.70
+     - 2.42
+   * - ss_hot
+     - 1.8
+     - 2
+     - −16.11
+     - −15.42
+     - 17.08
+     - −18.95
+     - 5.28
+     -
+     - 4.36
+     - 2.08
+   * - ss_hot
+     - 2.1
+     - 4
+     - −20.41
+     - −18.62
+     - 19.23
+     - −19.96
+     - 5.31
+     - 3.04
+     - 4.17
+     - 2.08
+   * - ss_hot
+     - 2.4
+     - 5
+     - −20.90
+     - −18.45
+     - 20.87
+     - −18.42
+     - 5.41
+     - 2.78
+     - 4.06
+     - 2.08
+   * - ff_cold
+     - 1.8
+     - 11
+     - −13.31
+     - −12.47
+     - 19.58
+     - −18.41
+     - 6.41
+     -
+     - 5.45
+     - 2.58
+   * - ff_cold
+     - 2.1
+     - 9
+     - −14.75
+     - −13.33
+     - 21.38
+     - −21.13
+     - 6.60
+     - 1.97
+     - 5.17
+     - 2.58
+   * - ff_cold
+     - 2.4
+     - 8
+     - −15.01
+     - −13.17
+     - 22.71
+     - −23.59
+     - 6.40
+     - 1.78
+     - 5.01
+     - 2.58
+
+- Every row of the sp, op and noise benches is met at every corner. The worst
+  S11 is −13.31 dB (1.8 GHz, ff_cold), the least gain 17.08 dB and the least
+  step 5.28 dB (both 1.8 GHz, ss_hot), and the worst NF 3.04 dB (2.1 GHz,
+  ss_hot).
+- With the tank half a step off, the worst high-gain S11 is −12.47 dB (1.8 GHz,
+  ff_cold).
+- The supply current is largest in the 1.8 GHz band at every corner, 5.45 mA
+  at ff_cold in high gain and 2.58 mA in low gain. It includes the bias
+  generator's own current.
+- The common-gate reference is noisier than high gain by 1.13, 1.41 and
+  0.88 dB at tt, ss_hot and ff_cold.
+- The extracted block picks code 6 at tt in every band, where the schematic
+  picks 11 to 13, because the layout's capacitance tunes the tank down.
+
+The 2.4 GHz band, which missed on the schematic, is matched on the extracted
+block with 5 dB to spare, as the engine's layout model foresaw.
+
+
+Layout increments
+-----------------
+
+The engine predicts every figure of ``lna`` with and without its layout model
+(Design engine, Drawn devices and layout model). The difference between the
+two is what the engine expects the layout to add to the schematic, and we hold
+it to the difference between the extracted ``lna`` and its schematic in the
+same benches. Both are taken at tt and at the trim code that the sp bench picks
+on the extracted block, which is 6 in every band. The schematic on its own
+picks 11 to 13, so at code 6 it is tuned above the band, and the increments of
+gain and S11 mostly measure how well the model retunes the tank.
+
+``studies/layout_increments.py`` runs tb_lna_sp and tb_lna_noise in ngspice,
+one thread a run, on the extracted netlist that it is given and on the
+schematic netlist of ``lna``. The extracted sp bench runs first with its own
+search. Every other run holds the code that it found in place of the search,
+and checks that it printed that code. The engine's figures come from
+``predict_band`` at the same codes, with and without the layout model. An
+increment is the extracted figure minus the schematic one, or the figure with
+the layout model minus the one without. S11 must agree within 1 dB, gain and
+the step within 0.5 dB, and NF within 0.1 dB. The study fails when a setting
+is outside its tolerance without being a listed miss, or when a listed miss
+comes within.
+
+The table is from the study run on the clean clone of commit 0f7a297 after
+its ``.ci/run``, on the extracted netlist of that run's sp bench at tt
+(build/signoff/lna/spec/sp/tt/cells.spice). It took 1 min 38 s. An earlier
+run on the tree of 9c09381 gave the same table.
+
+.. list-table:: Layout increments at tt, trim codes 6 (1.8 GHz), 6 (2.1 GHz), 6 (2.4 GHz), ngspice on the tree of commit 0f7a297
+   :header-rows: 1
+
+   * - Setting
+     - Schematic (dB)
+     - Extracted (dB)
+     - Extracted − schematic (dB)
+     - Engine without (dB)
+     - Engine with (dB)
+     - With − without (dB)
+     - Difference (dB)
+     - Tolerance (dB)
+     - Result
+   * - s11_18_hi
+     - −11.85
+     - −14.46
+     - −2.61
+     - −11.84
+     - −13.60
+     - −1.76
+     - +0.86
+     - 1
+     - within
+   * - gain_18_hi
+     - 16.21
+     - 18.38
+     - +2.17
+     - 16.13
+     - 18.78
+     - +2.65
+     - +0.48
+     - 0.5
+     - within
+   * - s11_18_lo
+     - −21.61
+     - −20.27
+     - +1.35
+     - −21.65
+     - −20.87
+     - +0.78
+     - −0.57
+     - 1
+     - within
+   * - gain_18_lo
+     - 11.08
+     - 12.48
+     - +1.40
+     - 11.04
+     - 12.67
+     - +1.63
+     - +0.22
+     - 0.5
+     - within
+   * - step_18
+     - 5.14
+     - 5.74
+     - +0.60
+     - 5.09
+     - 6.11
+     - +1.02
+     - +0.42
+     - 0.5
+     - within
+   * - s11_21_hi
+     - −11.89
+     - −16.24
+     - −4.35
+     - −11.88
+     - −15.28
+     - −3.40
+     - +0.95
+     - 1
+     - within
+   * - gain_21_hi
+     - 15.92
+     - 20.27
+     - +4.35
+     - 15.78
+     - 20.58
+     - +4.81
+     - +0.46
+     - 0.5
+     - within
+   * - nf_21_hi
+     - 2.36
+     - 2.47
+     - +0.12
+     - 2.32
+     - 2.32
+     - +0.00
+     - −0.12
+     - 0.1
+     - outside, listed
+   * - s11_21_lo
+     - −27.45
+     - −24.81
+     - +2.63
+     - −27.44
+     - −26.24
+     - +1.20
+     - −1.43
+     - 1
+     - outside, listed
+   * - gain_21_lo
+     - 11.28
+     - 14.23
+     - +2.95
+     - 11.21
+     - 14.37
+     - +3.16
+     - +0.22
+     - 0.5
+     - within
+   * - step_21
+     - 4.64
+     - 5.92
+     - +1.28
+     - 4.57
+     - 6.21
+     - +1.64
+     - +0.37
+     - 0.5
+     - within
+   * - s11_24_hi
+     - −11.52
+     - −15.72
+     - −4.20
+     - −11.50
+     - −14.93
+     - −3.43
+     - +0.77
+     - 1
+     - within
+   * - gain_24_hi
+     - 14.82
+     - 21.59
+     - +6.77
+     - 14.64
+     - 21.74
+     - +7.10
+     - +0.33
+     - 0.5
+     - within
+   * - nf_24_hi
+     - 2.12
+     - 2.25
+     - +0.13
+     - 2.07
+     - 2.08
+     - +0.01
+     - −0.12
+     - 0.1
+     - outside, listed
+   * - s11_24_lo
+     - −28.64
+     - −28.04
+     - +0.60
+     - −28.42
+     - −27.10
+     - +1.31
+     - +0.72
+     - 1
+     - within
+   * - gain_24_lo
+     - 10.72
+     - 15.55
+     - +4.83
+     - 10.61
+     - 15.62
+     - +5.01
+     - +0.17
+     - 0.5
+     - within
+   * - step_24
+     - 4.10
+     - 5.99
+     - +1.88
+     - 4.03
+     - 6.12
+     - +2.09
+     - +0.21
+     - 0.5
+     - within
+
+Fourteen of the 17 settings are within their tolerance. The three outside are
+listed misses, and all three come from the wiring resistance, which the layout
+model leaves out:
+
+- NF in the 2.1 and 2.4 GHz bands rises by 0.12 and 0.13 dB on the extracted
+  block, and the engine puts it at +0.00 and +0.01 dB.
+- Sdd11 in low gain in the 2.1 GHz band rises by 2.63 dB on the bench and by
+  1.20 dB in the engine. At −25 to −27 dB this is a small error in the
+  reflection coefficient, 0.057 on the bench against 0.049 in the engine.
+
+On the C-only extraction of the same layout (``signoff sim`` with ``lna`` at
+parasitics c) both NF increments are +0.01 dB, within 0.01 dB of the engine,
+the low-gain Sdd11 increment at 2.1 GHz is +1.06 dB against the engine's
++1.20 dB, and every gain and step increment agrees within 0.08 dB. Four
+scratch runs of the noise bench at code 6, each with one group of extracted
+resistors set to 1 mΩ, took NF down by 0.06 dB for the M1 gate lines vg1 and
+vg1b, by 0.03 to 0.04 dB for the outputs with the banks and for the inputs,
+and up by 0.02 dB for vdd and vss, which we have not explained.
+
+Two more results lean on the resistance:
+
+- The engine's gain increment in high gain is 0.33 to 0.48 dB above the
+  bench's, close to the 0.5 dB tolerance. On the C-only extraction the two
+  agree within 0.06 dB.
+- On the C-only extraction the engine's Sdd11 increment in high gain falls
+  0.95, 1.46 and 1.49 dB short of the bench's in the three bands, so the
+  extracted block is better matched than the model predicts. The resistance
+  takes 0.1 to 0.7 dB of that back on the rc extraction. We have not found
+  the cause of the shortfall.
+
+The study's extracted runs print the same figures as ``signoff sim`` of the
+same benches, all 57 sp figures within 5·10⁻⁷ dB and the noise figures within
+5·10⁻⁶ dB.
+
+``tests/test_layout_increments.py`` holds the judging to each tolerance just
+inside and just past it in both senses, fails a missing, infinite or non-numeric
+figure, an unknown kind of figure, a missing or garbled extracted netlist and
+a bench with other cells, and reports an unlisted miss and a listed miss that
+comes within. It checks the sign of the increments against a hand difference
+of the printed Sdd11 of the 2.1 GHz band in high gain (−16.24085 dB extracted
+minus −11.88770 dB schematic is −4.35315 dB), and runs the noise bench on the
+schematic with codes 3 and 9 held, which it must print.
 
 Tests
 -----
