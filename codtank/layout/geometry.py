@@ -1,3 +1,5 @@
+import os
+
 import klayout.db as db
 
 # LAYERS
@@ -89,3 +91,18 @@ class Canvas:
         center = db.DPoint(snap((x1 + x2) / 2), snap((y1 + y2) / 2))
         self.cell.shapes(pin).insert(db.DText(text, db.DTrans(center)))
         self.cell.shapes(note).insert(db.DText(text, db.DTrans(center)))
+
+
+def read_devices(layout, device_dir, names):
+    """The generated device cells of names, read from their GDS files in device_dir."""
+    cells = {}
+    for name in names:
+        path = os.path.join(device_dir, name + ".gds")
+        if not os.path.isfile(path):
+            raise FileNotFoundError(f"device GDS missing: {path}")
+        layout.read(path)
+        cell = layout.cell(name)
+        if cell is None:
+            raise ValueError(f"{path} holds no cell {name}")
+        cells[name] = cell
+    return cells

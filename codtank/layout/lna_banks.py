@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from codtank.layout.geometry import CUTS, Canvas, snap
+from codtank.layout.geometry import CUTS, Canvas, snap, read_devices
 
 # Rows go from the bottom up and the deepest row takes the outermost gate line. The gate
 # bars keep the same order, so that bank_18 and bank_low land on the two top bars, above
@@ -57,20 +57,6 @@ class Device:
         key = {"left": lambda box: box.center().x, "right": lambda box: -box.center().x,
                "bottom": lambda box: box.center().y, "top": lambda box: -box.center().y}[side]
         return sorted(self.bars, key=key)[0]
-
-
-def read_devices(layout, device_dir):
-    cells = {}
-    for name in DEVICES:
-        path = os.path.join(device_dir, name + ".gds")
-        if not os.path.isfile(path):
-            raise FileNotFoundError(f"device GDS missing: {path}")
-        layout.read(path)
-        cell = layout.cell(name)
-        if cell is None:
-            raise ValueError(f"{path} holds no cell {name}")
-        cells[name] = cell
-    return cells
 
 
 def place(top, cell, x, y, rotation=db.DTrans.R0, mirror=False):
@@ -235,7 +221,7 @@ def bank_row(canvas, layout, top, cells, bit, row_bottom, row_height, line_x):
 def build(device_dir, output):
     layout = db.Layout()
     layout.dbu = 0.001
-    cells = read_devices(layout, device_dir)
+    cells = read_devices(layout, device_dir, DEVICES)
     top = layout.create_cell("lna_banks")
     canvas = Canvas(layout, top)
 

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from codtank.layout.geometry import LAYERS, Canvas, snap
+from codtank.layout.geometry import LAYERS, Canvas, snap, read_devices
 
 DEVICES = ["mp_mirror", "ms_p", "mp_rep", "mp_switch", "mp_nor2", "mp_nor3",
            "mn_a", "mn_b", "mn_r", "ms_kick", "mn_gain_pass", "mn_logic",
@@ -133,20 +133,6 @@ class NetCanvas(Canvas):
 
 
 # DEVICES
-
-def read_devices(layout, device_dir):
-    cells = {}
-    for name in DEVICES:
-        path = os.path.join(device_dir, name + ".gds")
-        if not os.path.isfile(path):
-            raise FileNotFoundError(f"device GDS missing: {path}")
-        layout.read(path)
-        cell = layout.cell(name)
-        if cell is None:
-            raise ValueError(f"{path} holds no cell {name}")
-        cells[name] = cell
-    return cells
-
 
 def narrow_gate_contacts(layout, cell):
     # At 0.15 um the generator puts three gate contacts on a 1 um gate, and their
@@ -440,7 +426,7 @@ def row_terminals(canvas, layout, row, y):
 def build(device_dir, output):
     layout = db.Layout()
     layout.dbu = 0.001
-    cells = read_devices(layout, device_dir)
+    cells = read_devices(layout, device_dir, DEVICES)
     narrow_gate_contacts(layout, cells["ms_p"])
     top = layout.create_cell("lna_bias")
     canvas = NetCanvas(layout, top)

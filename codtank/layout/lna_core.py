@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from codtank.layout.geometry import METALS, VIAS, Canvas, snap
+from codtank.layout.geometry import METALS, VIAS, Canvas, snap, read_devices
 
 DEVICES = ["m1_half", "m1_dummy", "m2_pmos", "cc_mim", "rb_rppd", "cn_mim"]
 
@@ -51,20 +51,6 @@ class Mos:
     @property
     def right(self):
         return self.active.right
-
-
-def read_devices(layout, device_dir):
-    cells = {}
-    for name in DEVICES:
-        path = os.path.join(device_dir, name + ".gds")
-        if not os.path.isfile(path):
-            raise FileNotFoundError(f"device GDS missing: {path}")
-        layout.read(path)
-        cell = layout.cell(name)
-        if cell is None:
-            raise ValueError(f"{path} holds no cell {name}")
-        cells[name] = cell
-    return cells
 
 
 def place(top, cell, x, y, mirror=False):
@@ -147,7 +133,7 @@ def ring_contacts(canvas, path):
 def build(device_dir, output):
     layout = db.Layout()
     layout.dbu = 0.001
-    cells = read_devices(layout, device_dir)
+    cells = read_devices(layout, device_dir, DEVICES)
     top = layout.create_cell("lna_core")
     canvas = Canvas(layout, top)
 
