@@ -1168,3 +1168,321 @@ Known limits
   outside 1.2 to 3.6 GHz is not seen by it, and the kick sees it only at the
   kicked codes.
 - The m2_width_doubled fault is caught by 0.57 dB at one corner.
+
+Startup bench of lna
+--------------------
+
+``tb_lna_startup`` holds the full block ``lna`` with the stated tank and choke
+of ``tb_lna_sp`` and drives it only through its pins. Each input sees its
+choke and a 50 Ω resistor behind a 100 pF capacitor. vdd and every control pin ramp from 0
+to their levels in tramp = 1 µs, so the bias generator and its start-up
+(MS_P, MS_SENSE, MS_KICK) start from the ramp as they will on the chip. The
+bench runs high gain in the 1.8 GHz band at trim code 15. Every bank switch is
+then on, so every bottom plate of the banks must find its DC path through its
+pull-downs (second review, SR1).
+
+The control block runs four analyses:
+
+- ``op``, for the supply current of the setting;
+- ``ac`` from 1.2 to 2.7 GHz in 5 MHz steps, with 1 A of differential current
+  from Ikick. The tank's resonance is taken where v(out_p) − v(out_n) has zero
+  phase;
+- a transient with the ramp in the 1.8 GHz band;
+- a transient with the ramp in the 2.4 GHz band, where both band bits are off
+  and their plates float up with the outputs, and a change to the 1.8 GHz band
+  at tswitch = 5 µs with 2 ns edges.
+
+Each transient reads the vdd current at tkick = 6 µs. Ikick then draws the
+kick of the stab bench (0.5 mA for 80 ps) from out_n and delivers it into
+out_p. The ring is v(out_p) − v(out_n) less its value at tkick. Counting from
+0.5 ns after the kick, the deck measures the spans from the 2nd to the 6th and
+from the 6th to the 10th rising zero crossing, and the ring frequency is eight
+periods over their sum. The crossings are taken as spans because ``meas``
+keeps only the seven digits that it prints, which would limit a frequency
+from two crossing times to about 2·10⁻⁴.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - idd_op_ma
+     - vdd current of the .op
+   * - idd_settled_ma
+     - vdd current at tkick after the ramp in the 1.8 GHz band
+   * - idd_band_ma
+     - vdd current at tkick after the change from the 2.4 GHz band
+   * - startup_ratio
+     - idd_settled_ma/idd_op_ma, judged by the row startup (0.95 to 1.05)
+   * - fres_op_ghz
+     - zero-phase frequency of the differential output impedance at the .op
+   * - fres_ramp_ghz, fres_ramp_ratio
+     - ring frequency after the ramp, and the same over fres_op_ghz
+   * - fres_band_ghz, fres_band_ratio
+     - ring frequency after the band change, and the same over fres_op_ghz
+
+No row judges the ring figures. The bench instead ends in an error
+(``tank_above_band_after_start``) after printing them and before printing
+startup_ratio, when fres_ramp_ghz or fres_band_ghz lies above 1.84 GHz, the
+centre of the band. At code 15 the trim must be able to reach it, and a bank
+bit left off after the start (SR1) puts the tank far above it. The row
+startup is then not measured, and fails.
+
+A run ends in an error before any figure is printed when the supply draws no
+current at the .op (``supply_draws_no_current``), when the sweep has no zero
+phase (``ac_found_no_resonance``), when fewer than tring/ring_step time points
+follow tkick (``ring_step_not_kept``), or when the ring cannot be counted
+(``kick_left_no_ring``). The last case covers fewer than ten crossings, less
+than 1 µV peak to peak over the last four periods, and last four periods that
+differ from the first four by more than 1 %. A ring that has died leaves the
+crossings of the numerical floor behind. Without the two checks, a known tank
+with a 10 Ω shunt read as a ring of 29 GHz.
+
+Time step
+~~~~~~~~~
+
+ngspice keeps one largest step for a whole transient. The ramp runs at
+ramp_step = 5 ns. Vgrid, a pulse source of zero amplitude on a node of its
+own, puts a breakpoint every ring_step = 10 ps from tkick on, so the ring is
+integrated at that step. ngspice cuts its step after every breakpoint, so the
+7.5 ns window takes about 3 000 of the 4 550 time points of a run.
+
+Each step was halved once on the extracted ``lna``, with ``signoff sim`` and
+``--at ring_step=5p`` at tt and ``--at ramp_step=2.5n`` at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - fres_ramp_ghz
+     - fres_band_ghz
+     - startup_ratio
+     - idd_band_ma
+   * - tt, ring_step 10 ps
+     - 1.718462
+     - 1.718342
+     - 1.0000000
+     - 5.0655
+   * - tt, ring_step 5 ps
+     - 1.718659
+     - 1.718539
+     - 1.0000000
+     - 5.0655
+   * - ss_cold, ramp_step 5 ns
+     - 1.654447
+     - 1.654378
+     - 0.9999906
+     - 2.7731
+   * - ss_cold, ramp_step 2.5 ns
+     - 1.654448
+     - 1.654445
+     - 0.9999906
+     - 2.7756
+
+The ring frequencies move by 1.2·10⁻⁴ with the ring step and by 4·10⁻⁵ with
+the ramp step. idd_band_ma moves by 0.09 % with the ramp step (it read
+2.7818 mA at a ramp step of 10 ns, which was tried first), so it is good to
+about 0.1 %. Halving the kick to 0.25 mA at tt, on that copy with the 10 ns
+step, moved fres_ramp_ghz by 2·10⁻⁶ and fres_band_ghz by 1.2·10⁻⁴, so the
+ring is read in the linear range.
+
+Start-up time
+~~~~~~~~~~~~~
+
+The kick waits until 6 µs because the bias generator starts slowly at the
+slow corners. On copies of the extracted ss_hot and ss_cold decks, run by hand
+with ngspice for 10 µs without the kick, the supply current was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - ss_hot
+     - ss_cold
+   * - 1.5 µs
+     - 2.925 mA
+     - 0.656 mA
+   * - 2 µs
+     - 3.974 mA
+     - 1.972 mA
+   * - 2.9 µs
+     - 4.326 mA
+     - 2.692 mA
+   * - 5 µs
+     - 4.3569 mA
+     - 2.7751 mA
+   * - 10 µs and .op
+     - 4.3570 mA
+     - 2.7754 mA
+
+At ss_cold the generator needs about 2 µs after the end of the ramp to come
+within 3 % and 4 µs to come within 0.02 %. Read at 2 µs, where the startup
+bench of ``lna_core`` reads, startup_ratio would be 0.91 at ss_hot and 0.71 at
+ss_cold and would fail the row. From 6 µs every corner reads within 10⁻⁵ of
+its .op.
+
+Ring and ac resonance
+~~~~~~~~~~~~~~~~~~~~~
+
+The ring reads 0.37 to 0.45 % above fres_op_ghz at every corner. The two
+figures differ by definition. For an inductor L with a series loss R across
+a capacitor C, the ring has ω² = 1/LC − (R/2L)², while the impedance is real
+at ω² = 1/LC − (R/L)². With the stated tank (Q = 8.1 at 1.71 GHz) the ring
+sits 0.57 % higher. The block's parallel losses slow the ring further and do
+not move the zero phase, which brings the offset down. On the known tank of
+the tests both formulas hold within 0.05 %.
+
+As a hand check of the frequency itself, the sp bench of ``lna`` picks code 11
+at 1.84 GHz at tt on the schematic, which puts about 2.078 pF per side on
+3.6 nH.
+Four more trim steps of 35.15 fF give 2.219 pF and 1.781 GHz. The schematic
+rings at 1.7785 GHz after the ramp (the drawn copy of the study below). The
+extracted block rings 3.4 % lower with the capacitance of its layout.
+
+Plates without a DC path
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study sr1_plate_path runs the schematic of ``lna`` at tt twice in one
+deck, as drawn and with MD_18_p and MD_18_n left out. Each copy has its own
+tank, choke, terminations and kick, with the timing of the bench. It was run
+as ``make studies`` runs it (16 s) on the tree of commit 3d6754f plus this
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As drawn
+     - Without MD_18
+   * - plate_18_p at the .op
+     - 2.4 µV
+     - 1.104 V
+   * - plate_18_p at 6 µs, after the ramp
+     - 2.4 µV
+     - 1.159 V
+   * - plate_18_p at 6 µs, after the band change
+     - 0.11 mV
+     - 1.158 V
+   * - resonance at the .op
+     - 1.7715 GHz
+     - 2.0607 GHz
+   * - ring after the ramp and after the band change
+     - 1.7785 GHz
+     - 2.0663 GHz
+   * - ring over its own .op resonance
+     - 1.0039
+     - 1.0027
+   * - ring over the drawn block's .op resonance
+     - 1.0039
+     - 1.1664
+
+In the 2.4 GHz band, before the change, the drawn block's plate of bit 18
+floats at 1.094 V with its bit off, and its pull-down takes it to 0.1 mV once
+the bit turns on. Without the pull-downs the plates stay at 1.16 V under a
+gate at 1.2 V, bit 18 stays off after the ramp and after the change, and the
+tank rings 16.6 % high. By hand, the off bit leaves its 627.5 fF in series
+with the switch junction of about 10 % of it (57 fF), so the tank loses
+570 fF of 2.219 pF, which gives 2.066 GHz.
+
+The ratios of the bench compare the block with its own .op. They catch a
+plate that the transient leaves up while the .op puts it down, which is the
+case as reviewed. They do not catch a plate that both leave up, and the block
+without its pull-downs is such a case: at its own .op the switch's gate
+leakage also holds the plates at 1.10 V, so its ratios read 1.003 like the
+drawn block's. That fault shows in fres_ramp_ghz, which at code 15 must lie
+below the band centre of 1.84 GHz for the trim to reach it, and that is the
+bound the bench holds. The extracted block reads 1.65 to 1.79 GHz at the
+corners below. The schematic without the pull-downs reads 2.07 GHz.
+
+Results
+~~~~~~~
+
+From ``signoff sim`` of a scratch configuration holding the [[cell]] entries
+of the lna configuration with ``lna`` at parasitics "rc" and this bench alone,
+on the tree of commit 3d6754f plus this bench, one corner a run, two runs at a
+time on the shared 8 cores. ss_cold is the crossing of the crossings
+configuration, run with the same scratch configuration and that corner added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd_op_ma
+     - startup_ratio
+     - idd_band_ma
+     - fres_op_ghz
+     - fres_ramp_ratio
+     - fres_band_ratio
+     - Time
+   * - tt
+     - 5.0692
+     - 1.0000000
+     - 5.0655
+     - 1.7114
+     - 1.00414
+     - 1.00407
+     - 89 s
+   * - ss_hot
+     - 4.3570
+     - 0.9999989
+     - 4.3546
+     - 1.6476
+     - 1.00426
+     - 1.00423
+     - 92 s
+   * - ff_cold
+     - 5.4456
+     - 1.0000001
+     - 5.4449
+     - 1.7830
+     - 1.00376
+     - 1.00369
+     - 101 s
+   * - ss_cold
+     - 2.7754
+     - 0.9999906
+     - 2.7731
+     - 1.6470
+     - 1.00451
+     - 1.00447
+     - 103 s
+
+The row startup holds at every corner and at ss_cold, so the bias generator
+starts from the ramp at the slow, cold crossing as well. The tank rings where
+the .op puts it after the ramp and after the band change at every corner.
+
+Tests
+~~~~~
+
+``tests/test_bench_lna_startup.py`` holds the bench's instance and source
+lines (the block through its pins only, every control pin ramped to its level,
+the band pins moving at tswitch, the grid source on a node of its own), its
+tank and choke against the design file, and the pin levels at the .op,
+before the change and after it for three pairs of bands. It runs the control
+block with the bench's own sources on a known block: a fixed capacitor and one
+bank bit a side, with a switch between the plates that is on in the 1.8 GHz
+band.
+
+- The plates pulled down by their bit, not at all, by band1 in place of the
+  bit (stuck after the ramp only), and by the bit during the first 1.5 µs only
+  (stuck after the change only). Every ring and the ac resonance must match
+  the two formulas above within 0.05 %. The known block rings at 1.79 GHz
+  with its bank and at 2.07 GHz without it, so the last three cases must end
+  in ``tank_above_band_after_start`` without startup_ratio.
+- A series RC across the supply that still charges at tkick (startup_ratio
+  1.06) and a series RL that still lags (0.94), within 0.001 of the hand
+  figure.
+- A supply without current, a tank outside the sweep, an overdamped ring, a
+  ring that dies in two periods, a deck without Vgrid and a deck without Vdd,
+  each of which must fail without printing startup_ratio.
+
+Known limits
+~~~~~~~~~~~~
+
+- The extraction keeps no names inside the bias generator or the banks (the
+  plates come out as a_* nets), so the bench reads the supply current and the
+  outputs only. The start node is not probed on the extracted block.
+- One setting is run: high gain in the 1.8 GHz band at code 15, with the
+  change from the 2.4 GHz band. The 2.1 GHz band, a change from it, low gain
+  and the other codes are not run.
+- The kick is differential. A common-mode ring is not measured.

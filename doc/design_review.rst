@@ -228,14 +228,16 @@ has a matching entry on the pending list.
      - serious
      - Every bank bottom plate gets a DC path to vss through a high-value
        rppd or a small NMOS.
-     - The startup bench, which also checks the tank resonance after the
-       supply ramp and after a band change. On ``lna_core`` the ramp alone
-       runs (startup_ratio 1.000 at every corner); the banks and the band
-       change are not built yet (pending).
-     - Shown by the study deck review_sr1 (tt, two 29.4 µm MIMs from the
-       tank pins to floating plates joined by a 40 µm switch, vdd and band
-       ramped in 1 µs): 2 µs after the start the plate sits at 1.19 V and the
-       switch sees VGS = 6.7 mV. The case holds. Not built yet.
+     - The startup bench of the extracted ``lna``, which rings the tank at
+       code 15 of the 1.8 GHz band after the supply ramp and after a change
+       from the 2.4 GHz band, and ends in an error when either ring lies
+       above the 1.84 GHz band centre.
+     - Built. Every bit's plates have a small NMOS pull-down (MD_*) gated by
+       the bit. The extracted ``lna`` rings at 1.65 to 1.79 GHz after the ramp
+       and the band change at the corners. The study sr1_plate_path shows the
+       schematic without the pull-downs of bit 18 ringing at 2.07 GHz, and
+       that its own .op also holds the plates up (1.10 V, gate leakage), so
+       the .op does not put the plates near 0 V as the case assumed.
    * - SR2
      - The worst-current crossing (fast, hot, low rppd) runs at 1.14 V,
        although vdd may reach 1.26 V. With gds of about 1.5 mS per side, the
