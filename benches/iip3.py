@@ -1,7 +1,10 @@
+import argparse
 import sys
 
 import twotone
 from twotone import RecordError, db
+
+BANDS = {"18": (1.80e9, 1.88e9), "21": (2.10e9, 2.17e9), "24": (2.40e9, 2.4835e9)}  # edges, Hz
 
 
 def frequencies(record):
@@ -20,8 +23,8 @@ def levels(record, pair=None):
     return pair, db(twotone.amplitude(time, values, pair[0])), db(twotone.amplitude(time, values, pair[1]))
 
 
-def figures(folder):
-    main, lower = twotone.Record(folder / "iip3_main.txt"), twotone.Record(folder / "iip3_low.txt")
+def intercepts(main, lower, band):
+    """IIP3 at both levels and the slope of the product, named for the band."""
     if frequencies(main) != frequencies(lower):
         raise RecordError("the two levels were run at other tones")
     power, below = main.setting("ptone_dbm"), lower.setting("ptone_dbm")
@@ -31,10 +34,52 @@ def figures(folder):
     # The lower level is read at the pair chosen at the main level, so that the slope compares like with like.
     pair, tone, product = levels(main)
     _, lower_tone, lower_product = levels(lower, pair)
-    return {"iip3_21_hi_dbm": power + (tone - product) / 2,
-            "iip3_21_hi_lower_level_dbm": below + (lower_tone - lower_product) / 2,
-            "im3_slope_21_hi": (product - lower_product) / (power - below)}
+    return {f"iip3_{band}_hi_dbm": power + (tone - product) / 2,
+            f"iip3_{band}_hi_lower_level_dbm": below + (lower_tone - lower_product) / 2,
+            f"im3_slope_{band}_hi": (product - lower_product) / (power - below)}
+
+
+def figures(folder):
+    """The lna_core bench: one band, records iip3_main.txt and iip3_low.txt."""
+    return intercepts(twotone.Record(folder / "iip3_main.txt"), twotone.Record(folder / "iip3_low.txt"), "21")
+
+
+def band_figures(folder, bands):
+    """The lna bench: records iip3_BAND_main.txt and iip3_BAND_low.txt for every band asked for."""
+    found = {}
+    for band in bands:
+        if band not in BANDS:
+            raise RecordError(f"no band {band}; the bands are {', '.join(BANDS)}")
+        main = twotone.Record(folder / f"iip3_{band}_main.txt")
+        lower = twotone.Record(folder / f"iip3_{band}_low.txt")
+
+        # Tones and products must lie in their own band, and both levels at one trim code.
+        first, last = BANDS[band]
+        for frequency in frequencies(main):
+            if not first <= frequency <= last:
+                raise RecordError(f"{main.path}: {frequency:.6g} Hz lies outside the band {band} "
+                                  f"({first:.6g} to {last:.6g} Hz)")
+        if main.setting("trim_code") != lower.setting("trim_code"):
+            raise RecordError(f"band {band}: the two levels were run at trim codes "
+                              f"{main.setting('trim_code'):g} and {lower.setting('trim_code'):g}")
+        found.update(intercepts(main, lower, band))
+    return found
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="IIP3 from the records of a two-tone run")
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--bands", help="comma-separated bands of the lna bench, e.g. 18,21,24")
+    options = parser.parse_args(arguments)
+    rest = [options.folder] if options.folder else []
+    if options.bands is None:
+        return twotone.main(figures, rest)
+    bands = options.bands.split(",")
+    if len(set(bands)) != len(bands):
+        print(f"iip3: --bands {options.bands} names a band twice", file=sys.stderr)
+        return 1
+    return twotone.main(lambda folder: band_figures(folder, bands), rest)
 
 
 if __name__ == "__main__":
-    sys.exit(twotone.main(figures, sys.argv[1:]))
+    sys.exit(main(sys.argv[1:]))

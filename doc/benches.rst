@@ -1486,3 +1486,36 @@ Known limits
   change from the 2.4 GHz band. The 2.1 GHz band, a change from it, low gain
   and the other codes are not run.
 - The kick is differential. A common-mode ring is not measured.
+
+Two-tone benches of lna
+-----------------------
+
+``xschem/tb_lna_iip3.sch`` and ``xschem/tb_lna_iip2.sch`` drive the block
+``lna`` through its pins only: the 100 Ω differential source, the chokes and
+tank π-models of ``tb_lna_sp``, the supply and the control levels (high gain,
+att off). Each searches the trim code of its band centre at 27 °C and 1.2 V by
+the .ac gain and holds it at the corner (SR3), as the sp bench does.
+
+- iip3: two tones 10 MHz apart at each band centre (1.84/1.85, 2.14/2.15 and
+  2.44/2.45 GHz), at −35 dBm and 5 dB lower for the slope, 100 ns windows at a
+  16 ps step. ``benches/iip3.py --bands 18,21,24`` reads the records
+  iip3_BAND_main.txt and iip3_BAND_low.txt, refuses tones or products outside
+  the band, and refuses two levels run at other trim codes.
+- iip2: tones at 0.90 and 1.24 GHz at −30 dBm, product at 2.14 GHz, the
+  in-band gain at the sum from an .ac at the held code; ``benches/iip2.py``
+  unchanged.
+
+tests/test_twotone_lna.py holds the post-processing against cubic and square
+stand-ins of known intercept (hand formula within 0.1 dB), the refusals, and
+the decks' pins, tank, source and trim search.
+
+One trial run each at tt, on the extracted lna of commit 02a478c plus these
+benches (``signoff sim`` of a configuration holding the two benches, run
+outside CI, not committed): trim codes 6/6/6; iip3 2.02, −0.85 and −6.60 dBm
+at 1.8, 2.1 and 2.4 GHz (slopes 3.01, 3.01, 2.97); iip2 71.1 dBm at sample 0.
+The iip3 run took 7 min 41 s on one core, the iip2 run 1 min 13 s. ss_hot,
+ff_cold and the 40 mismatch samples of iip2 were not run on lna. The two
+benches are not in signoff/lna.toml: three corners of iip3 at 7.7 min each
+and 40 iip2 samples at 1.2 min each would take CI past its 15-minute budget on
+eight cores, and the iip3 window and step have not been shortened and shown
+converged yet. The iip3 rows at 1.8 and 2.4 GHz therefore stay pending.

@@ -11,9 +11,11 @@ the gates of band and att. Every device is a kit device (sg13_lv_nmos,
 sg13_lv_pmos, cap_cmim, rppd), and the engine sizes all of them; ``codtank
 annotate`` writes them into ``xschem/lna_bias.sch`` and
 ``xschem/lna_banks.sch``, and signoff's rebuilt check holds each committed
-schematic equal to the annotated one. signoff runs the sp, op, noise and
-stab benches on the extracted ``lna``; the iip3, iip2 and startup benches
-still run on the extracted ``lna_core`` with bench bias.
+schematic equal to the annotated one. signoff runs the sp, op, noise, stab
+and startup benches on the extracted ``lna``; the iip3 and iip2 benches of
+signoff still run on the extracted ``lna_core`` with bench bias. The iip3 and
+iip2 benches of ``lna`` (``tb_lna_iip3``, ``tb_lna_iip2``) are built and run
+outside CI only (doc/benches.rst, Two-tone benches of lna).
 
 Ports
 -----
