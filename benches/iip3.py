@@ -44,14 +44,14 @@ def figures(folder):
     return intercepts(twotone.Record(folder / "iip3_main.txt"), twotone.Record(folder / "iip3_low.txt"), "21")
 
 
-def band_figures(folder, bands):
-    """The lna bench: records iip3_BAND_main.txt and iip3_BAND_low.txt for every band asked for."""
+def band_figures(folder, bands, slope=False):
+    """The lna bench: the record iip3_BAND_main.txt of every band asked for, and with slope also
+    iip3_BAND_low.txt, the run 5 dB lower (the deck's level_count = 2)."""
     found = {}
     for band in bands:
         if band not in BANDS:
             raise RecordError(f"no band {band}; the bands are {', '.join(BANDS)}")
         main = twotone.Record(folder / f"iip3_{band}_main.txt")
-        lower = twotone.Record(folder / f"iip3_{band}_low.txt")
 
         # Tones and products must lie in their own band, and both levels at one trim code.
         first, last = BANDS[band]
@@ -59,9 +59,15 @@ def band_figures(folder, bands):
             if not first <= frequency <= last:
                 raise RecordError(f"{main.path}: {frequency:.6g} Hz lies outside the band {band} "
                                   f"({first:.6g} to {last:.6g} Hz)")
-        if main.setting("trim_code") != lower.setting("trim_code"):
+        code = main.setting("trim_code")
+        if not slope:
+            _, tone, product = levels(main)
+            found[f"iip3_{band}_hi_dbm"] = main.setting("ptone_dbm") + (tone - product) / 2
+            continue
+        lower = twotone.Record(folder / f"iip3_{band}_low.txt")
+        if code != lower.setting("trim_code"):
             raise RecordError(f"band {band}: the two levels were run at trim codes "
-                              f"{main.setting('trim_code'):g} and {lower.setting('trim_code'):g}")
+                              f"{code:g} and {lower.setting('trim_code'):g}")
         found.update(intercepts(main, lower, band))
     return found
 
@@ -70,15 +76,20 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="IIP3 from the records of a two-tone run")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--bands", help="comma-separated bands of the lna bench, e.g. 18,21,24")
+    parser.add_argument("--slope", action="store_true",
+                        help="with --bands, also read the records 5 dB lower and print the slope of the products")
     options = parser.parse_args(arguments)
     rest = [options.folder] if options.folder else []
     if options.bands is None:
+        if options.slope:
+            print("iip3: --slope needs --bands", file=sys.stderr)
+            return 1
         return twotone.main(figures, rest)
     bands = options.bands.split(",")
     if len(set(bands)) != len(bands):
         print(f"iip3: --bands {options.bands} names a band twice", file=sys.stderr)
         return 1
-    return twotone.main(lambda folder: band_figures(folder, bands), rest)
+    return twotone.main(lambda folder: band_figures(folder, bands, options.slope), rest)
 
 
 if __name__ == "__main__":

@@ -31,13 +31,14 @@ def tones(band, f1=None, f2=None):
     return {"f1": low if f1 is None else f1, "f2": high if f2 is None else f2, **WINDOW}
 
 
-def run_bands(folder, bands="18,21,24"):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "iip3.py"), "--bands", bands, str(folder)],
+def run_bands(folder, bands="18,21,24", slope=False):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "iip3.py"), "--bands", bands,
+                           *(["--slope"] if slope else []), str(folder)],
                           capture_output=True, text=True, timeout=60)
 
 
-def refused(folder, words, bands="18,21,24"):
-    result = run_bands(folder, bands)
+def refused(folder, words, bands="18,21,24", slope=False):
+    result = run_bands(folder, bands, slope)
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert words in result.stderr
@@ -66,10 +67,25 @@ def band_folder(folder, cubics=None, codes=None, skip=()):
 
 
 # IIP3 OF EACH BAND
-def test_each_band_reads_its_own_records(tmp_path):
-    result = run_bands(band_folder(tmp_path))
+def printed_figures(result):
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_each_band_reads_its_own_main_record(tmp_path):
+    """signoff's post reads the level of the rows alone: the records 5 dB lower are neither needed nor read."""
+    band_folder(tmp_path, skip={(band, "low") for band in BAND_TONES})
+    result = run_bands(tmp_path)
     assert result.returncode == 0, result.stderr
-    printed = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    printed = printed_figures(result)
+    assert set(printed) == {f"iip3_{band}_hi_dbm" for band in BAND_TONES}
+    for index, band in enumerate(BAND_TONES):
+        assert printed[f"iip3_{band}_hi_dbm"] == pytest.approx(cubic_iip3_dbm(CUBIC * (1 + index)), abs=0.1), band
+
+
+def test_each_band_reads_its_own_records_with_the_slope(tmp_path):
+    result = run_bands(band_folder(tmp_path), slope=True)
+    assert result.returncode == 0, result.stderr
+    printed = printed_figures(result)
     assert set(printed) == {figure for band in BAND_TONES for figure in
                             (f"iip3_{band}_hi_dbm", f"iip3_{band}_hi_lower_level_dbm", f"im3_slope_{band}_hi")}
     for index, band in enumerate(BAND_TONES):
@@ -81,7 +97,8 @@ def test_each_band_reads_its_own_records(tmp_path):
 
 def test_a_subset_of_bands(tmp_path):
     band_folder(tmp_path, skip={("18", "main"), ("18", "low")})
-    figures = iip3.band_figures(tmp_path, ["24", "21"])
+    assert set(iip3.band_figures(tmp_path, ["24", "21"])) == {"iip3_21_hi_dbm", "iip3_24_hi_dbm"}
+    figures = iip3.band_figures(tmp_path, ["24", "21"], slope=True)
     assert set(figures) == {"iip3_21_hi_dbm", "iip3_21_hi_lower_level_dbm", "im3_slope_21_hi",
                             "iip3_24_hi_dbm", "iip3_24_hi_lower_level_dbm", "im3_slope_24_hi"}
 
@@ -89,11 +106,19 @@ def test_a_subset_of_bands(tmp_path):
 def test_bands_read_from_the_signoff_folder(tmp_path):
     band_folder(tmp_path)
     environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "iip3.py"), "--bands", "21"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "iip3.py"), "--bands", "21", "--slope"],
                             capture_output=True, text=True, timeout=60, env=environment)
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == \
         ["iip3_21_hi_dbm", "iip3_21_hi_lower_level_dbm", "im3_slope_21_hi"]
+
+
+def test_slope_without_bands_fails(tmp_path):
+    band_folder(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "iip3.py"), "--slope", str(tmp_path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "--slope needs --bands" in result.stderr
 
 
 def parts_output(band, tone_low, tone_high, product_low, product_high):
@@ -116,17 +141,18 @@ def test_larger_product_and_its_own_tone_in_each_band(tmp_path, band, product_lo
     for level, power in (("main", -35.0), ("low", -40.0)):
         record(tmp_path / f"iip3_{band}_{level}.txt", tones(band), power,
                parts_output(band, tone_low, tone_high, product_low, product_high), extra={"trim_code": 7})
-    figures = iip3.band_figures(tmp_path, list(BAND_TONES))
+    figures = iip3.band_figures(tmp_path, list(BAND_TONES), slope=True)
     tone, product = (tone_low, product_low) if product_low > product_high else (tone_high, product_high)
     assert figures[f"iip3_{band}_hi_dbm"] == pytest.approx(-35 + 10 * math.log10(tone / product), abs=0.01)
     assert figures[f"im3_slope_{band}_hi"] == pytest.approx(3.0, abs=0.01)
 
 
 # BAND RECORDS THAT MUST BE REFUSED
-@pytest.mark.parametrize("band, level", [("18", "main"), ("21", "low"), ("24", "low")])
-def test_missing_band_record_fails(tmp_path, band, level):
+@pytest.mark.parametrize("band, level, slope", [("18", "main", False), ("24", "main", True),
+                                               ("21", "low", True), ("24", "low", True)])
+def test_missing_band_record_fails(tmp_path, band, level, slope):
     band_folder(tmp_path, skip={(band, level)})
-    refused(tmp_path, f"iip3_{band}_{level}.txt is missing")
+    refused(tmp_path, f"iip3_{band}_{level}.txt is missing", slope=slope)
 
 
 def test_records_of_the_lna_core_bench_are_not_band_records(tmp_path):
@@ -147,17 +173,18 @@ def test_garbled_band_record_fails(tmp_path, case, words):
     refused(tmp_path, words)
 
 
-def test_band_record_without_trim_code_fails(tmp_path):
+@pytest.mark.parametrize("level, slope", [("main", False), ("low", True)])
+def test_band_record_without_trim_code_fails(tmp_path, level, slope):
     band_folder(tmp_path)
-    path = tmp_path / "iip3_21_low.txt"
+    path = tmp_path / f"iip3_21_{level}.txt"
     path.write_text(path.read_text().replace("const.trim_code", "const.trim_cole"))
-    refused(tmp_path, "does not set trim_code")
+    refused(tmp_path, "does not set trim_code", slope=slope)
 
 
 @pytest.mark.parametrize("codes", [{("21", "main"): 6}, {("21", "low"): 6}], ids=["main", "low"])
 def test_levels_at_other_trim_codes_fail(tmp_path, codes):
     band_folder(tmp_path, codes=codes)
-    refused(tmp_path, "band 21: the two levels were run at trim codes")
+    refused(tmp_path, "band 21: the two levels were run at trim codes", slope=True)
 
 
 def test_tones_of_another_band_fail(tmp_path):
@@ -308,24 +335,30 @@ def hand_iip3(band, power, cubic_term):
     return power + 10 * math.log10(fundamental / product)
 
 
-@pytest.fixture(scope="module")
-def iip3_stand_in(tmp_path_factory):
+@pytest.fixture(scope="module", params=[1, 2], ids=["signoff", "slope"])
+def iip3_stand_in(tmp_path_factory, request):
+    """The deck as signoff runs it (one level), and as the study of the slope runs it (level_count 2)."""
     folder = tmp_path_factory.mktemp("iip3_stand_in")
-    return run_deck(stand_in_deck("tb_lna_iip3", 0, -60.0), folder, timeout=600), folder
+    deck = stand_in_deck("tb_lna_iip3", 0, -60.0)
+    assert deck.count(".param level_count=1\n") == 1
+    deck = deck.replace(".param level_count=1\n", f".param level_count={request.param}\n")
+    return run_deck(deck, folder, timeout=600), folder, request.param
 
 
 def test_iip3_trim_chosen_at_27c_and_held(iip3_stand_in):
-    figures, _ = iip3_stand_in
+    figures, _, _ = iip3_stand_in
     for band, code in HELD.items():
         assert figures[f"trim_{band}"] == code, band
 
 
 @pytest.mark.parametrize("band", list(BAND_TONES))
 def test_iip3_deck_and_post_on_a_cubic_stand_in(iip3_stand_in, band):
-    _, folder = iip3_stand_in
-    figures = iip3.band_figures(folder, list(BAND_TONES))
+    _, folder, level_count = iip3_stand_in
+    assert (folder / f"iip3_{band}_low.txt").exists() == (level_count == 2)
+    figures = iip3.band_figures(folder, list(BAND_TONES), slope=level_count == 2)
     assert figures[f"iip3_{band}_hi_dbm"] == pytest.approx(hand_iip3(band, -35.0, -60.0), abs=0.1)
-    assert figures[f"iip3_{band}_hi_lower_level_dbm"] == pytest.approx(hand_iip3(band, -40.0, -60.0), abs=0.1)
+    if level_count == 2:
+        assert figures[f"iip3_{band}_hi_lower_level_dbm"] == pytest.approx(hand_iip3(band, -40.0, -60.0), abs=0.1)
 
 
 def test_iip2_deck_and_post_on_a_square_stand_in(tmp_path):

@@ -27,7 +27,10 @@ value="
 .param vtone=\{sqrt(800*1e-3*10**(ptone_dbm/10))\}
 * TRANSIENT
 * The window holds whole cycles of the tones, their sum and their difference.
-.param tran_step=12.5p window_start=20n window=50n
+* On the extracted block at tt (samples 1 and 2, signoff sim outside CI): halving the step from 25 ps to 12.5 ps
+* moves the figures by 0.04 and 0.12 dB, and 50 ps moves them by 1.0 and 0.3 dB. Settling for 10 ns in place
+* of 20 ns moves the second sample by 1.8 dB.
+.param tran_step=25p window_start=20n window=50n
 * The options of the iip3 bench, which reads 1 to 2 dB low at the default reltol of 1e-3.
 .option klu reltol=1e-5 trtol=700
 "}

@@ -23,10 +23,13 @@ value="
 * Each tone is ptone_dbm available from the 100 ohm differential source, whose EMF drive peaks at vtone.
 * The control block sets f1 and f2 of each band, 10 MHz apart as in the rows iip3_18_hi to iip3_24_hi.
 .param f1=2.14e9 f2=2.15e9 ptone_dbm=-35 ptone_low_dbm=-40
+* level_count 1 runs the tones at ptone_dbm alone, as signoff does; 2 adds ptone_low_dbm for the slope of the
+* products, as the study of the slope does (signoff sim --at level_count=2).
+.param level_count=1
 .param vtone=\{sqrt(800*1e-3*10**(ptone_dbm/10))\}
 * TRANSIENT
 * The window holds whole cycles of the tones and of both third-order products (10 MHz grid).
-* Six windows of 100 ns make the run, so the step is the largest at which halving it moves no figure by 0.2 dB.
+* Three windows of 100 ns make the run, so the step is the largest at which halving it moves no figure by 0.2 dB.
 .param tran_step=16p window_start=20n window=100n
 * At the default reltol of 1e-3 the bias nodes drift while the tones run and IIP3 reads 1 to 2 dB low.
 * trtol=700 gives back the truncation-error bound of the default reltol, so that the simulator keeps to tran_step.
@@ -44,6 +47,7 @@ RTEMP corner_temp 0 1k
 .csparam f2=\{f2\}
 .csparam ptone_dbm=\{ptone_dbm\}
 .csparam ptone_low_dbm=\{ptone_low_dbm\}
+.csparam level_count=\{level_count\}
 .csparam tran_step=\{tran_step\}
 .csparam window_start=\{window_start\}
 .csparam window=\{window\}
@@ -60,6 +64,7 @@ set appendwrite
 let corner_temp = 0
 let supply = corner_vdd
 let ptone_first = ptone_dbm
+let levels_run = level_count
 let tran_stop = window_start + window
 let band_index = 0
 let best_gain = 0
@@ -125,24 +130,26 @@ foreach band 18 21 24
   alterparam trim_code = $&const.best_code
   alterparam vdd = $&const.supply
 
-  * TWO TONES AT THE HELD CODE, THEN 5 DB LOWER FOR THE SLOPE
+  * TWO TONES AT THE HELD CODE, AND 5 DB LOWER FOR THE SLOPE WHERE level_count IS 2
   * The record keeps the number of simulator steps in the window. The post-processing refuses it unless every
   * step was tran_step, because linear resampling of uneven steps puts spurs next to the tones.
   foreach lower 0 1
-    set level = main
-    if $lower > 0
-      set level = low
-      alterparam ptone_dbm = $&const.ptone_low_dbm
+    if $lower < const.levels_run
+      set level = main
+      if $lower > 0
+        set level = low
+        alterparam ptone_dbm = $&const.ptone_low_dbm
+      end
+      reset
+      option temp = $&const.corner_temp
+      tran $&const.tran_step $&const.tran_stop $&const.window_start $&const.tran_step
+      let vout = v(out_p) - v(out_n)
+      let steps_in_window = length(time) - 1
+      let trim_code = const.best_code
+      print f1 f2 ptone_dbm window_start window tran_step steps_in_window trim_code > iip3_\{$band\}_\{$level\}.txt
+      linearize vout
+      wrdata iip3_\{$band\}_\{$level\}.txt vout
     end
-    reset
-    option temp = $&const.corner_temp
-    tran $&const.tran_step $&const.tran_stop $&const.window_start $&const.tran_step
-    let vout = v(out_p) - v(out_n)
-    let steps_in_window = length(time) - 1
-    let trim_code = const.best_code
-    print f1 f2 ptone_dbm window_start window tran_step steps_in_window trim_code > iip3_\{$band\}_\{$level\}.txt
-    linearize vout
-    wrdata iip3_\{$band\}_\{$level\}.txt vout
   end
 end
 .endc
