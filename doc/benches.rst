@@ -1494,28 +1494,125 @@ Two-tone benches of lna
 ``lna`` through its pins only: the 100 Ω differential source, the chokes and
 tank π-models of ``tb_lna_sp``, the supply and the control levels (high gain,
 att off). Each searches the trim code of its band centre at 27 °C and 1.2 V by
-the .ac gain and holds it at the corner (SR3), as the sp bench does.
+the .ac gain and holds it at the corner (SR3), as the sp bench does. signoff
+runs both on the extracted ``lna``; the benches of ``lna_core`` above stay
+built and tested, and are no longer in signoff.
 
 - iip3: two tones 10 MHz apart at each band centre (1.84/1.85, 2.14/2.15 and
-  2.44/2.45 GHz), at −35 dBm and 5 dB lower for the slope, 100 ns windows at a
+  2.44/2.45 GHz) at −35 dBm, in 100 ns windows after 20 ns of settling, at a
   16 ps step. ``benches/iip3.py --bands 18,21,24`` reads the records
-  iip3_BAND_main.txt and iip3_BAND_low.txt, refuses tones or products outside
-  the band, and refuses two levels run at other trim codes.
+  iip3_BAND_main.txt and refuses tones or products outside the band. With the
+  deck's parameter level_count at 2 (``signoff sim ... iip3 --at
+  level_count=2``) the deck also runs 5 dB lower, and ``benches/iip3.py
+  --bands 18,21,24 --slope`` reads both levels, prints the IIP3 at the lower
+  level and the slope of the products, and refuses two levels run at other
+  trim codes. signoff runs one level: the second level doubled the run.
 - iip2: tones at 0.90 and 1.24 GHz at −30 dBm, product at 2.14 GHz, the
-  in-band gain at the sum from an .ac at the held code; ``benches/iip2.py``
-  unchanged.
+  in-band gain at the sum from an .ac at the held code, a 50 ns window after
+  20 ns of settling at a 25 ps step; ``benches/iip2.py`` unchanged.
 
 tests/test_twotone_lna.py holds the post-processing against cubic and square
 stand-ins of known intercept (hand formula within 0.1 dB), the refusals, and
-the decks' pins, tank, source and trim search.
+the decks' pins, tank, source and trim search, with the iip3 deck run at one
+level and at two.
 
-One trial run each at tt, on the extracted lna of commit 02a478c plus these
-benches (``signoff sim`` of a configuration holding the two benches, run
-outside CI, not committed): trim codes 6/6/6; iip3 2.02, −0.85 and −6.60 dBm
-at 1.8, 2.1 and 2.4 GHz (slopes 3.01, 3.01, 2.97); iip2 71.1 dBm at sample 0.
-The iip3 run took 7 min 41 s on one core, the iip2 run 1 min 13 s. ss_hot,
-ff_cold and the 40 mismatch samples of iip2 were not run on lna. The two
-benches are not in signoff/lna.toml: three corners of iip3 at 7.7 min each
-and 40 iip2 samples at 1.2 min each would take CI past its 15-minute budget on
-eight cores, and the iip3 window and step have not been shortened and shown
-converged yet. The iip3 rows at 1.8 and 2.4 GHz therefore stay pending.
+Steps and settling
+~~~~~~~~~~~~~~~~~~
+
+Runs of ``signoff sim`` on the extracted ``lna`` of commit 5f77f10 with the
+benches of commit c0d43d5, outside CI, not committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Step (ps)
+     - 1.8 GHz
+     - 2.1 GHz
+     - 2.4 GHz
+   * - iip3 (dBm), tt
+     - 8 / 12.5 / 16 / 25
+     - 2.02 / 2.02 / 2.02 / 2.05
+     - −0.79 / −0.82 / −0.85 / −0.95
+     - −6.44 / −6.53 / −6.60 / −6.76
+   * - iip3 (dBm), ff_cold
+     - 12.5 / 16 / 25
+     - −0.15 / −0.23 / −0.12
+     - −3.39 / −3.41 / −3.43
+     - −8.95 / −8.98 / −8.93
+
+At 16 ps, halving the step moves no iip3 figure by more than 0.16 dB at tt;
+at 25 ps, halving it moves the 2.4 GHz figure by 0.23 dB, past the bench's own
+0.2 dB, so the step stays at 16 ps. The 16 ps run at ff_cold picked code 10
+in the 1.8 GHz band where the others picked 11 (see Results below).
+
+iip2 at tt, samples 1 and 2: 59.67 and 76.06 dBm at 12.5 ps, 59.63 and
+75.94 dBm at 25 ps, 60.65 and 76.27 dBm at 50 ps; so 25 ps is taken, halving
+it moves the figures by 0.04 and 0.12 dB. Settling for 10 ns in place of 20 ns
+moved sample 2 by 1.8 dB (77.72 dBm), so the settling stays at 20 ns; 30 ns
+was not run.
+
+Results on the extracted lna
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/lna.toml`` in the ``.ci/run`` of commit c0d43d5 on
+a clean clone (SIGNOFF PASS; trim codes 6/6/6 at tt, 2/4/5 at ss_hot and
+11/9/8 at ff_cold, as the sp bench picks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 1.8 GHz (dBm)
+     - IIP3 2.1 GHz (dBm)
+     - IIP3 2.4 GHz (dBm)
+   * - tt
+     - 2.02
+     - −0.85
+     - −6.60
+   * - ss_hot
+     - 3.65
+     - 1.57
+     - −4.24
+   * - ff_cold
+     - −0.15
+     - −3.41
+     - −8.98
+
+Every IIP3 row is met; the least margin is 1.02 dB, at 2.4 GHz and ff_cold.
+The fast, cold corner has the most gain and so the least IIP3.
+
+iip2_21_hi over the 40 mismatch samples at tt: least 45.44 dBm (sample 7),
+then 49.38 and 51.76 dBm, median 61.36 dBm, greatest 79.30 dBm; every
+sample meets the stretch row of 45 dBm, sample 7 by 0.44 dB. The trim code
+was 6 in every sample.
+
+The slope of the products at two levels (level_count 2) at tt, from the
+two-level run of commit 5f77f10: 3.01, 3.01 and 2.97 dB/dB.
+SLOPE_PLACEHOLDER
+
+Time
+~~~~
+
+In that run every bench ran at once on eight cores. The iip3 bench took 515 s
+at tt, 520 s at ss_hot and 471 s at ff_cold, and each iip2 sample 56 to 90 s,
+48 core-minutes for the 40; sp, stab and startup took 200, 310 and 180 s a
+corner. The spec group took 900 s, the faults 563 s, of which 553 s were the
+three sp runs of m2_width_doubled, and signoff as a whole 1464 s: over the
+plan's 15 minutes on eight cores (CI), and so over its 60 minutes on a
+two-core machine too. The plan shortens the costliest bench, never its samples
+or corners. What was tried, with the figures above: one iip3 level in place of
+two (taken, half the run), iip3 at 25 ps (refused, 0.23 dB), iip2 at 25 ps
+(taken), at 50 ps (refused, 1.0 dB) and with 10 ns of settling (refused,
+1.8 dB). The iip3 run alone (about 8 minutes a corner) and the fault's sp runs
+(about 6 minutes each) run one after the other, so the run takes at least
+14 minutes on any number of cores; the budget is not met by steps, and it
+stays open in signoff/pending.
+
+Trim at a near tie: the 16 ps trial at ff_cold on a build in the working
+tree picked code 10 in the 1.8 GHz band, where the run above, on a clean
+clone of the same sources, picked 11. The two extracted netlists hold the same
+devices, resistor and capacitor counts and sums, with nets numbered
+otherwise. The likely cause is that the centre gains of codes 10 and 11 lie
+within the solver's tolerance of each other; the gains of the search are not
+printed, so this was not measured. The two IIP3 figures differ by 0.08 dB.

@@ -11,11 +11,10 @@ the gates of band and att. Every device is a kit device (sg13_lv_nmos,
 sg13_lv_pmos, cap_cmim, rppd), and the engine sizes all of them; ``codtank
 annotate`` writes them into ``xschem/lna_bias.sch`` and
 ``xschem/lna_banks.sch``, and signoff's rebuilt check holds each committed
-schematic equal to the annotated one. signoff runs the sp, op, noise, stab
-and startup benches on the extracted ``lna``; the iip3 and iip2 benches of
-signoff still run on the extracted ``lna_core`` with bench bias. The iip3 and
-iip2 benches of ``lna`` (``tb_lna_iip3``, ``tb_lna_iip2``) are built and run
-outside CI only (doc/benches.rst, Two-tone benches of lna).
+schematic equal to the annotated one. signoff runs every bench on the
+extracted ``lna``, driven through its pins: sp, op, noise, iip3, iip2, stab
+and startup (the two-tone benches are described in the bench notes, Two-tone
+benches of lna).
 
 Ports
 -----
@@ -496,6 +495,19 @@ signoff/lna.toml`` in the ``.ci/run`` of commit 0f7a297 on a clean clone:
 
 The 2.4 GHz band, which missed on the schematic, is matched on the extracted
 block with 5 dB to spare, as the engine's layout model foresaw.
+
+The ``.ci/run`` of commit c0d43d5 on a clean clone gave the same worst,
+least and greatest figure of every sp, op and noise row as the table above
+(only those were compared, from signoff's table), and added the two-tone rows
+on the extracted block:
+
+- IIP3 at 1.8, 2.1 and 2.4 GHz: 2.02, −0.85 and −6.60 dBm at tt, 3.65, 1.57
+  and −4.24 dBm at ss_hot, −0.15, −3.41 and −8.98 dBm at ff_cold. Every row is
+  met; the least margin is 1.02 dB, at 2.4 GHz and ff_cold.
+- IIP2 (stretch) over the 40 mismatch samples at tt: least 45.44 dBm,
+  median 61.36 dBm; every sample meets 45 dBm, the least by 0.44 dB.
+
+The bench notes (Two-tone benches of lna) hold the step study and the times.
 
 
 Layout increments

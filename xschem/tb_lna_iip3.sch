@@ -30,6 +30,8 @@ value="
 * TRANSIENT
 * The window holds whole cycles of the tones and of both third-order products (10 MHz grid).
 * Three windows of 100 ns make the run, so the step is the largest at which halving it moves no figure by 0.2 dB.
+* On the extracted block at tt (signoff sim outside CI): 16 ps against 8 ps moves the three bands by 0.01, 0.06
+* and 0.16 dB; 25 ps against 12.5 ps moves the 2.4 GHz band by 0.23 dB, so 25 ps is not taken.
 .param tran_step=16p window_start=20n window=100n
 * At the default reltol of 1e-3 the bias nodes drift while the tones run and IIP3 reads 1 to 2 dB low.
 * trtol=700 gives back the truncation-error bound of the default reltol, so that the simulator keeps to tran_step.
