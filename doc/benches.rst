@@ -1587,9 +1587,14 @@ then 49.38 and 51.76 dBm, median 61.36 dBm, greatest 79.30 dBm; every
 sample meets the stretch row of 45 dBm, sample 7 by 0.44 dB. The trim code
 was 6 in every sample.
 
-The slope of the products at two levels (level_count 2) at tt, from the
-two-level run of commit 5f77f10: 3.01, 3.01 and 2.97 dB/dB.
-SLOPE_PLACEHOLDER
+The slope of the products between −35 and −40 dBm (level_count 2, ``signoff
+sim`` outside CI, read by ``benches/iip3.py --bands 18,21,24 --slope``), at
+1.8, 2.1 and 2.4 GHz: 3.01, 3.01 and 2.97 dB/dB at tt (the two-level deck of
+commit 5f77f10), 3.03, 2.95 and 2.93 at ss_hot and 3.00, 3.06 and 3.02 at
+ff_cold (the deck of commit c0d43d5). The IIP3 read at the lower level lies
+within 0.19 dB of the figure at −35 dBm in every band at ss_hot and ff_cold
+(the lower-level figures of the tt run are not in its record here), so one
+level at −35 dBm is in the third-order region.
 
 Time
 ~~~~
@@ -1609,10 +1614,13 @@ two (taken, half the run), iip3 at 25 ps (refused, 0.23 dB), iip2 at 25 ps
 14 minutes on any number of cores; the budget is not met by steps, and it
 stays open in signoff/pending.
 
-Trim at a near tie: the 16 ps trial at ff_cold on a build in the working
-tree picked code 10 in the 1.8 GHz band, where the run above, on a clean
-clone of the same sources, picked 11. The two extracted netlists hold the same
-devices, resistor and capacitor counts and sums, with nets numbered
-otherwise. The likely cause is that the centre gains of codes 10 and 11 lie
-within the solver's tolerance of each other; the gains of the search are not
-printed, so this was not measured. The two IIP3 figures differ by 0.08 dB.
+Trim at a near tie: of five iip3 runs at ff_cold (the 16, 12.5 and 25 ps
+trials, the slope study and the run above), the 16 ps trial picked code 10 in
+the 1.8 GHz band and the other four picked 11. Each ``signoff sim`` extracts
+the block again. Printing the search's centre gains from the saved decks of
+two of those runs gives 4.962700 and 4.962705 for codes 10 and 11 in the
+first (a ratio of 1 + 1.0e-6) and 4.962718 and 4.962729 in the second (1 +
+2.2e-6): the two codes tie to within a few parts per million, and the deck's
+rule (a code must beat the best by 1 ppm) falls one way or the other. The two
+IIP3 figures differ by 0.08 dB. The sp bench's search has the same rule, so a
+tie of this kind can move its code from run to run too.

@@ -509,6 +509,175 @@ on the extracted block:
 
 The bench notes (Two-tone benches of lna) hold the step study and the times.
 
+Crossings
+~~~~~~~~~
+
+The five crossings of the crossings configuration (ss_cold, ff_hot_low,
+ff_hot_high, ss_passives_low and ff_passives_high) were run once on the
+extracted ``lna``, outside CI, with::
+
+    signoff sim signoff/crossings.toml op sp noise stab startup iip3 \
+        --corner ss_cold,ff_hot_low,ff_hot_high,ss_passives_low,ff_passives_high \
+        --samples 0 -j 6
+
+on the layout built from commit 5f77f10 (unchanged since) with the benches of
+commit c0d43d5, in 20 min 38 s. The three corners of the table are those of
+the ``.ci/run`` of commit c0d43d5. ``--samples 0`` leaves out the iip2 row,
+whose 40 samples the limits file puts at the typical corner only; the area
+row needs no simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - Worst over the crossings
+     - Crossing
+     - Worst over tt, ss_hot, ff_cold
+     - Corner
+   * - s11_18_hi
+     - dB
+     - −13.15
+     - ff_hot_high
+     - −13.31
+     - ff_cold
+   * - s11_21_hi
+     - dB
+     - −14.77
+     - ff_hot_high
+     - −14.75
+     - ff_cold
+   * - s11_24_hi
+     - dB
+     - −14.93
+     - ss_passives_low
+     - −15.01
+     - ff_cold
+   * - s11_18_lo
+     - dB
+     - −17.02
+     - ss_cold
+     - −18.41
+     - ff_cold
+   * - s11_21_lo
+     - dB
+     - −17.28
+     - ss_cold
+     - −19.96
+     - ss_hot
+   * - s11_24_lo
+     - dB
+     - −16.51
+     - ss_cold
+     - −18.42
+     - ss_hot
+   * - gain_18_hi
+     - dB
+     - 17.04
+     - ss_cold
+     - 17.08
+     - ss_hot
+   * - gain_21_hi
+     - dB
+     - 19.29
+     - ss_cold
+     - 19.23
+     - ss_hot
+   * - gain_24_hi
+     - dB
+     - 20.92
+     - ss_cold
+     - 20.87
+     - ss_hot
+   * - step_18
+     - dB
+     - 5.56
+     - ss_cold
+     - 5.28
+     - ss_hot
+   * - step_21
+     - dB
+     - 5.68
+     - ss_cold
+     - 5.31
+     - ss_hot
+   * - step_24
+     - dB
+     - 5.72
+     - ff_hot_low
+     - 5.41
+     - ss_hot
+   * - nf_21_hi
+     - dB
+     - 2.69
+     - ff_hot_low
+     - 3.04
+     - ss_hot
+   * - nf_cg_above_fb
+     - dB
+     - 1.02
+     - ff_hot_high
+     - 0.88
+     - ff_cold
+   * - iip3_18_hi
+     - dBm
+     - 0.37
+     - ff_hot_high
+     - −0.15
+     - ff_cold
+   * - iip3_21_hi
+     - dBm
+     - −3.21
+     - ss_cold
+     - −3.41
+     - ff_cold
+   * - iip3_24_hi
+     - dBm
+     - −8.02
+     - ss_cold
+     - −8.98
+     - ff_cold
+   * - idd_hi
+     - mA
+     - 7.76
+     - ff_hot_high
+     - 5.45
+     - ff_cold
+   * - idd_lo
+     - mA
+     - 3.69
+     - ff_hot_high
+     - 2.58
+     - ff_cold
+   * - stable
+     - dB
+     - −75.05
+     - ff_hot_high
+     - −71.59
+     - ff_cold
+   * - startup
+     - 
+     - 1.0000
+     - ss_cold
+     - 1.0000
+     - ss_hot
+   * - nf_24_hi (stretch)
+     - dB
+     - 2.43
+     - ff_hot_low
+     - 2.78
+     - ss_hot
+
+- Every row holds at every crossing; none needed mending.
+- The supply current peaks at the fast, hot, high-supply crossing (SR2):
+  7.76 mA in high gain against the row's 8 mA, 0.24 mA of margin, in the
+  1.8 GHz band. At ss_cold the same row reads 2.78 mA: the constant-gm
+  reference lowers the current where the devices are slow and cold.
+- The least gain (17.04 dB) and the least IIP3 of the 2.1 and 2.4 GHz bands
+  (−3.21 and −8.02 dBm) are at ss_cold, but stay above the corners' worst IIP3
+  at ff_cold (−8.98 dBm).
+- The kick's worst growth is −75.05 dB at ff_hot_high.
+
 
 Layout increments
 -----------------
