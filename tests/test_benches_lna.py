@@ -65,7 +65,7 @@ def levels_deck(bench):
     return "\n".join([f"* {bench} control levels", ".param vdd=1.2", *params, *sources, *control, ".end"])
 
 
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", [*BENCHES, "tb_lna_iip3", "tb_lna_iip2"])
 def test_codes_give_the_pin_levels(tmp_path, bench):
     figures = run(levels_deck(bench), tmp_path)
     for code in range(16):

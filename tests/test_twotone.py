@@ -19,6 +19,13 @@ from test_benches import (FIRST, NETLIST, STEP as TRIM_STEP, bench_lines, bench_
 from twotone import RecordError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+# Garbled records of tests/cases and the words of their refusal, for every reader of two-tone records.
+GARBLED = [
+    ("twotone_garbled_value.txt", "is not a number"),
+    ("twotone_cut_row.txt", "1 fields where the header names 2"),
+    ("twotone_no_header.txt", "is not a header of time and vectors"),
+    ("twotone_nan.txt", "is not finite"),
+]
 STEP = 10e-12
 IIP3_TONES = {"f1": 2.14e9, "f2": 2.16e9, "window_start": 30e-9, "window": 50e-9}
 IIP2_TONES = {"f1": 0.88e9, "f2": 1.28e9, "window_start": 30e-9, "window": 12.5e-9}
@@ -217,12 +224,7 @@ def test_missing_folder_fails(tmp_path):
     refused("iip2", tmp_path / "absent", "is missing")
 
 
-@pytest.mark.parametrize("case, words", [
-    ("twotone_garbled_value.txt", "is not a number"),
-    ("twotone_cut_row.txt", "1 fields where the header names 2"),
-    ("twotone_no_header.txt", "is not a header of time and vectors"),
-    ("twotone_nan.txt", "is not finite"),
-])
+@pytest.mark.parametrize("case, words", GARBLED)
 def test_garbled_record_fails(tmp_path, case, words):
     (tmp_path / "iip2.txt").write_text((CASES / case).read_text())
     refused("iip2", tmp_path, words)

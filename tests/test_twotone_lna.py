@@ -15,8 +15,8 @@ import iip2  # noqa: E402
 import iip3  # noqa: E402
 from ngspice_deck import netlist, run_deck, run_fails  # noqa: E402
 from test_benches import bench_lines, bench_param  # noqa: E402
-from test_benches_lna import CONTROLS, CORNER, DEAD, PINS, levels_deck, top_level, without_subcircuits  # noqa: E402
-from test_twotone import CASES, STEP, dbm, emf, record  # noqa: E402
+from test_benches_lna import CONTROLS, CORNER, DEAD, PINS, top_level, without_subcircuits  # noqa: E402
+from test_twotone import CASES, GARBLED, STEP, dbm, emf, record  # noqa: E402
 from twotone import RecordError  # noqa: E402
 
 BENCHES = ["tb_lna_iip3", "tb_lna_iip2"]
@@ -161,12 +161,7 @@ def test_records_of_the_lna_core_bench_are_not_band_records(tmp_path):
     refused(tmp_path, "iip3_18_main.txt is missing")
 
 
-@pytest.mark.parametrize("case, words", [
-    ("twotone_garbled_value.txt", "is not a number"),
-    ("twotone_cut_row.txt", "1 fields where the header names 2"),
-    ("twotone_no_header.txt", "is not a header of time and vectors"),
-    ("twotone_nan.txt", "is not finite"),
-])
+@pytest.mark.parametrize("case, words", GARBLED)
 def test_garbled_band_record_fails(tmp_path, case, words):
     band_folder(tmp_path)
     (tmp_path / "iip3_24_main.txt").write_text((CASES / case).read_text())
@@ -254,17 +249,6 @@ def test_tank_and_choke_of_the_sp_bench_and_source_of_the_core_bench(bench, core
     assert bench_param(bench, "vtone") == bench_param(core, "vtone")
     options = [re.findall(r"^\.option.*$", netlist(name), re.MULTILINE) for name in (bench, core)]
     assert options[0] == options[1] == [".option klu reltol=1e-5 trtol=700"]
-
-
-@pytest.mark.parametrize("bench", BENCHES)
-def test_codes_give_the_pin_levels(tmp_path, bench):
-    figures = run_deck(levels_deck(bench), tmp_path)
-    for code in range(16):
-        for bit in range(4):
-            assert figures[f"trim_{code}_bit{bit}"] == pytest.approx(1.2 * (code >> bit & 1), abs=1e-9), (code, bit)
-    for band in range(3):
-        for bit in range(2):
-            assert figures[f"band_{band}_bit{bit}"] == pytest.approx(1.2 * (band >> bit & 1), abs=1e-9), (band, bit)
 
 
 @pytest.mark.parametrize("bench, first", [("tb_lna_iip3", "trim_18"), ("tb_lna_iip2", "trim_21")])
