@@ -143,8 +143,11 @@ def test_larger_product_and_its_own_tone_in_each_band(tmp_path, band, product_lo
                parts_output(band, tone_low, tone_high, product_low, product_high), extra={"trim_code": 7})
     figures = iip3.band_figures(tmp_path, list(BAND_TONES), slope=True)
     tone, product = (tone_low, product_low) if product_low > product_high else (tone_high, product_high)
-    assert figures[f"iip3_{band}_hi_dbm"] == pytest.approx(-35 + 10 * math.log10(tone / product), abs=0.01)
+    hand = -35 + 10 * math.log10(tone / product)
+    assert figures[f"iip3_{band}_hi_dbm"] == pytest.approx(hand, abs=0.01)
     assert figures[f"im3_slope_{band}_hi"] == pytest.approx(3.0, abs=0.01)
+    # signoff's one level picks the larger product the same way
+    assert iip3.band_figures(tmp_path, list(BAND_TONES))[f"iip3_{band}_hi_dbm"] == pytest.approx(hand, abs=0.01)
 
 
 # BAND RECORDS THAT MUST BE REFUSED

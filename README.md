@@ -2,7 +2,7 @@
 
 codtank takes the fully differential shunt positive-feedback common-gate LNA from its design equations to a laid-out, extracted and signed-off block on IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V). The circuit is the one of "A 0.13 μm CMOS Front-End, for DCS1800/UMTS/802.11b-g With Multiband Positive Feedback Low-Noise Amplifier" (Sections II and III.A).
 
-The first cell, `lna_core`, is built: the common-gate input devices M1A and M1B, the cross-coupled PMOS feedback devices M2 with their MIM coupling capacitors and rppd gate resistors, and the MIM capacitors that neutralise part of the M1 drain-to-source coupling. Its notes are in doc/lna_core.rst, and the design review in doc/design_review.rst. The gm/ID, fT and intrinsic-gain tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` and described in doc/tables.rst. The sizing engine reads them, solves the design over every corner and crossing, predicts its figures and writes build/design/lna.json (doc/engine.rst), and its sizes are annotated into xschem/lna_core.sch. A test holds the engine's gm1, NF and S11 against ngspice on that schematic at nine corner points. The iip3 and iip2 testbenches drive lna_core with two tones, and their post-processing in benches/ reads the products (doc/benches.rst). The full block `lna` places `lna_core` between `lna_bias` (the constant-gm bias generator with its start-up, the band legs of the vbp replica, the gain-step and loop switches) and `lna_banks` (the fixed tank capacitor C0, the band and 4-bit trim banks and the load shunt RL); its schematic, annotated by the engine, and its layout are built, DRC and LVS clean, and its notes are in doc/lna.rst. signoff runs every bench (sp, op, noise, iip3, iip2, stab and startup) on the extracted lna, driven through its pins; the whole sign-off run takes about 24 minutes on eight cores, over the plan's 15-minute budget (doc/benches.rst, Two-tone benches of lna, Time). signoff/pending lists every part and row that is still open.
+The first cell, `lna_core`, is built: the common-gate input devices M1A and M1B, the cross-coupled PMOS feedback devices M2 with their MIM coupling capacitors and rppd gate resistors, and the MIM capacitors that neutralise part of the M1 drain-to-source coupling. Its notes are in doc/lna_core.rst, and the design review in doc/design_review.rst. The gm/ID, fT and intrinsic-gain tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` and described in doc/tables.rst. The sizing engine reads them, solves the design over every corner and crossing, predicts its figures and writes build/design/lna.json (doc/engine.rst), and its sizes are annotated into xschem/lna_core.sch. A test holds the engine's gm1, NF and S11 against ngspice on that schematic at nine corner points. The iip3 and iip2 testbenches drive lna_core with two tones, and their post-processing in benches/ reads the products (doc/benches.rst). The full block `lna` places `lna_core` between `lna_bias` (the constant-gm bias generator with its start-up, the band legs of the vbp replica, the gain-step and loop switches) and `lna_banks` (the fixed tank capacitor C0, the band and 4-bit trim banks and the load shunt RL); its schematic, annotated by the engine, and its layout are built, DRC and LVS clean, and its notes are in doc/lna.rst. signoff runs every bench (sp, op, noise, iip3, iip2, stab and startup) on the extracted lna, driven through its pins; the whole sign-off run took 1492 s on eight cores in the `.ci/run` of commit 0c047e4, over the plan's 15-minute budget (bench notes, Two-tone benches of lna, Time). signoff/pending lists every part and row that is still open.
 
 ## Use
 
