@@ -3,7 +3,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := PDK=ihp-sg13g2 HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-BENCHES := tb_op tb_sp tb_noise tb_stab tb_startup tb_iip3 tb_iip2
+# lna_core alone, kept for tests/test_agreement.py, which holds the engine against these benches
+BENCHES := tb_op tb_sp tb_noise
 LNA_BENCHES := sp op noise stab startup iip3 iip2
 LNA_CORNERS := tt ss_hot ff_cold
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim

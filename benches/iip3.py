@@ -39,14 +39,9 @@ def intercepts(main, lower, band):
             f"im3_slope_{band}_hi": (product - lower_product) / (power - below)}
 
 
-def figures(folder):
-    """The lna_core bench: one band, records iip3_main.txt and iip3_low.txt."""
-    return intercepts(twotone.Record(folder / "iip3_main.txt"), twotone.Record(folder / "iip3_low.txt"), "21")
-
-
 def band_figures(folder, bands, slope=False):
-    """The lna bench: the record iip3_BAND_main.txt of every band asked for, and with slope also
-    iip3_BAND_low.txt, the run 5 dB lower (the deck's level_count = 2)."""
+    """The record iip3_BAND_main.txt of every band asked for, and with slope also iip3_BAND_low.txt,
+    the run 5 dB lower (the deck's level_count = 2)."""
     found = {}
     for band in bands:
         if band not in BANDS:
@@ -75,16 +70,11 @@ def band_figures(folder, bands, slope=False):
 def main(arguments):
     parser = argparse.ArgumentParser(description="IIP3 from the records of a two-tone run")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--bands", help="comma-separated bands of the lna bench, e.g. 18,21,24")
+    parser.add_argument("--bands", required=True, help="comma-separated bands, e.g. 18,21,24")
     parser.add_argument("--slope", action="store_true",
-                        help="with --bands, also read the records 5 dB lower and print the slope of the products")
+                        help="also read the records 5 dB lower and print the slope of the products")
     options = parser.parse_args(arguments)
     rest = [options.folder] if options.folder else []
-    if options.bands is None:
-        if options.slope:
-            print("iip3: --slope needs --bands", file=sys.stderr)
-            return 1
-        return twotone.main(figures, rest)
     bands = options.bands.split(",")
     if len(set(bands)) != len(bands):
         print(f"iip3: --bands {options.bands} names a band twice", file=sys.stderr)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from codtank import engine  # noqa: E402
 
-CORE_BENCHES = ["tb_op", "tb_sp", "tb_noise", "tb_iip3", "tb_iip2", "tb_stab", "tb_startup"]
+CORE_BENCHES = ["tb_op", "tb_sp", "tb_noise"]
 BLOCK_BENCHES = ["tb_lna_sp", "tb_lna_op", "tb_lna_noise"]
 # Each bench carries the engine's values by hand, written to four significant digits.
 TOLERANCE = 5e-4

@@ -113,12 +113,13 @@ def test_bands_read_from_the_signoff_folder(tmp_path):
         ["iip3_21_hi_dbm", "iip3_21_hi_lower_level_dbm", "im3_slope_21_hi"]
 
 
-def test_slope_without_bands_fails(tmp_path):
+def test_without_bands_fails(tmp_path):
     band_folder(tmp_path)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "iip3.py"), "--slope", str(tmp_path)],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
-    assert "--slope needs --bands" in result.stderr
+    assert "=" not in result.stdout
+    assert "--bands" in result.stderr
 
 
 def parts_output(band, tone_low, tone_high, product_low, product_high):
@@ -156,12 +157,6 @@ def test_larger_product_and_its_own_tone_in_each_band(tmp_path, band, product_lo
 def test_missing_band_record_fails(tmp_path, band, level, slope):
     band_folder(tmp_path, skip={(band, level)})
     refused(tmp_path, f"iip3_{band}_{level}.txt is missing", slope=slope)
-
-
-def test_records_of_the_lna_core_bench_are_not_band_records(tmp_path):
-    for level, power in (("main", -35.0), ("low", -40.0)):
-        record(tmp_path / f"iip3_{level}.txt", tones("21"), power, cubic_of(CUBIC), extra={"trim_code": 7})
-    refused(tmp_path, "iip3_18_main.txt is missing")
 
 
 @pytest.mark.parametrize("case, words", GARBLED)
@@ -243,14 +238,17 @@ def test_lna_only_through_its_pins(bench):
     assert sources["Vdd"] == ["vdd", "0", "{vdd}"]
 
 
-@pytest.mark.parametrize("bench, core", [("tb_lna_iip3", "tb_iip3"), ("tb_lna_iip2", "tb_iip2")])
-def test_tank_and_choke_of_the_sp_bench_and_source_of_the_core_bench(bench, core):
+@pytest.mark.parametrize("bench", BENCHES)
+def test_tank_and_choke_of_the_sp_bench(bench):
     assert bench_lines(bench, TANK_AND_CHOKE) == bench_lines("tb_lna_sp", TANK_AND_CHOKE)
     for name in ("ltank", "rtank", "rchoke"):
         assert bench_param(bench, name).split()[:2] == bench_param("tb_lna_sp", name).split()[:2]
-    assert bench_lines(bench, SOURCE) == bench_lines(core, SOURCE)
-    assert bench_param(bench, "vtone") == bench_param(core, "vtone")
-    options = [re.findall(r"^\.option.*$", netlist(name), re.MULTILINE) for name in (bench, core)]
+
+
+def test_both_decks_share_source_and_options():
+    assert bench_lines("tb_lna_iip3", SOURCE) == bench_lines("tb_lna_iip2", SOURCE)
+    assert bench_param("tb_lna_iip3", "vtone") == bench_param("tb_lna_iip2", "vtone")
+    options = [re.findall(r"^\.option.*$", netlist(name), re.MULTILINE) for name in BENCHES]
     assert options[0] == options[1] == [".option klu reltol=1e-5 trtol=700"]
 
 

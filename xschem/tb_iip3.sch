@@ -1,243 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {iip3: two tones at 2.14 and 2.16 GHz into lna_core, high gain, stated tank trimmed at 2.135 GHz and choke} 100 -760 0 0 0.4 0.4 {}
-C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
-value="
-* STATED TANK AND CHOKE
-* L, choke, trim bank and bias currents are the engine's tt values for the 2.1 GHz band
-* The control block picks trim_code at the corner that it runs at. The code here serves decks that replace it.
-.param ltank=3.6n lchoke=10n
-.param ctank_first=730.7f ctank_step=35.15f trim_code=7 ctank_detune=0
-.param ctank=\{ctank_first+trim_code*ctank_step+ctank_detune\}
-.param rtank=\{6.283185307*2.1e9*ltank/tank_q\} cend=\{tank_cend_ff_per_nh*ltank*1e-6\}
-.param rchoke=\{choke_q*6.283185307*2.1e9*lchoke\} cchoke=\{choke_cpar_ff*1e-15\}
-* BENCH BIAS
-* feedback=0 puts vg1b at vss and vbp at vdd, the common-gate reference
-.param iref_n=25.79u iref_p=32.66u feedback=1
-* TWO TONES
-* Each tone is ptone_dbm available from the 100 ohm differential source, whose EMF drive peaks at vtone.
-.param f1=2.14e9 f2=2.16e9 ptone_dbm=-35 ptone_low_dbm=-40
-.param vtone=\{sqrt(800*1e-3*10**(ptone_dbm/10))\}
-* TRANSIENT
-* The window holds whole cycles of the tones and of both third-order products (20 MHz grid).
-.param tran_step=10p window_start=30n window=50n
-* At the default reltol of 1e-3 the bias nodes drift by 1 to 2 mV in 300 ns and IIP3 reads 1 to 2 dB low.
-* trtol=700 gives back the truncation-error bound of the default reltol, so that the simulator keeps to tran_step.
-.option klu reltol=1e-5 trtol=700
-"}
-C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=false
-value="
-.csparam ctank_first=\{ctank_first\}
-.csparam ctank_step=\{ctank_step\}
-.csparam f1=\{f1\}
-.csparam f2=\{f2\}
-.csparam ptone_dbm=\{ptone_dbm\}
-.csparam ptone_low_dbm=\{ptone_low_dbm\}
-.csparam tran_step=\{tran_step\}
-.csparam window_start=\{window_start\}
-.csparam window=\{window\}
-.control
-* RECORDS
-* print and wrdata write numdgt digits, and the check of whole cycles needs more than the default six.
-set numdgt=10
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-let tran_stop = window_start + window
-
-* TRIM AT THE BAND CENTRE
-* Made before the first analysis, these vectors sit in the const plot and outlive the plot of each ac run.
-* A code is taken only if it beats the best gain by 1 ppm, so that codes equal to rounding keep the lower one.
-let best_gain = 0
-let best_code = -1
-let code = 0
-while code < 16
-  alterparam trim_code = $&code
-  reset
-  ac lin 1 2.135e9 2.135e9
-  let gain = mag(v(out_p) - v(out_n))
-  if gain > const.best_gain*(1 + 1e-6)
-    let const.best_gain = gain
-    let const.best_code = const.code
-  end
-  let const.code = const.code + 1
-end
-* No code with a gain leaves the search without a result, so the missing vector ends the run in an error
-* and quit stops it before any figure is printed.
-if const.best_code < 0
-  let trim_21 = trim_search_found_no_gain
-  quit 1
-end
-let trim_21 = const.best_code
-let ctank_21_ff = (ctank_first + trim_21*ctank_step)*1e15
-print trim_21 ctank_21_ff
-alterparam trim_code = $&trim_21
-reset
-
-* TWO TONES AT THE TRIMMED CODE
-* The record keeps the number of simulator steps in the window. The post-processing refuses it unless every
-* step was tran_step, because linear resampling of uneven steps puts spurs next to the tones.
-tran $&tran_step $&tran_stop $&window_start $&tran_step
-let vout = v(out_p) - v(out_n)
-let steps_in_window = length(time) - 1
-print f1 f2 ptone_dbm window_start window tran_step steps_in_window > iip3_main.txt
-linearize vout
-wrdata iip3_main.txt vout
-
-* 5 DB LOWER, FOR THE SLOPE OF THE PRODUCTS
-alterparam ptone_dbm = $&ptone_low_dbm
-reset
-tran $&tran_step $&tran_stop $&window_start $&tran_step
-let vout = v(out_p) - v(out_n)
-let steps_in_window = length(time) - 1
-print f1 f2 ptone_dbm window_start window tran_step steps_in_window > iip3_low.txt
-linearize vout
-wrdata iip3_low.txt vout
-.endc
-"}
-C {vsource.sym} 100 160 0 0 {name=Vdd value=\{vdd\}}
-C {lab_pin.sym} 100 130 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 190 0 1 {name=l2 sig_type=std_logic lab=0}
-C {vsource.sym} 240 160 0 0 {name=Vbias value=\{vdd\}}
-C {lab_pin.sym} 240 130 0 1 {name=l3 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 240 190 0 1 {name=l4 sig_type=std_logic lab=0}
-C {isource.sym} 380 160 0 0 {name=I1 value=\{iref_n\}}
-C {lab_pin.sym} 380 130 0 1 {name=l5 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 380 190 0 1 {name=l6 sig_type=std_logic lab=nrep}
-C {res.sym} 520 160 0 0 {name=R1 value=10k m=1}
-C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=nrep}
-C {lab_pin.sym} 520 190 0 1 {name=l8 sig_type=std_logic lab=vg1}
-C {capa.sym} 660 160 0 0 {name=C1 value=10p m=1}
-C {lab_pin.sym} 660 130 0 1 {name=l9 sig_type=std_logic lab=vg1}
-C {lab_pin.sym} 660 190 0 1 {name=l10 sig_type=std_logic lab=0}
-C {res.sym} 800 160 0 0 {name=R1b value=10k m=1}
-C {lab_pin.sym} 800 130 0 1 {name=l11 sig_type=std_logic lab=g1b_drive}
-C {lab_pin.sym} 800 190 0 1 {name=l12 sig_type=std_logic lab=vg1b}
-C {capa.sym} 940 160 0 0 {name=C1b value=10p m=1}
-C {lab_pin.sym} 940 130 0 1 {name=l13 sig_type=std_logic lab=vg1b}
-C {lab_pin.sym} 940 190 0 1 {name=l14 sig_type=std_logic lab=0}
-C {isource.sym} 1080 160 0 0 {name=I2 value=\{iref_p\}}
-C {lab_pin.sym} 1080 130 0 1 {name=l15 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1080 190 0 1 {name=l16 sig_type=std_logic lab=0}
-C {res.sym} 100 0 0 0 {name=R2 value=10k m=1}
-C {lab_pin.sym} 100 -30 0 1 {name=l17 sig_type=std_logic lab=bp_drive}
-C {lab_pin.sym} 100 30 0 1 {name=l18 sig_type=std_logic lab=vbp}
-C {capa.sym} 240 0 0 0 {name=C2 value=10p m=1}
-C {lab_pin.sym} 240 -30 0 1 {name=l19 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 240 30 0 1 {name=l20 sig_type=std_logic lab=0}
-C {ind.sym} 380 0 0 0 {name=LTP value=\{ltank\} m=1}
-C {lab_pin.sym} 380 -30 0 1 {name=l21 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 380 30 0 1 {name=l22 sig_type=std_logic lab=tank_p}
-C {res.sym} 520 0 0 0 {name=RTP value=\{rtank\} m=1}
-C {lab_pin.sym} 520 -30 0 1 {name=l23 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 520 30 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {capa.sym} 660 0 0 0 {name=CEP1 value=\{cend\} m=1}
-C {lab_pin.sym} 660 -30 0 1 {name=l25 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 660 30 0 1 {name=l26 sig_type=std_logic lab=0}
-C {capa.sym} 800 0 0 0 {name=CEP2 value=\{cend\} m=1}
-C {lab_pin.sym} 800 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 30 0 1 {name=l28 sig_type=std_logic lab=0}
-C {capa.sym} 940 0 0 0 {name=CTP value=\{ctank\} m=1}
-C {lab_pin.sym} 940 -30 0 1 {name=l29 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 940 30 0 1 {name=l30 sig_type=std_logic lab=0}
-C {ind.sym} 1080 0 0 0 {name=LTN value=\{ltank\} m=1}
-C {lab_pin.sym} 1080 -30 0 1 {name=l31 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1080 30 0 1 {name=l32 sig_type=std_logic lab=tank_n}
-C {res.sym} 100 -160 0 0 {name=RTN value=\{rtank\} m=1}
-C {lab_pin.sym} 100 -190 0 1 {name=l33 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 100 -130 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {capa.sym} 240 -160 0 0 {name=CEN1 value=\{cend\} m=1}
-C {lab_pin.sym} 240 -190 0 1 {name=l35 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 240 -130 0 1 {name=l36 sig_type=std_logic lab=0}
-C {capa.sym} 380 -160 0 0 {name=CEN2 value=\{cend\} m=1}
-C {lab_pin.sym} 380 -190 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 -130 0 1 {name=l38 sig_type=std_logic lab=0}
-C {capa.sym} 520 -160 0 0 {name=CTN value=\{ctank\} m=1}
-C {lab_pin.sym} 520 -190 0 1 {name=l39 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 520 -130 0 1 {name=l40 sig_type=std_logic lab=0}
-C {ind.sym} 660 -160 0 0 {name=LCP value=\{lchoke\} m=1}
-C {lab_pin.sym} 660 -190 0 1 {name=l41 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 660 -130 0 1 {name=l42 sig_type=std_logic lab=choke_p}
-C {res.sym} 800 -160 0 0 {name=RCP value=\{rchoke\} m=1}
-C {lab_pin.sym} 800 -190 0 1 {name=l43 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 800 -130 0 1 {name=l44 sig_type=std_logic lab=choke_p}
-C {capa.sym} 940 -160 0 0 {name=CCP value=\{cchoke\} m=1}
-C {lab_pin.sym} 940 -190 0 1 {name=l45 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 940 -130 0 1 {name=l46 sig_type=std_logic lab=choke_p}
-C {res.sym} 1080 -160 0 0 {name=RDP value=\{choke_rdc_ohm\} m=1}
-C {lab_pin.sym} 1080 -190 0 1 {name=l47 sig_type=std_logic lab=choke_p}
-C {lab_pin.sym} 1080 -130 0 1 {name=l48 sig_type=std_logic lab=0}
-C {ind.sym} 100 -320 0 0 {name=LCN value=\{lchoke\} m=1}
-C {lab_pin.sym} 100 -350 0 1 {name=l49 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 100 -290 0 1 {name=l50 sig_type=std_logic lab=choke_n}
-C {res.sym} 240 -320 0 0 {name=RCN value=\{rchoke\} m=1}
-C {lab_pin.sym} 240 -350 0 1 {name=l51 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 240 -290 0 1 {name=l52 sig_type=std_logic lab=choke_n}
-C {capa.sym} 380 -320 0 0 {name=CCN value=\{cchoke\} m=1}
-C {lab_pin.sym} 380 -350 0 1 {name=l53 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 380 -290 0 1 {name=l54 sig_type=std_logic lab=choke_n}
-C {res.sym} 520 -320 0 0 {name=RDN value=\{choke_rdc_ohm\} m=1}
-C {lab_pin.sym} 520 -350 0 1 {name=l55 sig_type=std_logic lab=choke_n}
-C {lab_pin.sym} 520 -290 0 1 {name=l56 sig_type=std_logic lab=0}
-C {capa.sym} 660 -320 0 0 {name=CBP value=100p m=1}
-C {lab_pin.sym} 660 -350 0 1 {name=l57 sig_type=std_logic lab=port_p}
-C {lab_pin.sym} 660 -290 0 1 {name=l58 sig_type=std_logic lab=in_p}
-C {res.sym} 800 -320 0 0 {name=RSP value=50 m=1}
-C {lab_pin.sym} 800 -350 0 1 {name=l59 sig_type=std_logic lab=port_p}
-C {lab_pin.sym} 800 -290 0 1 {name=l60 sig_type=std_logic lab=emf_p}
-C {capa.sym} 940 -320 0 0 {name=CBN value=100p m=1}
-C {lab_pin.sym} 940 -350 0 1 {name=l61 sig_type=std_logic lab=port_n}
-C {lab_pin.sym} 940 -290 0 1 {name=l62 sig_type=std_logic lab=in_n}
-C {res.sym} 1080 -320 0 0 {name=RSN value=50 m=1}
-C {lab_pin.sym} 1080 -350 0 1 {name=l63 sig_type=std_logic lab=port_n}
-C {lab_pin.sym} 1080 -290 0 1 {name=l64 sig_type=std_logic lab=emf_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MR1 l=0.15u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 90 0 1 {name=l65 sig_type=std_logic lab=nrep}
-C {lab_pin.sym} 1280 120 0 0 {name=l66 sig_type=std_logic lab=nrep}
-C {lab_pin.sym} 1320 150 0 1 {name=l67 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1320 120 0 1 {name=l68 sig_type=std_logic lab=0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -80 0 0 {name=MR2 l=0.26u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -110 0 1 {name=l69 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1280 -80 0 0 {name=l70 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1320 -50 0 1 {name=l71 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1320 -80 0 1 {name=l72 sig_type=std_logic lab=vbias}
-C {lna_core.sym} 1600 0 0 0 {name=x1}
-C {lab_pin.sym} 1500 -80 0 0 {name=l73 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 1500 -40 0 0 {name=l74 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 1500 0 0 0 {name=l75 sig_type=std_logic lab=vg1}
-C {lab_pin.sym} 1500 40 0 0 {name=l76 sig_type=std_logic lab=vg1b}
-C {lab_pin.sym} 1500 80 0 0 {name=l77 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 -80 0 1 {name=l78 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1700 -40 0 1 {name=l79 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1600 -120 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 120 0 1 {name=l81 sig_type=std_logic lab=0}
-C {vcvs.sym} 1700 -480 0 0 {name=EG1B value=\{feedback\}}
-C {lab_pin.sym} 1700 -510 0 1 {name=l92 sig_type=std_logic lab=g1b_drive}
-C {lab_pin.sym} 1700 -450 0 1 {name=l93 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1660 -500 0 0 {name=l94 sig_type=std_logic lab=nrep}
-C {lab_pin.sym} 1660 -460 0 0 {name=l95 sig_type=std_logic lab=0}
-C {vcvs.sym} 1900 -480 0 0 {name=EBP value=\{feedback\}}
-C {lab_pin.sym} 1900 -510 0 1 {name=l96 sig_type=std_logic lab=bp_drive}
-C {lab_pin.sym} 1900 -450 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1860 -500 0 0 {name=l98 sig_type=std_logic lab=prep}
-C {lab_pin.sym} 1860 -460 0 0 {name=l99 sig_type=std_logic lab=vdd}
-C {vsource.sym} 1300 -320 0 0 {name=VT1 value="dc 0 sin(0 \{vtone\} \{f1\})"}
-C {lab_pin.sym} 1300 -350 0 1 {name=l82 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1300 -290 0 1 {name=l83 sig_type=std_logic lab=tone_mid}
-C {vsource.sym} 1500 -320 0 0 {name=VT2 value="dc 0 ac 1 sin(0 \{vtone\} \{f2\})"}
-C {lab_pin.sym} 1500 -350 0 1 {name=l84 sig_type=std_logic lab=tone_mid}
-C {lab_pin.sym} 1500 -290 0 1 {name=l85 sig_type=std_logic lab=0}
-C {vcvs.sym} 1300 -480 0 0 {name=EP value=0.5}
-C {lab_pin.sym} 1300 -510 0 1 {name=l86 sig_type=std_logic lab=emf_p}
-C {lab_pin.sym} 1300 -450 0 1 {name=l87 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1260 -500 0 0 {name=l88 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1260 -460 0 0 {name=l89 sig_type=std_logic lab=0}
-C {vcvs.sym} 1500 -480 0 0 {name=EN value=-0.5}
-C {lab_pin.sym} 1500 -510 0 1 {name=l90 sig_type=std_logic lab=emf_n}
-C {lab_pin.sym} 1500 -450 0 1 {name=l91 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1460 -500 0 0 {name=l100 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1460 -460 0 0 {name=l101 sig_type=std_logic lab=0}
