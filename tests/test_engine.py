@@ -160,8 +160,8 @@ def test_unfaulted_low_gain_match(solved):
     assert data["predictions"]["tt"]["21"]["s11_lo_db"] < -10.0
 
 
-@pytest.mark.xfail(strict=True, reason="the engine's M1-halved s11_21_lo at tt is -13.4 dB, 3.4 dB below -10 dB, "
-                                       "so the M1-halved fault on s11_21_lo would pass")
+@pytest.mark.xfail(strict=True, reason="the engine's M1-halved s11_21_lo at tt is -9.9 dB at the held code, "
+                                       "0.9 dB better than the case expects")
 def test_halved_m1_fails_low_gain_match(solved):
     design, data = solved
     faulted = dataclasses.replace(design.sizes, m1_fingers=design.sizes.m1_fingers // 2)
