@@ -4,18 +4,18 @@ Design review
 The block is the fully differential shunt positive-feedback common-gate LNA of
 "A 0.13 μm CMOS Front-End, for DCS1800/UMTS/802.11b-g With Multiband Positive
 Feedback Low-Noise Amplifier" (Sections II and III.A), sized for IHP SG13G2 as
-set out in codtank architecture. Before any design work, Design review of the
-LNA plan worked failing cases through the plan, and the plan was changed where a
-case showed a fault. A second review, made by reading the plan and the
-specification without simulation, added four cases. We keep both sets here with
-their identifiers and the figure names used by the benches.
+set out in codtank architecture. It is built as ``lna`` from the cells
+``lna_core``, ``lna_bias`` and ``lna_banks``, and signoff runs every bench on
+the extracted ``lna`` at tt, ss_hot and ff_cold, driven through its pins.
 
-So far only the core cell ``lna_core`` exists, sized by the engine
-(doc/engine.rst). It contains M1A, M1B, M2, CC, RB and CN on each side, and its op,
-sp and noise testbenches run under signoff at tt, ss_hot and ff_cold in the
-2.1 GHz high-gain setting. These benches feed ideal bias currents to replica
-devices and use one bench-level capacitor in place of the banks. Where the covering test or run does not exist yet, the row says so and
-has a matching entry on the pending list.
+Design review of the LNA plan worked failing cases through the plan before any
+design work, and the plan was changed where a case showed a fault. A second
+review, made by reading the plan and the specification without simulation,
+added four cases, and two later reviews follow. We keep every case with its
+identifier and the figure names used by the benches. Each "Covered by" cell
+names the row, bench, test or study that covers the case today, with the run
+of every figure, and a case that is still open names its row in
+signoff/pending.
 
 .. list-table:: Findings of Design review of the LNA plan
    :header-rows: 1
@@ -37,8 +37,10 @@ has a matching entry on the pending list.
        the tank pins. The engine sizes RL from its nodal model, gds included,
        for at least 6 dB at every band edge. The common-gate reference keeps
        RL off. The switch must be a PMOS (SR4).
-     - step_18, step_21 and step_24 at every corner, and the engine's step
-       against the sp bench at tt. Not built yet (pending).
+     - step_18, step_21 and step_24 of the sp bench on the extracted ``lna``,
+       least 5.28 dB against 5 dB (1.8 GHz, ss_hot, CI of 0f7a297).
+       ``tests/test_agreement_lna.py`` holds the engine's step within 0.5 dB of
+       the sp bench on the schematic at tt.
    * - DR2
      - With the locked series-R tank and capacitive tuning, Rp is about 257,
        333 and 449 Ω, so a single gm2 puts gm2·Rp anywhere from 0.38 to 0.68.
@@ -50,12 +52,10 @@ has a matching entry on the pending list.
        0.5 in each band. The engine solves gm1, gm2 per band, L and the
        capacitances over all bands and corners at once. L is the largest that
        the smallest capacitance at 2.44 GHz allows.
-     - The engine test that gm2·Rp lies inside its budget in every band at
-       tt, and s11_21_hi and gain_21_hi on ``lna_core`` at tt, ss_hot and
-       ff_cold with the engine's 2.1 GHz leg current. Since ER1 the budget is
-       0.2 to 0.55 around a target of 0.35 (0.25 to 0.45 on the solved
-       design). The 1.8 and 2.4 GHz rows and the stab bench over
-       every band and trim code are not built yet (pending).
+     - ``tests/test_engine.py`` holds gm2·Rp inside its budget (0.2 to 0.55
+       around 0.35 since ER1) in every band at tt, and the solved design has
+       0.27 to 0.43. The s11 and gain rows of every band run on the extracted
+       ``lna``, and the stab bench covers every band and trim code (DR13).
    * - DR3
      - Eight codes spanning three bands and ±10 % MIM give a step of about
        0.24 pF and leave up to ±85 MHz at 2.4 GHz. With ±0.12 pF of residual
@@ -66,12 +66,13 @@ has a matching entry on the pending list.
      - A coarse band bank is selected by band0 and band1, and a 4-bit trim
        bank with a step of about 40 fF leaves at most ±20 MHz in every band.
        The S11 and gain budgets carry that residual.
-     - The band-search tests with a code grid straddling the band centre, on
-       a synthetic tank and on the engine's own tank at 2.1 GHz. The s11 rows
-       at ss_hot and ff_cold with the banks in place are not built yet
-       (pending). Note that the largest-gain rule picks the code nearest in
-       capacitance, which just below the midpoint between two codes is not
-       the one nearest in frequency (a listed miss of the band-search tests).
+     - ``tests/test_bands.py`` and ``tests/test_engine.py`` hold the band
+       search on a code grid straddling the band centre, on a synthetic tank
+       and on the engine's own tank. The s11 rows of every band run on the
+       extracted ``lna`` at the held code and half a trim step off (SR3). The
+       largest-gain rule picks the code nearest in capacitance, which just
+       below the midpoint between two codes is not the one nearest in frequency
+       (a listed miss of the band-search tests).
    * - DR4
      - A lumped series R of 2π·2.1 GHz·L/30 is 44 Ω for the 100 nH choke of
        the hand run. With the gate voltage held, M1 falls from 3.29 to 1.28 mA
@@ -82,11 +83,11 @@ has a matching entry on the pending list.
        (choke_cpar_ff). The engine puts the DC drop into the operating point
        and picks the smallest choke that holds S11. Every source and port is
        AC-coupled in the same way.
-     - idd_hi_ma from the op bench of ``lna_core`` at tt, ss_hot and ff_cold.
-       The engine puts the choke's DC drop into the operating point and chose
-       a 12 nH choke. ``tests/test_agreement.py`` holds its gm1 against the .op
-       of the annotated schematic within 5 % at nine points, and found it
-       within 0.1 % (CI of commit 26d52e0).
+     - idd_hi_ma and idd_lo_ma from the op bench of the extracted ``lna``, at
+       most 5.45 mA (CI of 0f7a297). The engine chose a 10 nH choke.
+       ``tests/test_agreement.py`` holds its gm1 against the .op of the
+       annotated schematic within 5 % at nine points, and found it within 0.1 %
+       (CI of 3d6754f).
    * - DR5
      - Tones at the 2.4 GHz band centre (2441.75 and 2451.75 MHz) in a 100 ns
        window leak −64.7 dBc of their negative-frequency images into the IM3
@@ -96,11 +97,11 @@ has a matching entry on the pending list.
      - The tones sit on a 10 MHz grid (1.84, 2.14 and 2.44 GHz, each with a
        second tone 10 MHz above). The post-processing refuses a record in
        which any tone or product is not a whole number of cycles.
-     - ``tests/test_twotone.py``: the post-processing on a synthetic record
-       with a known cubic term (within 0.1 dB), and records off the grid, a
-       sample short or unevenly sampled, which are refused. The tones sit on a
-       20 MHz grid (2.14 and 2.16 GHz at 2.1 GHz), which halves the window. The
-       2.4 GHz setting waits for the band bank (pending).
+     - The iip3 bench of ``lna`` puts its tones on this grid in 100 ns windows.
+       ``tests/test_twotone.py`` and ``tests/test_twotone_lna.py`` hold the
+       post-processing on synthetic records of a known cubic term (within 0.1
+       dB), and its refusal of records off the grid, short, unevenly sampled or
+       outside their band.
    * - DR6
      - On the plan's numbers tt draws 7.18 mA and the fast corner 8.18 mA.
        The constant-gm reference holds gm1 against temperature, so the current
@@ -112,62 +113,59 @@ has a matching entry on the pending list.
        crossing, computed from the sized design. SR2 adds a crossing at
        1.26 V.
      - The engine sizes M1 for both current budgets over every corner and
-       crossing with its reference modelled: 5.62 mA at tt and 7.66 mA at
-       ff_hot_high, with 760 µm of M1 per side at L = 0.15 µm. idd_hi_ma runs
-       on ``lna_core`` at tt, ss_hot and ff_cold with ideal bias currents, so
-       it cannot show the constant-gm peak. idd_lo_ma and the crossings run
-       with the bias generator are not built yet (pending).
+       crossing with the bias generator modelled: 5.02 mA at tt and 7.65 mA at
+       ff_hot_high, with 480 µm of M1 per side at L = 0.15 µm (``make design``
+       at 84eb406). The extracted ``lna`` draws at most 5.45 mA at the three
+       corners (CI of 0f7a297) and 7.76 mA at ff_hot_high (Full block lna,
+       Crossings).
    * - DR7
      - Halving M1 raises the high-gain Zin by only about 1.6 times. With
        gm2 = 0.75 mS, s11_21_hi reads −12.0 dB and the fault passes.
      - serious
-     - The plan first named s11_21_lo for the fault. On the engine's designs
-       the case does not hold in high gain, and the fault has the one entry
-       m1_halved on s11_21_hi (ER5).
-     - The fault m1_halved draws all four M1 halves at half their fingers
-       and rebuilds the layout. At 42 fingers (20 in the copy) the extracted
-       core read s11_21_hi of −9.95, −9.39 and −10.04 dB at tt, ss_hot and
-       ff_cold, so the row failed. At 50 fingers, sized with the bias
-       generator of lna (24 in the copy, CI of a8b0b89), it reads −11.02,
-       −10.37 and −11.45 dB and the row holds, so the fault is not caught on
-       lna_core and stands on the pending list. The engine puts the same copy
-       of lna at −9.79 dB in the 1.8 GHz band at ff_cold, which the benches of
-       the extracted lna must show. On the core before (76 to 38 fingers) it
-       read −8.9 to −8.0 dB. The
-       engine test that holds the faulted s11_21_lo above −9 dB stays as a
-       listed miss. The engine now predicts −9.35 dB there at tt, and the
-       study deck review_dr7 was run on the sizes of commit 26d52e0 only.
+     - The plan first named s11_21_lo for the fault (ER5). On ``lna`` the case
+       holds, since every s11 row stays met with M1 halved, and the fault has
+       one entry, m1_halved, on nf_21_hi.
+     - The [[fault]] m1_halved draws all four M1 halves at 24 fingers in place
+       of 48, rebuilds the layout and must fail nf_21_hi. In the review of
+       commit 5a85a77 the faulted, extracted ``lna`` kept every s11 row at tt
+       and ss_hot (−11.4 dB at worst), and read nf_21_hi of 4.558 dB (0.058 dB
+       past its limit) and gain_18_hi of 14.07 dB (0.93 dB past its limit) at
+       ss_hot. The engine test that holds the faulted s11_21_lo above −9 dB is
+       a listed miss (−9.9 dB at tt).
    * - DR8
      - The bench runs, samples and fault copies are independent, so two cores
        take four times as long as eight, not twice. The 25 minutes first
        planned becomes about 68 minutes.
      - serious
-     - The budget is 15 minutes on eight cores, set from measured times. The
-       benches use the shortest exact windows and keep the M2 gate coupling
-       (RB·CC) to a few ns. Where the budget is exceeded, the costliest bench
-       is shortened, never its samples or corners.
-     - The stage times printed in the CI log. With lna_core, the op and sp
-       benches and three faults, .ci/run took 34 s on eight cores (commit
-       5676f15). RB·CC of lna_core is about 3 ns (10.4 kΩ rppd, 0.29 pF
-       cmim). The RC-extracted transient to be timed before iip3 and iip2 are
-       sized is not built yet (pending).
+     - The budget is 60 minutes on two cores. The benches use the shortest
+       exact windows and keep the M2 gate coupling (RB·CC) to a few ns. Where
+       the budget is exceeded, the costliest run is made cheaper, never its
+       samples, corners, bands or settings.
+     - The stage times that .ci/run prints. In the review of commit 5a85a77,
+       ``taskset -c 0,1 bash .ci/run`` on a clean clone took 37 min 8 s,
+       signoff 1921 s of it. RB·CC is about 3 ns (7.49 kΩ rppd, 0.40 pF cmim).
+       signoff/pending keeps the case open as codtank:ci:time.
    * - DR9
      - The low-gain pull-down held vg1b at vss, and a resistor from the
        replica gate to vg1b drew about VGS/R (24 µA of 110 µA at 20 kΩ). M1A
        then dropped by 22 %.
      - minor
      - vg1b is fed from vg1 through the gain-step switch alone.
-     - idd_lo_ma from the op bench, and the engine's low-gain operating point.
-       Not built yet (pending).
+     - idd_lo_ma from the op bench of the extracted ``lna``, 2.08 to 2.58 mA
+       (CI of 0f7a297), and ``tests/test_agreement_lna.py``, which holds the
+       engine's supply current of every setting within 5 % of the schematic at
+       tt.
    * - DR10
      - At tt a diode replica carries 1/1.60 (NMOS) and 1/1.67 (PMOS) of the
        current density of M1 and M2 at a drain voltage of 1.2 V.
      - minor
      - The engine takes the mirror ratio from the tables at the real drain
        voltages.
-     - The engine sets each vbp leg from the tables at the real drain
-       voltages of the replica and of M2. Its operating-point test against
-       ngspice is not built yet (pending).
+     - ``tests/test_agreement_lna.py`` holds the replica current within 2 % and
+       each band's leg current within 5 % of the schematic at tt. The 2.1 and
+       2.4 GHz legs, with fingers of 5.81 to 6.31 µm, are listed misses at
+       34.75 and 13.34 µA against the engine's 32.66 and 12.30 µA (``make
+       test`` on the tree of 5a85a77).
    * - DR11
      - At the kit's overdrive (0.064 V, θ = 1.6 V⁻¹) the paper's eq. 8 gives
        +2.9 dBm, where the hand run shows −5.4 dBm.
@@ -175,10 +173,11 @@ has a matching entry on the pending list.
      - The engine reports the closed form beside the two-tone figures, and no
        budget rests on it. The IIP3 budget comes from two-tone runs in every
        band and corner.
-     - iip3_21_hi on the extracted ``lna_core``: −4.39, −2.67 and −6.73 dBm
-       at tt, ss_hot and ff_cold, where eq. 8 gives −8.7, −13.0 and −3.2 dBm
-       (doc/benches.rst). iip3_18_hi and iip3_24_hi wait for the band bank
-       (pending).
+     - The iip3 rows of all three bands on the extracted ``lna``, least margin
+       1.02 dB (2.4 GHz, ff_cold, CI of c0d43d5). At 2.1 GHz they read −0.85,
+       1.57 and −3.41 dBm at tt, ss_hot and ff_cold, where eq. 8 gives −19.1,
+       −18.4 and −6.1 dBm (design file of ``make design`` on the tree of
+       5a85a77).
    * - DR12
      - The rppd corners move gm1 by −9 % and +11 % through the constant-gm
        reference, more than the 5 % agreement allows if the engine leaves the
@@ -186,13 +185,11 @@ has a matching entry on the pending list.
      - minor
      - The engine models the reference with its rppd corner. Where it still
        misses 5 %, the miss is listed.
-     - The engine solves the beta-multiplier reference at every corner with
-       its rppd corner, which gives gm1 of 41.3, 47.5 and 52.7 mS at ss_hot,
-       tt and ff_cold. Covered by ``tests/test_agreement.py``, test_gm1 on
-       gm1_reference_ms: the op bench fed from a reference of kit devices with
-       the drawn rppd, at tt, ss_hot and ff_cold with cornerRES at typ, wcs and
-       bcs. The rppd corners move gm1 by −6 % and +7 % at tt, and the engine
-       is within 0.3 % at all nine points (CI of commit 26d52e0).
+     - ``tests/test_agreement.py``, test_gm1 on gm1_reference_ms: the op bench
+       fed from a reference of kit devices with the drawn rppd, at tt, ss_hot
+       and ff_cold with cornerRES at typ, wcs and bcs. In the CI of 3d6754f the
+       rppd corners moved gm1 by −4.5 % and +5.1 % at tt, and the engine was
+       within 0.5 % at all nine points.
    * - DR13
      - The largest loop gain is at the highest band with trim code 0, low MIM
        and the fast corner, not at 2.1 GHz where the stability budget was
@@ -201,10 +198,11 @@ has a matching entry on the pending list.
      - The stab bench covers every band and trim code with the input open.
      - The stable row (growth_db) at every corner. The stab bench of the
        extracted ``lna`` checks the tank admittance at all 48 band and trim
-       codes and kicks the worst code of each band. Code 0 and ff_cold are
-       the worst, as the case says, but the worst band is 1.8 GHz, 15 dB
-       worse than 2.4 GHz at ff_cold (doc/benches.rst, Stab bench of lna).
-       growth_db is −90.1, −107.8 and −71.6 dB at tt, ss_hot and ff_cold.
+       codes and kicks the worst code of each band. Code 0 and ff_cold are the
+       worst, as the case says, but the worst band is 1.8 GHz, 15 dB worse than
+       2.4 GHz at ff_cold. growth_db is −90.1, −107.8 and −71.6 dB at tt,
+       ss_hot and ff_cold (``signoff sim`` of the bench of 203d4ad, Transient
+       benches, Stab bench of lna).
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -234,10 +232,11 @@ has a matching entry on the pending list.
        above the 1.84 GHz band centre.
      - Built. Every bit's plates have a small NMOS pull-down (MD_*) gated by
        the bit. The extracted ``lna`` rings at 1.65 to 1.79 GHz after the ramp
-       and the band change at the corners. The study sr1_plate_path shows the
-       schematic without the pull-downs of bit 18 ringing at 2.07 GHz, and
-       that its own .op also holds the plates up (1.10 V, gate leakage), so
-       the .op does not put the plates near 0 V as the case assumed.
+       and the band change at the corners and at ss_cold (``signoff sim`` of
+       the bench of 02a478c). The study sr1_plate_path shows the schematic
+       without the pull-downs of bit 18 ringing at 2.07 GHz, and that its own
+       .op also holds the plates up (1.10 V, gate leakage), so the .op does not
+       put the plates near 0 V as the case assumed.
    * - SR2
      - The worst-current crossing (fast, hot, low rppd) runs at 1.14 V,
        although vdd may reach 1.26 V. With gds of about 1.5 mS per side, the
@@ -249,11 +248,11 @@ has a matching entry on the pending list.
        sized for it. idd_hi_ma and idd_lo_ma are reported as the largest
        value over the three bands.
      - That crossing of the op bench on the full block.
-     - The op bench of the extracted ``lna`` reports idd_hi_ma and idd_lo_ma
-       as the largest over the three bands, with the bias generator's own
-       current (5.45 mA at ff_cold, 1.8 GHz band, CI of 0f7a297). The
-       crossing ff_hot_high on the extracted ``lna`` is in the crossings
-       study (doc/lna.rst).
+     - Built. The op bench of the extracted ``lna`` reports idd_hi_ma and
+       idd_lo_ma as the largest over the three bands, with the bias generator's
+       own current (5.45 mA at ff_cold, 1.8 GHz band, CI of 0f7a297). At
+       ff_hot_high it draws 7.76 mA in high gain, 0.24 mA inside the row (Full
+       block lna, Crossings).
    * - SR3
      - The sp bench picks the trim code again at each corner's own temperature
        and supply, so each row sees only the residual of one capacitance
@@ -283,12 +282,12 @@ has a matching entry on the pending list.
      - The RL switch is an sg13_lv_pmos with its n-well at vdd and its gate
        driven by the inverse of att. Its off capacitance is carried in the
        tank budget.
-     - step_18, step_21 and step_24 at every corner. Not built yet
-       (pending).
-     - Shown by the study deck review_sr4 (tt): a 20 µm sg13_lv_nmos with
-       its channel held at 1.2 V by the tank inductors and its gate at 1.2 V
-       has 8.4 GΩ of channel resistance, against 31.5 Ω with its channel at
-       ground. The case holds. Not built yet.
+     - step_18, step_21 and step_24 at every corner on the extracted ``lna``,
+       least 5.28 dB (CI of 0f7a297).
+     - Built in ``lna_banks``. The study deck review_sr4 (tt) shows the case: a
+       20 µm sg13_lv_nmos with its channel held at 1.2 V by the tank inductors
+       and its gate at 1.2 V has 8.4 GΩ of channel resistance, against 31.5 Ω
+       with its channel at ground.
 
 The plan changed after the engine's ``lna_core`` was extracted. The cases
 found on the changed plan are kept below.
@@ -324,11 +323,11 @@ found on the changed plan are kept below.
        tank at the code the trim rule picks and half a step off. The layout
        moves the drain straps off the source straps (the strap part fell from
        22 to 4.6 fF a side). The benches trim their tank by the plan's rule.
-     - s11_21_hi on the extracted ``lna_core`` with the bench tank trimmed
-       (−14.73, −14.03 and −12.80 dB at tt, ss_hot and ff_cold, commit
-       46f27e6), the engine's prediction of it within 0.8 dB (doc/engine.rst),
-       ``make parasitics``, which holds the layout model within 10 % of the
-       extraction, and the crossings run of doc/lna_core.rst.
+     - The s11 rows of every band on the extracted ``lna``, worst −13.31 dB and
+       −12.47 dB half a step off (1.8 GHz, ff_cold, CI of 0f7a297), −13.15 dB
+       over the crossings. ``make parasitics`` holds the layout model within 10
+       % of the extraction, and the layout increments study holds the model
+       against the extracted block (Full block lna, Layout increments).
    * - ER3
      - The extracted ``lna_core`` of commit 1b27ed8 was not a mirror image.
        in_n carried 8.5 fF more wiring than in_p and coupled 28.5 fF to vg1b
@@ -344,15 +343,16 @@ found on the changed plan are kept below.
        within 2 fF or 2 %, couplings to the shared nets within 2 fF or 10 %
        (the larger of each), and every coupling between two signal nets
        within the smaller of 0.5 fF and 1 % of its mirror.
-     - ``make symmetry`` in CI, its tests (a 0.6 fF same-side imbalance with
-       every total inside 2 % fails), the [[fault]] vg1b_bus_one_sided, and
-       Sdd11 against the Zin-based S11 of the extracted sp bench, within
-       0.02 dB at the three corners (doc/lna_core.rst).
+     - ``make symmetry`` on ``lna_core`` and ``lna`` in CI, its tests (a 0.6 fF
+       same-side imbalance with every total inside 2 % fails) and the [[fault]]
+       vg1b_bus_one_sided. On the tree of 5a85a77 the worst item is the
+       cross-side coupling from output to input, 1.023 against 1.029 fF, within
+       its 1 %.
    * - ER5
      - A second M1-halved entry on s11_21_lo could not fail: the remaining
        half of M1A keeps each side near 74 Ω in low gain.
      - low
-     - The fault has one entry, on s11_21_hi.
+     - The fault has one entry, on nf_21_hi (DR7).
      - The [[fault]] m1_halved (DR7).
 
 
@@ -387,10 +387,11 @@ deck is kept in studies/ and runs with ``make studies``.
        start-up device on the mirror's gate sees the start node as its gate.
        The engine reports that device's current at every corner and holds
        it below 1 % of the reference (at most 6 nA, at ff_hot_high).
-     - tests/test_agreement_lna.py (the start-up device's current in the
-       schematic at tt, every band), the op bench of ``lna``, which prints
-       the start node in every setting, and the startup bench of the
-       extracted ``lna`` at ss_cold (pending).
+     - ``tests/test_agreement_lna.py`` (the start-up device's current in the
+       schematic at tt, every band), the op bench of ``lna``, which prints the
+       start node in every setting, and the startup bench of the extracted
+       ``lna`` at the three corners and at ss_cold (Transient benches, Startup
+       bench of lna).
    * - RV2
      - A bank switch sized at the nominal capacitance (177 µm for 2.27 Ω a
        side at 1.3 pF) leaves Q = 26.6 at ss_hot with cap_wcs (1.43 pF a
@@ -399,9 +400,9 @@ deck is kept in studies/ and runs with ``make studies``.
      - The engine sizes every bank switch for Q = 30 at 1.8 GHz at the corner
        of the largest on resistance times MIM capacitance, 147.6 µm of
        switch per pF of drawn capacitor.
-     - The gain rows of the 1.8 GHz band at ss_hot, and the engine's bank
-       model, which takes each switch's on resistance from the tables at the
-       corner.
+     - The gain rows of the 1.8 GHz band, least 17.08 dB at ss_hot (CI of
+       0f7a297), and the engine's bank model, which takes each switch's on
+       resistance from the tables at the corner.
    * - RV3
      - With an rppd of about 12 kΩ as the bottom-plate DC path, an off
        1.3 pF cell at ss_hot and 2.44 GHz leaves 119 fF a side at Q = 24.6,
@@ -411,8 +412,8 @@ deck is kept in studies/ and runs with ``make studies``.
        bit. A plate has its DC path whenever its switch is on, which is the
        state that SR1 fails in, and an off cell carries no resistive path at
        all, so it adds no loss.
-     - The sp bench of ``lna`` in every band. The band change of SR1 is
-       the startup bench's (pending).
+     - The sp bench of ``lna`` in every band, and the startup bench, which
+       rings the tank after a change from the 2.4 GHz band (SR1).
    * - RV4
      - A band leg whose drain sits at vbp while its diode sits at VGS
        carries −18 % to +23 % of its tt ratio over the corners at
@@ -424,9 +425,9 @@ deck is kept in studies/ and runs with ``make studies``.
        budget (gm2·Rp at most 0.7 with the input open) holds over them. The
        legs stay at the reference diode's length; the reviewer found no
        failing row at 0.13 µm, and longer legs would not mirror the diode.
-     - tests/test_agreement_lna.py (the leg current of each band within 5 %
-       at tt), and the loop_worst budget of the engine at every corner and
-       crossing.
+     - ``tests/test_agreement_lna.py`` (the leg current of each band within 5 %
+       at tt, with the 2.1 and 2.4 GHz legs as listed misses, DR10), and the
+       loop_worst budget of the engine at every corner and crossing.
    * - RV5
      - If L is the largest that the smallest capacitance at 2.44 GHz allows
        and the device capacitance is low (0.52 pF assumed), L comes to
@@ -435,8 +436,8 @@ deck is kept in studies/ and runs with ``make studies``.
      - medium
      - No change: the engine already sets the trim step from the ±20 MHz
        residual at every corner (TRIM_RESIDUAL in its capacitance plan), so
-       a larger L gets a smaller step. On ``lna`` the step is 33.3 fF at
-       3.8 nH.
+       a larger L gets a smaller step. On ``lna`` the step is 35.15 fF at
+       3.6 nH.
      - The engine's capacitance plan, and the s11 rows detuned by half a
        step.
 
