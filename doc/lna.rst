@@ -2,7 +2,7 @@ Full block lna
 ==============
 
 ``lna`` is the block that a receiver instantiates. It holds ``lna_core``
-(doc/lna_core.rst) and everything around it that the plan puts on chip, in two
+(lna_core) and everything around it that the plan puts on chip, in two
 cells. ``lna_bias`` holds the constant-gm bias generator with its start-up and
 the band legs of the vbp replica, the gain-step and loop switches, the
 isolation and decoupling and the gates of lg. ``lna_banks`` holds the fixed
@@ -13,8 +13,7 @@ annotate`` writes them into ``xschem/lna_bias.sch`` and
 ``xschem/lna_banks.sch``, and signoff's rebuilt check holds each committed
 schematic equal to the annotated one. signoff runs every bench on the
 extracted ``lna``, driven through its pins: sp, op, noise, iip3, iip2, stab
-and startup (the two-tone benches are described in the bench notes, Two-tone
-benches of lna).
+and startup (the last four in Transient benches).
 
 Ports
 -----
@@ -67,7 +66,7 @@ Bias generator
   near vss as soon as the reference runs, so MS_KICK is off by construction.
   The engine puts MS_KICK's current below 7 nA at every corner and crossing
   (1 % of the reference is the limit), and the op bench reads the start node
-  at 2.5 to 8.1 mV at the three corners.
+  at 2.5 to 8.1 mV at the three corners (Results on the schematic).
 - vbp: the PMOS replica MP_REP (10 µm, L = 0.26 µm as M2) is fed by three
   NMOS legs that mirror MN_A, one on in every band, one more in the 1.8 and
   2.1 GHz bands and a third in the 1.8 GHz band alone (6.31, 11.62 and
@@ -142,32 +141,22 @@ NMOS, 1 µm PMOS per series device).
 Sizing
 ------
 
-The engine (doc/engine.rst) solves the core and the block together. The new
-parts changed the core against the design of commit 46f27e6:
+The engine (Design engine) solves the core and the block together:
 
-- The drawn PMOS mirror of the reference moves its current more over the
-  corners than the exact mirror of the first engine did, and the supply
-  current at ff_hot_high sets the width of M1 (7.65 mA against the 7.8 mA
-  budget).
+- The drawn PMOS mirror of the reference moves its current over the corners,
+  and the supply current at ff_hot_high sets the width of M1 (48 fingers a
+  half, 7.65 mA against the 7.8 mA budget).
 - The banks' off-state capacitance, their wiring and the RL switch take
-  capacitance that C0 held before. With the plate wiring measured on the
-  layout of lna, the tank at 3.8 nH left C0 no room with the M1 that the
-  current budget needs, so the tank is now 3.6 nH, M1 48 fingers a half
-  (it was 42), the trim step 35.15 fF, the choke 10 nH (it was 8.2 nH) and the
-  reference 25.8 µA (it was 33.0 µA). The effective fixed capacitance is
-  319 fF, of which 56.8 fF is drawn as C0.
-- The wiring of lna_core that is not coupling grows with M1's width
-  (doc/engine.rst).
-- M2 stays at 20 µm.
-
-The lna_core benches follow: their bench capacitor is the plan's capacitance
-at each code plus the banks' wiring (44.8 fF) and the RL switch's off
-capacitance, so that the core sees the tank that ``lna`` gives it.
+  capacitance from the tank. With the plate wiring measured on the layout of
+  ``lna``, the tank is 3.6 nH, which leaves C0 above its 50 fF with that M1.
+  The effective fixed capacitance is 319 fF, of which 56.8 fF is drawn as C0.
+- The wiring of ``lna_core`` that is not coupling grows with M1's width
+  (Design engine, Drawn devices and layout model).
 
 Layout
 ------
 
-``make layout`` draws ``lna_core`` (doc/lna_core.rst), ``lna_bias`` and
+``make layout`` draws ``lna_core`` (lna_core), ``lna_bias`` and
 ``lna_banks``, each from its own device cells (``magic/devices_bias.tcl`` and
 ``magic/devices_banks.tcl``, with the sizing helpers of
 ``magic/device_sizes.tcl``) and klayout.db script (``codtank/layout/``), and
@@ -198,22 +187,20 @@ signoff checks each of the four cells in DRC on the kit's full deck and in LVS
 with pins and device sizes, and extracts them. In the ``.ci/run`` of commit
 84eb406 the areas are 6 607 µm² (lna_core), 19 430 µm² (lna_bias),
 15 759 µm² (lna_banks) and 50 236 µm² for ``lna``, 0.5 % above the stretch
-row's 50 000 µm². The two decoupling capacitors of 5.7 pF take 7 600 µm² of it.
+row's 50 000 µm² (signoff/pending, codtank:stretch:area). The two decoupling
+capacitors of 5.7 pF take 7 600 µm² of it.
 
 The own checks run on ``lna`` too (``make guardring symmetry parasitics``):
 the M1 row inside its closed p+ ring with dummies at both ends, the 24 p/n
-items of the symmetry check, and the parasitic budgets and the layout model:
+items of the symmetry check, and the parasitic budgets and the layout model.
+From that command on the tree of commit 5a85a77:
 
 - the series resistance from each input pin to its M1 sources is 0.246 and
   0.245 Ω (at most 0.5 Ω);
 - the output wiring to everything but the own input is 80.1 and 80.0 fF (at
   most 150 fF), with the 67.9 fF of M1 drain-to-source coupling beside it;
-- the banks add 45.6 fF to each output's wiring against the model's 44.8 fF,
+- the banks add 45.7 fF to each output's wiring against the model's 44.8 fF,
   and every bottom plate is within 3 % of the model.
-
-The extraction, the symmetry check and the parasitic check were run on the
-working tree of commit 84eb406 with ``make``; the numbers above are from that
-run. The benches still run on ``lna_core``.
 
 Results on the schematic
 ------------------------
@@ -221,15 +208,15 @@ Results on the schematic
 From ``make lna-benches`` on commit 84eb406 (``signoff sim`` of
 signoff/lna_schematic.toml with ``--schematic``), beside the engine's
 prediction without its layout model (``predictions_schematic`` in
-build/design/lna.json of the same commit). Each pair is bench / engine, each
-at the code that it picks by the plan's rule at the band centre. NF is printed
-for the 2.1 and 2.4 GHz bands only.
+build/design/lna.json of the same commit). Each pair is bench / engine, at tt
+and at the code that each picks by the plan's rule at the band centre. The sp
+and noise benches of that commit chose their code at the corner of the run,
+so only tt is shown, where the code held from 27 °C and 1.2 V is the same.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Band
+   * - Band
      - Code
      - S11 hi (dB)
      - S11 hi, half a step off (dB)
@@ -238,8 +225,7 @@ for the 2.1 and 2.4 GHz bands only.
      - Step (dB)
      - NF (dB)
      - idd hi (mA)
-   * - tt
-     - 1.8
+   * - 1.8
      - 11 / 11
      - −14.36 / −14.42
      - −13.48 / −13.52
@@ -248,8 +234,7 @@ for the 2.1 and 2.4 GHz bands only.
      - 5.97 / 6.01
      -
      - 5.04 / 5.02
-   * - tt
-     - 2.1
+   * - 2.1
      - 12 / 12
      - −12.72 / −13.02
      - −11.69 / −11.92
@@ -258,8 +243,7 @@ for the 2.1 and 2.4 GHz bands only.
      - 6.09 / 6.15
      - 2.38 / 2.35
      - 4.81 / 4.79
-   * - tt
-     - 2.4
+   * - 2.4
      - 13 / 13
      - −9.82 / −10.00
      - −9.03 / −9.15
@@ -268,99 +252,33 @@ for the 2.1 and 2.4 GHz bands only.
      - 5.78 / 5.90
      - 2.16 / 2.12
      - 4.70 / 4.68
-   * - ss_hot
-     - 1.8
-     - 7 / 7
-     - −16.49 / −16.52
-     - −15.63 / −15.66
-     - 17.62 / 17.60
-     - −19.24 / −19.09
-     - 5.39 / 5.41
-     -
-     - 4.34 / 4.31
-   * - ss_hot
-     - 2.1
-     - 9 / 9
-     - −14.94 / −15.19
-     - −13.82 / −14.03
-     - 19.23 / 19.15
-     - −18.38 / −18.13
-     - 5.72 / 5.74
-     - 2.94 / 2.90
-     - 4.15 / 4.12
-   * - ss_hot
-     - 2.4
-     - 11 / 11
-     - −11.13 / −11.32
-     - −10.31 / −10.44
-     - 20.67 / 20.58
-     - −14.76 / −14.59
-     - 5.58 / 5.66
-     - 2.69 / 2.64
-     - 4.06 / 4.03
-   * - ff_cold
-     - 1.8
-     - 15 / 15
-     - −14.46 / −14.53
-     - −13.25 / −13.29
-     - 19.85 / 19.83
-     - −22.98 / −23.08
-     - 6.94 / 6.93
-     -
-     - 5.41 / 5.41
-   * - ff_cold
-     - 2.1
-     - 15 / 15
-     - −12.12 / −12.31
-     - −10.91 / −11.04
-     - 21.80 / 21.73
-     - −23.75 / −23.65
-     - 7.01 / 7.06
-     - 1.88 / 1.85
-     - 5.14 / 5.13
-   * - ff_cold
-     - 2.4
-     - 15 / 15
-     - −9.25 / −9.43
-     - −8.36 / −8.46
-     - 22.99 / 22.91
-     - −18.05 / −18.00
-     - 6.52 / 6.66
-     - 1.69 / 1.65
-     - 5.01 / 5.01
 
-- Low gain draws 2.41, 2.08 and 2.57 mA at tt, ss_hot and ff_cold (engine
-  2.40, 2.06 and 2.57 mA), the same in every band.
+- The bench and the engine pick the same code in every band, and agree
+  within 0.3 dB in S11, 0.12 dB in the step, 0.08 dB in gain, 0.04 dB in NF
+  and 0.4 % in supply current.
+- The op bench, whose code does not move its DC state, draws at most 5.04,
+  4.34 and 5.41 mA in high gain at tt, ss_hot and ff_cold (engine 5.02, 4.31
+  and 5.41 mA), and 2.41, 2.08 and 2.57 mA in low gain (engine 2.40, 2.06 and
+  2.57 mA). The start node sits at 4.5, 2.5 and 8.1 mV, so the start-up
+  device is off.
 - The common-gate reference (lg on, att off, 2.1 GHz band) is noisier than
-  high gain by 1.06, 1.35 and 0.81 dB at the three corners (engine 1.08, 1.38
-  and 0.82 dB).
-- With the tank half a step off, the least step is 5.40, 5.25 and 6.07 dB
-  and the least high-gain gain 18.79, 17.46 and 19.57 dB.
-- The start node sits at 4.5, 2.5 and 8.1 mV, so the start-up device is off.
+  high gain by 1.06 dB (engine 1.08 dB).
 - Run times at tt, one core each: sp 11 s, noise 7 s, op 2 s.
-
-The bench and the engine pick the same code at every band and corner, and
-agree within 0.3 dB in S11, 0.14 dB in the step, 0.1 dB in gain, 0.05 dB in
-NF and 1 % in supply current.
 
 The schematic is not the block that the rows judge. It has none of the
 layout's capacitance: about 68 fF a side of M1 drain-to-source coupling,
 which CN (41 fF, 0.6 of it) is there to neutralise, and about 80 fF of
-wiring at each output. Two results follow, and the engine predicts both:
-
-- s11_24_hi misses −10 dB on the schematic at tt and ff_cold (−9.82 and
-  −9.25 dB), because CN alone couples each output to the opposite input.
-  With the layout model the engine puts the worst S11 of every band, half a
-  step off included, at −12.9 dB at tt and −11.2 dB over the corners and
-  crossings.
-- The trim reaches code 15 at ff_cold, because the plan centres the codes on
-  the tank with its wiring.
+wiring at each output. So s11_24_hi misses −10 dB on the schematic (−9.82 dB),
+because CN alone couples each output to the opposite input. The engine
+predicts it, and with the layout model puts the worst S11 of every band, half
+a step off included, at −12.9 dB at tt and −11.2 dB over the corners and
+crossings.
 
 Results on the extracted block
 ------------------------------
 
-signoff's sp, op, noise and stab benches run on the extracted ``lna``
-(parasitics "rc"), driven only through its pins. Each band's code is chosen
+signoff's benches run on the extracted ``lna`` (parasitics "rc"), driven only
+through its pins. Each band's code is chosen
 at the band centre at 27 °C and 1.2 V with the corner's process, and held at
 the corner's own temperature and supply (SR3). From ``signoff run
 signoff/lna.toml`` in the ``.ci/run`` of commit 0f7a297 on a clean clone:
@@ -493,21 +411,15 @@ signoff/lna.toml`` in the ``.ci/run`` of commit 0f7a297 on a clean clone:
 - The extracted block picks code 6 at tt in every band, where the schematic
   picks 11 to 13, because the layout's capacitance tunes the tank down.
 
-The 2.4 GHz band, which missed on the schematic, is matched on the extracted
+The 2.4 GHz band, which misses on the schematic, is matched on the extracted
 block with 5 dB to spare, as the engine's layout model foresaw.
 
-The ``.ci/run`` of commit c0d43d5 on a clean clone gave the same worst,
-least and greatest figure of every sp, op and noise row as the table above
-(only those were compared, from signoff's table), and added the two-tone rows
-on the extracted block:
-
-- IIP3 at 1.8, 2.1 and 2.4 GHz: 2.02, −0.85 and −6.60 dBm at tt, 3.65, 1.57
-  and −4.24 dBm at ss_hot, −0.15, −3.41 and −8.98 dBm at ff_cold. Every row is
-  met; the least margin is 1.02 dB, at 2.4 GHz and ff_cold.
-- IIP2 (stretch) over the 40 mismatch samples at tt: least 45.44 dBm,
-  median 61.36 dBm; every sample meets 45 dBm, the least by 0.44 dB.
-
-The bench notes (Two-tone benches of lna) hold the step study and the times.
+The ``.ci/run`` of commit c0d43d5 on a clean clone gave the same worst, least
+and greatest figure of every sp, op and noise row (only those were compared),
+with IIP3 met in every band by 1.02 dB at least and every IIP2 sample met
+(Transient benches, Two-tone benches of lna). In the review of commit 5a85a77,
+separate decks on the extracted netlists of its own CI run gave NF, S11 and
+gain within 0.01 dB of signoff's figures, and IIP3 within 0.13 dB.
 
 Crossings
 ~~~~~~~~~
@@ -705,8 +617,7 @@ comes within.
 
 The table is from the study run on the clean clone of commit 0f7a297 after
 its ``.ci/run``, on the extracted netlist of that run's sp bench at tt
-(build/signoff/lna/spec/sp/tt/cells.spice). It took 1 min 38 s. An earlier
-run on the tree of 9c09381 gave the same table.
+(build/signoff/lna/spec/sp/tt/cells.spice). It took 1 min 38 s.
 
 .. list-table:: Layout increments at tt, trim codes 6 (1.8 GHz), 6 (2.1 GHz), 6 (2.4 GHz), ngspice on the tree of commit 0f7a297
    :header-rows: 1
@@ -944,8 +855,10 @@ Tests
   and the supply current of every setting within 5 %, and, at the benches'
   own codes, NF within 0.15 dB, S11 within 2 dB where below −10 dB and the
   step within 0.5 dB. It also holds the start-up device's current below 1 % of
-  the reference in every band. The trim code of the 1.8 GHz band is a listed
-  miss (the near tie above).
+  the reference in every band. The legs of the 2.1 and 2.4 GHz bands are
+  listed misses, because their fingers of 5.81 to 6.31 µm carry more current
+  per width than the tables' 5 µm finger (34.75 and 13.34 µA against the
+  engine's 32.66 and 12.30 µA, ``make test`` on the tree of commit 5a85a77).
 - ``tests/test_engine_block.py`` holds the bank model to the slowest corner
   and the high MIM corner in either order, Q = 30 at 1.8 GHz and the plan's
   2.3 Ω per 1.3 pF, the RL switch's share, the band legs against their target
