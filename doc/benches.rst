@@ -1,863 +1,11 @@
 Transient benches
 =================
 
-Four transient testbenches complete the benches of ``lna_core`` at 2.1 GHz:
-``iip3`` and ``iip2`` for the intercepts, ``stab`` for the ring after a kick
-with the input open, and ``startup`` for the supply current after a ramp.
-Each holds the parts of the op bench (doc/lna_core.rst) and runs under
-signoff on the extracted cell at tt, ss_hot and ff_cold, iip2 over 40
-mismatch samples at tt.
-
-Two-tone benches
-----------------
-
-The ``iip3`` and ``iip2`` testbenches measure the third- and second-order
-input intercepts of ``lna_core`` at 2.1 GHz in high gain. They hold the parts
-of the op bench (doc/lna_core.rst): the bench bias, the stated tank and choke,
-the tank capacitor ctank and the 100 pF coupling capacitors. Only the source
-differs. Each bench runs the trim search of the sp bench first and takes every
-record at the code that it picks, and each reads the differential output
-v(out_p) − v(out_n) in a transient.
-
-The source is the 100 Ω differential source of the sp bench, built so that both
-sides are exact mirror images. Two ideal sine sources in series (VT1 and VT2)
-make the differential EMF on the node drive. The VCVS EP and EN put +drive/2
-and −drive/2 behind the 50 Ω resistors RSP and RSN. A tone of P dBm available
-power has the peak EMF vtone = √(8 · 100 Ω · P). VT2 also carries ``ac 1``,
-which the trim search and the in-band gain of the iip2 bench use.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - iip3
-     - iip2
-   * - tones f1, f2
-     - 2.14 and 2.16 GHz
-     - 0.88 and 1.28 GHz
-   * - available power per tone
-     - −35 dBm, then −40 dBm
-     - −30 dBm
-   * - products read
-     - 2f1 − f2 = 2.12 GHz, 2f2 − f1 = 2.18 GHz
-     - f1 + f2 = 2.16 GHz
-   * - common grid of tones and products
-     - 20 MHz
-     - 80 MHz
-   * - window (window_start, window)
-     - 50 ns from 30 ns
-     - 12.5 ns from 30 ns
-   * - simulator step (tran_step)
-     - 10 ps
-     - 10 ps
-   * - runs in a sign-off
-     - one at each corner
-     - 40 mismatch samples at tt
-
-The iip2 tones lie out of band and their sum lies in the 2.10 to 2.17 GHz band.
-On the 80 MHz grid f1, f2 and their sum are 11, 16 and 27 steps, and
-m·11 + n·16 = 27 has no solution of order |m| + |n| between 3 and 26, so no
-other product of the pair falls on the sum. The pair named in the locked row
-(0.90 and 1.24 GHz) has a 20 MHz grid and would need a 50 ns window.
-
-Figures
-~~~~~~~
-
-Each amplitude is a single-bin DFT at the exact frequency over the window,
-A = 2/N · |Σ v(t_k) · exp(−j2πf·t_k)|, without a window function. The window
-holds a whole number of cycles of every tone and product, so the other tones
-add nothing to the sum.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Definition
-   * - iip3_21_hi_dbm
-     - P + (L_tone − L_IM3)/2 at −35 dBm, with L in dB of the output amplitude.
-       The larger of the two products is taken with the tone next to it (2.14
-       GHz for 2.12 GHz, 2.16 GHz for 2.18 GHz).
-   * - iip3_21_hi_lower_level_dbm
-     - the same at −40 dBm, read at the tone and product chosen at −35 dBm
-   * - im3_slope_21_hi
-     - rise of that product from −40 to −35 dBm, in dB per dB of input
-   * - iip2_21_hi_dbm
-     - P1 + P2 − P_IM2,in. P_IM2,in is the available power of the EMF
-       A_IM2/\|H\|, where H is the gain from the differential EMF to the output
-       at 2.16 GHz, from a one-point .ac at the trimmed code in the same run.
-
-The second IIP3 figure is the second method. It agrees with the first when
-the product rises three times as fast as the tone.
-
-Records and their checks
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The deck writes each record into the run folder (``iip3_main.txt`` and
-``iip3_low.txt``, or ``iip2.txt``). ``print`` first writes the settings as
-lines ``name = value`` (f1, f2, ptone_dbm, window_start, window, tran_step,
-steps_in_window, and gain_sum for iip2). ``linearize`` then resamples v(out_p) −
-v(out_n) at tran_step from the window's start to its end, and ``wrdata``
-appends it under a header line ``time vout``. The deck sets numdgt to 10,
-because the check of whole cycles needs more than the six digits that print
-and wrdata write by default.
-
-signoff runs ``benches/iip3.py`` or ``benches/iip2.py`` as the bench's post
-command in the run folder. Both use ``benches/twotone.py``, which reads the
-record, checks it and takes the DFT. A refused record prints the reason on
-stderr, no figure, and exits with 1, which fails the run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - A record is refused when
-   * - reading
-     - the file is missing or not text, a setting is missing or set twice, a
-       value is not a finite number, the header is not ``time`` and vectors, a
-       row has another number of fields than the header, or fewer than two
-       samples are left
-   * - uniform sampling
-     - any step differs from the mean step by more than 0.1 %
-   * - settling
-     - the first sample lies before window_start
-   * - length
-     - the record does not span the window within 0.1 % of a step, so a
-       record one sample short or long is refused
-   * - simulator steps
-     - the record's step is not tran_step, or the simulator took another
-       number of steps in the window than window/tran_step (±1)
-   * - grid
-     - a tone or product makes fewer than one cycle in the window, or is more
-       than 0.001 cycle from a whole number
-   * - sampling
-     - a tone or product has fewer than four samples a cycle
-   * - levels (iip3)
-     - the two records hold other tones, or the second level is not 3 to 10 dB
-       below the first
-
-The check of simulator steps guards against a hazard of the resampling. Where
-the simulator keeps to one step, linear interpolation onto the same step is a
-fixed linear filter and adds no spurs. Where it shortens some of its steps, the
-interpolation error changes from sample to sample and puts spurs next to the
-tones. On an early copy of the iip3 deck, which did not yet count the steps,
-reltol = 1e-6 without trtol made the simulator take 11036 steps where 8000
-fill 80 ns, and the products read 15 dB high.
-
-Simulator settings
-~~~~~~~~~~~~~~~~~~
-
-Both decks set ``.option klu reltol=1e-5 trtol=700``. The IIP3 figures depend
-on it:
-
-- At the default reltol of 1e-3 the bias nodes drift from their operating
-  point while the tones run, by +0.80 mV at vg1 and −1.73 mV at vbp over
-  300 ns (run 11). The slowly changing tone amplitudes leak into the product
-  bins 20 MHz away, and IIP3 reads 1 to 2 dB low, with a slope of 2.7 (runs 5
-  and 6). With reltol = 1e-5 the same nodes move by less than 3 µV.
-- reltol also sets the bound of the truncation error. With reltol = 1e-5 and
-  the default trtol the simulator shortened its steps at −30 dBm (5623 steps
-  where 5000 fill the window), and the post-processing refused the record
-  (run 9). trtol = 700 gives back the bound of the default reltol, so that
-  tran_step alone sets the step. At −35 and −40 dBm the figures are the same
-  with and without it (run 8).
-- KLU gives the same figures as the sparse solver to 0.0001 dB in half the
-  time (run 4).
-
-The runs below are on the extracted ``lna_core`` at tt, from the working tree
-that became commit 614682e. Runs 1 and 2 are ``signoff sim signoff/lna.toml iip3 --corner tt
---at tran_step=1e-11,5e-12`` and ``signoff sim signoff/lna.toml iip2 --corner
-tt --samples 2 --at tran_step=5e-12``. The others are ngspice on a copy of run
-1's folder (run.sp and cells.spice), with the ``.option`` line of run.sp
-replaced and a ``.param`` line added before ``.end`` as listed, followed by the
-post command on that folder. The iip2 figures are those of mismatch sample 1
-(seed 1). The times are those of one run on one thread beside three others.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Change
-     - iip3_21_hi_dbm
-     - lower level
-     - im3_slope_21_hi
-     - iip2_21_hi_dbm
-     - Time (iip3, iip2)
-   * - 1
-     - none (10 ps, KLU, reltol = 1e-5, trtol = 700)
-     - −4.393
-     - −4.257
-     - 3.056
-     - 57.36
-     - 64 s, 26 s
-   * - 2
-     - tran_step = 5 ps
-     - −4.405
-     - −4.298
-     - 3.045
-     - 57.33
-     - 113 s, 56 s
-   * - 3
-     - ``.option klu reltol=1e-6 trtol=700``
-     - −4.390
-     - −4.246
-     - 3.059
-     -
-     - 67 s
-   * - 4
-     - ``.option reltol=1e-5 trtol=700`` (sparse solver)
-     - −4.393
-     - −4.257
-     - 3.056
-     - 57.36
-     - 131 s, 48 s
-   * - 5
-     - ``.option klu`` (reltol = 1e-3, trtol = 7)
-     - −6.226
-     - −6.873
-     - 2.745
-     - 57.37
-     - 51 s, 22 s
-   * - 6
-     - as 5, with ``.param window_start=300e-9``
-     - −5.472
-     - −6.142
-     - 2.740
-     -
-     - 181 s
-   * - 7
-     - ``.option klu reltol=1e-4``
-     - −4.438
-     - −4.510
-     - 2.973
-     -
-     - 57 s
-   * - 8
-     - ``.option klu reltol=1e-5``
-     - −4.393
-     - −4.257
-     - 3.056
-     -
-     - 61 s
-   * - 9
-     - as 8, with ``.param ptone_dbm=-30``
-     - refused
-     - refused
-     - refused
-     -
-     - 76 s
-   * - 10
-     - ``.param ptone_dbm=-30``
-     - −4.724 (at −30 dBm)
-     - −4.257
-     - 3.098
-     -
-     - 62 s
-   * - 11
-     - run 5 and run 1 with the first transient saved from 0 to 300 ns, vg1 and
-       vbp printed at both ends, and ngspice stopped after it
-     -
-     -
-     -
-     -
-     -
-
-Halving the step moves iip3_21_hi_dbm by 0.012 dB, the lower level by 0.04 dB
-and iip2_21_hi_dbm by 0.03 dB (sample 2: 0.09 dB), within the 0.2 dB that we
-allow, so 10 ps is kept. A tenfold tighter reltol moves the IIP3 figures by
-0.01 dB. Steps of 20 ps and 40 ps were tried on an early copy of the decks. At
-20 ps the simulator did not keep to the step with reltol = 1e-5, and at 40 ps
-the IIP2 product read 20 dB high.
-
-The second method holds at every corner (Results). From −40 to −35 dBm the
-products rise by 3.03 to 3.10 dB per dB, and the two IIP3 figures agree within
-0.25 dB. From −35 to −30 dBm the rise is steeper (3.10 at tt in run 10, 3.23
-at ff_cold in an earlier sign-off run with −30 dBm as the second level, where
-the two figures differed by 0.54 dB), because fifth-order terms start to add.
-The second level is therefore the lower one.
-
-Settling
-~~~~~~~~
-
-The transient starts from the operating point with both tones at full
-amplitude. The slowest signal time constant is the M2 gate coupling RB·CC,
-about 3 ns, so the window must start at 15 ns or later. We moved window_start
-with ``signoff sim signoff/lna.toml iip3 --corner tt --at
-window_start=5e-9,10e-9,15e-9,20e-9`` and the same for iip2 with
-``--samples 2``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - window_start
-     - iip3_21_hi_dbm
-     - iip2_21_hi_dbm, samples 1 and 2
-   * - 5 ns
-     - −8.84
-     - 35.16, 35.20
-   * - 10 ns
-     - −4.07
-     - 59.21, 56.11
-   * - 15 ns
-     - −4.38
-     - 57.50, 58.85
-   * - 20 ns
-     - −4.396
-     - 57.39, 59.00
-   * - 30 ns (chosen)
-     - −4.393
-     - 57.36, 59.02
-
-Both figures settle within 0.2 dB by 15 ns and within 0.03 dB by 20 ns. The
-benches start the window at 30 ns, twice the settling time.
-
-Results
-~~~~~~~
-
-Figures of the extracted ``lna_core`` (parasitics "rc") from ``signoff run
-signoff/lna.toml --only spec -j 4`` on the working tree that became commit
-614682e. The ``.ci/run`` of that commit on a clean clone gave the same
-figures, IIP2 samples included. Each corner ran at the code that its trim
-search chose.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - trim_21 (ctank)
-     - iip3_21_hi_dbm
-     - lower level
-     - im3_slope_21_hi
-     - Time
-   * - tt
-     - 7 (938 fF)
-     - −4.39
-     - −4.26
-     - 3.06
-     - 77 s
-   * - ss_hot
-     - 6 (905 fF)
-     - −2.67
-     - −2.59
-     - 3.03
-     - 73 s
-   * - ff_cold
-     - 7 (938 fF)
-     - −6.73
-     - −6.48
-     - 3.10
-     - 73 s
-
-IIP3 is met at every corner, by 3.3 dB at ff_cold. The engine's eq. 8
-(doc/engine.rst) gave −8.7, −13.0 and −3.2 dBm at the same corners and is not
-a usable estimate here.
-
-Over the 40 samples at tt, iip2_21_hi_dbm runs from 50.25 dBm (sample 19) to
-91.40 dBm, with a mean of 61.38 dBm and a sigma of 8.54 dB. Every sample holds
-the 45 dBm of the stretch row. Without mismatch the deck reads 89.8 dBm (the
-group "none" below), a ceiling that the extracted cell's own asymmetry sets.
-
-The core now has 48 fingers a half (doc/lna.rst). In the ``.ci/run`` of commit
-3d6754f on a clean clone, iip3_21_hi_dbm reads −3.21, −1.49 and −5.70 dBm at
-tt, ss_hot and ff_cold (codes 7, 6 and 7, slope 3.05, 3.03 and 3.10),
-growth_db −76.4, −82.0 and −68.9 dB, startup_ratio 1.000 at every corner, and
-iip2_21_hi_dbm runs from 45.37 dBm (sample 36) to 81.59 dBm over the 40
-samples at tt (mean 59.24 dBm, sigma 7.72 dB). Every sample still holds the
-45 dBm of the stretch row, by 0.4 dB at the worst.
-
-A sample took 25 to 38 s, the 40 samples 312 s and the whole spec group 430 s
-on four cores, together with the stab and startup benches. In the ``.ci/run``
-of commit 614682e on eight cores the spec group took 246 s, the faults 98 s
-and the whole ``signoff run`` 343 s.
-
-The crossings of signoff/crossings.toml ran once outside CI with ``signoff
-run signoff/crossings.toml --only spec`` on commit 4078670. Every row of the
-four benches holds at every crossing:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - iip3_21_hi_dbm
-     - growth_db
-     - startup_ratio
-   * - ss_cold
-     - −6.33
-     - −70.4
-     - 1.000
-   * - ff_hot_low
-     - −3.06
-     - −80.4
-     - 1.000
-   * - ff_hot_high
-     - −3.52
-     - −80.1
-     - 1.000
-   * - ss_passives_low
-     - −3.94
-     - −77.9
-     - 1.000
-   * - ff_passives_high
-     - −5.16
-     - −75.4
-     - 1.000
-
-The worst IIP3 of all eight corners stays −6.73 dBm at ff_cold. The IIP2
-samples run at tt only and repeat the figures above.
-
-Mismatch and IIP2
-~~~~~~~~~~~~~~~~~
-
-A balanced circuit has no differential second-order product, so the IIP2
-comes from mismatch. The row asks for 40 samples, and signoff runs the deck
-once a sample with the kit's mismatch libraries (``mos_tt_mismatch``,
-``res_typ_mismatch``, ``cap_typ_mismatch``) and ``.option seed`` = 1 to 40.
-There is no nominal sample: sample 1 is seed 1 with mismatch. A sample keeps
-its mismatch across ``alterparam`` and ``reset`` (an .op before and after a
-reset gave the same offset at out_p and out_n), so the trim search, the .ac
-and the transient see the same devices. The kit draws the mismatch of every
-instance through ``agauss`` with the instance parameter mm_ok, which turns it
-off at 0. The extracted cell has each M1 finger as its own instance (168 of
-5 µm plus 4 dummies). The kit scales the threshold and mobility draws with
-1/√(W·L) of the instance, so for these the spread of a side is that of the
-whole device.
-
-``studies/iip2_mismatch.py`` takes the folder of one signoff sample, sets
-mm_ok=0 on every instance outside one device group and runs the same 40
-seeds, four at a time and one thread each. With every group kept it gives the
-signoff figures of seeds 1 to 4 exactly. We ran it outside CI on the first
-sample of ``signoff sim signoff/lna.toml iip2 --corner tt``::
-
-    build/venv/bin/python studies/iip2_mismatch.py build/signoff/lna.sim.iip2/spec/iip2/tt_sample_1
-
-It writes its runs and figures.csv to build/studies/iip2_mismatch and takes
-about 40 minutes on four cores for all its groups.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Mismatch kept
-     - Least
-     - Mean
-     - Sigma
-     - Most
-   * - every device (signoff)
-     - 50.25
-     - 61.38
-     - 8.54
-     - 91.40
-   * - none (one run)
-     - 89.76
-     -
-     -
-     -
-   * - M1A and M1B
-     - 49.65
-     - 59.97
-     - 7.49
-     - 79.99
-   * - M1, threshold (delvto) only
-     - 49.32
-     - 62.38
-     - 9.58
-     - 90.01
-   * - M1, width and length (dw, dl) only
-     - 56.99
-     - 68.92
-     - 8.19
-     - 88.03
-   * - M1, mobility (factuo) only
-     - 71.94
-     - 81.82
-     - 6.46
-     - 92.16
-   * - M2
-     - 63.92
-     - 74.98
-     - 4.58
-     - 84.43
-   * - CN
-     - 72.41
-     - 83.78
-     - 6.95
-     - 95.36
-   * - CC and RB
-     - 79.62
-     - 86.53
-     - 3.97
-     - 91.72
-   * - bench replicas MR1 and MR2
-     - 88.27
-     - 89.65
-     - 0.66
-     - 90.88
-
-The figures are iip2_21_hi_dbm in dBm over seeds 1 to 40. The M1 entries
-zero the other NMOS mismatch terms of the kit with ``.param
-sg13g2_lv_nmos_<term>_mm=0`` lines.
-
-The mismatch of the input devices M1A and M1B sets the IIP2. Alone it gives
-the least and the spread of the full set, and of its terms the threshold
-mismatch gives nearly all of it. The width and length terms come second. M2
-and CN matter much less, and CC, RB and the bench replicas not at all.
-
-We read the cause as follows, without a run that separates it further. M1 runs
-at 18 mV of overdrive at tt, close to weak inversion, where a threshold offset
-between the two sides changes their currents and their second-order
-coefficients the most. The common-mode product of the pair at 2.16 GHz then
-reaches the differential output in proportion to that offset. P_IM2,in grows
-with the square of the offset, so IIP2 should rise by about 3 dB for each
-doubling of the M1 gate area W·L while the threshold term dominates. This has
-not been run.
-
-The kit draws the width and length offsets once for each instance with a
-fixed sigma (4 and 2 nm), not scaled with the area. The extracted cell has one
-instance for each 5 µm finger, so the 2 nm length offset averages over 84
-fingers a side, where a schematic instance with ng = 42 would draw it once for
-the whole device. The schematic has not been sampled this way.
-
-Note that with mm_ok=0 the kit's rppd does not return to its typical model. A
-single rppd of the RB size drew 0.14 % less current than with the typical
-library (seed 5, 1 V across it). The shift is the same for both RB and moves no
-IIP2.
-
-Tests
-~~~~~
-
-``tests/test_twotone.py`` runs under ``make test``:
-
-- the post-processing on written records: a cubic output (IIP3 within 0.1 dB
-  of √(4/3·\|a1/a3\|) in available power, at both levels, slope 3), tones and
-  products of given amplitudes with the lower and then the upper product the
-  larger, where the larger and its own tone must be taken, and a square-law
-  output with the in-band gain at the sum equal to and different from the
-  tones' gain (IIP2 within 0.1 dB of the hand value);
-- refusals: one sample too long, a tone 0.2 MHz off the grid, one sample too
-  short, a start before window_start, one sample moved by 0.3 of a step,
-  simulator steps other than window/tran_step, a record at another step than
-  tran_step, a second level that is not below the first, a missing record, a
-  missing folder, a missing gain, and four garbled records in ``tests/cases``
-  (a value that is not a number, a cut row, no header, nan);
-- the decks: their parts equal the op bench apart from the source, their trim
-  search on the known resonator of ``tests/test_benches.py`` with the peak near
-  either end, and the whole deck on a known load, read by the post-processing.
-  The load is a current k·(x + c2·x² + c3·x³) into a parallel tank on each
-  side, and IIP3 at both levels and IIP2 must lie within 0.1 dB of the hand
-  values.
-
-Known limits
-~~~~~~~~~~~~
-
-- The locked row iip3_21_hi names tones at 2.14 and 2.15 GHz in its text. The
-  bench uses 2.14 and 2.16 GHz, the plan's pair, whose 20 MHz grid halves the
-  window.
-- iip3_18_hi and iip3_24_hi have no figure, because the 1.8 and 2.4 GHz
-  settings need the band bank of the full block.
-- IIP2 is sampled at tt only, as the row asks. The IIP3 benches run at the
-  three corners without mismatch.
-- The bias of vg1, vg1b and vbp comes from the bench replicas through 10 kΩ
-  and 10 pF, as in the other benches. The figures hold for this network. The
-  bias generator of the full block has another impedance at the 20 MHz beat
-  of the tones, and its effect on the products has not been run.
-- The trim is chosen at the corner of the run, not held from 27 °C and 1.2 V
-  (SR3).
-- ``signoff/crossings.toml`` includes both benches, but the crossings have not
-  been run with them.
-
-Stability and start-up benches
-------------------------------
-
-Two more testbenches hold ``lna_core`` with the stated tank and choke of the
-locked corners: ``stab`` for the ring after a kick with the input open, and
-``startup`` for the supply current after a supply ramp. Both carry the tank,
-choke, trim range, bench bias and replicas of the op bench (doc/lna_core.rst,
-Benches), and a test holds their parts equal to those of ``tb_op``.
-
-Stab bench
-~~~~~~~~~~
-
-The inputs see the chokes only. The ports and their 100 pF coupling
-capacitors of the other benches are left out, because the positive feedback
-is strongest when no source loads the inputs (doc/engine.rst, open-input loop
-gain). A current source ``Ikick`` draws a pulse of 0.5 mA from out_n and
-delivers it into out_p, with 10 ps edges and an 80 ps top, starting at
-tkick = 1 ns. That is 45 fC and leaves 6 to 17 mV peak to peak of differential
-ring 5 ns later on the extracted cell.
-
-The control block runs a transient to tkick + 30 ns with a step and a largest
-step of ring_step = 5 ps, once with trim_code = 0 and once with trim_code = 15
-(704.9 and 1204.4 fF of tank capacitor). The transient starts from the
-operating point, without uic, so the kick lands on a settled circuit. On
-``ring = v(out_p) − v(out_n)`` it measures the peak-to-peak value before the
-kick, 5 to 10 ns after it (early) and 25 to 30 ns after it (late). Peak to
-peak does not see a DC offset between the outputs. The growth of each code is
-20·log10(late/early), and growth_db is the larger of the two.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - ctank_21_codeN_ff
-     - tank capacitor of code N (0 and 15)
-   * - ring_21_codeN_before_uv
-     - peak to peak of the ring from 0 to tkick, in µV
-   * - ring_21_codeN_early_uv, ring_21_codeN_late_uv
-     - peak to peak 5 to 10 ns and 25 to 30 ns after the kick, in µV
-   * - growth_21_codeN_db
-     - 20·log10(late/early) of code N
-   * - growth_db
-     - the larger of the two, judged by the row stable (at most −20 dB)
-
-A code whose early ring is below 1 µV ends the run in an ngspice error
-(``kick_left_no_ring``), and growth_db is then not printed, because a growth
-cannot be read without a ring. Every band and trim code of the full block
-joins this loop once the banks exist. On ``lna_core`` only the two ends of the
-2.1 GHz trim range exist.
-
-The bench sets ``.option klu``. On the extracted cell at tt, KLU and the
-default solver (SPARSE 1.3) gave growth figures within 0.0004 dB of each other
-and every amplitude within 0.01 %, in 31 s against 67 s.
-
-Startup bench
-~~~~~~~~~~~~~
-
-The startup bench is the op bench with vdd and vbias ramped. Both sources
-read ``dc {vdd} pwl(0 0 {tramp} {vdd})`` with tramp = 1 µs. vbias is ramped
-with vdd because the replicas stand in for the bias generator. The ``op``
-analysis takes the DC value, and the transient starts from its own operating
-point at 0 V. The control block runs ``op`` first, then a transient with a
-1 ns step to 2·tramp, and divides the vdd current at 2 µs by the current of
-the op. The tank inductors hold out_p and out_n at vdd throughout.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - idd_op_ma
-     - vdd current of the operating point
-   * - idd_settled_ma
-     - vdd current at 2 µs, 1 µs after the end of the ramp
-   * - startup_ratio
-     - idd_settled_ma/idd_op_ma, judged by the row startup (0.95 to 1.05)
-
-A supply that draws no current at the operating point ends the run in an
-error (``supply_draws_no_current``). The bench keeps trim code 7, because the
-tank capacitor does not move the DC state.
-
-Step and solver
-~~~~~~~~~~~~~~~
-
-The stab step was halved once at every corner with ``signoff sim
-signoff/lna.toml stab --at ring_step=2.5p`` on the extracted cell. growth_db
-moved by at most 0.07 dB and the early and late amplitudes by at most 0.08 dB.
-A step of 10 ps, tried once on a copy of the tt deck, moved the late amplitude
-by 0.25 dB, so 5 ps is kept. Halving the kick to 0.25 mA moved growth_db at tt by 0.002 dB,
-so the ring is read in the linear range.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - growth at 5 ps
-     - growth at 2.5 ps
-     - early at 5 / 2.5 ps
-     - late at 5 / 2.5 ps
-   * - tt
-     - 0
-     - −76.79 dB
-     - −76.83 dB
-     - 14263 / 14235 µV
-     - 2.064 / 2.050 µV
-   * - tt
-     - 15
-     - −87.26 dB
-     - −87.30 dB
-     - 7230.5 / 7224.3 µV
-     - 0.3136 / 0.3118 µV
-   * - ss_hot
-     - 0
-     - −81.47 dB
-     - −81.53 dB
-     - 12416 / 12408 µV
-     - 1.048 / 1.040 µV
-   * - ss_hot
-     - 15
-     - −89.75 dB
-     - −89.81 dB
-     - 6438.8 / 6432.1 µV
-     - 0.2097 / 0.2079 µV
-   * - ff_cold
-     - 0
-     - −68.48 dB
-     - −68.53 dB
-     - 16995 / 16977 µV
-     - 6.401 / 6.360 µV
-   * - ff_cold
-     - 15
-     - −81.87 dB
-     - −81.91 dB
-     - 8552.5 / 8546.3 µV
-     - 0.6898 / 0.6862 µV
-
-The ring before the kick is below 0.0001 µV at every corner and step. That is
-the numerical floor of the run, more than 70 dB under the smallest late ring.
-
-The startup transient was run once at tt with a largest step of 0.1 ns in
-place of 1 ns. startup_ratio read 1.000016 both ways.
-
-Run times on the extracted cell at one thread, three runs in parallel on
-8 cores: stab 31 to 36 s, startup 10 to 14 s. The whole ``signoff run
-signoff/lna.toml --only spec -j 3`` with op, sp, noise, stab and startup at
-three corners, before the iip3 and iip2 benches were added, took 84 s.
-
-Tests
-~~~~~
-
-``tests/test_benches_stab.py`` runs the control blocks of both benches, with
-their own stimulus lines, on known loads:
-
-- stab on a parallel RLC at each output whose C is the tank capacitor and
-  whose envelope decays at a set rate for code 0 and another for code 15,
-  ringing at exactly 2.1 GHz so that the windows are 42 periods apart. The
-  growth of each code must equal −8.686·σ·20 ns within 0.05 dB and the
-  amplitudes the closed-form response to the trapezoidal kick within 0.5 %.
-  The worse code is once code 0, once code 15, and once a growing ring
-  (+8.69 dB). out_p returns to vdd and out_n to ground, so a transient that
-  did not start from the operating point would ring before the kick;
-- stab on resistors alone, which leave no ring and must fail, and a bench
-  without ring_step, which must fail;
-- startup on 1 kΩ with a series RC of 0.5 µs, whose capacitor current after
-  the ramp is C·(vdd/tramp)·(1 − e⁻²)·e⁻² at 2 µs (1.061, just above the row),
-  and on a series RL of 0.5 µs (0.9415, just below it), both within 0.001 of
-  the hand figure;
-- startup on a capacitor alone, which draws no current and must fail, and a
-  deck whose supply source is not named Vdd, which must fail.
-
-The tests also hold that the stab bench has nothing on its inputs but the
-chokes, and that the kick draws from out_n and delivers into out_p.
-
-Results
-~~~~~~~
-
-From ``signoff sim signoff/lna.toml stab startup --corner
-tt,ss_hot,ff_cold -j 3 --out build/signoff/stab_final`` on the working tree
-over commit e1f0f8b, on the extracted ``lna_core`` (parasitics "rc"). The
-spec run named under Step and solver and the ``.ci/run`` of commit 614682e on
-a clean clone gave the same figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - growth, code 0
-     - growth, code 15
-     - growth_db
-     - idd_op_ma
-     - idd_settled_ma
-     - startup_ratio
-   * - tt
-     - −76.79 dB
-     - −87.26 dB
-     - −76.79 dB
-     - 4.9006
-     - 4.9006
-     - 1.000016
-   * - ss_hot
-     - −81.47 dB
-     - −89.75 dB
-     - −81.47 dB
-     - 4.6654
-     - 4.6654
-     - 1.000016
-   * - ff_cold
-     - −68.48 dB
-     - −81.87 dB
-     - −68.48 dB
-     - 4.9582
-     - 4.9583
-     - 1.000017
-
-Both rows are met at every corner with wide margin. The smallest tank
-capacitor rings longest at every corner, as DR13 expects, and ff_cold is the
-worst corner. idd_op_ma equals idd_hi_ma of the op bench at each corner.
-
-The decay was checked once against a second simulation. An .ac run of the
-same extracted deck at tt, with an AC magnitude of 1 A on the kick source,
-gave the differential impedance at the outputs. Its half-power bandwidth BW
-gives a growth of −8.686·π·BW·20 ns for a single resonance:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Resonance
-     - BW
-     - Q
-     - Growth from BW
-     - growth from the bench
-   * - 0
-     - 2.335 GHz
-     - 140.3 MHz
-     - 16.6
-     - −76.57 dB
-     - −76.79 dB
-   * - 15
-     - 1.973 GHz
-     - 159.7 MHz
-     - 12.4
-     - −87.15 dB
-     - −87.26 dB
-
-The .ac deck was run by hand and is not kept.
-
-Planted fault m2_width_doubled
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The fault doubles both M2 (tests/faults/m2_width_doubled.patch). It was
-planted in a copy of the tree and its build, the layout rebuilt with ``make
-layout``, and the stab bench run with ``signoff sim signoff/lna.toml stab
---corner tt,ss_hot,ff_cold`` on the copy's extracted cell:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - growth, code 0
-     - growth, code 15
-   * - tt
-     - −38.18 dB
-     - −58.50 dB
-   * - ss_hot
-     - −46.58 dB
-     - −63.92 dB
-   * - ff_cold
-     - −25.37 dB
-     - −49.50 dB
-
-The ring lasts far longer, but the row stable still holds at −25.37 dB at
-ff_cold. On the extracted ``lna`` the same fault misses stable by 0.57 dB
-(Stab bench of lna, below), and signoff's fault entry holds it to s11_18_hi,
-which it misses at ff_cold (−7.83 dB in a ``signoff sim`` of the sp bench on
-the planted copy of 0f7a297's tree).
-
-Known limits
-~~~~~~~~~~~~
-
-- Only the 2.1 GHz trim range exists on ``lna_core``, so growth_db is the worse
-  of codes 0 and 15 and not the worst over every band and trim code (DR13).
-  The engine puts its largest open-input loop gain in the 1.8 GHz band (0.54
-  at ff_cold), which is not benched yet.
-- The kick is purely differential. A common-mode ring is not measured.
-- The startup bench ramps the core and its bench replicas only. The ideal
-  reference currents are on from the first instant, so the bias start-up of
-  the constant-gm reference is not exercised, and neither are the bank plates
-  of SR1, the tank resonance after the ramp or a band change.
-- The startup transient has a 1 ns largest step, which cannot resolve a
-  2 GHz ring, so the bench does not show a start-up oscillation directly.
-  The stab bench covers the small-signal ring.
-- The tank capacitor is ideal, as in the other benches.
+The transient benches of ``lna`` are stab, for the ring after a kick with the
+input open, startup, for the start from a supply ramp, and iip3 and iip2, for
+the intercepts. Each drives the block only through its pins, with the stated
+tank and choke of ``tb_lna_sp``, and signoff runs each on the extracted ``lna``
+at tt, ss_hot and ff_cold, iip2 over 40 mismatch samples at tt.
 
 Stab bench of lna
 -----------------
@@ -865,9 +13,9 @@ Stab bench of lna
 ``tb_lna_stab`` holds the full block ``lna`` through its pins, with the stated
 tank and choke of ``tb_lna_sp`` and a source on every control pin. The inputs
 see the chokes only. lg and att stay low, because high gain closes the
-feedback loop and leaves RL off. ``Ikick`` is the kick of the ``lna_core``
-bench (0.5 mA for 80 ps with 10 ps edges, from out_n into out_p at
-tkick = 1 ns), and it also carries 1 A of AC.
+feedback loop and leaves RL off. ``Ikick`` draws a pulse of 0.5 mA for 80 ps
+with 10 ps edges from out_n and delivers it into out_p at tkick = 1 ns, and it
+also carries 1 A of AC.
 
 A kick at each of the 48 band and trim settings would take about 22 minutes a
 corner, so the bench works in two steps. An AC check of the tank admittance
@@ -902,8 +50,7 @@ growing ring from a decaying one.
 Kick
 ~~~~
 
-The kick at the worst code of each band follows the ``lna_core`` bench. A
-transient from the operating point to tkick + 30 ns with a step and largest
+At the worst code of each band, a transient from the operating point to tkick + 30 ns with a step and largest
 step of ring_step = 10 ps gives the peak to peak of v(out_p) − v(out_n) before
 the kick, 5 to 10 ns after it and 25 to 30 ns after it, and the growth is
 20·log10(late/early). An early ring below 1 µV ends the run in an error
@@ -937,7 +84,7 @@ the kick, 5 to 10 ns after it and 25 to 30 ns after it, and the growth is
 Results
 ~~~~~~~
 
-From ``signoff sim`` on the tree of 9c09381 plus this bench, with a scratch
+From ``signoff sim`` on the tree of 9c09381 with the bench of commit 203d4ad, with a scratch
 configuration that holds the cells of ``signoff/lna.toml``, ``lna`` at
 parasitics "rc" and the stab bench only, one run a corner. The layout of
 ``lna`` built from 0f7a297, with and without the fault below, compares equal
@@ -1077,24 +224,9 @@ within 0.03 %, in 5 min 12 s against 3 min 1 s.
 Run time
 ~~~~~~~~
 
-One thread a run, two of our runs at once on the shared 8-core machine, with
-a load average of 5 to 13:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Wall time
-   * - tt
-     - 3 min 15 s
-   * - ss_hot
-     - 3 min 0 s
-   * - ff_cold
-     - 3 min 1 s
-
-Each code of the admittance check takes about 1.1 s, most of it the reset and
-operating point, so the check takes about 55 s. Each kick takes about 28 s
-when run alone.
+In the runs above, each code of the admittance check took about 1.1 s, most of
+it the reset and operating point, so the check takes about 55 s. Each kick
+took about 28 s when run alone.
 
 Planted fault m2_width_doubled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1316,9 +448,9 @@ with ngspice for 10 µs without the kick, the supply current was:
      - 2.7754 mA
 
 At ss_cold the generator needs about 2 µs after the end of the ramp to come
-within 3 % and 4 µs to come within 0.02 %. Read at 2 µs, where the startup
-bench of ``lna_core`` reads, startup_ratio would be 0.91 at ss_hot and 0.71 at
-ss_cold and would fail the row. From 6 µs every corner reads within 10⁻⁵ of
+within 3 % and 4 µs to come within 0.02 %. Read at 2 µs, 1 µs after the end of
+the ramp, startup_ratio would be 0.91 at ss_hot and 0.71 at ss_cold and would
+fail the row. From 6 µs every corner reads within 10⁻⁵ of
 its .op.
 
 Ring and ac resonance
@@ -1345,8 +477,8 @@ Plates without a DC path
 The study sr1_plate_path runs the schematic of ``lna`` at tt twice in one
 deck, as drawn and with MD_18_p and MD_18_n left out. Each copy has its own
 tank, choke, terminations and kick, with the timing of the bench. It was run
-as ``make studies`` runs it (16 s) on the tree of commit 3d6754f plus this
-bench.
+as ``make studies`` runs it (16 s) on the tree of commit 3d6754f with the
+bench of commit 02a478c.
 
 .. list-table::
    :header-rows: 1
@@ -1399,7 +531,7 @@ Results
 
 From ``signoff sim`` of a scratch configuration holding the [[cell]] entries
 of the lna configuration with ``lna`` at parasitics "rc" and this bench alone,
-on the tree of commit 3d6754f plus this bench, one corner a run, two runs at a
+on the tree of commit 3d6754f with the bench of commit 02a478c, one corner a run, two runs at a
 time on the shared 8 cores. ss_cold is the crossing of the crossings
 configuration, run with the same scratch configuration and that corner added.
 
@@ -1490,31 +622,155 @@ Known limits
 Two-tone benches of lna
 -----------------------
 
-``xschem/tb_lna_iip3.sch`` and ``xschem/tb_lna_iip2.sch`` drive the block
-``lna`` through its pins only: the 100 Ω differential source, the chokes and
-tank π-models of ``tb_lna_sp``, the supply and the control levels (high gain,
-att off). Each searches the trim code of its band centre at 27 °C and 1.2 V by
-the .ac gain and holds it at the corner (SR3), as the sp bench does. signoff
-runs both on the extracted ``lna``; the benches of ``lna_core`` above stay
-built and tested, and are no longer in signoff.
+``xschem/tb_lna_iip3.sch`` and ``xschem/tb_lna_iip2.sch`` drive ``lna``
+through its pins only: the 100 Ω differential source, the chokes and tank
+π-models of ``tb_lna_sp``, the supply and the control levels (high gain, att
+off). Each searches the trim code of its band centre at 27 °C and 1.2 V by the
+.ac gain and holds it at the corner (SR3), as the sp bench does, and reads the
+differential output v(out_p) − v(out_n) in a transient.
 
-- iip3: two tones 10 MHz apart at each band centre (1.84/1.85, 2.14/2.15 and
-  2.44/2.45 GHz) at −35 dBm, in 100 ns windows after 20 ns of settling, at a
-  16 ps step. ``benches/iip3.py --bands 18,21,24`` reads the records
-  iip3_BAND_main.txt and refuses tones or products outside the band. With the
-  deck's parameter level_count at 2 (``signoff sim ... iip3 --at
-  level_count=2``) the deck also runs 5 dB lower, and ``benches/iip3.py
-  --bands 18,21,24 --slope`` reads both levels, prints the IIP3 at the lower
-  level and the slope of the products, and refuses two levels run at other
-  trim codes. signoff runs one level: the second level doubled the run.
-- iip2: tones at 0.90 and 1.24 GHz at −30 dBm, product at 2.14 GHz, the
-  in-band gain at the sum from an .ac at the held code, a 50 ns window after
-  20 ns of settling at a 25 ps step; ``benches/iip2.py`` unchanged.
+Both sides of the source are exact mirror images. Two ideal sine sources in
+series (VT1 and VT2) make the differential EMF on the node drive, and the VCVS
+EP and EN put +drive/2 and −drive/2 behind the 50 Ω resistors RSP and RSN. A
+tone of P dBm available power has the peak EMF vtone = √(8 · 100 Ω · P). VT2
+also carries ``ac 1``, which the trim search and the in-band gain of the iip2
+bench use.
 
-tests/test_twotone_lna.py holds the post-processing against cubic and square
-stand-ins of known intercept (hand formula within 0.1 dB), the refusals, and
-the decks' pins, tank, source and trim search, with the iip3 deck run at one
-level and at two.
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - iip3
+     - iip2
+   * - tones f1, f2
+     - 1.84 and 1.85, 2.14 and 2.15, 2.44 and 2.45 GHz
+     - 0.90 and 1.24 GHz
+   * - available power per tone
+     - −35 dBm, and −40 dBm with level_count = 2
+     - −30 dBm
+   * - products read
+     - 2f1 − f2 and 2f2 − f1, in the same band
+     - f1 + f2 = 2.14 GHz
+   * - common grid of tones and products
+     - 10 MHz
+     - 20 MHz
+   * - window (window_start, window)
+     - 100 ns from 20 ns
+     - 50 ns from 20 ns
+   * - simulator step (tran_step)
+     - 16 ps
+     - 25 ps
+   * - runs in a sign-off
+     - one a corner, all three bands
+     - 40 mismatch samples at tt
+
+The iip2 tones lie out of band and their sum lies in the 2.10 to 2.17 GHz
+band. On the 20 MHz grid no other product of the pair below order 107 falls
+on the sum. signoff runs iip3 at one level, because the second level doubled
+the run. The deck's parameter level_count = 2 (``signoff sim ... iip3 --at
+level_count=2``) adds the run 5 dB lower for the study of the slope.
+
+Figures
+~~~~~~~
+
+Each amplitude is a single-bin DFT at the exact frequency over the window,
+A = 2/N · \|Σ v(t_k) · exp(−j2πf·t_k)\|, without a window function. The window
+holds a whole number of cycles of every tone and product, so the other tones
+add nothing to the sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - iip3_B_hi_dbm (B = 18, 21, 24)
+     - P + (L_tone − L_IM3)/2 at −35 dBm, with L in dB of the output amplitude.
+       The larger of the two products is taken with the tone next to it.
+   * - iip3_B_hi_lower_level_dbm
+     - the same at −40 dBm, read at the tone and product chosen at −35 dBm
+       (``--slope``)
+   * - im3_slope_B_hi
+     - rise of that product from −40 to −35 dBm, in dB per dB of input
+       (``--slope``)
+   * - iip2_21_hi_dbm
+     - P1 + P2 − P_IM2,in. P_IM2,in is the available power of the EMF
+       A_IM2/\|H\|, where H is the gain from the differential EMF to the output
+       at 2.14 GHz, from a one-point .ac at the held code in the same run.
+
+Records and their checks
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck writes each record into the run folder (``iip3_B_main.txt``, with
+``iip3_B_low.txt`` at level_count = 2, or ``iip2.txt``). ``print`` first
+writes the settings as lines ``name = value`` (f1, f2, ptone_dbm,
+window_start, window, tran_step, steps_in_window, trim_code, and gain_sum for
+iip2). ``linearize`` then resamples v(out_p) − v(out_n) at tran_step from the
+window's start to its end, and ``wrdata`` appends it under a header line
+``time vout``. The deck sets numdgt to 10, because the check of whole cycles
+needs more than the six digits that print and wrdata write by default.
+
+signoff runs ``benches/iip3.py --bands 18,21,24`` or ``benches/iip2.py`` as the
+bench's post command in the run folder. Both use ``benches/twotone.py``, which
+reads the record, checks it and takes the DFT. A refused record prints the
+reason on stderr, no figure, and exits with 1, which fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - A record is refused when
+   * - reading
+     - the file is missing or not text, a setting is missing or set twice, a
+       value is not a finite number, the header is not ``time`` and vectors, a
+       row has another number of fields than the header, or fewer than two
+       samples are left
+   * - uniform sampling
+     - any step differs from the mean step by more than 0.1 %
+   * - settling
+     - the first sample lies before window_start
+   * - length
+     - the record does not span the window within 0.1 % of a step, so a
+       record one sample short or long is refused
+   * - simulator steps
+     - the record's step is not tran_step, or the simulator took another
+       number of steps in the window than window/tran_step (±1)
+   * - grid
+     - a tone or product makes fewer than one cycle in the window, or is more
+       than 0.001 cycle from a whole number
+   * - sampling
+     - a tone or product has fewer than four samples a cycle
+   * - band (iip3)
+     - a tone or product lies outside its band (1.80 to 1.88, 2.10 to 2.17 or
+       2.40 to 2.4835 GHz)
+   * - levels (iip3, ``--slope``)
+     - the two records hold other tones or other trim codes, or the second
+       level is not 3 to 10 dB below the first
+
+The check of simulator steps guards against a hazard of the resampling. Where
+the simulator keeps to one step, linear interpolation onto the same step is a
+fixed linear filter and adds no spurs. Where it shortens some of its steps, the
+interpolation error changes from sample to sample and puts spurs next to the
+tones. On an early copy of the iip3 deck, which did not count the steps, the
+products read 15 dB high that way.
+
+Simulator settings
+~~~~~~~~~~~~~~~~~~
+
+Both decks set ``.option klu reltol=1e-5 trtol=700``. We measured the reasons
+on the iip3 bench of ``lna_core`` alone, extracted, at tt (commit 614682e),
+and have not run them again on ``lna``:
+
+- At the default reltol of 1e-3 the bias nodes drifted from their operating
+  point while the tones ran, by +0.80 mV at vg1 and −1.73 mV at vbp over
+  300 ns. The slowly changing tone amplitudes leaked into the product bins,
+  and IIP3 read 1 to 2 dB low with a slope of 2.7. With reltol = 1e-5 the
+  same nodes moved by less than 3 µV.
+- reltol also sets the bound of the truncation error. With reltol = 1e-5 and
+  the default trtol the simulator shortened its steps (5623 where 5000 fill
+  the window), and the post-processing refused the record. trtol = 700 gives
+  back the bound of the default reltol, so that tran_step alone sets the step.
+- KLU gave the same figures as the sparse solver to 0.0001 dB in half the
+  time.
 
 Steps and settling
 ~~~~~~~~~~~~~~~~~~
@@ -1541,14 +797,14 @@ benches of commit c0d43d5, outside CI, not committed:
      - −3.39 / −3.41 / −3.43
      - −8.95 / −8.98 / −8.93
 
-At 16 ps, halving the step moves no iip3 figure by more than 0.16 dB at tt;
-at 25 ps, halving it moves the 2.4 GHz figure by 0.23 dB, past the bench's own
+At 16 ps, halving the step moves no iip3 figure by more than 0.16 dB at tt.
+At 25 ps, halving it moves the 2.4 GHz figure by 0.23 dB, past the bench's own
 0.2 dB, so the step stays at 16 ps. The 16 ps run at ff_cold picked code 10
 in the 1.8 GHz band where the others picked 11 (see Results below).
 
-iip2 at tt, samples 1 and 2: 59.67 and 76.06 dBm at 12.5 ps, 59.63 and
-75.94 dBm at 25 ps, 60.65 and 76.27 dBm at 50 ps; so 25 ps is taken, halving
-it moves the figures by 0.04 and 0.12 dB. Settling for 10 ns in place of 20 ns
+iip2 at tt, samples 1 and 2, reads 59.67 and 76.06 dBm at 12.5 ps, 59.63 and
+75.94 dBm at 25 ps, and 60.65 and 76.27 dBm at 50 ps. 25 ps is taken, because
+halving it moves the figures by 0.04 and 0.12 dB. Settling for 10 ns in place of 20 ns
 moved sample 2 by 1.8 dB (77.72 dBm), so the settling stays at 20 ns; 30 ns
 was not run.
 
@@ -1579,11 +835,11 @@ a clean clone (SIGNOFF PASS; trim codes 6/6/6 at tt, 2/4/5 at ss_hot and
      - −3.41
      - −8.98
 
-Every IIP3 row is met; the least margin is 1.02 dB, at 2.4 GHz and ff_cold.
+Every IIP3 row is met, the least by 1.02 dB at 2.4 GHz and ff_cold.
 The fast, cold corner has the most gain and so the least IIP3.
 
 iip2_21_hi over the 40 mismatch samples at tt: least 45.44 dBm (sample 7),
-then 49.38 and 51.76 dBm, median 61.36 dBm, greatest 79.30 dBm; every
+then 49.38 and 51.76 dBm, median 61.36 dBm, greatest 79.30 dBm. Every
 sample meets the stretch row of 45 dBm, sample 7 by 0.44 dB. The trim code
 was 6 in every sample.
 
@@ -1596,23 +852,67 @@ within 0.19 dB of the figure at −35 dBm in every band at ss_hot and ff_cold
 (the lower-level figures of the tt run are not in its record here), so one
 level at −35 dBm is in the third-order region.
 
+Mismatch
+~~~~~~~~
+
+A balanced circuit has no differential second-order product, so the IIP2
+comes from mismatch. signoff runs the iip2 deck once a sample with the kit's
+mismatch libraries (``mos_tt_mismatch``, ``res_typ_mismatch``,
+``cap_typ_mismatch``) and ``.option seed`` = 1 to 40. There is no nominal
+sample: sample 1 is seed 1 with mismatch. A sample keeps its mismatch across
+``alterparam`` and ``reset`` (an .op before and after a reset gave the same
+offset at out_p and out_n), so the trim search, the .ac and the transient see
+the same devices. The extracted block has each finger as its own instance, and
+the kit scales the threshold and mobility draws with 1/√(W·L) of the instance,
+so the spread of a side is that of the whole device. The width and length
+offsets are drawn once an instance with a fixed sigma, so they average over
+the fingers of an extracted device.
+
+Tests
+~~~~~
+
+``tests/test_twotone.py`` and ``tests/test_twotone_lna.py`` run under ``make
+test``:
+
+- the post-processing on written records: a cubic output in every band (IIP3
+  within 0.1 dB of √(4/3·\|a1/a3\|) in available power, at both levels,
+  slope 3), tones and products of given amplitudes with the lower and then
+  the upper product the larger, where the larger and its own tone must be
+  taken at one level and at two, and a square-law output with the in-band
+  gain at the sum equal to and different from the tones' gain (IIP2 within
+  0.1 dB of the hand value);
+- refusals: one sample too long, a tone 0.2 MHz off the grid, one sample too
+  short, a start before window_start, one sample moved by 0.3 of a step,
+  simulator steps other than window/tran_step, a record at another step than
+  tran_step, a second level that is not below the first, levels at other trim
+  codes, tones of another band, a product 0.1 MHz past a band edge (and one on
+  the edge, which is taken), a missing record, folder, gain or trim code, a
+  missing or wrong bands argument, and four garbled records in
+  ``tests/cases`` (a value that is not a number, a cut row, no header, nan);
+- the decks: ``lna`` reached through its pins only, the tank and choke of
+  ``tb_lna_sp``, one source and option line for both, a search without gain
+  that stops before any figure, and each deck on a stand-in block whose
+  current k·(x + c2·x² + c3·x³) peaks at a known trim code. The code must be
+  chosen at 27 °C and 1.2 V and held at 85 °C and 1.14 V, and IIP3 at one
+  and two levels and IIP2 must lie within 0.1 dB of the hand values.
+
+Known limits
+~~~~~~~~~~~~
+
+- IIP2 is sampled at tt only, as the row asks. The iip3 bench runs at the
+  three corners without mismatch.
+- The crossings run (Full block lna, Crossings) left the iip2 samples out.
+- The slope and the lower-level figures come from runs outside CI.
+
 Time
 ~~~~
 
-In that run every bench ran at once on eight cores. The iip3 bench took 515 s
-at tt, 520 s at ss_hot and 471 s at ff_cold, and each iip2 sample 56 to 90 s,
-48 core-minutes for the 40; sp, stab and startup took 200, 310 and 180 s a
-corner. The spec group took 900 s, the faults 563 s, of which 553 s were the
-three sp runs of m2_width_doubled, and signoff as a whole 1464 s: over the
-plan's 15 minutes on eight cores (CI), and so over its 60 minutes on a
-two-core machine too. The plan shortens the costliest bench, never its samples
-or corners. What was tried, with the figures above: one iip3 level in place of
-two (taken, half the run), iip3 at 25 ps (refused, 0.23 dB), iip2 at 25 ps
-(taken), at 50 ps (refused, 1.0 dB) and with 10 ns of settling (refused,
-1.8 dB). The iip3 run alone (about 8 minutes a corner) and the fault's sp runs
-(about 6 minutes each) run one after the other, so the run takes at least
-14 minutes on any number of cores; the budget is not met by steps, and it
-stays open in signoff/pending.
+In the review of commit 5a85a77, ``taskset -c 0,1 bash .ci/run`` on a clean
+clone took 37 min 8 s: tables 96 s, design 75 s, tests 110 s and signoff
+1921 s (spec 1607 s, faults 313 s). On six cores the same review took 20 min
+15 s, signoff 939 s of it. The budget is 60 minutes on two cores (codtank
+architecture, CI).
+signoff/pending holds the time as codtank:ci:time.
 
 Trim at a near tie: of five iip3 runs at ff_cold (the 16, 12.5 and 25 ps
 trials, the slope study and the run above), the 16 ps trial picked code 10 in
