@@ -3,12 +3,12 @@ Design engine
 
 The engine (``codtank design``, ``make design``) sizes the fully differential
 shunt positive-feedback common-gate LNA from the device tables of
-``doc/tables.rst`` and the stated tank and choke of every locked corner and
+Device tables and the stated tank and choke of every locked corner and
 crossing. It writes ``build/design/lna.json`` whole or not at all, prints the
 prediction table and the budget rows, and ``codtank annotate`` then writes the
 sizes of ``lna_core`` into ``xschem/lna_core.sch`` and those of the rest of
 the full block into ``xschem/lna_bias.sch`` and ``xschem/lna_banks.sch``
-(doc/lna.rst). signoff's rebuilt check holds each
+(Full block lna). signoff's rebuilt check holds each
 committed schematic equal to the one annotated from the design just built. The
 engine is the package ``codtank/engine/``, one module a step: corners and the
 kit's passives, operating point and bias generator, tank and banks, solve,
@@ -43,13 +43,14 @@ They are in ``codtank/smallsignal.py``.
      - F = 1 + γ/(gm1·Rs) + γ·gm2·Rs + (1 + gm1·Rs)²/(gm1²·Rs·Rp)
      - Section II.B, eq. 7
    * - IIP3
-     - |16·Vov²·(2 + θ·Vov)²/(3·Rs)|, θ = 1.6 V⁻¹
+     - \|16·Vov²·(2 + θ·Vov)²/(3·Rs)\|, θ = 1.6 V⁻¹
      - Section II.C, eq. 8
 
 The engine reports these beside its nodal model and rests no budget on them.
-Eq. 8 assumes strong inversion. The solved M1 sits just above its threshold
-(VGS − Vth from 11 to 33 mV over the corners, 18 mV at tt), where eq. 8 reads
-−3 to −13 dBm and means little, so the IIP3 rows wait for the two-tone bench.
+Eq. 8 assumes strong inversion. The solved M1 sits at its threshold (VGS − Vth
+of −6, 5 and 24 mV at ss_hot, tt and ff_cold), where eq. 8 reads −18.4, −19.1
+and −6.1 dBm at 2.1 GHz and means little (``make design`` on the tree of
+commit 5a85a77). The IIP3 rows rest on the two-tone bench (Transient benches).
 
 Nodal model
 -----------
@@ -75,20 +76,20 @@ frequency and solves it with numpy. Each side holds:
 - RL across the two tank pins in low gain.
 
 Sdd11 is taken from the differential input impedance against 100 Ω, the gain
-is |v(out_p) − v(out_n)| over half the differential source EMF, and NF counts
+is \|v(out_p) − v(out_n)\| over half the differential source EMF, and NF counts
 the noise of M1 and M2 (γ from the tables at the corner temperature) and of
 every resistor at the corner temperature against the source at 290 K, as the
 benches define them. In the limit of vanishing gds, gmb and capacitances the
 model gives eq. 4, 6 and 7 exactly (``tests/test_engine.py``).
 
 The capacitances are those that a node sees with the other terminals held,
-as PSP reports them (doc/tables.rst). The first engine put the gate's charge
-response cgs at the source of M1, where the source's own response css
-belongs. At the solved operating point cgs is about 40 % larger than the
-intrinsic css, so the engine overstated the input capacitance by about 75 fF a
-side, and that was the cause of its Sdd11 reading 0.7 to 0.9 dB better than
-ngspice. The transcapacitance cds (negative in saturation, about −0.11 fF/µm)
-is kept as well, because it acts at the drain with the whole input swing.
+as PSP reports them (Device tables). Note that the gate's charge response cgs
+does not belong at the source of M1. At the solved operating point it is about
+40 % larger than the intrinsic css, and taken at the source it overstates the
+input capacitance by about 75 fF a side, which reads Sdd11 0.7 to 0.9 dB
+better than ngspice. The transcapacitance cds (negative in saturation, about
+−0.11 fF/µm) is kept as well, because it acts at the drain with the whole
+input swing.
 
 The loop gain is reported two ways: gm2·Rp at each band centre (Rp of the
 inductor and the switched capacitance), and the return ratio of the whole
@@ -104,7 +105,7 @@ as a device of its own with half of each shared diffusion and pre_layout=0.
 That trims the kit's overlap, but gives every finger the gate fringe that the
 schematic device shares among its fingers, so the drain of an M1 row carries
 about 13 % more capacitance than the schematic device of the same width. The
-tables hold a third instance drawn that way (doc/tables.rst), and
+tables hold a third instance drawn that way (Device tables), and
 ``engine.capacitances(..., drawn=True)`` takes the capacitances from it. The
 agreement test with ngspice on the schematic uses the schematic values.
 
@@ -146,19 +147,14 @@ an input to its own output loads the input with (1 − A)·C. The constants of
        plate of its bit counted twice
      - lna, a fit of the six bits of the first layout of lna
 
-The coupling values were measured with ``make extract`` on the layout of the
-42-finger design, in the working tree of commit 46f27e6, and the ``.ci/run``
-of that commit gave the same worst figure. At 50 fingers (commit 96e228d) the
-couplings held within 1 %, but the rest of the wiring of each input and output
-came 15 and 12 % above the constants, so that wiring now grows with M1's
-width, from the two layouts. ``make parasitics``
+The wiring of each input and output grows with M1's width, from the layouts
+of commits 46f27e6 and 96e228d. ``make parasitics``
 (``codtank/checks/parasitics.py``) holds every constant within 10 % or 0.5 fF,
 whichever is larger, of the extraction of the current layout, and counts each
-coupling once. On the old layout with 760 µm a side the same extraction gave
-122 fF from each input to its own output, of which 99 fF lay in the devices'
-strips and 22 to 23 fF in the straps and trunks. The layout now keeps the
-drain straps above the strip ends and away from the source straps, which cut
-the strap part to 4.6 fF a side.
+coupling once. On the tree of commit 5a85a77 every constant is within 1.1 %
+on ``lna_core`` and ``lna``, and every bank plate within 2.8 %. The layout
+keeps the drain straps above the strip ends and away from the source straps,
+which holds the straps' part of the coupling to STRAP_COUPLING.
 
 Neutralisation
 --------------
@@ -297,16 +293,11 @@ separate allowance.
      - ≤ 0.7
      - 0.57 (ff_cold, 1.8 GHz band)
 
-The S11 budgets replace the Sdd11 target of −18 dB at the band centres, which
-the first engine met at −19.6 dB while the worst in-band figure on its own
-schematic was −10.85 dB at tt. The gm2·Rp window was 0.45 to 0.55 around the
-old target.
-
 Solved design
 -------------
 
 From ``make design`` at commit 84eb406. The sizes of the rest of ``lna`` are
-in doc/lna.rst.
+in Full block lna.
 
 .. list-table::
    :header-rows: 1
@@ -335,14 +326,6 @@ in doc/lna.rst.
      - 25.8 µA, 2.61 kΩ rppd, ratio 4
    * - vbp legs at tt
      - 78.9, 32.7 and 12.3 µA (1.8, 2.1, 2.4 GHz)
-
-The previous design (commit 46f27e6) had 42 fingers a half, a 3.8 nH tank, an
-8.2 nH choke, a 33.0 µA reference and 364 fF of fixed capacitance. With the
-drawn PMOS mirror the reference moves more over the corners, and the current
-budget at ff_hot_high needs the wider M1. The banks' off capacitance, their
-wiring as measured on the layout of lna and the RL switch took the
-capacitance from C0, and at 3.8 nH no M1 that meets the current budget left
-C0 its 50 fF, so the tank came down to 3.6 nH.
 
 Predictions
 -----------
@@ -465,9 +448,7 @@ one thread each, all in parallel.
 The op deck also runs with its M1 replica fed from the constant-gm reference
 of ``lna`` as drawn (its diode, wide device, rppd, PMOS mirror and start-up,
 with the sizes of the design file), which the engine models at the same corner
-(DR12). The vbp leg keeps the bench's current. An earlier form of this deck
-used an ideal mirror with a behavioural start-up, and it failed to converge at
-some of the nine points once the reference diode was widened to 20 µm.
+(DR12). The vbp leg keeps the bench's current.
 
 .. list-table::
    :header-rows: 1
@@ -578,51 +559,9 @@ is gm1 with the bias from the reference.
      - −25.68 / −25.96
 
 Every figure is within its tolerance at all nine points, so the test lists no
-miss. gm1 agrees within 0.5 %, NF within 0.04 dB and Sdd11 within 0.35 dB. The
-Sdd11 offset of 0.7 to 0.9 dB of the first engine is gone with the source and
-drain charges of the nodal model.
-
-Engine against the extracted core
----------------------------------
-
-``engine.predict_bench(..., layout=True)`` puts the layout model and the
-drawn capacitances in the bench's conditions. At the code that the extracted
-sp bench chose at each corner, signoff's figures of the extracted
-``lna_core`` (``.ci/run`` of commit 3d6754f on a clean clone) against the
-engine are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - Sdd11, engine / extracted
-     - half a step low
-     - half a step high
-   * - tt
-     - 7
-     - −17.13 / −17.92 dB
-     - −15.31 / −15.87 dB
-     - −15.76 / −16.53 dB
-   * - ss_hot
-     - 6
-     - −16.53 / −17.11 dB
-     - −15.30 / −15.73 dB
-     - −17.49 / −18.44 dB
-   * - ff_cold
-     - 7
-     - −14.26 / −14.81 dB
-     - −12.86 / −13.25 dB
-     - −16.21 / −16.99 dB
-
-The engine reads the worst in-band Sdd11 of the trimmed 48-finger core 0.4 to
-1.0 dB worse than the extraction, as it did on the 42-finger core of commit
-46f27e6 (0.4 to 0.8 dB). The engine's code at tt in the 2.1 GHz band is the
-one the extracted bench picks. The bench's stand-in capacitor does not follow
-the MIM corner, so the corners' codes are the bench's own. The model has no
-series resistance, and the extraction's NF at tt is 2.39 dB against 2.25 dB
-from the engine. The engine's figures were computed with
-``engine.predict_bench(..., layout=True)`` on the design of that run.
+miss. gm1 agrees within 0.5 %, NF within 0.04 dB and Sdd11 within 0.35 dB. On
+the extracted block the layout model is held by the layout increments study
+(Full block lna, Layout increments).
 
 Known limits
 ------------
@@ -636,18 +575,18 @@ Known limits
   the MIM corner, which it does not, and the sized design's predictions use
   the drawn bits. The trim search absorbs the difference, and the codes stay
   inside the bank at every corner and crossing.
-- On the schematic the engine's gain over the trim codes sits about a tenth
-  of a code above the bench's in every band at tt (doc/lna.rst). Where two
-  codes tie within a few hundredths of a dB the two pick different codes.
 - LOOP_TARGET and NEUTRAL_RATIO are constants chosen from a scan of the model
   (Solve), not searched by the solver.
 - The banks' wiring (BANK_WIRING, PLATE_WIRING, PLATE_FIXED) was measured on
   the first layout of lna, extracted in the working tree of commit 304f8d4
   with the layouts of lna_bias and lna_banks, and ``make parasitics`` holds it
-  within 10 % of the extraction of the current lna. The plate's coupling to
+  within 10 % of the extraction of the current lna (within 2.8 % on the tree
+  of commit 5a85a77). The plate's coupling to
   its own output, about 0.6 % of the capacitor, is left out.
-- The model has no series resistance of the wiring. Extraction adds about
-  0.13 dB of NF at tt and moves the worst Sdd11 by up to 0.6 dB.
+- The model has no series resistance of the wiring. On the extracted lna it
+  shows as 0.12 and 0.13 dB of NF at tt in the 2.1 and 2.4 GHz bands and
+  1.43 dB of low-gain Sdd11 at 2.1 GHz that the model leaves out (Full block
+  lna, Layout increments).
 - The reference's wide device and the body effect of M1 use first-order gmb
   corrections on tables taken at VSB = 0, and the leg switches' drop is taken
   without body effect. The agreement tests hold gm1 through the drawn
@@ -656,16 +595,20 @@ Known limits
 - The tables hold 5 µm fingers only. A narrower finger carries less current
   per width (16 % less at 3 µm), so every device takes the finger count
   nearest to 5 µm a finger, and the logic and the small switches, whose
-  current does not matter, are the only narrower ones.
-- A full solve takes about 80 to 100 s on one core, against 20 s before the
-  drawn mirror and the band legs joined the operating point. The finger bisection assumes the
-  current falls monotonically with width, below the widest M1 that leaves a
-  capacitance plan.
+  current does not matter, are the only narrower ones. A wider finger carries
+  more, so the legs of the 2.1 and 2.4 GHz bands (5.81 to 6.31 µm a finger)
+  run 6 and 8 % above the engine's currents on the schematic at tt, listed
+  misses of ``tests/test_agreement_lna.py`` (``make test`` on the tree of
+  commit 5a85a77).
+- ``make design`` took 75 s in the two-core ``.ci/run`` of the review of
+  commit 5a85a77. The finger bisection assumes the current falls
+  monotonically with width, below the widest M1 that leaves a capacitance
+  plan.
 - Halving M1, the fault first planned for s11_21_lo (DR7), is predicted to
-  leave s11_21_lo at −9.35 dB at tt at the held code. The engine test that
-  holds the faulted figure above −9 dB is a listed miss. The study deck
-  ``studies/review_dr7.sp`` was run by hand on the sizes of commit 26d52e0
-  only.
+  leave s11_21_lo at −9.91 dB at tt at the held code (``engine.predict_band``
+  on the design of ``make design`` on the tree of commit 5a85a77). The engine
+  test that holds the faulted figure above −9 dB is a listed miss. The study
+  deck ``studies/review_dr7.sp`` holds the sizes of commit 26d52e0.
 
 Tests
 -----
@@ -683,7 +626,7 @@ search has its own tests in ``tests/test_bands.py`` and the annotation in
 against ngspice as above, and its own deck handling against a missing netlist,
 a bench without its values or its switch, and a garbled run.
 ``tests/test_agreement_lna.py`` and ``tests/test_engine_block.py`` hold the
-block's parts (doc/lna.rst).
+block's parts (Full block lna).
 
 Four planted faults, each a patch on a copy of codtank, must be caught in
 signoff's faults check:
