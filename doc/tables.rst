@@ -12,8 +12,8 @@ The tables are never committed.
 Grid
 ----
 
-Each instance is a pair of 5 µm fingers (W = 10 µm, ng = 2), the finger width of
-the lna_core layout. The shared drain gives the junction area per width of the
+Each instance is a pair of 5 µm fingers (W = 10 µm, ng = 2), the finger width
+that every device of ``lna`` is drawn near. The shared drain gives the junction area per width of the
 inside of a finger row, while the two outer sources carry the end diffusion.
 
 A second instance of 20 fingers (W = 100 µm) at each length carries the
@@ -45,7 +45,7 @@ The PMOS has its source and bulk at a 1.2 V supply, and its VGS and VDS are stor
 as magnitudes. PSP reports currents, conductances and thresholds positive for both
 types, so they are stored as reported, and a table with any quantity at or below zero
 is refused. That check found a slightly negative gm of the 1 µm PMOS at VGS = 0 and
-|VDS| above 1.2 V at ff_m40 (gate-induced drain leakage), where gm/ID has no meaning,
+\|VDS\| above 1.2 V at ff_m40 (gate-induced drain leakage), where gm/ID has no meaning,
 so the sweep starts at VGS = 50 mV.
 
 The corners are read from the locked limits and the crossings configuration, so a
@@ -194,9 +194,8 @@ files. ``codtank tables --force`` rebuilds every table.
 build/gmid/stamp``, which it touches only when it built a table. The design
 file depends on the stamp, so one ``make design`` solves again after any
 change of the tables' inputs, and a run that reused every table leaves the
-design alone. Before the stamp, the design depended on the table files
-themselves, whose times make read before the tables recipe rewrote them, so a
-change of ``codtank/tables.py`` rebuilt the tables but left a stale design.
+design alone. The design must not depend on the table files themselves,
+whose times make reads before the tables recipe rewrites them.
 ``tests/test_makefile.py`` holds both, with a stand-in for the venv's python.
 
 Accuracy
@@ -243,10 +242,10 @@ VDS halfway between grid points, over gm/ID from 6 to 20 S/A
 
 The test holds every quantity within about 1.5 times these figures. At a table
 length, the VGS and VDS interpolation alone was within 0.22 % of a direct .op at
-eight points for each device (L = 0.13 and 0.26 µm, commit c97b946). A first grid of five lengths interpolated
-in 1/L read cgg_w up to 13 % high and the PMOS gds_w up to 22 % off between
-lengths, which is why the grid has nine lengths and the interpolation is a power
-law. Designs should keep to table lengths where they can.
+eight points for each device (L = 0.13 and 0.26 µm, commit c97b946). Five
+lengths interpolated in 1/L read cgg_w up to 13 % high and the PMOS gds_w up to
+22 % off between lengths, so the grid has nine lengths and the interpolation is
+a power law. Designs should keep to table lengths where they can.
 
 Checks
 ------
@@ -341,17 +340,16 @@ machine, commit 29740ba, ``codtank tables --force``:
      - 5.7 to 6.5 s
      - 6.5 s
 
-The plots take a few seconds more. In CI (.ci/run on a clean clone of commit 9ac5db0,
-8 cores) the tables stage took 33 s, which includes creating the Python environment
-and drawing the plots. Held to two cores (taskset, commit 01d2837) the same stage
-took 50 s, of which the seven runs took 25 s with two jobs.
+The plots take a few seconds more. In the review of commit 5a85a77,
+``taskset -c 0,1 bash .ci/run`` on a clean clone spent 96 s in the tables stage,
+which includes creating the Python environment and drawing the plots.
 
 Figures
 -------
 
 ``make figures`` (``codtank tables --figures doc/figures``) writes the tt plots of
 both devices into doc/figures/. Each shows ID/W, fT and gm/gds against gm/ID at
-|VDS| = 1.2 V for every length.
+\|VDS\| = 1.2 V for every length.
 
 .. image:: figures/gmid_sg13_lv_nmos_tt_27.png
 
