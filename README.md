@@ -21,17 +21,15 @@ Single steps:
 - `make tables` runs `codtank tables --plot` and caches the tables in build/gmid/. It moves build/gmid/stamp only when it built a table, so that `make design` solves again after any change of the tables and not otherwise. `make figures` writes the tt plots into doc/figures/.
 - `make design` runs `codtank design`, which prints the prediction table and the budget rows and writes build/design/lna.json. It took 75 s in the two-core run above.
 - `make annotate` runs `codtank annotate`, which writes the design's sizes into xschem/lna_core.sch, xschem/lna_bias.sch and xschem/lna_banks.sch. Run it and commit the schematics after every change of the design, because signoff's rebuilt check compares each committed schematic with the one annotated from the design just built.
-- `make extract` extracts lna_core into build/extract/ and lna into build/extract_lna/ with Magic, each as an RC netlist and a C-only netlist (lna_c.spice). Capacitance must be summed from the C-only netlist, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets.
-- `make guardring` checks the guard ring and the row dummies of M1 on lna_core and lna.
-- `make symmetry` holds the p and n sides of both extractions equal in wiring and in every coupling between the signal nets.
-- `make parasitics` holds the engine's layout model (the M1 drain-to-source coupling, the wiring and the bank plates) within 10 % of both extractions, and the series resistance and output wiring within their budgets.
+- `make extract` extracts lna_core into build/extract/ and lna into build/extract_lna/ with Magic, each as an RC netlist and a C-only netlist (lna_core_c.spice, lna_c.spice). Capacitance must be summed from the C-only netlist, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets.
+- `make guardring`, `make symmetry` and `make parasitics` run the own checks on lna_core and lna: the guard ring and row dummies of M1, the p/n symmetry of the extraction, and the engine's layout model and the parasitic budgets against it.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at tt, ss_hot and ff_cold, and holds every figure against the specification table in signoff/lna.limits.toml, a copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 These run outside CI:
-- the crossings of the corners (slow and cold, fast and hot at low and high supply, passives against transistors), with the `signoff sim signoff/crossings.toml` command of the full block notes (Crossings);
+- the crossings of the corners, with the `signoff sim signoff/crossings.toml` command of the full block notes (Crossings);
 - the short decks of the design-review cases and the SR1 plate-path study, with `make studies`;
 - the benches of lna on its schematic at tt, ss_hot and ff_cold, with `make lna-benches` (signoff/lna_schematic.toml, printouts in build/lna_benches);
 - `build/venv/bin/python studies/layout_increments.py CELLS TABLE`, which holds the engine's layout increments against the extracted lna at tt, where CELLS is the cells.spice of a `signoff sim` run of the sp bench (full block notes, Layout increments).
