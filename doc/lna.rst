@@ -2,7 +2,7 @@ Full block lna
 ==============
 
 ``lna`` is the block that a receiver instantiates. It holds ``lna_core``
-(lna_core) and everything around it that the plan puts on chip, in two
+(lna_core notes) and everything around it that the plan puts on chip, in two
 cells. ``lna_bias`` holds the constant-gm bias generator with its start-up and
 the band legs of the vbp replica, the gain-step and loop switches, the
 isolation and decoupling and the gates of lg. ``lna_banks`` holds the fixed
@@ -156,7 +156,7 @@ The engine (Design engine) solves the core and the block together:
 Layout
 ------
 
-``make layout`` draws ``lna_core`` (lna_core), ``lna_bias`` and
+``make layout`` draws ``lna_core`` (lna_core notes), ``lna_bias`` and
 ``lna_banks``, each from its own device cells (``magic/devices_bias.tcl`` and
 ``magic/devices_banks.tcl``, with the sizing helpers of
 ``magic/device_sizes.tcl``) and klayout.db script (``codtank/layout/``), and
