@@ -8,7 +8,7 @@ LNA_BENCHES := sp op noise stab startup iip3 iip2
 LNA_CORNERS := tt ss_hot ff_cold
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim
 
-.PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff lna-benches test studies clean FORCE
+.PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff lna-benches test studies startup-study clean FORCE
 
 all: tables design signoff
 
@@ -177,3 +177,7 @@ studies:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
 	echo 'set num_threads=1' >> build/studies/.spiceinit
 	for deck in studies/*.sp; do cp $$deck build/studies/ && (cd build/studies && PDK=ihp-sg13g2 ngspice -b $$(basename $$deck)) | grep -E '^[a-z0-9_(). ]+ *= '; done
+
+# Start-up of lna from its zero-current state, with and without MS_KICK, on the schematic at every corner and crossing
+startup-study: build/netlist/lna.spice build/netlist/tb_lna_startup.spice $(VENV)/.done
+	$(PYTHON) studies/startup_study.py --output build/studies/startup --report studies/startup_study.txt

@@ -42,16 +42,21 @@ def test_lna_only_through_its_pins():
     assert not [words for words in lines if words[0][0] in "GgFfHhBbEe"]
     assert [words[:3] for words in lines if words[0][0] in "Ii"] == [["Ikick", "out_n", "out_p"]]
     sources = {words[0]: " ".join(words[1:]) for words in lines if words[0][0] in "Vv"}
-    assert sources.pop("Vdd") == "vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})"
+    assert sources.pop("Vdd") == "vdd 0 dc {vdd} pwl(0 {vdd*forced} {tramp} {vdd})"
     for pin in CONTROLS:
         level = f"{{level_{pin}}}"
-        start = f"{{from_{pin}}}" if pin.startswith("band") else level
-        switch = f" {{tswitch}} {start} {{tswitch+tedge}} {level}" if pin.startswith("band") else ""
-        assert sources.pop(f"V{pin}") == f"{pin} 0 dc {level} pwl(0 0 {{tramp}} {start}{switch})", pin
+        start = f"from_{pin}" if pin.startswith("band") else f"level_{pin}"
+        switch = f" {{tswitch}} {{{start}}} {{tswitch+tedge}} {level}" if pin.startswith("band") else ""
+        assert sources.pop(f"V{pin}") == f"{pin} 0 dc {level} pwl(0 {{{start}*forced}} {{tramp}} {{{start}}}{switch})", pin
     # the grid source drives no net but its own
     assert sources.pop("Vgrid").startswith("ring_grid 0 pulse(0 0 {tkick}")
     assert not sources
     assert sum("ring_grid" in words[1:3] for words in lines) == 1
+
+
+def test_forced_state_holds_the_gate_lines_only():
+    assert re.findall(r"^\.ic .*$", netlist(BENCH), re.MULTILINE) == [".ic v(x1.x2.ref_n)=0 v(x1.x2.ref_p)={vdd*forced}"]
+    assert re.findall(r"^\.param forced=.*$", netlist(BENCH), re.MULTILINE) == [".param forced=0"]
 
 
 def test_bench_carries_the_engine_values():
@@ -60,17 +65,18 @@ def test_bench_carries_the_engine_values():
 
 
 # CONTROL LEVELS AND THE BAND CHANGE
-def levels_deck(band_from, band_code, trim_code):
+def levels_deck(band_from, band_code, trim_code, forced=0):
     text = netlist(BENCH)
     params = [line for line in re.findall(r"^\.param .*$", text, re.MULTILINE)
-              if re.match(r"\.param (band_code|band_from|level_|from_|tramp)", line)]
+              if re.match(r"\.param (band_code|band_from|level_|from_|tramp|forced)", line)]
     sources = [" ".join(words) for words in top_level(BENCH) if words[0] in {f"V{pin}" for pin in CONTROLS}]
     probes = [f"  meas tran {pin}_{name} find v({pin}) at={time:.6g}" for pin in CONTROLS
               for name, time in (("before", SWITCH - 0.1e-6), ("after", KICK - 0.1e-6))]
     control = [".control", f"alterparam band_from = {band_from}", f"alterparam band_code = {band_code}",
-               f"alterparam trim_code = {trim_code}", "reset", "op",
+               f"alterparam trim_code = {trim_code}", f"alterparam forced = {forced}", "reset", "op",
                *[f"let {pin}_op = v({pin})" for pin in CONTROLS], "print " + " ".join(f"{pin}_op" for pin in CONTROLS),
-               f"tran 5n {KICK:.6g}", *probes, ".endc"]
+               f"tran 5n {KICK:.6g}", *probes, *[f"let {pin}_start = v({pin})[0]" for pin in CONTROLS],
+               "print " + " ".join(f"{pin}_start" for pin in CONTROLS), ".endc"]
     return "\n".join([f"* {BENCH} control levels", ".param vdd=1.2", *params,
                       ".param trim_code=0 lg_on=0 att_on=0", *sources, *control, ".end"])
 
@@ -85,6 +91,18 @@ def test_pins_follow_the_codes_and_the_band_change(tmp_path, band_from, band_cod
         assert figures[f"{pin}_op"] == pytest.approx(VDD * final[pin], abs=1e-9), pin
         assert figures[f"{pin}_before"] == pytest.approx(VDD * start[pin], abs=1e-9), pin
         assert figures[f"{pin}_after"] == pytest.approx(VDD * final[pin], abs=1e-9), pin
+        assert figures[f"{pin}_start"] == pytest.approx(0, abs=1e-9), pin
+
+
+# The forced run keeps the band it runs in, so the pins stand at their final levels from t = 0.
+@pytest.mark.parametrize("band_code, trim_code", [(0, 15), (2, 5), (1, 10)])
+def test_pins_stand_at_their_levels_in_the_forced_run(tmp_path, band_code, trim_code):
+    figures = run(levels_deck(band_code, band_code, trim_code, forced=1), tmp_path)
+    final = {f"band{bit}": band_code >> bit & 1 for bit in range(2)} | {f"trim{bit}": trim_code >> bit & 1 for bit in range(4)}
+    final |= {"lg": 0, "att": 0}
+    for pin in CONTROLS:
+        for moment in ("start", "before", "after"):
+            assert figures[f"{pin}_{moment}"] == pytest.approx(VDD * final[pin], abs=1e-9), (pin, moment)
 
 
 # RING OF A KNOWN BANK
@@ -93,11 +111,30 @@ def conducts(control, siemens):
     return f"({siemens}*0.5*(1+tanh(({control}-0.6)/0.02))+1e-12)"
 
 
-def block(pull_down, supply="RSUP vdd vss 1k"):
+# STAND-IN REFERENCES
+# Each is the block's x2 with its gate lines ref_n and ref_p. The quiet one draws nothing in any state.
+QUIET = "\n".join([".subckt reference vdd vss", "RN ref_n vss 1meg", "RP ref_p vdd 1meg", ".ends"])
+
+
+def reference(current, start_up=False, held=False):
+    """A stand-in that draws current from vdd in proportion to ref_n, which relaxes in 0.5 us towards vdd/2
+    once it stands above 0.2 V and towards 0 below it. Its zero-current state holds while vdd is steady, and
+    the supply ramp couples ref_n over the threshold, as it starts the drawn reference without MS_KICK.
+    start_up adds a resistor from vdd that leaves no zero-current state, and held ties ref_n to 0.6 V."""
+    lines = [".subckt reference vdd vss", "BTARGET target vss V=v(vdd)*0.25*(1+tanh((v(ref_n)-0.2)/0.02))",
+             "RREF target ref_n 1k", "CREF ref_n vss 0.25n", "CCOUPLE vdd ref_n 0.25n", "RP ref_p vdd 1meg",
+             f"BREF vdd vss I=v(ref_n)*{current / (VDD / 2):.10g}"]
+    lines += ["RSTART vdd ref_n 4k"] if start_up else []
+    lines += ["VHELD ref_n vss 0.6"] if held else []
+    # the .op would take the zero-current state from its first guess
+    return "\n".join(lines + [".ends", ".nodeset v(x1.x2.ref_n)=0.6"])
+
+
+def block(pull_down, supply="RSUP vdd vss 1k", stand_in=QUIET):
     """The known block. pull_down names what holds the plates at vss: the bit itself (as drawn), nothing,
     band1 in place of the bit, or the bit during the first 1.5 us only."""
     bank = conducts("v(bit)-(v(plate_p)+v(plate_n))/2", 10)
-    lines = [".subckt lna " + " ".join(PINS), supply,
+    lines = [stand_in, ".subckt lna " + " ".join(PINS), "x2 vdd vss reference", supply,
              f"CFP out_p vss {FIXED:.6g}", f"CFN out_n vss {FIXED:.6g}",
              f"CBP out_p plate_p {BANK:.6g}", f"CBN out_n plate_n {BANK:.6g}",
              f"CPP plate_p vss {PLATE:.6g}", f"CPN plate_n vss {PLATE:.6g}",
@@ -198,6 +235,8 @@ def test_capacitor_still_charging_reads_high(tmp_path):
     assert figures["idd_op_ma"] == pytest.approx(1.2, rel=1e-6)
     assert figures["startup_ratio"] == pytest.approx(1 + charging(tau), abs=1e-3)
     assert 1.05 < figures["startup_ratio"] < 1.07
+    assert figures["startup_forced_ratio"] == pytest.approx(1, abs=1e-6)
+    assert figures["startup_ratio"] == figures["startup_ramp_ratio"]
 
 
 def test_inductor_lagging_reads_low(tmp_path):
@@ -206,6 +245,38 @@ def test_inductor_lagging_reads_low(tmp_path):
     figures = run(startup_deck(block("bit", supply)), tmp_path)
     assert figures["startup_ratio"] == pytest.approx(1 - lagging(tau), abs=1e-3)
     assert 0.93 < figures["startup_ratio"] < 0.95
+    assert figures["startup_forced_ratio"] == pytest.approx(1, abs=1e-6)
+    assert figures["startup_ratio"] == figures["startup_ramp_ratio"]
+
+
+# SUPPLY CURRENT AFTER THE FORCED ZERO-CURRENT STATE
+def test_reference_with_a_start_up_passes(tmp_path):
+    figures = run(startup_deck(block("bit", "", reference(1.2e-3, start_up=True))), tmp_path)
+    for name in ("startup_ramp_ratio", "startup_forced_ratio", "startup_ratio"):
+        assert figures[name] == pytest.approx(1, abs=1e-3), name
+
+
+def test_reference_that_waits_for_leakage_fails(tmp_path):
+    figures = run(startup_deck(block("bit", "", reference(1.2e-3))), tmp_path)
+    assert figures["idd_op_ma"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["idd_release_ua"] < 0.01
+    assert figures["startup_ramp_ratio"] == pytest.approx(1, abs=1e-3)
+    assert figures["startup_forced_ratio"] < 1e-3
+    assert figures["startup_ratio"] == figures["startup_forced_ratio"]
+
+
+# RSUP with a charging RC gives the ramp its excess, and a stand-in that waits for leakage draws the rest of
+# the .op current, which the forced run misses.
+@pytest.mark.parametrize("excess, deficit", [(0.06, 0.03), (0.02, 0.04)], ids=["ramp_farther", "forced_farther"])
+def test_ratio_farther_from_one_is_kept(tmp_path, excess, deficit):
+    total = VDD / 1e3 / (1 - deficit)
+    tau = solve(charging, excess * total / (VDD / 1e3))
+    supply = f"RSUP vdd vss 1k\nRSC vdd charge 100\nCSC charge vss {tau / 100:.10g}"
+    figures = run(startup_deck(block("bit", supply, reference(total - VDD / 1e3))), tmp_path)
+    assert figures["startup_ramp_ratio"] == pytest.approx(1 + excess, abs=1e-3)
+    assert figures["startup_forced_ratio"] == pytest.approx(1 - deficit, abs=1e-3)
+    kept = "startup_ramp_ratio" if excess > deficit else "startup_forced_ratio"
+    assert figures["startup_ratio"] == figures[kept]
 
 
 # RUNS THAT CANNOT MEASURE
@@ -228,6 +299,17 @@ def test_ring_too_damped_to_count_fails(tmp_path, shunt):
 def test_missing_grid_fails(tmp_path):
     deck = "\n".join(line for line in startup_deck(block("bit")).splitlines() if not line.startswith("Vgrid"))
     assert "ring_step_not_kept" in run_fails(deck, tmp_path, "startup_ratio")
+
+
+def test_gate_line_held_from_outside_fails(tmp_path):
+    deck = startup_deck(block("bit", stand_in=reference(1.2e-3, held=True)))
+    assert "forced_state_not_reached" in run_fails(deck, tmp_path, "startup_ratio")
+
+
+def test_block_without_its_gate_lines_fails(tmp_path):
+    stand_in = "\n".join([".subckt reference vdd vss", "RP ref_p vdd 1meg", ".ends"])
+    deck = startup_deck(block("bit", stand_in=stand_in))
+    assert "forced_state_not_reached" in run_fails(deck, tmp_path, "startup_ratio")
 
 
 def test_missing_supply_source_fails(tmp_path):

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {startup: supply current of lna after a ramp of vdd and its control pins from 0 against its .op, and the tank's ring after the ramp and after a change from the 2.4 to the 1.8 GHz band against the ac resonance} 100 -760 0 0 0.4 0.4 {}
+T {startup: supply current of lna after a ramp of vdd and its control pins from 0, and after its reference is let go from a forced zero-current state with the supply up, against its .op, and the tank's ring after the ramp and after a change from the 2.4 to the 1.8 GHz band against the ac resonance} 100 -760 0 0 0.4 0.4 {}
 C {code_shown.sym} 100 -700 0 0 {name=BENCH only_toplevel=false
 value="
 * STATED TANK AND CHOKE
@@ -25,6 +25,13 @@ value="
 .param from_band0=\{vdd*(band_from-2*floor(band_from/2))\} from_band1=\{vdd*floor(band_from/2)\}
 * RAMP, BAND CHANGE AND KICK
 .param tramp=1u tswitch=5u tedge=2n tkick=6u tring=7.5n ramp_step=5n ring_step=10p ikick=0.5m
+* FORCED ZERO-CURRENT STATE
+* A reference without its start-up path still starts on the ramp, but from this state it waits for leakage.
+* With forced=1 the supply and the pins stand at their levels from t = 0, and the .ic holds the reference's gate
+* lines at zero current through the initial operating point and lets them go at t = 0. With forced=0 it holds
+* them at the 0 V that the ramp starts from.
+.param forced=0
+.ic v(x1.x2.ref_n)=0 v(x1.x2.ref_p)=\{vdd*forced\}
 .option klu
 "}
 C {code_shown.sym} 1300 -700 0 0 {name=CONTROL only_toplevel=false
@@ -43,6 +50,8 @@ let idd_ramp = 0
 let fres_ramp = 0
 let idd_band = 0
 let fres_band = 0
+let idd_forced = 0
+let idd_release = 0
 let settled_at = tkick
 let count_from = tkick + 0.5n
 let stop_at = tkick + tring
@@ -111,6 +120,25 @@ foreach from 0 2
   end
 end
 
+* FORCED ZERO-CURRENT STATE, LET GO AT T = 0
+alterparam band_from = 0
+alterparam forced = 1
+reset
+tran $&ramp_step $&settled_at
+* An .ic on a net that does not exist is only a warning, so the gate lines are read back at t = 0.
+* A net that cannot be read leaves the first values, which fail.
+let ref_n_released = 1
+let ref_p_released = 0
+let ref_n_released = v(x1.x2.ref_n)[0]
+let ref_p_released = v(x1.x2.ref_p)[0]
+if abs(ref_n_released) > 1e-3 | abs(ref_p_released - v(vdd)[0]) > 1e-3
+  let idd_forced = forced_state_not_reached
+  quit 1
+end
+* meas cannot find the last point, which is the run's end at settled_at.
+let const.idd_release = -vdd#branch[0]
+let const.idd_forced = -vdd#branch[length(vdd#branch) - 1]
+
 * RING FIGURES
 let fres_op_ghz = const.fres_op/1e9
 let fres_ramp_ghz = const.fres_ramp/1e9
@@ -129,14 +157,22 @@ if const.fres_ramp > 1.84e9 | const.fres_band > 1.84e9
 end
 
 * SUPPLY FIGURES
+* startup_ratio is the one of the two ratios that lies farther from 1.
 let idd_op_ma = const.idd_op*1000
 let idd_settled_ma = const.idd_ramp*1000
 let idd_band_ma = const.idd_band*1000
-let startup_ratio = const.idd_ramp/const.idd_op
-print idd_op_ma idd_settled_ma idd_band_ma startup_ratio
+let idd_release_ua = const.idd_release*1e6
+let idd_forced_ma = const.idd_forced*1000
+let startup_ramp_ratio = const.idd_ramp/const.idd_op
+let startup_forced_ratio = const.idd_forced/const.idd_op
+let startup_ratio = startup_ramp_ratio
+if abs(startup_forced_ratio - 1) > abs(startup_ramp_ratio - 1)
+  let startup_ratio = startup_forced_ratio
+end
+print idd_op_ma idd_settled_ma idd_band_ma idd_release_ua idd_forced_ma startup_ramp_ratio startup_forced_ratio startup_ratio
 .endc
 "}
-C {vsource.sym} 2600 -600 0 0 {name=Vdd value="dc \{vdd\} pwl(0 0 \{tramp\} \{vdd\})"}
+C {vsource.sym} 2600 -600 0 0 {name=Vdd value="dc \{vdd\} pwl(0 \{vdd*forced\} \{tramp\} \{vdd\})"}
 C {lab_pin.sym} 2600 -630 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2600 -570 0 1 {name=l2 sig_type=std_logic lab=0}
 C {ind.sym} 2740 -600 0 0 {name=LTP value=\{ltank\} m=1}
@@ -199,28 +235,28 @@ C {lab_pin.sym} 3020 -250 0 1 {name=l40 sig_type=std_logic lab=in_n}
 C {res.sym} 3160 -280 0 0 {name=RSN value=50 m=1}
 C {lab_pin.sym} 3160 -310 0 1 {name=l41 sig_type=std_logic lab=port_n}
 C {lab_pin.sym} 3160 -250 0 1 {name=l42 sig_type=std_logic lab=0}
-C {vsource.sym} 3300 -280 0 0 {name=Vband0 value="dc \{level_band0\} pwl(0 0 \{tramp\} \{from_band0\} \{tswitch\} \{from_band0\} \{tswitch+tedge\} \{level_band0\})"}
+C {vsource.sym} 3300 -280 0 0 {name=Vband0 value="dc \{level_band0\} pwl(0 \{from_band0*forced\} \{tramp\} \{from_band0\} \{tswitch\} \{from_band0\} \{tswitch+tedge\} \{level_band0\})"}
 C {lab_pin.sym} 3300 -310 0 1 {name=l43 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 3300 -250 0 1 {name=l44 sig_type=std_logic lab=0}
-C {vsource.sym} 3440 -280 0 0 {name=Vband1 value="dc \{level_band1\} pwl(0 0 \{tramp\} \{from_band1\} \{tswitch\} \{from_band1\} \{tswitch+tedge\} \{level_band1\})"}
+C {vsource.sym} 3440 -280 0 0 {name=Vband1 value="dc \{level_band1\} pwl(0 \{from_band1*forced\} \{tramp\} \{from_band1\} \{tswitch\} \{from_band1\} \{tswitch+tedge\} \{level_band1\})"}
 C {lab_pin.sym} 3440 -310 0 1 {name=l45 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 3440 -250 0 1 {name=l46 sig_type=std_logic lab=0}
-C {vsource.sym} 3580 -280 0 0 {name=Vtrim0 value="dc \{level_trim0\} pwl(0 0 \{tramp\} \{level_trim0\})"}
+C {vsource.sym} 3580 -280 0 0 {name=Vtrim0 value="dc \{level_trim0\} pwl(0 \{level_trim0*forced\} \{tramp\} \{level_trim0\})"}
 C {lab_pin.sym} 3580 -310 0 1 {name=l47 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 3580 -250 0 1 {name=l48 sig_type=std_logic lab=0}
-C {vsource.sym} 2600 -120 0 0 {name=Vtrim1 value="dc \{level_trim1\} pwl(0 0 \{tramp\} \{level_trim1\})"}
+C {vsource.sym} 2600 -120 0 0 {name=Vtrim1 value="dc \{level_trim1\} pwl(0 \{level_trim1*forced\} \{tramp\} \{level_trim1\})"}
 C {lab_pin.sym} 2600 -150 0 1 {name=l49 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 2600 -90 0 1 {name=l50 sig_type=std_logic lab=0}
-C {vsource.sym} 2740 -120 0 0 {name=Vtrim2 value="dc \{level_trim2\} pwl(0 0 \{tramp\} \{level_trim2\})"}
+C {vsource.sym} 2740 -120 0 0 {name=Vtrim2 value="dc \{level_trim2\} pwl(0 \{level_trim2*forced\} \{tramp\} \{level_trim2\})"}
 C {lab_pin.sym} 2740 -150 0 1 {name=l51 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 2740 -90 0 1 {name=l52 sig_type=std_logic lab=0}
-C {vsource.sym} 2880 -120 0 0 {name=Vtrim3 value="dc \{level_trim3\} pwl(0 0 \{tramp\} \{level_trim3\})"}
+C {vsource.sym} 2880 -120 0 0 {name=Vtrim3 value="dc \{level_trim3\} pwl(0 \{level_trim3*forced\} \{tramp\} \{level_trim3\})"}
 C {lab_pin.sym} 2880 -150 0 1 {name=l53 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 2880 -90 0 1 {name=l54 sig_type=std_logic lab=0}
-C {vsource.sym} 3020 -120 0 0 {name=Vlg value="dc \{level_lg\} pwl(0 0 \{tramp\} \{level_lg\})"}
+C {vsource.sym} 3020 -120 0 0 {name=Vlg value="dc \{level_lg\} pwl(0 \{level_lg*forced\} \{tramp\} \{level_lg\})"}
 C {lab_pin.sym} 3020 -150 0 1 {name=l55 sig_type=std_logic lab=lg}
 C {lab_pin.sym} 3020 -90 0 1 {name=l56 sig_type=std_logic lab=0}
-C {vsource.sym} 3160 -120 0 0 {name=Vatt value="dc \{level_att\} pwl(0 0 \{tramp\} \{level_att\})"}
+C {vsource.sym} 3160 -120 0 0 {name=Vatt value="dc \{level_att\} pwl(0 \{level_att*forced\} \{tramp\} \{level_att\})"}
 C {lab_pin.sym} 3160 -150 0 1 {name=l57 sig_type=std_logic lab=att}
 C {lab_pin.sym} 3160 -90 0 1 {name=l58 sig_type=std_logic lab=0}
 C {isource.sym} 3300 -120 0 0 {name=Ikick value="dc 0 ac 1 pulse(0 \{ikick\} \{tkick\} 10p 10p 80p)"}
