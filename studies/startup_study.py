@@ -229,7 +229,8 @@ def transient_cell(result, reference, measured_at):
     settled = settled_at(result.pairs, SETTLED * reference)
     reached = microseconds(settled) if settled is not None else f"not by {microseconds(result.window[1])}"
     at_bench = value_at(result.pairs, measured_at)
-    return (f"{result.pairs[0][1] * 1e3:.4g} mA at 0, {reached}, {at_bench * 1e3:.4g} mA at "
+    # adding 0.0 prints a current of -0.0 as 0
+    return (f"{result.pairs[0][1] * 1e3 + 0.0:.4g} mA at 0, {reached}, {at_bench * 1e3:.4g} mA at "
             f"{microseconds(measured_at)}, {result.pairs[-1][1] * 1e3:.4g} mA at {microseconds(result.pairs[-1][0])}")
 
 
