@@ -1181,7 +1181,7 @@ bench runs high gain in the 1.8 GHz band at trim code 15. Every bank switch is
 then on, so every bottom plate of the banks must find its DC path through its
 pull-downs (second review, SR1).
 
-The control block runs four analyses:
+The control block runs five analyses:
 
 - ``op``, for the supply current of the setting;
 - ``ac`` from 1.2 to 2.7 GHz in 5 MHz steps, with 1 A of differential current
@@ -1190,9 +1190,18 @@ The control block runs four analyses:
 - a transient with the ramp in the 1.8 GHz band;
 - a transient with the ramp in the 2.4 GHz band, where both band bits are off
   and their plates float up with the outputs, and a change to the 1.8 GHz band
-  at tswitch = 5 µs with 2 ns edges.
+  at tswitch = 5 µs with 2 ns edges;
+- a transient from the forced zero-current state, up to tkick. With
+  forced = 1 the supply and the pins stand at their levels from t = 0, and
+  ``.ic`` holds the reference's gate lines (ref_n at 0 V, ref_p at vdd)
+  through the initial operating point, so every other node starts consistent
+  with a reference that carries no current. The lines are let go at t = 0.
+  Without MS_KICK the reference still starts on the ramp but waits for leakage
+  here (Full block lna, Start-up study). With forced = 0 the same ``.ic`` holds
+  both lines at the 0 V that the ramp starts from.
 
-Each transient reads the vdd current at tkick = 6 µs. Ikick then draws the
+Each transient reads the vdd current at tkick = 6 µs. The ring is counted in
+the first two. Ikick then draws the
 kick of the stab bench (0.5 mA for 80 ps) from out_n and delivers it into
 out_p. The ring is v(out_p) − v(out_n) less its value at tkick. Counting from
 0.5 ns after the kick, the deck measures the spans from the 2nd to the 6th and
@@ -1212,8 +1221,17 @@ from two crossing times to about 2·10⁻⁴.
      - vdd current at tkick after the ramp in the 1.8 GHz band
    * - idd_band_ma
      - vdd current at tkick after the change from the 2.4 GHz band
+   * - idd_release_ua
+     - vdd current of the forced zero-current state at t = 0
+   * - idd_forced_ma
+     - vdd current at tkick after the forced state is let go
+   * - startup_ramp_ratio
+     - idd_settled_ma/idd_op_ma
+   * - startup_forced_ratio
+     - idd_forced_ma/idd_op_ma
    * - startup_ratio
-     - idd_settled_ma/idd_op_ma, judged by the row startup (0.95 to 1.05)
+     - the one of the two ratios farther from 1, judged by the row startup
+       (0.95 to 1.05)
    * - fres_op_ghz
      - zero-phase frequency of the differential output impedance at the .op
    * - fres_ramp_ghz, fres_ramp_ratio
@@ -1231,8 +1249,11 @@ startup is then not measured, and fails.
 A run ends in an error before any figure is printed when the supply draws no
 current at the .op (``supply_draws_no_current``), when the sweep has no zero
 phase (``ac_found_no_resonance``), when fewer than tring/ring_step time points
-follow tkick (``ring_step_not_kept``), or when the ring cannot be counted
-(``kick_left_no_ring``). The last case covers fewer than ten crossings, less
+follow tkick (``ring_step_not_kept``), when the ring cannot be counted
+(``kick_left_no_ring``), or when ref_n or ref_p at t = 0 of the forced run
+lies more than 1 mV from its forced value or cannot be read
+(``forced_state_not_reached``). ngspice only warns about an ``.ic`` on a
+net that does not exist, so the gate lines are read back. The last case covers fewer than ten crossings, less
 than 1 µV peak to peak over the last four periods, and last four periods that
 differ from the first four by more than 1 %. A ring that has died leaves the
 crossings of the numerical floor behind. Without the two checks, a known tank
@@ -1475,13 +1496,25 @@ band.
 - A supply without current, a tank outside the sweep, an overdamped ring, a
   ring that dies in two periods, a deck without Vgrid and a deck without Vdd,
   each of which must fail without printing startup_ratio.
+- A stand-in reference x2 whose ref_n relaxes towards vdd/2 above 0.2 V and
+  towards 0 below it, and draws supply current in proportion. The ramp
+  couples it over the threshold. Without a start-up it stays at zero current
+  from the forced state (startup_forced_ratio below 0.001, taken as
+  startup_ratio, while the ramp reads 1), and with a start-up resistor it
+  reads 1 both ways. Held at 0.6 V by a source, or without ref_n, it must
+  end in ``forced_state_not_reached``.
+- The pick of the ratio farther from 1 in both orders: a ramp reading 1.06
+  against a forced run reading 0.97, and a ramp reading 1.02 against 0.96.
+- The pins at their final levels from t = 0 in the forced run, for three
+  settings.
 
 Known limits
 ~~~~~~~~~~~~
 
-- The extraction keeps no names inside the bias generator or the banks (the
-  plates come out as a_* nets), so the bench reads the supply current and the
-  outputs only. The start node is not probed on the extracted block.
+- The extraction keeps the names of the reference's gate lines (x2_ref_n,
+  x2_ref_p), which the forced run holds, but not those of the bank plates,
+  which come out as a_* nets. The start node is not probed on the extracted
+  block.
 - One setting is run: high gain in the 1.8 GHz band at code 15, with the
   change from the 2.4 GHz band. The 2.1 GHz band, a change from it, low gain
   and the other codes are not run.

@@ -439,6 +439,20 @@ deck is kept in studies/ and runs with ``make studies``.
        3.8 nH.
      - The engine's capacitance plan, and the s11 rows detuned by half a
        step.
+   * - SU1
+     - MS_KICK's drain moved from ref_p to vss, in the schematic and the
+       layout alike, passes DRC, LVS and the startup row at every corner
+       (1.000), because the reference starts on the supply ramp without the
+       kick. Let go from its zero-current state with the supply up, the
+       extracted block without the kick waits for leakage: 11 µs at tt,
+       6.8 µs at ss_hot, 37.5 µs at ff_cold and 2.1 ms at ss_cold, against
+       1.0 to 1.8 µs with it (Full block lna, Start-up study).
+     - medium
+     - The start-up path is kept. The startup bench also lets the reference
+       go from a forced zero-current state with the supply up, and its
+       startup_ratio is the ratio of the two runs farther from 1.
+     - The row startup at tt, ss_hot and ff_cold, and the [[fault]]
+       kick_disconnected, which it catches at all three.
 
 Two more faults were found while ``lna`` was sized, and are kept here.
 

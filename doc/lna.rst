@@ -958,3 +958,418 @@ Tests
 - ``tests/test_benches_lna.py`` holds that each bench drives ``lna`` only
   through its pins, that the trim and band levels follow every code, and that
   a trim search that finds no gain ends the run before any figure.
+
+Start-up study
+--------------
+
+The reference of ``lna`` starts on the supply ramp without its start-up path.
+With MS_KICK's drain moved from ref_p to vss, in the schematic and in the
+device table of the layout alike, DRC and LVS pass and the startup bench read
+startup_ratio = 1.000 at tt, ss_hot and ff_cold. The study below asks whether
+the reference's zero-current state holds anywhere without the kick, above all
+at the slow and cold corners, where leakage is least.
+
+``studies/startup_study.py`` runs the block as drawn and the block with
+MS_KICK's drain on vss (the study moves that terminal in the netlist) at every
+corner of the limits file and every crossing, each with the kit's
+cornerMOSlv, cornerRES and cornerCAP libraries of the corner, its temperature
+and its vdd. The block sees the tank, choke and terminations of the startup
+bench, in high gain in the 1.8 GHz band at trim code 15. There are four runs
+of each:
+
+- forced, DC: the supply and the pins stand at their levels, and ``.ic``
+  holds ref_n at 0 V and ref_p at vdd through the initial operating point
+  (without uic), so every other node starts consistent with that state. The
+  lines are let go at t = 0;
+- forced, uic: the same ``.ic`` with uic, as in the case, so every other
+  node starts at 0 V with the supply up;
+- sweep: ``.dc`` of vdd from 0 V to the corner's vdd in 5 mV steps, with the
+  pins following vdd;
+- ramp: the bench's ramp of vdd and the pins from 0 in 1 µs.
+
+Each transient runs for 50 µs at a 10 ns step, and again for 20 ms at a 1 µs
+step where its current has not reached 95 % of the .op current by 50 µs. Each
+cell of the tables gives the time from which the supply current stays above
+95 % of the .op current of the block as drawn, and the current at 6 µs, where
+the bench reads. The sweep column gives the current at 0.6 V. The schematic
+table comes from ``make startup-study`` on commit 05c2d5c (183 CPU-s on one
+core). The extracted table comes from::
+
+    build/venv/bin/python studies/startup_study.py --netlist build/studies/lna_extracted.spice \
+        --output build/studies/startup_extracted --jobs 2 --report studies/startup_study_extracted.txt
+
+on the same commit, where lna_extracted.spice is the cells.spice of
+``signoff sim signoff/lna.toml startup --corner tt`` (30 CPU-minutes, 15 min
+on two cores). Both reports are committed as studies/startup_study.txt and
+studies/startup_study_extracted.txt, with the currents at 0.3 to 1.0 V and
+the CPU time of each run.
+
+.. list-table:: Schematic of lna (currents in mA)
+   :header-rows: 1
+
+   * - Corner
+     - MS_KICK
+     - .op
+     - Forced, DC
+     - Forced, uic
+     - Sweep at 0.6 V
+     - Ramp
+   * - tt
+     - yes
+     - 5.039
+     - 1.26 µs, 5.037
+     - 1.29 µs, 5.039
+     - 1.490
+     - 1.85 µs, 5.039
+   * - tt
+     - no
+     - 5.039
+     - 8.51 µs, 0.0004691
+     - 1.31 µs, 5.039
+     - 1.490
+     - 1.85 µs, 5.039
+   * - ss_hot
+     - yes
+     - 4.337
+     - 1.57 µs, 4.341
+     - 1.6 µs, 4.337
+     - 1.376
+     - 2.16 µs, 4.337
+   * - ss_hot
+     - no
+     - 4.337
+     - 5.54 µs, 4.28
+     - 1.63 µs, 4.337
+     - 1.376
+     - 2.16 µs, 4.337
+   * - ff_cold
+     - yes
+     - 5.407
+     - 0.994 µs, 5.409
+     - 1.04 µs, 5.407
+     - 1.489
+     - 1.58 µs, 5.407
+   * - ff_cold
+     - no
+     - 5.407
+     - 25.6 µs, 0.0006952
+     - 1.06 µs, 5.407
+     - 1.489
+     - 1.61 µs, 5.407
+   * - ss_cold
+     - yes
+     - 2.768
+     - 1.73 µs, 2.771
+     - 1.84 µs, 2.768
+     - 0.345
+     - 2.59 µs, 2.768
+   * - ss_cold
+     - no
+     - 2.768
+     - 1.29 ms, 0.00002054
+     - 4.76 µs, 2.763
+     - 0.345
+     - 2.69 µs, 2.768
+   * - ff_hot_low
+     - yes
+     - 6.863
+     - 0.972 µs, 6.867
+     - 0.966 µs, 6.863
+     - 2.839
+     - 1.39 µs, 6.863
+   * - ff_hot_low
+     - no
+     - 6.863
+     - 1.13 µs, 6.863
+     - 0.968 µs, 6.863
+     - 2.839
+     - 1.39 µs, 6.863
+   * - ff_hot_high
+     - yes
+     - 7.686
+     - 0.955 µs, 7.685
+     - 0.95 µs, 7.686
+     - 2.839
+     - 1.34 µs, 7.686
+   * - ff_hot_high
+     - no
+     - 7.686
+     - 1.1 µs, 7.686
+     - 0.951 µs, 7.686
+     - 2.839
+     - 1.34 µs, 7.686
+   * - ss_passives_low
+     - yes
+     - 4.516
+     - 1.09 µs, 4.514
+     - 1.13 µs, 4.516
+     - 1.017
+     - 1.8 µs, 4.516
+   * - ss_passives_low
+     - no
+     - 4.516
+     - 64.7 µs, 0.0000886
+     - 1.23 µs, 4.516
+     - 1.017
+     - 1.81 µs, 4.516
+   * - ff_passives_high
+     - yes
+     - 5.348
+     - 1.45 µs, 5.348
+     - 1.47 µs, 5.348
+     - 1.872
+     - 1.93 µs, 5.348
+   * - ff_passives_high
+     - no
+     - 5.348
+     - 2.82 µs, 5.348
+     - 1.48 µs, 5.348
+     - 1.872
+     - 1.93 µs, 5.348
+
+.. list-table:: Extracted lna (currents in mA)
+   :header-rows: 1
+
+   * - Corner
+     - MS_KICK
+     - .op
+     - Forced, DC
+     - Forced, uic
+     - Sweep at 0.6 V
+     - Ramp
+   * - tt
+     - yes
+     - 5.069
+     - 1.32 µs, 5.069
+     - 1.33 µs, 5.069
+     - 1.483
+     - 1.88 µs, 5.069
+   * - tt
+     - no
+     - 5.069
+     - 11 µs, 0.0003547
+     - 1.38 µs, 5.069
+     - 1.483
+     - 1.88 µs, 5.069
+   * - ss_hot
+     - yes
+     - 4.357
+     - 1.63 µs, 4.359
+     - 1.65 µs, 4.357
+     - 1.370
+     - 2.2 µs, 4.357
+   * - ss_hot
+     - no
+     - 4.357
+     - 6.84 µs, 2.394
+     - 1.71 µs, 4.357
+     - 1.370
+     - 2.2 µs, 4.357
+   * - ff_cold
+     - yes
+     - 5.446
+     - 1.03 µs, 5.445
+     - 1.08 µs, 5.446
+     - 1.481
+     - 1.63 µs, 5.446
+   * - ff_cold
+     - no
+     - 5.446
+     - 37.5 µs, 0.0005212
+     - 1.13 µs, 5.446
+     - 1.481
+     - 1.63 µs, 5.446
+   * - ss_cold
+     - yes
+     - 2.775
+     - 1.77 µs, 2.776
+     - 1.9 µs, 2.775
+     - 0.311
+     - 2.7 µs, 2.775
+   * - ss_cold
+     - no
+     - 2.775
+     - 2.08 ms, 0.00001531
+     - 8.89 µs, 0.00004055
+     - 0.311
+     - 2.74 µs, 2.775
+   * - ff_hot_low
+     - yes
+     - 6.916
+     - 1.01 µs, 6.916
+     - 1 µs, 6.916
+     - 2.833
+     - 1.41 µs, 6.916
+   * - ff_hot_low
+     - no
+     - 6.915
+     - 1.22 µs, 6.915
+     - 1.01 µs, 6.915
+     - 2.833
+     - 1.41 µs, 6.915
+   * - ff_hot_high
+     - yes
+     - 7.755
+     - 0.991 µs, 7.755
+     - 0.981 µs, 7.755
+     - 2.833
+     - 1.34 µs, 7.755
+   * - ff_hot_high
+     - no
+     - 7.755
+     - 1.19 µs, 7.755
+     - 0.985 µs, 7.755
+     - 2.833
+     - 1.34 µs, 7.755
+   * - ss_passives_low
+     - yes
+     - 4.534
+     - 1.14 µs, 4.535
+     - 1.17 µs, 4.533
+     - 1.016
+     - 1.84 µs, 4.534
+   * - ss_passives_low
+     - no
+     - 4.534
+     - 89.5 µs, 0.00006814
+     - 1.41 µs, 4.534
+     - 1.016
+     - 1.84 µs, 4.534
+   * - ff_passives_high
+     - yes
+     - 5.389
+     - 1.5 µs, 5.389
+     - 1.52 µs, 5.389
+     - 1.868
+     - 1.96 µs, 5.389
+   * - ff_passives_high
+     - no
+     - 5.389
+     - 3.31 µs, 5.389
+     - 1.53 µs, 5.389
+     - 1.868
+     - 1.96 µs, 5.389
+
+We read the tables as follows:
+
+- With the kick, the block reaches 95 % of its .op current 0.96 to 1.77 µs
+  after it is let go from the forced state and 1.34 to 2.70 µs after the
+  start of the ramp, at every corner, on the schematic and on the extracted
+  block.
+- Without the kick, the forced state holds past the bench's 6 µs wherever
+  leakage is small. On the extracted block the reference waits 11 µs at tt,
+  37.5 µs at ff_cold, 89.5 µs at ss_passives_low and 2.08 ms at ss_cold, and
+  reaches only 2.39 mA (0.55 of its .op) at 6 µs at ss_hot. The schematic
+  starts sooner at every corner, but still after 6 µs at tt, ff_cold,
+  ss_passives_low and ss_cold. At the fast, hot crossings and at
+  ff_passives_high it starts by itself within 1.1 to 3.3 µs.
+- The uic state of the case is not the zero-current state. Every other node
+  starts at 0 V under a supply that is up, the block draws 13.7 to 20.2 mA at
+  t = 0, and the reference then starts without the kick within 1.71 µs at
+  every corner but ss_cold (4.8 µs on the schematic, 8.9 µs on the
+  extracted block).
+- The sweep reads the same current with and without the kick at every
+  corner, within 0.02 % (1.49 mA at 0.6 V at tt on the schematic, as in the
+  case). Each
+  point of a DC sweep starts from the last, and from 0 V on the reference
+  carries its subthreshold current, so the sweep follows the running state
+  and cannot show the zero-current one.
+- The ramp starts the reference by itself. With and without the kick the
+  times agree within 0.1 µs at every corner, so the ramp of the bench cannot
+  see the kick, which is why the case read 1.000.
+
+The zero-current state therefore holds without the kick for longer than the
+bench's window at tt and ff_cold on the schematic, at all three CI corners on
+the extracted block, and for milliseconds at ss_cold. The models need the
+start-up path, so it is kept. As the case requires, the startup bench now
+also starts from that state: its last transient lets the reference go from
+the forced DC state above, and startup_ratio is the one of the two ratios,
+ramp and forced, that lies farther from 1 (bench notes, Startup bench of
+lna). signoff writes the bench's ``.ic`` and the read-back of the gate lines
+as x1.x2_ref_n and x1.x2_ref_p on the extracted block, and the rc
+extraction's other pieces of those nets follow through the initial operating
+point. The forced state draws 0.39, 0.41 and 0.62 µA from the supply at tt,
+ss_hot and ff_cold, against 4.36 to 5.45 mA at the .op, so the ``.ic``
+reaches the nets.
+
+The case is kept as the fault kick_disconnected, whose patch is
+tests/faults/kick_disconnected.patch. It fails spec:startup and is built with
+``make netlist layout``. The table comes from ``signoff sim signoff/lna.toml
+startup --corner C``, one core a run, on commit be76781 for the block as
+drawn and on a copy of commit 05c2d5c with the patch applied and ``make
+netlist layout`` run for the block without the kick. The two commits differ
+in the study script only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Block
+     - startup_ramp_ratio
+     - startup_forced_ratio
+     - startup_ratio
+     - CPU time
+   * - tt
+     - as drawn
+     - 1.0000000
+     - 1.0000000
+     - 1.0000000
+     - 96 s
+   * - tt
+     - without kick
+     - 1.0000000
+     - 0.0000703
+     - 0.0000703
+     - 89 s
+   * - ss_hot
+     - as drawn
+     - 0.9999989
+     - 0.9999998
+     - 0.9999989
+     - 96 s
+   * - ss_hot
+     - without kick
+     - 0.9999990
+     - 0.6966
+     - 0.6966
+     - 92 s
+   * - ff_cold
+     - as drawn
+     - 1.0000001
+     - 1.0000000
+     - 1.0000001
+     - 101 s
+   * - ff_cold
+     - without kick
+     - 1.0000000
+     - 0.0000958
+     - 0.0000958
+     - 86 s
+
+The clean block holds the row at all three corners, and the block without
+the kick misses it at all three. At ss_hot the catch rests on the 6 µs
+window, because the reference without the kick is already rising there.
+
+``signoff run`` with ``--only faults`` of a scratch configuration that holds
+the lna cell, this bench and the kick_disconnected fault alone passes the
+fault on two cores: caught by spec:startup at tt, with all three corners
+outside (364 s, 542 CPU-s). That copy of commit 05c2d5c had newer file times
+than its build folder, so the fault's build also remade the Python
+environment and every netlist and device.
+
+The CPU times are those of ``signoff sim``, with the extraction. ngspice
+alone takes 88.9 to 91.0 s at tt for the bench of commit 05c2d5c against
+77.5 to 78.8 s for that of commit 5a85a77 (two runs each on the extracted
+block), so the forced run adds about 12 s a corner. With the three runs of the fault,
+about 90 s each, CI gains about 5 CPU-minutes, some 2.5 minutes on two
+cores.
+
+Known limits:
+
+- The forced state is the one zero-current state of the two gate lines. A
+  state in which only part of the block is off is not forced.
+- The time the reference takes to leave that state without the kick
+  follows the subthreshold leakage of the models, which no run here checks.
+- The study's block without the kick on the extracted netlist moves one
+  terminal of the extracted netlist. The layout with the patch applied was
+  run at the three CI corners only.

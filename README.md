@@ -21,6 +21,7 @@ Single steps:
 - `make extract`, which extracts build/gds/lna_core.gds with Magic into build/extract/ in a few seconds: lna_core.spice with resistance and lna_core_c.spice with capacitance only. Capacitance must be summed from lna_core_c.spice, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets;
 - `make symmetry`, which holds the p and n sides of that extraction equal in wiring and in every coupling between the signal nets;
 - `make parasitics`, which holds the engine's layout model (the M1 drain-to-source coupling and the wiring) within 10 % of that extraction;
+- `make startup-study`, which lets the reference of lna go from its zero-current state with and without MS_KICK and sweeps and ramps its supply, on the schematic at every corner and crossing, into studies/startup_study.txt (3 minutes on one core);
 - `make annotate` (`codtank annotate`), which writes the design's sizes into xschem/lna_core.sch. Run it and commit the schematic after every change of the design, because signoff's rebuilt check compares the committed schematic with the one annotated from the design just built.
 
 ## Sign-off
