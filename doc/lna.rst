@@ -1349,6 +1349,10 @@ in the study script only.
 The clean block holds the row at all three corners, and the block without
 the kick misses it at all three. At ss_hot the catch rests on the 6 µs
 window, because the reference without the kick is already rising there.
+At the crossing ss_cold the extracted block as drawn reads 0.9999906 after
+the ramp and 0.9999992 after the forced state (``signoff sim
+signoff/crossings.toml startup --corner ss_cold`` on commit a77b47c, 93 s),
+so the forced run holds at the slowest start as well.
 
 ``signoff run`` with ``--only faults`` of a scratch configuration that holds
 the lna cell, this bench and the kick_disconnected fault alone passes the
