@@ -23,6 +23,7 @@ Single steps:
 - `make annotate` runs `codtank annotate`, which writes the design's sizes into xschem/lna_core.sch, xschem/lna_bias.sch and xschem/lna_banks.sch. Run it and commit the schematics after every change of the design, because signoff's rebuilt check compares each committed schematic with the one annotated from the design just built.
 - `make extract` extracts lna_core into build/extract/ and lna into build/extract_lna/ with Magic, each as an RC netlist and a C-only netlist (lna_core_c.spice, lna_c.spice). Capacitance must be summed from the C-only netlist, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets.
 - `make guardring`, `make symmetry` and `make parasitics` run the own checks on lna_core and lna: the guard ring and row dummies of M1, the p/n symmetry of the extraction, and the engine's layout model and the parasitic budgets against it.
+- `make startup-study` lets the reference of lna go from its zero-current state with and without MS_KICK, and sweeps and ramps its supply, on the schematic at every corner and crossing. It writes studies/startup_study.txt in about 3 minutes on one core.
 
 ## Sign-off
 
