@@ -8,7 +8,7 @@ LNA_BENCHES := sp op noise stab startup iip3 iip2
 LNA_CORNERS := tt ss_hot ff_cold
 DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim
 
-.PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff lna-benches test studies clean FORCE
+.PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff supply supply-op lna-benches test studies clean FORCE
 
 all: tables design signoff
 
@@ -148,6 +148,18 @@ parasitics: build/extract/lna_core.spice build/extract_lna/lna.spice build/desig
 # SIGN-OFF
 signoff: netlist layout guardring symmetry parasitics build/design/lna_core.sch build/design/lna_bias.sch build/design/lna_banks.sch
 	signoff run signoff/lna.toml
+
+# SUPPLY CURRENT AGAINST THE ENGINE
+# supply holds the op figures of the last signoff run. supply-op makes its own, for a copy that has
+# no signoff run, and fails after the check when signoff sim failed too.
+supply: $(VENV)/.done
+	$(PYTHON) -m codtank.checks.supply build/signoff/lna --config signoff/lna.toml --design build/design/lna.json
+
+supply-op: $(VENV)/.done
+	rm -rf build/supply_op
+	signoff sim signoff/lna.toml op --out build/supply_op; status=$$?; \
+	$(PYTHON) -m codtank.checks.supply build/supply_op --config signoff/lna.toml --design build/design/lna.json \
+		&& exit $$status
 
 # LNA BENCHES ON THE SCHEMATIC, OUTSIDE CI
 # signoff sim stops at 30 figures on its summary line, so every figure of the run log follows it.

@@ -1,0 +1,4 @@
+include = "tests/cases/supply_limits.toml"
+
+[[corner]
+name = "ss_cold"
