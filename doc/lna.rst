@@ -935,6 +935,115 @@ of the printed Sdd11 of the 2.1 GHz band in high gain (−16.24085 dB extracted
 minus −11.88770 dB schematic is −4.35315 dB), and runs the noise bench on the
 schematic with codes 3 and 9 held, which it must print.
 
+Supply-current check
+--------------------
+
+The op bench prints the supply current of every band in both gain modes, and
+the rows idd_hi and idd_lo judge the largest of the three bands against 8 mA.
+A fault that lowers the current passes them: with M1 halved the current falls
+by 43 to 47 % and both rows are met. The own check ``codtank/checks/supply.py``
+(``make supply``) holds each of the six settings at each corner of a run to
+the engine's prediction for the same corner and setting (``predictions`` in
+build/design/lna.json) within 5 %.
+
+The corners are those of the configuration given (signoff/lna.toml unless
+told, with the files that it includes), and each setting's figure is read from
+spec/op/<corner>/run.log. The check ties these figures to signoff's own result
+of the same run, so that a stale or mixed folder fails:
+
+- the largest over the bands at each corner must equal that corner's idd_hi or
+  idd_lo row in spec/values.csv;
+- where report.json exists, its spec.idd_hi and spec.idd_lo must equal the
+  largest over the corners.
+
+A missing corner, setting, run.log, row or prediction fails, and so do an
+unparsed or non-finite value and garbled JSON. Every comparison is printed.
+``.ci/run`` runs ``make supply`` on build/signoff/lna after the sign-off run.
+A fault runs in a copy of the project made before report.json exists, so
+``make supply-op`` first runs ``signoff sim signoff/lna.toml op --out
+build/supply_op`` at tt, ss_hot and ff_cold and then the check on that folder.
+
+The extracted ``lna`` agrees with the engine within 1.34 % at every setting of
+the three corners and the five crossings, and reads higher at all but one. We
+set the tolerance to 5 %, a factor of 3.7 over the worst. The table is from
+``signoff sim signoff/crossings.toml op --out build/supply_crossings`` on the
+working tree of commit 9515ac6, whose design and layout are those of commit
+5a85a77 (eight corners in 28 s on three cores). The low-gain current of the
+three bands is the same within 0.06 µA, so it is given once. The check on the
+folder of ``signoff run signoff/lna.toml`` of commit 5a85a77 reads the same
+figures at tt, ss_hot and ff_cold and passes, worst +1.17 % (ss_hot, 2.1 GHz,
+high gain).
+
+================  ====================  ===========  =============  ==============
+Corner            Setting               Engine (mA)  Measured (mA)  Difference (%)
+================  ====================  ===========  =============  ==============
+tt                1.8 GHz, high gain    5.020        5.069          +0.98
+tt                2.1 GHz, high gain    4.786        4.832          +0.97
+tt                2.4 GHz, high gain    4.680        4.698          +0.40
+tt                every band, low gain  2.399        2.415          +0.65
+ss_hot            1.8 GHz, high gain    4.307        4.357          +1.17
+ss_hot            2.1 GHz, high gain    4.118        4.166          +1.17
+ss_hot            2.4 GHz, high gain    4.031        4.059          +0.67
+ss_hot            every band, low gain  2.063        2.081          +0.89
+ff_cold           1.8 GHz, high gain    5.408        5.446          +0.69
+ff_cold           2.1 GHz, high gain    5.132        5.169          +0.72
+ff_cold           2.4 GHz, high gain    5.008        5.011          +0.06
+ff_cold           every band, low gain  2.570        2.580          +0.37
+ss_cold           1.8 GHz, high gain    2.755        2.775          +0.74
+ss_cold           2.1 GHz, high gain    2.632        2.653          +0.78
+ss_cold           2.4 GHz, high gain    2.578        2.585          +0.30
+ss_cold           every band, low gain  1.318        1.322          +0.31
+ff_hot_low        1.8 GHz, high gain    6.832        6.916          +1.23
+ff_hot_low        2.1 GHz, high gain    6.507        6.586          +1.22
+ff_hot_low        2.4 GHz, high gain    6.357        6.395          +0.61
+ff_hot_low        every band, low gain  3.271        3.300          +0.88
+ff_hot_high       1.8 GHz, high gain    7.654        7.755          +1.33
+ff_hot_high       2.1 GHz, high gain    7.272        7.367          +1.32
+ff_hot_high       2.4 GHz, high gain    7.097        7.142          +0.63
+ff_hot_high       every band, low gain  3.652        3.688          +0.99
+ss_passives_low   1.8 GHz, high gain    4.513        4.534          +0.45
+ss_passives_low   2.1 GHz, high gain    4.313        4.332          +0.44
+ss_passives_low   2.4 GHz, high gain    4.222        4.218          −0.10
+ss_passives_low   every band, low gain  2.165        2.168          +0.14
+ff_passives_high  1.8 GHz, high gain    5.317        5.389          +1.34
+ff_passives_high  2.1 GHz, high gain    5.054        5.121          +1.33
+ff_passives_high  2.4 GHz, high gain    4.935        4.970          +0.72
+ff_passives_high  every band, low gain  2.530        2.554          +0.96
+================  ====================  ===========  =============  ==============
+
+With tests/faults/m1_halved.patch applied in a scratch copy of commit 9515ac6
+and ``make layout``, ``make supply-op`` fails at all 18 settings, from −43.0 %
+(ff_cold, 1.8 GHz, high gain) to −47.4 % (ff_cold, low gain). At tt the
+block draws 2.846 mA in the 1.8 GHz band in high gain against the engine's
+5.020 mA. The replica sets the gate voltage of M1 and not its current, so the M1 current
+halves with the width: on the schematic at tt each tank inductor carries
+1.160 mA against 2.265 mA. ``signoff sim signoff/lna.toml sp`` of the same copy
+gives gain_18_hi of 14.07 dB at ss_hot against the row's 15 dB (15.70 dB at tt
+and 16.46 dB at ff_cold), and the low-gain S11 rows miss as well, worst
+−8.07 dB (1.8 GHz, ss_hot). On the clean tree ``make supply-op`` passes and the
+sp bench gives 17.08 dB at ss_hot. signoff/lna.toml enters the fault on
+nf_21_hi, on gain_18_hi and on this check (m1_halved, m1_halved_gain and
+m1_halved_supply).
+
+The check itself takes under 0.1 s. The fault on the check runs the op bench
+at three corners twice, in the clean copy and in the faulted one, 18 s and
+13 s on two cores (25 s and 18 s of CPU time). The fault on gain_18_hi runs
+the sp bench at three corners, 124 s on two cores (185 s of CPU time). The
+two faults add about 230 s of CPU time to the sign-off run. With
+``taskset -c 5,6,7 signoff run signoff/lna.toml --only faults`` on the tree of
+commit 9515ac6, all 13 faults were caught, the new ones by gain_18_hi
+(14.07 dB at ss_hot) and by the check's failing line.
+
+``tests/test_supply.py`` holds the tolerance just inside and just past it on
+the high and the low side, the worst setting in both orders, and the ties with
+the largest band and the largest corner in every position. A values.csv or a
+report.json that disagrees fails, as does every missing or garbled input of
+the list above. It runs the op bench on the schematic of ``lna`` at tt as its
+own deck, lets the check read its run.log, and holds the reported current of
+the 1.8 GHz band in high gain to the sum of the branch currents of a second,
+DC-only simulation of the same block within 0.02 % (5.039 mA at commit
+9515ac6).
+
 Tests
 -----
 

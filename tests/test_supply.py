@@ -38,8 +38,8 @@ def replace(path, old, new):
 def test_measured_run_passes(tmp_path):
     ok, message, lines = run(tmp_path)
     assert ok, message
-    assert message.startswith("supply: PASS: currents within 5% of the engine's at 18 settings of 3 corners, worst ss_hot 21 hi "
-                              "4.166 mA against 4.118 mA (+1.2%)"), message
+    assert message.startswith("supply: PASS: currents within 5% of the engine's at 18 settings of 3 corners, "
+                              "worst ss_hot 21 hi 4.166 mA against 4.118 mA (+1.2%)"), message
     assert len(lines) == 19
     assert "  ff_cold           24 lo    2.570 mA  2.580 mA     +0.37%" in lines
 
@@ -57,8 +57,8 @@ def test_tolerance_edges(tmp_path, corner, band, mode, sign):
     assert ok, message
     ok, message, _ = run(tmp_path / "past", scaled(corner, band, mode, 1 + sign * 0.051))
     assert not ok
-    assert f"supply: FAIL: currents differ from the engine's by more than 5% at 1 of 18 settings, worst {corner} {band} {mode} " \
-           in message, message
+    assert ("supply: FAIL: currents differ from the engine's by more than 5% at 1 of 18 settings, "
+            f"worst {corner} {band} {mode} ") in message, message
     assert f"({sign * 5.1:+.1f}%)" in message
 
 
@@ -298,10 +298,12 @@ def test_command_exit_codes(tmp_path, capsys, monkeypatch):
     folder = cases.write_run(tmp_path / "run")
     design = cases.write_design(tmp_path / "lna.json")
     assert supply.main([str(folder), "--config", "signoff/lna.toml", "--design", str(design)]) == 0
-    assert capsys.readouterr().out.strip().splitlines()[-1].startswith("supply: PASS: currents within 5% of the engine's at 18 settings")
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert last.startswith("supply: PASS: currents within 5% of the engine's at 18 settings")
     cases.write_run(folder, scaled("tt", "18", "hi", 0.5))
     assert supply.main([str(folder), "--config", "signoff/lna.toml", "--design", str(design)]) == 1
-    assert capsys.readouterr().out.strip().splitlines()[-1].startswith("supply: FAIL: currents differ from the engine's by more than 5% at 1 of 18")
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert last.startswith("supply: FAIL: currents differ from the engine's by more than 5% at 1 of 18 settings")
     assert supply.main([str(folder), "--config", "signoff/none.toml", "--design", str(design)]) == 1
     assert capsys.readouterr().out.strip().startswith("supply: FAIL: cannot read configuration")
 

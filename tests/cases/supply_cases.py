@@ -77,8 +77,8 @@ def write_run(folder, figures=None, values=None, report=True, corners=CORNERS):
     if report is not False:
         spec = {f"spec.idd_{mode}": max(rows[corner, mode] for corner in corners) for mode in ("hi", "lo")}
         spec.update({f"spec.idd_{mode}": value for mode, value in (report if isinstance(report, dict) else {}).items()})
-        data = {"verdict": "PASS", "figures": {"spec.s11_18_hi": -13.31272, **spec},
-                "checks": {"spec": {"status": "pass", "figures": {key: {"value": value} for key, value in spec.items()}}}}
+        checks = {"spec": {"status": "pass", "figures": {key: {"value": value} for key, value in spec.items()}}}
+        data = {"verdict": "PASS", "figures": {"spec.s11_18_hi": -13.31272, **spec}, "checks": checks}
         (folder / "report.json").write_text(json.dumps(data, indent=1))
     return folder
 

@@ -21,6 +21,7 @@ Single steps:
 - `make extract`, which extracts build/gds/lna_core.gds with Magic into build/extract/ in a few seconds: lna_core.spice with resistance and lna_core_c.spice with capacitance only. Capacitance must be summed from lna_core_c.spice, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets;
 - `make symmetry`, which holds the p and n sides of that extraction equal in wiring and in every coupling between the signal nets;
 - `make parasitics`, which holds the engine's layout model (the M1 drain-to-source coupling and the wiring) within 10 % of that extraction;
+- `make supply`, which holds the supply current of every band and gain mode at every corner of the last `signoff run` (build/signoff/lna) within 5 % of the engine's prediction and ties it to signoff's own rows; `make supply-op` runs the op bench with `signoff sim` into build/supply_op first and checks that folder;
 - `make annotate` (`codtank annotate`), which writes the design's sizes into xschem/lna_core.sch. Run it and commit the schematic after every change of the design, because signoff's rebuilt check compares the committed schematic with the one annotated from the design just built.
 
 ## Sign-off
@@ -48,6 +49,7 @@ The crossings of the corners (slow and cold, fast and hot at low and high supply
 | codtank/checks/extraction.py | reader of extracted netlists, parasitic capacitance summed by net pair |
 | codtank/checks/symmetry.py | the p/n symmetry check of the extraction (`make symmetry`) |
 | codtank/checks/parasitics.py | the engine's layout model against the extraction (`make parasitics`) |
+| codtank/checks/supply.py | the supply current of a signoff run against the engine (`make supply`) |
 | signoff/ | signoff configuration, the locked limits, the crossings variant and the pending list |
 | tests/ | pytest; tests/cases for own inputs, tests/faults for planted test bugs |
 | studies/ | short decks of the design-review cases, the IIP2 mismatch study and the layout increments study of lna, run outside CI |
