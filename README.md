@@ -24,6 +24,7 @@ Single steps:
 - `make extract` extracts lna_core into build/extract/ and lna into build/extract_lna/ with Magic, each as an RC netlist and a C-only netlist (lna_core_c.spice, lna_c.spice). Capacitance must be summed from the C-only netlist, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets.
 - `make guardring`, `make symmetry` and `make parasitics` run the own checks on lna_core and lna: the guard ring and row dummies of M1, the p/n symmetry of the extraction, and the engine's layout model and the parasitic budgets against it.
 - `make startup-study` lets the reference of lna go from its zero-current state with and without MS_KICK, and sweeps and ramps its supply, on the schematic at every corner and crossing. It writes studies/startup_study.txt in about 3 minutes on one core.
+- `make supply` holds the supply current of every band and gain mode at every corner of the last `signoff run` (build/signoff/lna) within 5 % of the engine's prediction, and ties it to signoff's own rows. `make supply-op` first runs the op bench with `signoff sim` into build/supply_op and then checks that folder.
 
 ## Sign-off
 
@@ -53,6 +54,7 @@ These run outside CI:
 | codtank/checks/extraction.py | reader of extracted netlists, parasitic capacitance summed by net pair |
 | codtank/checks/symmetry.py | the p/n symmetry check of the extraction (`make symmetry`) |
 | codtank/checks/parasitics.py | the engine's layout model against the extraction (`make parasitics`) |
+| codtank/checks/supply.py | the supply current of a signoff run against the engine (`make supply`) |
 | signoff/ | signoff configuration, the locked limits, the crossings variant and the pending list |
 | tests/ | pytest; tests/cases for own inputs, tests/faults for planted test bugs |
 | studies/ | short decks of the design-review cases, the SR1 plate-path study and the layout increments study of lna, run outside CI |
