@@ -12,6 +12,7 @@ DEVICES := m1_half m1_dummy m2_pmos cc_mim rb_rppd cn_mim
 .PHONY: all venv tables figures design annotate netlist devices layout guardring extract symmetry parasitics signoff supply supply-op lna-benches test studies startup-study clean FORCE
 
 all: tables design signoff
+	$(MAKE) supply
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: pyproject.toml

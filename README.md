@@ -12,7 +12,7 @@ On a new machine, from the project root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the Python environment, the device tables (ngspice), the design (engine), the netlists (xschem), the devices (Magic), the layout (klayout.db), runs the guard-ring and row-dummy rule check, extracts the layout with Magic, holds its two sides equal and the layout model against it, and runs `signoff run signoff/lna.toml` |
+| `make` | builds the Python environment, the device tables (ngspice), the design (engine), the netlists (xschem), the devices (Magic), the layout (klayout.db), runs the guard-ring and row-dummy rule check, extracts the layout with Magic, holds its two sides equal and the layout model against it, and runs `signoff run signoff/lna.toml` and the supply-current check on its op figures |
 | `make test` | builds the Python environment, the device tables, the design and the netlists, and runs the tests (pytest) |
 
 Both need the tools of the machine image on PATH (ngspice 45, xschem, Magic, KLayout, signoff) and PDK_ROOT holding ihp-sg13g2. codtank and its Python packages (klayout, numpy, matplotlib, pytest) are installed from the project and PyPI into build/venv, which also gives the `codtank` command. CI runs .ci/run, which calls both on a clean clone with an empty HOME.
