@@ -6,6 +6,9 @@ import numpy as np
 BANDS = {"18": (1.80e9, 1.88e9), "21": (2.10e9, 2.17e9), "24": (2.40e9, 2.4835e9)}
 CODES = range(16)  # 4-bit trim bank
 STEP = 5e6
+# Centre gains within this ratio are a tie, which keeps the lower code. Fresh extractions of lna move a
+# code's centre gain by up to 3.8e-5 (studies/trim_ties.py), and the trim search of every lna bench holds the same.
+TIE = 1e-3
 
 
 class BandError(Exception):
@@ -75,6 +78,16 @@ def least_gain(frequency, gain_db):
 
 
 # SEARCH
+def pick(gains, tie=TIE):
+    """The code whose gain the search keeps: going up from the lowest code, a code is taken only if its
+    linear gain beats the best so far by more than the ratio 1 + tie."""
+    best = None
+    for code in sorted(gains):
+        if best is None or gains[code] > gains[best] * (1 + tie):
+            best = code
+    return best
+
+
 def evaluate(band, code, response, points):
     result = response(code, points.copy())
     try:
@@ -102,7 +115,7 @@ def search(band, codes, response, step=STEP):
         raise BandError(f"band {band}: trim code listed twice in {codes}")
 
     curves = {int(code): evaluate(band, code, response, points) for code in sorted(codes)}
-    code = max(curves, key=lambda code: curves[code][1][0])  # first of equal gains is the lower code
+    code = pick({code: 10 ** (gain_db[0] / 20) for code, (_, gain_db) in curves.items()})
     s11_db, gain_db = curves[code]
     s11_worst = worst_s11(grid, s11_db[1:])
     gain_least = least_gain(grid, gain_db[1:])

@@ -118,6 +118,48 @@ def test_code_choice_at_centre(codes, gains, expected):
     assert choice.gain_centre_db == max(gains)
 
 
+# TIES
+# Codes 7 and 8 lie a ratio apart in linear gain, every other code 6 dB lower.
+def tie_response(gain_7, gain_8):
+    def response(code, frequency):
+        linear = {7: gain_7, 8: gain_8}.get(code, 0.5)
+        return flat_s11(frequency), np.full(frequency.shape, 20 * math.log10(linear))
+    return response
+
+
+@pytest.mark.parametrize("codes", [list(bands.CODES), list(bands.CODES)[::-1]], ids=["up", "down"])
+@pytest.mark.parametrize("within, higher_code, expected", [
+    (True, 7, 7), (True, 8, 7), (False, 7, 7), (False, 8, 8),
+], ids=["within-lower-better", "within-higher-better", "outside-lower-better", "outside-higher-better"])
+def test_tie_keeps_the_lower_code(codes, within, higher_code, expected):
+    ratio = 1 + (0.99 if within else 1.01) * bands.TIE
+    gains = (ratio, 1.0) if higher_code == 7 else (1.0, ratio)
+    choice = bands.search("21", codes, tie_response(*gains))
+    assert choice.code == expected
+    assert choice.gain_centre_db == pytest.approx(20 * math.log10(gains[expected - 7]), abs=1e-12)
+
+
+@pytest.mark.parametrize("gains, expected", [
+    ([1.0, 1 + 0.6 * bands.TIE, 1 + 1.2 * bands.TIE], 2),
+    ([1.0, 1 + 0.6 * bands.TIE, 1 + 0.9 * bands.TIE], 0),
+    ([1 + 0.6 * bands.TIE, 1.0, 1 + 1.2 * bands.TIE], 0),
+    ([1 + 0.6 * bands.TIE, 1.0, 1 + 1.7 * bands.TIE], 2),
+])
+def test_tie_is_held_against_the_best_so_far(gains, expected):
+    assert bands.pick(dict(enumerate(gains))) == expected
+    assert bands.pick(dict(reversed(list(enumerate(gains))))) == expected
+
+
+def test_tie_is_a_ratio_of_linear_gains():
+    assert bands.pick({3: 2.0, 4: 2.0 * (1 + 1.01 * bands.TIE)}) == 4
+    assert bands.pick({3: 2e-3, 4: 2e-3 * (1 + 0.99 * bands.TIE)}) == 3
+
+
+def test_tie_of_zero_takes_any_gain_above_the_best():
+    assert bands.pick({3: 1.0, 4: 1.0 + 1e-12}, tie=0) == 4
+    assert bands.pick({3: 1.0, 4: 1.0}, tie=0) == 3
+
+
 # STRADDLING TANK
 def test_tank_resonance():
     frequency = 1 / (2 * math.pi * math.sqrt(2.5e-9 * (1.65e-12 + 14 * 40e-15)))

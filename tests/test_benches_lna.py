@@ -6,11 +6,17 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
+from codtank.bands import TIE  # noqa: E402
 from ngspice_deck import netlist, run_deck as run, run_fails  # noqa: E402
 
 BENCHES = ["tb_lna_sp", "tb_lna_op", "tb_lna_noise"]
+SEARCHED_BANDS = {"tb_lna_sp": ["18", "21", "24"], "tb_lna_noise": ["21", "24"], "tb_lna_iip3": ["18", "21", "24"],
+                  "tb_lna_iip2": ["21"]}
+SEARCHING = list(SEARCHED_BANDS)
+TWO_TONE = ["tb_lna_iip3", "tb_lna_iip2"]
 PINS = "in_p in_n band0 band1 trim0 trim1 trim2 trim3 lg att out_p out_n vdd vss".split()
 CONTROLS = PINS[2:10]
 SUPPLY_AND_PORTS = {"Vdd", "V1", "V2", "Vsrc"}
@@ -117,3 +123,57 @@ def test_trim_chosen_at_27c_and_held(tmp_path, bench):
         for band in bands:
             drop = corner[f"gain_{band}_hi_db"] - nominal[f"gain_{band}_hi_db"]
             assert drop == pytest.approx(-20 * math.log10(1 + 11.8 ** 2), abs=0.05), band
+
+
+# TRIM TIES
+# The stand-in block's gain is 0.5 at every code but 5 and 6, whose gains lie a given ratio apart.
+def deck_tie(bench):
+    found = re.findall(r"^let trim_tie = (\S+)$", netlist(bench), re.MULTILINE)
+    assert len(found) == 1, f"{bench} sets trim_tie {len(found)} times"
+    return float(found[0])
+
+
+@pytest.mark.parametrize("bench", SEARCHING)
+def test_tie_of_every_search_is_the_engine_tie(bench):
+    assert deck_tie(bench) == TIE
+    assert "best_gain*(1 + const.trim_tie)" in netlist(bench)
+
+
+def tie_block(gain_5, gain_6):
+    code = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
+    gain = f"(abs({code} - 5) < 0.5 ? {gain_5!r} : (abs({code} - 6) < 0.5 ? {gain_6!r} : 0.5))"
+    return "\n".join([".subckt lna " + " ".join(PINS),
+                      "R1 in_p vss 50", "R2 in_n vss 50",
+                      f"B1 drive_p vss V=0.3*v(in_p,in_n)*{gain}",
+                      f"B2 drive_n vss V=-0.3*v(in_p,in_n)*{gain}",
+                      "R3 drive_p out_p 1k", "R4 drive_n out_n 1k", ".ends"])
+
+
+def tie_deck(bench, gain_5, gain_6):
+    """The bench on the tie block at 27 C and 1.2 V, with a two-tone bench's window cut to 1 ns, which the
+    search does not read."""
+    text = without_subcircuits(netlist(bench))
+    if bench in TWO_TONE:
+        text, count = re.subn(r"^(\.param tran_step=\S+) window_start=\S+ window=\S+$",
+                              r"\1 window_start=0.5n window=0.5n", text, flags=re.MULTILINE)
+        assert count == 1, bench
+    return "\n".join([f"* {bench} on codes 5 and 6 at {gain_5!r} and {gain_6!r}", CORNER, tie_block(gain_5, gain_6),
+                      text])
+
+
+@pytest.mark.parametrize("bench", SEARCHING)
+@pytest.mark.parametrize("within, higher_code, expected", [
+    (True, 5, 5), (True, 6, 5), (False, 5, 5), (False, 6, 6),
+], ids=["within-lower-better", "within-higher-better", "outside-lower-better", "outside-higher-better"])
+def test_trim_tie(tmp_path, bench, within, higher_code, expected):
+    ratio = 1 + (0.99 if within else 1.01) * TIE
+    gains = (ratio, 1.0) if higher_code == 5 else (1.0, ratio)
+    figures = run(tie_deck(bench, *gains), tmp_path, timeout=600)
+    for band in SEARCHED_BANDS[bench]:
+        assert figures[f"trim_{band}"] == expected, band
+
+
+def test_every_bench_with_a_trim_search_is_held():
+    decks = (ROOT / "build" / "netlist").glob("tb_lna_*.spice")
+    searching = {path.stem for path in decks if "best_gain" in path.read_text()}
+    assert searching == set(SEARCHING)

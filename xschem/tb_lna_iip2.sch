@@ -63,6 +63,8 @@ let supply = corner_vdd
 let tran_stop = window_start + window
 let f_sum = f1 + f2
 let gain_sum = 0
+* A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 3.8e-5.
+let trim_tie = 1e-3
 let best_gain = 0
 let best_code = -1
 let code = 0
@@ -73,7 +75,7 @@ let const.corner_temp = v(corner_temp)
 * TRIM AT THE BAND CENTRE, AT 27 C AND 1.2 V
 * alter sets the trim pins to the levels of trim_code at 1.2 V without a reset, which reads the extracted
 * block again and takes about 1 s against 0.2 s for the .ac.
-* A code is taken only if it beats the best gain by 1 ppm, so that codes equal to rounding keep the lower one.
+* A code is taken only if it beats the best gain by more than trim_tie, so a tie keeps the lower code.
 * reset takes the temperature back to the deck's, so the option follows it.
 alterparam band_code = 1
 alterparam vdd = 1.2
@@ -90,7 +92,7 @@ while const.code < 16
   alter @vtrim3[dc] = $&const.pin_level
   ac lin 1 2.135e9 2.135e9
   let gain = mag(v(out_p) - v(out_n))
-  if gain > const.best_gain*(1 + 1e-6)
+  if gain > const.best_gain*(1 + const.trim_tie)
     let const.best_gain = gain
     let const.best_code = const.code
   end

@@ -41,6 +41,8 @@ let supply = corner_vdd
 let half_step = ctank_step/2
 let detune = 0
 let band_index = 0
+* A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 3.8e-5.
+let trim_tie = 1e-3
 let best_gain = 0
 let best_code = -1
 let code = 0
@@ -65,7 +67,7 @@ foreach band 18 21 24
   alterparam ctank_detune = 0
 
   * TRIM AT THE BAND CENTRE, AT 27 C AND 1.2 V
-  * A code is taken only if it beats the best gain by 1 ppm, so that codes equal to rounding keep the lower one.
+  * A code is taken only if it beats the best gain by more than trim_tie, so a tie keeps the lower code.
   * reset takes the temperature back to the deck's, so the option follows each reset.
   alterparam vdd = 1.2
   let const.best_gain = 0
@@ -77,7 +79,7 @@ foreach band 18 21 24
     option temp = 27
     ac lin 1 $centre $centre
     let gain = mag(v(out_p) - v(out_n))
-    if gain > const.best_gain*(1 + 1e-6)
+    if gain > const.best_gain*(1 + const.trim_tie)
       let const.best_gain = gain
       let const.best_code = const.code
     end
