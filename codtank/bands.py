@@ -7,7 +7,7 @@ BANDS = {"18": (1.80e9, 1.88e9), "21": (2.10e9, 2.17e9), "24": (2.40e9, 2.4835e9
 CODES = range(16)  # 4-bit trim bank
 STEP = 5e6
 # Centre gains within this ratio are a tie, which keeps the lower code. Fresh extractions of lna move a
-# code's centre gain by up to 3.8e-5 (studies/trim_ties.py), and the trim search of every lna bench holds the same.
+# code's centre gain by up to 4e-5 (studies/trim_ties.py), and the trim search of every lna bench takes the same tie.
 TIE = 1e-3
 
 

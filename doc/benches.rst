@@ -1614,13 +1614,89 @@ two (taken, half the run), iip3 at 25 ps (refused, 0.23 dB), iip2 at 25 ps
 14 minutes on any number of cores; the budget is not met by steps, and it
 stays open in signoff/pending.
 
-Trim at a near tie: of five iip3 runs at ff_cold (the 16, 12.5 and 25 ps
-trials, the slope study and the run above), the 16 ps trial picked code 10 in
-the 1.8 GHz band and the other four picked 11. Each ``signoff sim`` extracts
-the block again. Printing the search's centre gains from the saved decks of
-two of those runs gives 4.962700 and 4.962705 for codes 10 and 11 in the
-first (a ratio of 1 + 1.0e-6) and 4.962718 and 4.962729 in the second (1 +
-2.2e-6): the two codes tie to within a few parts per million, and the deck's
-rule (a code must beat the best by 1 ppm) falls one way or the other. The two
-IIP3 figures differ by 0.08 dB. The sp bench's search has the same rule, so a
-tie of this kind can move its code from run to run too.
+Trim ties
+~~~~~~~~~
+
+The sp, noise, iip3 and iip2 benches of lna search the trim from code 0
+upwards and take a code only if its centre gain beats the best so far by more
+than the ratio 1 + trim_tie, with trim_tie = 10⁻³ (a ``let`` in each control
+block). Two codes within the tie keep the lower one. The engine's band search
+takes the same rule and the same value. tests/test_bands.py and
+tests/test_benches_lna.py hold the rule with two codes whose gains lie 0.99
+and 1.01 times the tie apart, the better gain on either code, in the engine
+and in all four benches on a stand-in block.
+
+The rule was 1 ppm before. At ff_cold in the 1.8 GHz band codes 10 and 11
+tie within a few parts per million, and ``signoff sim`` and ``signoff run``
+extract the block afresh every time, so the pick followed the extraction. Of
+five iip3 runs at ff_cold one took code 10 and four took 11, and their IIP3
+differed by 0.08 dB.
+
+``studies/trim_ties.py`` measures the spread. It runs a copy of the sp
+bench's search that prints the centre gain of every code at 27 °C and 1.2 V
+(``signoff sim studies/trim_ties.toml trim_gains``), ten times at each of tt,
+ss_hot and ff_cold, with a fresh extraction in each run. The extractions hold
+the same elements, device parameters and R and C values on every net. They
+differ in net numbering, in the order of the R and C elements and in the node
+of the resistance network that each device terminal of in_p and in_n (up to
+96 of them) and of vbp (up to 5) connects to. Its text result is
+studies/trim_ties.txt (runs on commit 0012e33, 30 extractions):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest spread of a code's gain
+     - Smallest gap, best to second
+     - Codes at 1 ppm, 1.8 GHz
+     - Codes at the tie
+   * - tt
+     - 1.7 / 2.6 / 3.6·10⁻⁵
+     - 3.9·10⁻³ / 1.6·10⁻² / 1.4·10⁻²
+     - 6 in every run
+     - 6 / 6 / 6
+   * - ss_hot
+     - 1.5 / 2.3 / 3.3·10⁻⁵
+     - 9.3·10⁻³ / 1.5·10⁻² / 3.4·10⁻²
+     - 2 in every run
+     - 2 / 4 / 5
+   * - ff_cold
+     - 1.8 / 2.5 / 3.5·10⁻⁵
+     - 4·10⁻⁸ / 1.2·10⁻² / 1.4·10⁻²
+     - 11 in seven runs, 10 in three
+     - 10 / 9 / 8
+
+The three figures of a cell are the 1.8, 2.1 and 2.4 GHz bands. The spread of
+the ratio of the two leading codes is at most 1.1·10⁻⁵, and the alter search
+of the two-tone benches reads the same gains as the reset search of the sp
+and noise benches within 2·10⁻⁸. An earlier run of the study (15 extractions,
+the working tree of commit 5a85a77) gave a largest spread of 3.8·10⁻⁵ at
+ff_cold, 2.4 GHz, so the decks quote 4·10⁻⁵.
+
+The tie is more than 25 times the largest spread and lies below every gap
+between two codes that is not a tie, the least being 3.9·10⁻³ at tt, 1.8 GHz.
+Every step of every search in the study is at least 10⁻³ from its threshold,
+and every run took the same codes. A code taken within the tie gives up at
+most 0.009 dB of centre gain, against a least margin of 2.08 dB on the gain
+rows (gain_18_hi at ss_hot). The other figures follow the code, not the
+centre gain. At the tie at ff_cold, 1.8 GHz, code 10 against code 11 reads the
+worst S11 at −11.88 dB against −13.31 dB, the least gain at 19.22 dB against
+19.58 dB and IIP3 at −0.23 dBm against −0.15 dBm (code 11 from the run above
+and from Full block lna, Results on the extracted block). The rule now takes
+code 10 every time, and every row stays met.
+
+With the tie, four sp runs and three iip3 runs at ff_cold (``signoff sim
+signoff/lna.toml sp`` and ``iip3 --corner ff_cold`` at commit 0012e33, each
+with its own extraction) all took codes 10/9/8. The sp runs read s11_18_hi
+from −11.8805 to −11.8799 dB, gain_18_hi 19.2202 dB and step_18 6.4515 to
+6.4516 dB, and the iip3 runs read iip3_18_hi from −0.2307 to −0.2306 dBm. The
+sp bench took the same codes at tt, ss_hot and ff_cold at commit 5a85a77,
+before the change (a run that happened to take 10 at ff_cold), as after it,
+and no figure moved by more than 0.003 dB between the two runs.
+
+The engine's pick moves only at ss_hot in the 1.8 GHz band, from code 3 to 2,
+whose gains in the engine's model lie 6.7·10⁻⁴ apart. Code 2 is the one that
+the extracted bench picks there. A gap within the spread of the tie would
+still flip a code, so the study must be run again after a change of the
+design or the layout. It prints the nearest step of any search to its
+threshold.

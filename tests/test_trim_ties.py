@@ -14,8 +14,9 @@ from test_benches_lna import CORNER, tie_block, without_subcircuits  # noqa: E40
 TIE = 1e-3
 
 
-def log_lines(value=lambda kind, band, code: 1.0 + code / 100):
-    return [f"{kind}_{band}_code_{code} = {value(kind, band, code):.12e}"
+def log_lines():
+    """Every band and kind, code c at gain 1 + c/100."""
+    return [f"{kind}_{band}_code_{code} = {1.0 + code / 100:.12e}"
             for kind in ("gain", "gain_alter") for band in study.BANDS for code in study.CODES]
 
 
@@ -135,3 +136,32 @@ def test_other_value_on_a_net(tmp_path):
 def test_other_element_names_fail(tmp_path):
     with pytest.raises(study.StudyError, match="other element names"):
         compare(tmp_path, FIRST.replace("Rw1 ", "Rw2 "))
+
+
+# REPORT
+def results_with_a_tie(ratios):
+    """Every band a peak at code 6 but the 1.8 GHz band at ff_cold, where codes 10 and 11 lie each ratio apart."""
+    results = {}
+    for run, ratio in enumerate(ratios, start=1):
+        for corner in study.CORNERS:
+            gains = {}
+            for band in study.BANDS:
+                values = {code: 1.0 / (1 + abs(code - 6)) for code in study.CODES}
+                if corner == "ff_cold" and band == "18":
+                    values = {code: 0.5 for code in study.CODES} | {10: 1.0, 11: ratio}
+                gains["gain", band] = values
+                gains["gain_alter", band] = dict(values)
+            results[run, corner] = gains
+    return results
+
+
+def test_report_shows_the_old_rule_flip_and_the_tie_holding():
+    moved = {"identical": False, "values_by_name": 3, "same_values_by_net": True, "devices_same": True,
+             "moved": {"in_p": 2}, "count": 5}
+    keys = [(run, corner) for run in (1, 2) for corner in study.CORNERS][1:]
+    comparisons = {f"run {run} {corner}": moved for run, corner in keys}
+    text = study.report(results_with_a_tie([1 + 2e-6, 1 - 2e-6]), comparisons, TIE, "--runs 2", "abc1234")
+    row = next(line for line in text.splitlines() if line.startswith("ff_cold  18"))
+    assert row.split()[7:9] == ["11,10", "10,10,10,10"]
+    assert "tie 0.001" in text and "commit abc1234" in text
+    assert "device terminals on another node of their net: in_p 2 to 2" in text

@@ -63,7 +63,7 @@ let supply = corner_vdd
 let tran_stop = window_start + window
 let f_sum = f1 + f2
 let gain_sum = 0
-* A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 3.8e-5.
+* A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 4e-5.
 let trim_tie = 1e-3
 let best_gain = 0
 let best_code = -1

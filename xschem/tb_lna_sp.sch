@@ -41,7 +41,7 @@ let supply = corner_vdd
 let half_step = ctank_step/2
 let detune = 0
 let band_index = 0
-* A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 3.8e-5.
+* A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 4e-5.
 let trim_tie = 1e-3
 let best_gain = 0
 let best_code = -1
