@@ -11,7 +11,7 @@ the extracted ``lna`` at tt, ss_hot and ff_cold, driven through its pins.
 Design review of the LNA plan worked failing cases through the plan before any
 design work, and the plan was changed where a case showed a fault. A second
 review, made by reading the plan and the specification without simulation,
-added four cases, and two later reviews follow. We keep every case with its
+added four cases, and three later reviews follow. We keep every case with its
 identifier and the figure names used by the benches. Each "Covered by" cell
 names the row, bench, test or study that covers the case today, with the run
 of every figure, and a case that is still open names its row in
@@ -122,16 +122,21 @@ signoff/pending.
      - Halving M1 raises the high-gain Zin by only about 1.6 times. With
        gm2 = 0.75 mS, s11_21_hi reads −12.0 dB and the fault passes.
      - serious
-     - The plan first named s11_21_lo for the fault (ER5). On ``lna`` the case
-       holds, since every s11 row stays met with M1 halved, and the fault has
-       one entry, m1_halved, on nf_21_hi.
+     - The plan first named s11_21_lo for the fault (ER5). On ``lna`` the
+       high-gain s11 rows stay met with M1 halved, since gm1 sits above 1/Rs
+       and half of M1 lands on the other side of 50 Ω. The fault has three
+       entries: nf_21_hi, gain_18_hi and the supply-current check (LR2).
      - The [[fault]] m1_halved draws all four M1 halves at 24 fingers in place
-       of 48, rebuilds the layout and must fail nf_21_hi. In the review of
-       commit 5a85a77 the faulted, extracted ``lna`` kept every s11 row at tt
-       and ss_hot (−11.4 dB at worst), and read nf_21_hi of 4.558 dB (0.058 dB
-       past its limit) and gain_18_hi of 14.07 dB (0.93 dB past its limit) at
-       ss_hot. The engine test that holds the faulted s11_21_lo above −9 dB is
-       a listed miss (−9.9 dB at tt).
+       of 48, rebuilds the layout and must fail nf_21_hi; m1_halved_gain and
+       m1_halved_supply, the same patch, must fail gain_18_hi and ``make
+       supply-op``. In the review of commit 5a85a77 the faulted, extracted
+       ``lna`` kept every high-gain s11 row at tt and ss_hot (−11.4 dB at
+       worst) and read nf_21_hi of 4.558 dB (0.058 dB past its limit) at
+       ss_hot. ``signoff sim signoff/lna.toml sp`` on a faulted copy of commit
+       9515ac6 read gain_18_hi of 14.07 dB at ss_hot (0.93 dB past its limit)
+       and low-gain s11 rows past their limit at ss_hot, worst s11_18_lo at
+       −8.07 dB; no fault entry is on those rows. The engine test that holds
+       the faulted s11_21_lo above −9 dB is a listed miss (−9.9 dB at tt).
    * - DR8
      - The bench runs, samples and fault copies are independent, so two cores
        take four times as long as eight, not twice. The 25 minutes first
@@ -141,10 +146,9 @@ signoff/pending.
        exact windows and keep the M2 gate coupling (RB·CC) to a few ns. Where
        the budget is exceeded, the costliest run is made cheaper, never its
        samples, corners, bands or settings.
-     - The stage times that .ci/run prints. In the review of commit 5a85a77,
-       ``taskset -c 0,1 bash .ci/run`` on a clean clone took 37 min 8 s,
-       signoff 1921 s of it. RB·CC is about 3 ns (7.49 kΩ rppd, 0.40 pF cmim).
-       signoff/pending keeps the case open as codtank:ci:time.
+     - The stage times that .ci/run prints. ``taskset -c 0,1 bash .ci/run``
+       on a clean clone, with nothing else running, took @CITIME@. RB·CC is
+       about 3 ns (7.49 kΩ rppd, 0.40 pF cmim).
    * - DR9
      - The low-gain pull-down held vg1b at vss, and a resistor from the
        replica gate to vg1b drew about VGS/R (24 µA of 110 µA at 20 kΩ). M1A
@@ -352,8 +356,9 @@ found on the changed plan are kept below.
      - A second M1-halved entry on s11_21_lo could not fail: the remaining
        half of M1A keeps each side near 74 Ω in low gain.
      - low
-     - The fault has one entry, on nf_21_hi (DR7).
-     - The [[fault]] m1_halved (DR7).
+     - No entry on s11_21_lo. The fault's entries are on nf_21_hi, gain_18_hi
+       and the supply-current check (DR7, LR2).
+     - The [[fault]] m1_halved and its two copies (DR7).
 
 
 The plan changed again around the bias generator, the banks and the switches
@@ -440,7 +445,20 @@ deck is kept in studies/ and runs with ``make studies``.
        3.6 nH.
      - The engine's capacitance plan, and the s11 rows detuned by half a
        step.
-   * - SU1
+The review of the signed-off ``lna`` (the ``.ci/run`` of commit 5a85a77)
+recomputed the noise, S11, gain and IIP3 figures with its own decks, and left
+the cases below. The figures of each cell name their runs.
+
+.. list-table:: Cases of the review of the signed-off lna
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - LR1
      - MS_KICK's drain moved from ref_p to vss, in the schematic and the
        layout alike, passes DRC, LVS and the startup row at every corner
        (1.000), because the reference starts on the supply ramp without the
@@ -454,6 +472,39 @@ deck is kept in studies/ and runs with ``make studies``.
        startup_ratio is the ratio of the two runs farther from 1.
      - The row startup at tt, ss_hot and ff_cold, and the [[fault]]
        kick_disconnected, which it catches at all three.
+   * - LR2
+     - m1_halved was caught by nf_21_hi alone, at ss_hot, by 0.058 dB
+       (4.558 dB against 4.5 dB). A better NF would lose the catch. The
+       supply rows do not see it, since the current falls: 2.85 mA against
+       5.07 mA at tt.
+     - serious
+     - The fault gets two more entries: gain_18_hi (m1_halved_gain) and the
+       own supply-current check, ``make supply-op`` (m1_halved_supply), which
+       holds each of the six settings at each corner to the engine's
+       prediction within 5 %. The extracted ``lna`` agrees with the engine
+       within 1.34 % at the three corners and the five crossings (``signoff
+       sim signoff/crossings.toml op`` on the tree of commit 9515ac6). The
+       patch's comment now says that the current halves with the width.
+     - The faults m1_halved, m1_halved_gain and m1_halved_supply. On a faulted
+       copy of commit 9515ac6, gain_18_hi read 14.07 dB at ss_hot (0.93 dB
+       past its limit) and the check failed at all 18 settings, by −43.0 to
+       −47.4 % (Full block lna, Supply-current check).
+   * - LR3
+     - The trim searches took a code only if it beat the best gain by 1 ppm.
+       At ff_cold in the 1.8 GHz band codes 10 and 11 tie within a few ppm,
+       and each fresh extraction picked either: one of five iip3 runs took 10,
+       moving IIP3 by 0.08 dB.
+     - medium
+     - Every bench search and the engine's band search keep the lower code
+       within a gain ratio of 10⁻³. Thirty fresh extractions move a code's
+       centre gain by at most 3.6·10⁻⁵ (studies/trim_ties.py on commit
+       0012e33), and every search step of the study lies at least 10⁻³ from
+       its threshold.
+     - The study's report studies/trim_ties.txt (every run took the same
+       codes), tests/test_bands.py and tests/test_benches_lna.py (two codes
+       0.99 and 1.01 ties apart, the better gain on either code), and the
+       bench notes (Two-tone benches of lna, Trim ties). The study must be run again
+       after a change of the design or the layout.
 
 Two more faults were found while ``lna`` was sized, and are kept here.
 

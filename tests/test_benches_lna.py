@@ -95,14 +95,22 @@ def test_no_gain_stops_before_any_figure(tmp_path, bench, first):
 
 # TRIM CHOSEN AT 27 C AND 1.2 V, HELD AT THE CORNER
 # The stand-in block's gain peaks at the trim code target, 3 at 27 C and 1.2 V and 14.8 at 85 C and 1.14 V.
-def held_block():
-    code = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
-    target = "(3 + 0.1*(temper - 27) + 100*(1.2 - v(vdd)))"
+# The trim code that the bench's levels set, and a stand-in block whose differential gain is 0.3 times the
+# expression given.
+TRIM_CODE = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
+
+
+def stand_in_block(gain):
     return "\n".join([".subckt lna " + " ".join(PINS),
                       "R1 in_p vss 50", "R2 in_n vss 50",
-                      f"B1 drive_p vss V=0.3*v(in_p,in_n)/(1 + ({code} - {target})^2)",
-                      f"B2 drive_n vss V=-0.3*v(in_p,in_n)/(1 + ({code} - {target})^2)",
+                      f"B1 drive_p vss V=0.3*v(in_p,in_n)*({gain})",
+                      f"B2 drive_n vss V=-0.3*v(in_p,in_n)*({gain})",
                       "R3 drive_p out_p 1k", "R4 drive_n out_n 1k", ".ends"])
+
+
+def held_block():
+    target = "(3 + 0.1*(temper - 27) + 100*(1.2 - v(vdd)))"
+    return stand_in_block(f"1/(1 + ({TRIM_CODE} - {target})^2)")
 
 
 def held_deck(bench, temperature, supply):
@@ -140,13 +148,7 @@ def test_tie_of_every_search_is_the_engine_tie(bench):
 
 
 def tie_block(gain_5, gain_6):
-    code = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
-    gain = f"(abs({code} - 5) < 0.5 ? {gain_5!r} : (abs({code} - 6) < 0.5 ? {gain_6!r} : 0.5))"
-    return "\n".join([".subckt lna " + " ".join(PINS),
-                      "R1 in_p vss 50", "R2 in_n vss 50",
-                      f"B1 drive_p vss V=0.3*v(in_p,in_n)*{gain}",
-                      f"B2 drive_n vss V=-0.3*v(in_p,in_n)*{gain}",
-                      "R3 drive_p out_p 1k", "R4 drive_n out_n 1k", ".ends"])
+    return stand_in_block(f"abs({TRIM_CODE} - 5) < 0.5 ? {gain_5!r} : (abs({TRIM_CODE} - 6) < 0.5 ? {gain_6!r} : 0.5)")
 
 
 def tie_deck(bench, gain_5, gain_6):

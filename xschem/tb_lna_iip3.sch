@@ -29,10 +29,13 @@ value="
 .param vtone=\{sqrt(800*1e-3*10**(ptone_dbm/10))\}
 * TRANSIENT
 * The window holds whole cycles of the tones and of both third-order products (10 MHz grid).
-* Three windows of 100 ns make the run, so the step is the largest at which halving it moves no figure by 0.2 dB.
-* On the extracted block at tt (signoff sim outside CI): 16 ps against 8 ps moves the three bands by 0.01, 0.06
-* and 0.16 dB; 25 ps against 12.5 ps moves the 2.4 GHz band by 0.23 dB, so 25 ps is not taken.
+* Three windows of 100 ns make the run, so each band steps at the largest step at which halving it moves its
+* figure by no more than 0.2 dB. On the extracted block (signoff sim outside CI), 25 ps against 12.5 ps moves
+* the 1.8 and 2.1 GHz bands by 0.03 and 0.13 dB at tt and by 0.03 and 0.04 dB at ff_cold, so they step at
+* tran_step_lower_bands = 25 ps. It moves the 2.4 GHz band by 0.23 dB at tt, so that band steps at
+* tran_step = 16 ps, where halving moves it by 0.16 dB.
 .param tran_step=16p window_start=20n window=100n
+.param tran_step_lower_bands=25p
 * At the default reltol of 1e-3 the bias nodes drift while the tones run and IIP3 reads 1 to 2 dB low.
 * trtol=700 gives back the truncation-error bound of the default reltol, so that the simulator keeps to tran_step.
 .option klu reltol=1e-5 trtol=700
@@ -51,6 +54,7 @@ RTEMP corner_temp 0 1k
 .csparam ptone_low_dbm=\{ptone_low_dbm\}
 .csparam level_count=\{level_count\}
 .csparam tran_step=\{tran_step\}
+.csparam tran_step_lower_bands=\{tran_step_lower_bands\}
 .csparam window_start=\{window_start\}
 .csparam window=\{window\}
 .control
@@ -68,6 +72,9 @@ let supply = corner_vdd
 let ptone_first = ptone_dbm
 let levels_run = level_count
 let tran_stop = window_start + window
+* tran_step is read again at each reset, so both steps are kept in vectors of their own.
+let step_24 = tran_step
+let step_lower_bands = tran_step_lower_bands
 let band_index = 0
 * A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 4e-5.
 let trim_tie = 1e-3
@@ -93,6 +100,12 @@ foreach band 18 21 24
   end
   alterparam f1 = $tone_low
   alterparam f2 = $tone_high
+  * The band's step reaches tran_step, and so the run and its record, at the reset before the tones.
+  if $band = 24
+    alterparam tran_step = $&const.step_24
+  else
+    alterparam tran_step = $&const.step_lower_bands
+  end
   alterparam ptone_dbm = $&const.ptone_first
 
   * TRIM AT THE BAND CENTRE, AT 27 C AND 1.2 V

@@ -19,6 +19,8 @@ value="
 .param level_trim0=\{vdd*(trim_code-2*floor(trim_code/2))\} level_trim1=\{vdd*(floor(trim_code/2)-2*floor(trim_code/4))\}
 .param level_trim2=\{vdd*(floor(trim_code/4)-2*floor(trim_code/8))\} level_trim3=\{vdd*floor(trim_code/8)\}
 .param level_lg=\{vdd*lg_on\} level_att=\{vdd*att_on\}
+* No .option klu: with it, ngspice 45 ran each .noise on the extracted block without an error and wrote no
+* noise plot, so no figure came out.
 "}
 C {code_shown.sym} 1300 -700 0 0 {name=CONTROL only_toplevel=false
 value="
@@ -34,6 +36,7 @@ RTEMP corner_temp 0 1k
 let corner_temp = 0
 let supply = corner_vdd
 let band_index = 0
+let pin_level = 0
 * A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 4e-5.
 let trim_tie = 1e-3
 let best_gain = 0
@@ -56,16 +59,25 @@ foreach band 21 24
   alterparam lg_on = 0
 
   * TRIM AT THE BAND CENTRE, AT 27 C AND 1.2 V
+  * alter sets the trim pins to the levels of trim_code at 1.2 V without a reset, which reads the extracted
+  * block again and takes about 1 s against 0.6 s for the .ac with its operating point.
   * A code is taken only if it beats the best gain by more than trim_tie, so a tie keeps the lower code.
-  * reset takes the temperature back to the deck's, so the option follows each reset.
+  * reset takes the temperature back to the deck's, so the option follows it.
   alterparam vdd = 1.2
+  reset
+  option temp = 27
   let const.best_gain = 0
   let const.best_code = -1
   let const.code = 0
   while const.code < 16
-    alterparam trim_code = $&const.code
-    reset
-    option temp = 27
+    let const.pin_level = 1.2*(const.code - 2*floor(const.code/2))
+    alter @vtrim0[dc] = $&const.pin_level
+    let const.pin_level = 1.2*(floor(const.code/2) - 2*floor(const.code/4))
+    alter @vtrim1[dc] = $&const.pin_level
+    let const.pin_level = 1.2*(floor(const.code/4) - 2*floor(const.code/8))
+    alter @vtrim2[dc] = $&const.pin_level
+    let const.pin_level = 1.2*floor(const.code/8)
+    alter @vtrim3[dc] = $&const.pin_level
     ac lin 1 $centre $centre
     let gain = mag(v(out_p) - v(out_n))
     if gain > const.best_gain*(1 + const.trim_tie)
@@ -98,9 +110,7 @@ foreach band 21 24
 
   * COMMON-GATE REFERENCE AT THE HIGH-GAIN CODE
   if $band = 21
-    alterparam lg_on = 1
-    reset
-    option temp = $&const.corner_temp
+    alter @vlg[dc] = $&const.supply
     noise v(out_p,out_n) Vsrc lin $points $start $stop
     setplot previous
     let nf_cg = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))

@@ -23,6 +23,8 @@ value="
 .param level_trim0=\{vdd*(trim_code-2*floor(trim_code/2))\} level_trim1=\{vdd*(floor(trim_code/2)-2*floor(trim_code/4))\}
 .param level_trim2=\{vdd*(floor(trim_code/4)-2*floor(trim_code/8))\} level_trim3=\{vdd*floor(trim_code/8)\}
 .param level_lg=\{vdd*lg_on\} level_att=\{vdd*att_on\}
+* KLU gave the figures of the default solver within 1e-5 dB on the extracted block at tt, in half the time.
+.option klu
 "}
 C {code_shown.sym} 1300 -700 0 0 {name=CONTROL only_toplevel=false
 value="
@@ -41,6 +43,7 @@ let supply = corner_vdd
 let half_step = ctank_step/2
 let detune = 0
 let band_index = 0
+let pin_level = 0
 * A gain within trim_tie of the best is a tie: fresh extractions of lna move it by up to 4e-5.
 let trim_tie = 1e-3
 let best_gain = 0
@@ -67,16 +70,25 @@ foreach band 18 21 24
   alterparam ctank_detune = 0
 
   * TRIM AT THE BAND CENTRE, AT 27 C AND 1.2 V
+  * alter sets the trim pins to the levels of trim_code at 1.2 V without a reset, which reads the extracted
+  * block again and takes about 1 s against 0.6 s for the .ac with its operating point.
   * A code is taken only if it beats the best gain by more than trim_tie, so a tie keeps the lower code.
-  * reset takes the temperature back to the deck's, so the option follows each reset.
+  * reset takes the temperature back to the deck's, so the option follows it.
   alterparam vdd = 1.2
+  reset
+  option temp = 27
   let const.best_gain = 0
   let const.best_code = -1
   let const.code = 0
   while const.code < 16
-    alterparam trim_code = $&const.code
-    reset
-    option temp = 27
+    let const.pin_level = 1.2*(const.code - 2*floor(const.code/2))
+    alter @vtrim0[dc] = $&const.pin_level
+    let const.pin_level = 1.2*(floor(const.code/2) - 2*floor(const.code/4))
+    alter @vtrim1[dc] = $&const.pin_level
+    let const.pin_level = 1.2*(floor(const.code/4) - 2*floor(const.code/8))
+    alter @vtrim2[dc] = $&const.pin_level
+    let const.pin_level = 1.2*floor(const.code/8)
+    alter @vtrim3[dc] = $&const.pin_level
     ac lin 1 $centre $centre
     let gain = mag(v(out_p) - v(out_n))
     if gain > const.best_gain*(1 + const.trim_tie)
@@ -95,12 +107,16 @@ foreach band 18 21 24
   print trim_\{$band\}
   alterparam trim_code = $&const.best_code
   alterparam vdd = $&const.supply
+  reset
+  option temp = $&const.corner_temp
 
   * NOMINAL TANK, THEN HALF A TRIM STEP LOW AND HIGH
-  * The trim is set once per die, so a die between codes sees this residual.
+  * The trim is set once per die, so a die between codes sees this residual. alter moves the detune
+  * capacitors and the gain-mode pins without a reset, at the corner's temperature and supply.
   foreach sign 0 -1 1
     let const.detune = $sign*const.half_step
-    alterparam ctank_detune = $&const.detune
+    alter @cdp[capacitance] = $&const.detune
+    alter @cdn[capacitance] = $&const.detune
     set suffix = _db
     if $sign < 0
       set suffix = _ctank_low_db
@@ -110,10 +126,8 @@ foreach band 18 21 24
     end
 
     * HIGH GAIN
-    alterparam lg_on = 0
-    alterparam att_on = 0
-    reset
-    option temp = $&const.corner_temp
+    alter @vlg[dc] = 0
+    alter @vatt[dc] = 0
     sp lin $points $start $stop
     let sdd11_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
     meas sp s11_\{$band\}_hi\{$suffix\} max sdd11_db
@@ -126,10 +140,8 @@ foreach band 18 21 24
     meas ac gain_\{$band\}_hi\{$suffix\} min gain_db
 
     * LOW GAIN AND STEP
-    alterparam lg_on = 1
-    alterparam att_on = 1
-    reset
-    option temp = $&const.corner_temp
+    alter @vlg[dc] = $&const.supply
+    alter @vatt[dc] = $&const.supply
     sp lin $points $start $stop
     let sdd11_db = db((s_1_1 - s_1_2 - s_2_1 + s_2_2)/2)
     meas sp s11_\{$band\}_lo\{$suffix\} max sdd11_db
