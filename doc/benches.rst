@@ -691,7 +691,7 @@ bench use.
      - 100 ns from 20 ns
      - 50 ns from 20 ns
    * - simulator step (tran_step)
-     - 16 ps
+     - 25 ps in the 1.8 and 2.1 GHz bands, 16 ps in the 2.4 GHz band
      - 25 ps
    * - runs in a sign-off
      - one a corner, all three bands
@@ -830,10 +830,18 @@ benches of commit c0d43d5, outside CI, not committed:
      - −3.39 / −3.41 / −3.43
      - −8.95 / −8.98 / −8.93
 
-At 16 ps, halving the step moves no iip3 figure by more than 0.16 dB at tt.
-At 25 ps, halving it moves the 2.4 GHz figure by 0.23 dB, past the bench's own
-0.2 dB, so the step stays at 16 ps. The 16 ps run at ff_cold picked code 10
-in the 1.8 GHz band where the others picked 11 (see Results below).
+Each band steps at the largest step at which halving it moves its figure by
+no more than the bench's own 0.2 dB. At 25 ps, halving the step moves the
+1.8 and 2.1 GHz figures by 0.03 and 0.13 dB at tt and by 0.03 and 0.04 dB at
+ff_cold, so those two bands step at 25 ps (tran_step_lower_bands). It moves
+the 2.4 GHz figure by 0.23 dB at tt, so that band steps at 16 ps (tran_step),
+where halving moves it by 0.16 dB. The 16 ps run at ff_cold picked code 10 in
+the 1.8 GHz band where the others picked 11, before the trim ties rule (Trim
+ties). Until commit 3ce5822 every band stepped at 16 ps; on the extracted
+netlist of the tt iip3 run of the ``.ci/run`` of commit d25f61b, the deck of
+commit 3ce5822 read 2.054, −0.951 and −6.598 dBm against that run's 2.023,
+−0.850 and −6.598 dBm, in 266 s of ngspice against 442 s of signoff's run
+(extraction included, two runs at once).
 
 iip2 at tt, samples 1 and 2, reads 59.67 and 76.06 dBm at 12.5 ps, 59.63 and
 75.94 dBm at 25 ps, and 60.65 and 76.27 dBm at 50 ps. 25 ps is taken, because
@@ -844,9 +852,9 @@ was not run.
 Results on the extracted lna
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/lna.toml`` in the ``.ci/run`` of commit c0d43d5 on
-a clean clone (SIGNOFF PASS; trim codes 6/6/6 at tt, 2/4/5 at ss_hot and
-11/9/8 at ff_cold, as the sp bench picks):
+From ``signoff run signoff/lna.toml`` in the ``.ci/run`` of commit 3ce5822 on
+a clean clone, on two cores (SIGNOFF PASS; trim codes 6/6/6 at tt, 2/4/5 at
+ss_hot and 10/9/8 at ff_cold, as the sp bench picks):
 
 .. list-table::
    :header-rows: 1
@@ -856,25 +864,25 @@ a clean clone (SIGNOFF PASS; trim codes 6/6/6 at tt, 2/4/5 at ss_hot and
      - IIP3 2.1 GHz (dBm)
      - IIP3 2.4 GHz (dBm)
    * - tt
-     - 2.02
-     - −0.85
+     - 2.05
+     - −0.95
      - −6.60
    * - ss_hot
-     - 3.65
-     - 1.57
+     - 3.70
+     - 1.44
      - −4.24
    * - ff_cold
-     - −0.15
-     - −3.41
+     - −0.27
+     - −3.43
      - −8.98
 
 Every IIP3 row is met, the least by 1.02 dB at 2.4 GHz and ff_cold.
 The fast, cold corner has the most gain and so the least IIP3.
 
-iip2_21_hi over the 40 mismatch samples at tt: least 45.44 dBm (sample 7),
-then 49.38 and 51.76 dBm, median 61.36 dBm, greatest 79.30 dBm. Every
-sample meets the stretch row of 45 dBm, sample 7 by 0.44 dB. The trim code
-was 6 in every sample.
+iip2_21_hi over the 40 mismatch samples at tt, in the same run: least
+45.44 dBm (sample 7), then 49.38 and 51.76 dBm, median 61.57 dBm, greatest
+79.34 dBm. Every sample meets the stretch row of 45 dBm, sample 7 by 0.44 dB.
+The trim code was 6 in every sample.
 
 The slope of the products between −35 and −40 dBm (level_count 2, ``signoff
 sim`` outside CI, read by ``benches/iip3.py --bands 18,21,24 --slope``), at
@@ -940,12 +948,64 @@ Known limits
 Time
 ~~~~
 
-In the review of commit 5a85a77, ``taskset -c 0,1 bash .ci/run`` on a clean
-clone took 37 min 8 s: tables 96 s, design 75 s, tests 110 s and signoff
-1921 s (spec 1607 s, faults 313 s). On six cores the same review took 20 min
-15 s, signoff 939 s of it. The budget is 60 minutes on two cores (codtank
-architecture, CI).
-signoff/pending holds the time as codtank:ci:time.
+The budget is 60 minutes of ``.ci/run`` on two cores (codtank architecture,
+CI). ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d25f61b, with
+nothing else running, took 73 min 20 s: tables 155 s, design 143 s, tests
+162 s and signoff 3899 s (spec 2851 s, faults 1047 s). The review had measured
+37 min 8 s on commit 5a85a77 on another machine; on this one the tables, the
+design and the spec took 1.6 to 1.9 times as long. The runs of the spec are
+packed onto the two workers (their times add up to the spec's time on two
+cores), so only cheaper runs shorten it. In the faults, each fault runs its
+bench at the three corners one after another. The start-up fault, listed
+sixth, began only when m2_width_doubled (505 s) had ended on the same worker,
+and its own 507 s ran on after the other worker had ended its list.
+
+Commit 3ce5822 made these runs cheaper, with no sample, corner, band or
+setting left out:
+
+- The sp and noise benches searched the trim with a reset at every code, and
+  a reset reads the extracted block again (0.9 s, against 0.6 s for the .ac
+  with its operating point). They now search as the two-tone benches do:
+  one reset at 27 °C and 1.2 V, then alter of the four trim pins. The sp
+  bench then holds the code with one reset at the corner and alter of the
+  detune capacitors CDP and CDN and of the lg and att pins. The trim ties
+  study read the same gains from both searches within 2·10⁻⁸.
+- The sp bench sets ``.option klu``. The noise bench does not: with it,
+  ngspice 45 ran each .noise on the extracted block without an error and
+  wrote no noise plot, so no figure came out.
+- The iip3 bench steps at 25 ps in the 1.8 and 2.1 GHz bands (Steps and
+  settling).
+- signoff/lna.toml lists the start-up fault first, so that it starts with
+  the others.
+
+Standalone ngspice, one thread, on the extracted netlists of the ``.ci/run`` of
+commit d25f61b at tt: the sp bench took 143 s before, 94 s with the alter
+search and 49 s with KLU as well, and the noise bench 77 s before and 47 s
+after. The sp deck without KLU gave every figure to the printed digit, and
+with KLU within 10⁻⁵ dB; the noise deck gave every figure to the printed
+digit. The new decks on the netlists of the same run at ss_hot and ff_cold
+gave all 57 figures of the sp bench within 1.0·10⁻⁵ dB and all 6 of the noise
+bench within 5·10⁻⁷ dB of that run's figures, so the corner's temperature
+holds across the alters.
+
+The same change in the stab bench took its tt run from 262 s to 201 s with
+every figure to the printed digit, and was not taken: the bench's tests hold
+it on known loads keyed on the trim_code parameter, which an alter of the trim
+pins does not reach, so they would no longer test the search.
+
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 3ce5822, with
+nothing else running, took 61 min 22 s: tables 205 s, design 182 s, tests
+222 s, parasitics 36 s, annotated 24 s and signoff 3002 s (spec 2496 s,
+faults 504 s). Against the run of commit d25f61b the spec took 355 s less and
+the faults 543 s less, the start-up fault now running beside the others. The
+tables, the design and the tests, whose work did not change (the tests' sp and
+noise runs only got shorter), took 39 to 60 s more each (609 s against 460 s),
+so the machine ran slower in the first minutes of that run; at the pace of the
+run of d25f61b the whole run would have ended about 2.5 minutes sooner, near
+the budget but not within it by a margin. The run is past the 60-minute budget,
+and signoff/pending keeps codtank:ci:time open with its figure. The 40 iip2
+samples take 19 min 25 s of it on the two cores, at the largest step and the
+shortest settling that keep their figures within 0.2 dB (Steps and settling).
 
 Trim ties
 ~~~~~~~~~
@@ -1001,8 +1061,9 @@ studies/trim_ties.txt (runs on commit 0012e33, 30 extractions):
 
 The three figures of a cell are the 1.8, 2.1 and 2.4 GHz bands. The spread of
 the ratio of the two leading codes is at most 1.1·10⁻⁵, and the alter search
-of the two-tone benches reads the same gains as the reset search of the sp
-and noise benches within 2·10⁻⁸. An earlier run of the study (15 extractions,
+of the two-tone benches reads the same gains as the reset search, which the sp
+and noise benches made until commit 3ce5822, within 2·10⁻⁸. Since that
+commit every bench searches by alter (Time). An earlier run of the study (15 extractions,
 the working tree of commit 5a85a77) gave a largest spread of 3.8·10⁻⁵ at
 ff_cold, 2.4 GHz, so the decks quote 4·10⁻⁵.
 

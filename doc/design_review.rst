@@ -147,8 +147,12 @@ signoff/pending.
        the budget is exceeded, the costliest run is made cheaper, never its
        samples, corners, bands or settings.
      - The stage times that .ci/run prints. ``taskset -c 0,1 bash .ci/run``
-       on a clean clone, with nothing else running, took @CITIME@. RB·CC is
-       about 3 ns (7.49 kΩ rppd, 0.40 pF cmim).
+       on a clean clone of commit 3ce5822, with nothing else running, took
+       61 min 22 s, signoff 3002 s of it, after the trim searches of the sp
+       and noise benches and the iip3 steps of two bands were made cheaper
+       (Transient benches, Two-tone benches of lna, Time). signoff/pending
+       keeps the case open as codtank:ci:time. RB·CC is about 3 ns (7.49 kΩ
+       rppd, 0.40 pF cmim).
    * - DR9
      - The low-gain pull-down held vg1b at vss, and a resistor from the
        replica gate to vg1b drew about VGS/R (24 µA of 110 µA at 20 kΩ). M1A
@@ -445,6 +449,7 @@ deck is kept in studies/ and runs with ``make studies``.
        3.6 nH.
      - The engine's capacitance plan, and the s11 rows detuned by half a
        step.
+
 The review of the signed-off ``lna`` (the ``.ci/run`` of commit 5a85a77)
 recomputed the noise, S11, gain and IIP3 figures with its own decks, and left
 the cases below. The figures of each cell name their runs.
@@ -471,7 +476,8 @@ the cases below. The figures of each cell name their runs.
        go from a forced zero-current state with the supply up, and its
        startup_ratio is the ratio of the two runs farther from 1.
      - The row startup at tt, ss_hot and ff_cold, and the [[fault]]
-       kick_disconnected, which it catches at all three.
+       kick_disconnected, which it catches at all three (7.0·10⁻⁵ at tt, 0.697
+       at ss_hot, in the ``.ci/run`` of commit 3ce5822).
    * - LR2
      - m1_halved was caught by nf_21_hi alone, at ss_hot, by 0.058 dB
        (4.558 dB against 4.5 dB). A better NF would lose the catch. The
@@ -488,7 +494,10 @@ the cases below. The figures of each cell name their runs.
      - The faults m1_halved, m1_halved_gain and m1_halved_supply. On a faulted
        copy of commit 9515ac6, gain_18_hi read 14.07 dB at ss_hot (0.93 dB
        past its limit) and the check failed at all 18 settings, by −43.0 to
-       −47.4 % (Full block lna, Supply-current check).
+       −47.4 % (Full block lna, Supply-current check). In the ``.ci/run`` of
+       commit 3ce5822 the three entries failed as they must: nf_21_hi 4.558 dB
+       and gain_18_hi 14.07 dB at ss_hot, and the check at all 18 settings
+       (worst −47.4 %, ff_cold, low gain).
    * - LR3
      - The trim searches took a code only if it beat the best gain by 1 ppm.
        At ff_cold in the 1.8 GHz band codes 10 and 11 tie within a few ppm,
@@ -503,8 +512,8 @@ the cases below. The figures of each cell name their runs.
      - The study's report studies/trim_ties.txt (every run took the same
        codes), tests/test_bands.py and tests/test_benches_lna.py (two codes
        0.99 and 1.01 ties apart, the better gain on either code), and the
-       bench notes (Two-tone benches of lna, Trim ties). The study must be run again
-       after a change of the design or the layout.
+       bench notes (Two-tone benches of lna, Trim ties). The study must be
+       run again after a change of the design or the layout.
 
 Two more faults were found while ``lna`` was sized, and are kept here.
 

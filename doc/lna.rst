@@ -589,6 +589,11 @@ row needs no simulation.
   (−3.21 and −8.02 dBm) are at ss_cold, but stay above the corners' worst IIP3
   at ff_cold (−8.98 dBm).
 - The kick's worst growth is −75.05 dB at ff_hot_high.
+- The iip3 figures of the table come from the bench of commit c0d43d5, which
+  stepped at 16 ps in every band. Since commit 3ce5822 the 1.8 and 2.1 GHz
+  bands step at 25 ps, which moved them by +0.03 and −0.10 dB on the same
+  netlist at tt (Transient benches, Steps and settling); the crossings were
+  not run again.
 
 
 Layout increments

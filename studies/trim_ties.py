@@ -22,8 +22,9 @@ OLD_TIE = 1e-6
 TIMEOUT = 1800
 
 # STUDY CONTROL BLOCK
-# The first loop is the search of the sp and noise benches (alterparam and reset at every code), the second
-# that of the two-tone benches (alter of the trim sources after one reset). Both print every code's gain.
+# The first loop is the search that the sp and noise benches made until commit 3ce5822 (alterparam and reset
+# at every code), the second that of the two-tone benches, and of every bench since (alter of the trim sources
+# after one reset). Both print every code's gain.
 CONTROL = """.control
 set numdgt=12
 let band_index = 0
