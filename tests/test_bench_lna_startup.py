@@ -315,3 +315,23 @@ def test_block_without_its_gate_lines_fails(tmp_path):
 def test_missing_supply_source_fails(tmp_path):
     deck = startup_deck(block("bit")).replace("Vdd vdd 0 dc {vdd}", "Vsupply vdd 0 dc {vdd}")
     run_fails(deck, tmp_path, "startup_ratio")
+
+
+# The read-back of the forced state holds each gate line within 1 mV of its .ic. The .ic moved 0.9 mV
+# leaves the run to its figures, and moved 1.1 mV ends it, on either line.
+FORCED_IC = ".ic v(x1.x2.ref_n)=0 v(x1.x2.ref_p)={vdd*forced}"
+
+
+@pytest.mark.parametrize("line, offset", [("ref_n", 0.9e-3), ("ref_p", 0.9e-3), ("ref_n", 1.1e-3), ("ref_p", 1.1e-3)],
+                         ids=["ref_n_within", "ref_p_within", "ref_n_past", "ref_p_past"])
+def test_forced_state_read_back_at_1_mv(tmp_path, line, offset):
+    moved = (f".ic v(x1.x2.ref_n)={offset!r} v(x1.x2.ref_p)={{vdd*forced}}" if line == "ref_n"
+             else f".ic v(x1.x2.ref_n)=0 v(x1.x2.ref_p)={{vdd*forced - {offset!r}}}")
+    deck = startup_deck(block("bit"))
+    assert deck.count(FORCED_IC) == 1
+    deck = deck.replace(FORCED_IC, moved)
+    if offset < 1e-3:
+        figures = run(deck, tmp_path)
+        assert figures["startup_forced_ratio"] == pytest.approx(1, abs=1e-3)
+    else:
+        assert "forced_state_not_reached" in run_fails(deck, tmp_path, "startup_ratio")
