@@ -72,31 +72,45 @@ def test_codes_give_the_pin_levels(tmp_path):
 # KNOWN LOADS
 def resonator(decays, rails=("vdd", "0")):
     """A parallel RLC from each output to its rail, ringing at RING of the band with the decay of
-    decays[band][code] (1/s, negative for growth). C steps with the trim code as a bank would, and
-    out_p returns to the supply and out_n to ground, so a transient that did not start from the
-    operating point rings before the kick."""
-    def table(values):
+    decays[band][code] (1/s, negative for growth). The block reads its code from the trim pins: each
+    code has its own RLC on each side, which loads the output only where the decoded pins give that
+    code, and the band comes from band_code. C steps with the trim code as a bank would, and out_p returns to the supply and
+    out_n to ground, so a transient that did not start from the operating point rings before the kick."""
+    def table(values, code):
         text = "0"
         for band in BANDS:
-            for code in CODES:
-                text = f"(band_code=={(band - 18) // 3}&&trim_code=={code})?{values[band][code]:.10g}:({text})"
+            text = f"(band_code=={(band - 18) // 3})?{values[band][code]:.10g}:({text})"
         return "{" + text + "}"
     capacitance = {band: [TANK_FIRST[band] + code * TANK_STEP for code in CODES] for band in BANDS}
     inductance = {band: [1 / (capacitance[band][code] * ((2 * math.pi * RING[band]) ** 2 + decays[band][code] ** 2))
                          for code in CODES] for band in BANDS}
     resistance = {band: [1 / (2 * decays[band][code] * capacitance[band][code]) for code in CODES] for band in BANDS}
-    lines = [f".param cring={table(capacitance)}", f".param lring={table(inductance)}",
-             f".param rring={table(resistance)}"]
-    for side, rail in zip("pn", rails):
-        lines += [f"RR{side} out_{side} {rail} {{rring}}", f"LR{side} out_{side} {rail} {{lring}}",
-                  f"CR{side} out_{side} {rail} {{cring}}"]
+    pins = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
+    lines = []
+    for code in CODES:
+        lines += [f".param cring{code}={table(capacitance, code)}", f".param lring{code}={table(inductance, code)}",
+                  f".param rring{code}={table(resistance, code)}",
+                  f"BSEL{code} sel{code} 0 V=abs({pins} - {code}) < 0.5 ? 1 : 0"]
+        # ngspice's switches read as open in .ac, so each code's RLC hangs on a copy of the output's voltage
+        # and only the decoded code's current returns to the output. The 1 mohm in series with L leaves
+        # the copies' currents defined at DC (at 1 nohm the ring before the kick grew to 29 uV) and adds
+        # r/2L, about 1e5/s, to the decay: 0.3 % of the least decay here, that of the +6 dB ring.
+        for side, rail in zip("pn", rails):
+            lines += [f"ER{side}{code} copy_{side}{code} {rail} out_{side} {rail} 1",
+                      f"VR{side}{code} copy_{side}{code} ring_{side}{code} 0",
+                      f"RR{side}{code} ring_{side}{code} {rail} {{rring{code}}}",
+                      f"LR{side}{code} ring_{side}{code} coil_{side}{code} {{lring{code}}}",
+                      f"RL{side}{code} coil_{side}{code} {rail} 1m",
+                      f"CR{side}{code} ring_{side}{code} {rail} {{cring{code}}}",
+                      f"BR{side}{code} out_{side} {rail} I=v(sel{code})*i(VR{side}{code})"]
     return "\n".join(lines)
 
 
 def stab_deck(load):
-    params = re.findall(r"^\.param (?:band_code|ikick|sweep_start).*$", netlist(BENCH), re.MULTILINE)
+    params = re.findall(r"^\.param (?:band_code|level_trim|ikick|sweep_start).*$", netlist(BENCH), re.MULTILINE)
+    trims = [f"Vtrim{bit}" for bit in range(4)]
     return "\n".join(["* lna stab bench measurement on a known load", ".param vdd=1.2", *params,
-                      bench_lines(BENCH, ["Vdd", "Ikick"]), load, control_block(BENCH), ".end"])
+                      bench_lines(BENCH, ["Vdd", "Ikick", *trims]), load, control_block(BENCH), ".end"])
 
 
 def decays_with_worst(worst, growth_db, others_db=-90.0):

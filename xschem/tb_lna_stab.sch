@@ -35,6 +35,7 @@ value="
 .csparam sweep_start=\{sweep_start\}
 .csparam sweep_stop=\{sweep_stop\}
 .csparam sweep_points=\{sweep_points\}
+.csparam corner_vdd=\{vdd\}
 .control
 save out_p out_n
 let early_start = tkick + 5e-9
@@ -43,6 +44,9 @@ let late_start = tkick + 25e-9
 let late_stop = tkick + 30e-9
 
 * Made before the first analysis, these vectors sit in the const plot and outlive each analysis.
+* .csparam is read again at each reset, so the corner's supply is kept in a vector of its own.
+let supply = corner_vdd
+let pin_level = 0
 let band_index = 0
 let point = 0
 let resonances = 0
@@ -64,9 +68,18 @@ foreach band 18 21 24
   * Where B rises through zero the ring decays at G/(dB/domega), and the kick's windows 20 ns apart
   * would read -8.686*20 ns*G/(dB/domega). dB/domega is a central difference one sweep step each side.
   * Every rising zero in the sweep is taken, and a code is judged by its worst.
+  * alter sets the trim pins to the levels of each code at the corner's supply after one reset for the
+  * band, since a reset reads the extracted block again.
+  reset
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam trim_code = $code
-    reset
+    let const.pin_level = const.supply*($code - 2*floor($code/2))
+    alter @vtrim0[dc] = $&const.pin_level
+    let const.pin_level = const.supply*(floor($code/2) - 2*floor($code/4))
+    alter @vtrim1[dc] = $&const.pin_level
+    let const.pin_level = const.supply*(floor($code/4) - 2*floor($code/8))
+    alter @vtrim2[dc] = $&const.pin_level
+    let const.pin_level = const.supply*floor($code/8)
+    alter @vtrim3[dc] = $&const.pin_level
     ac lin $&sweep_points $&sweep_start $&sweep_stop
     let admittance = 1/(v(out_p) - v(out_n))
     let conductance = real(admittance)
