@@ -179,11 +179,12 @@ lna-benches: build/netlist/lna.spice $(LNA_BENCHES:%=build/netlist/tb_lna_%.spic
 	test -z "$$failed" || { echo "lna-benches: a missed row or a failed run in$$failed"; false; }
 
 # TESTS
-# The tests run as two pytest processes at once, which halves their time on two cores. TESTS_FIRST took
-# 86 s of the 173 s that one process took (pytest --durations=0 on commit 5a1909d); the rest run in the second,
-# and a new file falls to the second. The first one's output follows the second's.
+# The tests run as two pytest processes at once, which nearly halves their time on two cores. TESTS_FIRST
+# took 99 s of the 173 s that one process took (pytest --durations=0 on commit 5a1909d), and ran 83 s against
+# the rest's 113 s without test_engine_block.py. A new file falls to the second process. The first one's
+# output follows the second's.
 TESTS_FIRST := tests/test_twotone_lna.py tests/test_agreement_lna.py tests/test_engine.py tests/test_tables.py \
-	tests/test_twotone.py tests/test_benches_lna.py tests/test_supply.py
+	tests/test_twotone.py tests/test_benches_lna.py tests/test_supply.py tests/test_engine_block.py
 TESTS_SECOND := $(filter-out $(TESTS_FIRST),$(sort $(wildcard tests/test_*.py)))
 
 test: $(VENV)/.done tables design netlist
