@@ -225,8 +225,10 @@ Run time
 ~~~~~~~~
 
 In the runs above, each code of the admittance check took about 1.1 s, most of
-it the reset and operating point, so the check takes about 55 s. Each kick
-took about 28 s when run alone.
+it the reset and operating point, so the check took about 55 s. Each kick
+took about 28 s when run alone. Since commit ed9316c the bench resets once a
+band and sets the trim pins of each code by alter, as the sp and noise benches
+do (Two-tone benches of lna, Time).
 
 Planted fault m2_width_doubled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -988,10 +990,21 @@ gave all 57 figures of the sp bench within 1.0·10⁻⁵ dB and all 6 of the noi
 bench within 5·10⁻⁷ dB of that run's figures, so the corner's temperature
 holds across the alters.
 
-The same change in the stab bench took its tt run from 262 s to 201 s with
-every figure to the printed digit, and was not taken: the bench's tests hold
-it on known loads keyed on the trim_code parameter, which an alter of the trim
-pins does not reach, so they would no longer test the search.
+Commit ed9316c made the same change in the stab bench: one reset a band, then
+alter of the trim pins at the corner's supply for each code. On the extracted
+netlists of the run of commit d25f61b its tt run took 201 s against 262 s
+with every figure to the printed digit, and its ss_hot run gave all 169
+figures within 5·10⁻⁴ µS of that run's (in 260 s; both decks go through the
+same 14 gmin-stepping operating points at ss_hot). The bench's tests held it
+on known loads keyed on the trim_code parameter, which an alter of the pins
+does not reach, so the known load now reads its code from the trim pins: each
+code's RLC hangs on a copy of the output's voltage, and a behavioural source
+returns only the decoded code's current. ngspice's voltage-controlled switch
+reads as open in .ac, so it could not select the RLC. The same commit runs
+``make test`` as two pytest processes at once (Makefile, TESTS_FIRST): they
+took 104 s and 117 s side by side, against 173 s of test time in one process
+(pytest --durations=0), both while another ``.ci/run`` ran on six other
+cores.
 
 ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 3ce5822, with
 nothing else running, took 61 min 22 s: tables 205 s, design 182 s, tests
@@ -1006,6 +1019,17 @@ the budget but not within it by a margin. The run is past the 60-minute budget,
 and signoff/pending keeps codtank:ci:time open with its figure. The 40 iip2
 samples take 19 min 25 s of it on the two cores, at the largest step and the
 shortest settling that keep their figures within 0.2 dB (Steps and settling).
+
+The same command on a clean clone of commit a2f74db, which adds the stab
+bench's alter search and the two pytest processes, with nothing else
+running, took 64 min 3 s: tables 157 s, design 140 s, tests 88 s and signoff
+3418 s (spec 2602 s, faults 814 s), SIGNOFF PASS. Against the run of
+3ce5822 the tests took 134 s less and the stab runs 203 to 245 s against 237
+to 299 s, but the spec took 106 s more and the faults 310 s more: the start-up
+fault's three runs took 803 s against 477 s, each corner slower than the last
+while the other worker ran the sp and noise faults. The same runs take up to
+70 % longer at some times than at others on this machine, so neither run
+shows the budget met, and codtank:ci:time stays open with the later figure.
 
 Trim ties
 ~~~~~~~~~

@@ -147,10 +147,11 @@ signoff/pending.
        the budget is exceeded, the costliest run is made cheaper, never its
        samples, corners, bands or settings.
      - The stage times that .ci/run prints. ``taskset -c 0,1 bash .ci/run``
-       on a clean clone of commit 3ce5822, with nothing else running, took
-       61 min 22 s, signoff 3002 s of it, after the trim searches of the sp
-       and noise benches and the iip3 steps of two bands were made cheaper
-       (Transient benches, Two-tone benches of lna, Time). signoff/pending
+       on a clean clone, with nothing else running, took 61 min 22 s at
+       commit 3ce5822 and 64 min 3 s at commit a2f74db (signoff 3002 s and
+       3418 s), after the trim searches of the sp, noise and stab benches,
+       the iip3 steps of two bands and the tests were made cheaper (Transient
+       benches, Two-tone benches of lna, Time). signoff/pending
        keeps the case open as codtank:ci:time. RB·CC is about 3 ns (7.49 kΩ
        rppd, 0.40 pF cmim).
    * - DR9

@@ -4,7 +4,7 @@ codtank takes the fully differential shunt positive-feedback common-gate LNA fro
 
 The block `lna` holds three cells. `lna_core` carries the common-gate input devices M1A and M1B, the cross-coupled PMOS feedback devices M2 with their MIM coupling capacitors and rppd gate resistors, and the MIM capacitors CN that neutralise part of the M1 drain-to-source coupling. `lna_bias` holds the constant-gm bias generator with its start-up, the band legs of the vbp replica and the gain-step and loop switches. `lna_banks` holds the fixed tank capacitor C0, the band and 4-bit trim banks and the load shunt RL. The sizing engine reads gm/ID, fT and intrinsic-gain tables of sg13_lv_nmos and sg13_lv_pmos, solves the design over every corner and crossing and annotates its sizes into the three schematics. Every cell is drawn from Magic devices by klayout.db scripts, and is DRC and LVS clean.
 
-signoff runs the op, sp, noise, iip3, iip2, stab and startup benches on the extracted `lna`, driven through its pins, at tt, ss_hot and ff_cold. On a clean clone of commit 3ce5822, `taskset -c 0,1 bash .ci/run` ended in SIGNOFF PASS after 61 min 22 s, of which signoff took 3002 s; that is past the 60-minute budget on two cores, which signoff/pending keeps open as codtank:ci:time. signoff/pending lists every part and row that is still open. Our notes in doc/ cover the full block, lna_core, the transient benches, the design engine, the device tables and the design review.
+signoff runs the op, sp, noise, iip3, iip2, stab and startup benches on the extracted `lna`, driven through its pins, at tt, ss_hot and ff_cold. On a clean clone of commit a2f74db, `taskset -c 0,1 bash .ci/run` ended in SIGNOFF PASS after 64 min 3 s, of which signoff took 3418 s; that is past the 60-minute budget on two cores, which signoff/pending keeps open as codtank:ci:time. signoff/pending lists every part and row that is still open. Our notes in doc/ cover the full block, lna_core, the transient benches, the design engine, the device tables and the design review.
 
 ## Use
 
@@ -13,13 +13,13 @@ On a new machine, from the project root:
 | Command | What it does |
 |---|---|
 | `make` | builds the Python environment, the device tables (ngspice), the design (engine), the netlists (xschem), the devices (Magic), the layout (klayout.db), runs the guard-ring and row-dummy rule check, extracts the layout with Magic, holds its two sides equal and the layout model against it, and runs `signoff run signoff/lna.toml` and the supply-current check on its op figures |
-| `make test` | builds the Python environment, the device tables, the design and the netlists, and runs the tests (pytest) |
+| `make test` | builds the Python environment, the device tables, the design and the netlists, and runs the tests (pytest, as two processes at once) |
 
 Both need the tools of the machine image on PATH (ngspice 45, xschem, Magic, KLayout, signoff) and PDK_ROOT holding ihp-sg13g2. codtank and its Python packages (klayout, numpy, matplotlib, pytest) are installed from the project and PyPI into build/venv, which also gives the `codtank` command. CI runs .ci/run, which calls both on a clean clone with an empty HOME.
 
 Single steps:
 - `make tables` runs `codtank tables --plot` and caches the tables in build/gmid/. It moves build/gmid/stamp only when it built a table, so that `make design` solves again after any change of the tables and not otherwise. `make figures` writes the tt plots into doc/figures/.
-- `make design` runs `codtank design`, which prints the prediction table and the budget rows and writes build/design/lna.json. It took 182 s in the two-core run above.
+- `make design` runs `codtank design`, which prints the prediction table and the budget rows and writes build/design/lna.json. It took 140 s in the two-core run above.
 - `make annotate` runs `codtank annotate`, which writes the design's sizes into xschem/lna_core.sch, xschem/lna_bias.sch and xschem/lna_banks.sch. Run it and commit the schematics after every change of the design, because signoff's rebuilt check compares each committed schematic with the one annotated from the design just built.
 - `make extract` extracts lna_core into build/extract/ and lna into build/extract_lna/ with Magic, each as an RC netlist and a C-only netlist (lna_core_c.spice, lna_c.spice). Capacitance must be summed from the C-only netlist, because Magic's RC netlist counts every coupling capacitance a second time as ground capacitance and drops the couplings of unlabelled nets.
 - `make guardring`, `make symmetry` and `make parasitics` run the own checks on lna_core and lna: the guard ring and row dummies of M1, the p/n symmetry of the extraction, and the engine's layout model and the parasitic budgets against it.
