@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from ngspice_deck import netlist, run_deck as run, run_fails  # noqa: E402
 from test_benches import bench_lines, bench_param, control_block  # noqa: E402
-from test_benches_lna import CONTROLS, PINS, levels_deck, top_level  # noqa: E402
+from test_benches_lna import CONTROLS, PINS, TRIM_CODE, levels_deck, top_level  # noqa: E402
 
 BENCH = "tb_lna_stab"
 BANDS = (18, 21, 24)
@@ -74,8 +74,9 @@ def resonator(decays, rails=("vdd", "0")):
     """A parallel RLC from each output to its rail, ringing at RING of the band with the decay of
     decays[band][code] (1/s, negative for growth). The block reads its code from the trim pins: each
     code has its own RLC on each side, which loads the output only where the decoded pins give that
-    code, and the band comes from band_code. C steps with the trim code as a bank would, and out_p returns to the supply and
-    out_n to ground, so a transient that did not start from the operating point rings before the kick."""
+    code, and the band comes from band_code. C steps with the trim code as a bank would, and out_p
+    returns to the supply and out_n to ground, so a transient that did not start from the operating
+    point rings before the kick."""
     def table(values, code):
         text = "0"
         for band in BANDS:
@@ -85,12 +86,11 @@ def resonator(decays, rails=("vdd", "0")):
     inductance = {band: [1 / (capacitance[band][code] * ((2 * math.pi * RING[band]) ** 2 + decays[band][code] ** 2))
                          for code in CODES] for band in BANDS}
     resistance = {band: [1 / (2 * decays[band][code] * capacitance[band][code]) for code in CODES] for band in BANDS}
-    pins = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
     lines = []
     for code in CODES:
         lines += [f".param cring{code}={table(capacitance, code)}", f".param lring{code}={table(inductance, code)}",
                   f".param rring{code}={table(resistance, code)}",
-                  f"BSEL{code} sel{code} 0 V=abs({pins} - {code}) < 0.5 ? 1 : 0"]
+                  f"BSEL{code} sel{code} 0 V=abs({TRIM_CODE} - {code}) < 0.5 ? 1 : 0"]
         # ngspice's switches read as open in .ac, so each code's RLC hangs on a copy of the output's voltage
         # and only the decoded code's current returns to the output. The 1 mohm in series with L leaves
         # the copies' currents defined at DC (at 1 nohm the ring before the kick grew to 29 uV) and adds

@@ -15,7 +15,7 @@ import iip2  # noqa: E402
 import iip3  # noqa: E402
 from ngspice_deck import netlist, run_deck, run_fails  # noqa: E402
 from test_benches import bench_lines, bench_param  # noqa: E402
-from test_benches_lna import CONTROLS, CORNER, DEAD, PINS, top_level, without_subcircuits  # noqa: E402
+from test_benches_lna import CONTROLS, CORNER, DEAD, PINS, TRIM_CODE, top_level, without_subcircuits  # noqa: E402
 from test_twotone import CASES, GARBLED, STEP, dbm, emf, record  # noqa: E402
 from twotone import RecordError  # noqa: E402
 
@@ -271,7 +271,7 @@ HELD = {"18": 2, "21": 7, "24": 12}
 
 
 def stand_in(square, cubic_term):
-    code = "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)"
+    code = TRIM_CODE
     band = "(v(band0) + 2*v(band1))/v(vdd)"
     target = f"(2 + 5*{band} + 0.05*(temper - 27) + 50*(1.2 - v(vdd)))"
     scale = "(1 + (temper - 27)/58)*(1 + 10*(1.2 - v(vdd)))"
