@@ -515,6 +515,12 @@ the cases below. The figures of each cell name their runs.
        0.99 and 1.01 ties apart, the better gain on either code), and the
        bench notes (Two-tone benches of lna, Trim ties). The study must be
        run again after a change of the design or the layout.
+   * - LR4
+     - The ports table named lg alone as low gain. With att low, lg gives the
+       common-gate reference, whose step missed 5 dB in a later session's run.
+     - medium
+     - The table gives low gain as lg and att high.
+     - None.
 
 Two more faults were found while ``lna`` was sized, and are kept here.
 

@@ -38,10 +38,11 @@ Ports
      - tank trim code, trim0 the least bit
    * - lg
      - CMOS input
-     - low gain: M1B off, loop open, band legs off
+     - low gain with att high (M1B off, loop open, band legs off). lg alone,
+       with att low, is the common-gate reference
    * - att
      - CMOS input
-     - load shunt RL across the outputs
+     - load shunt RL across the outputs, high in low gain
    * - vdd, vss
      - supply
      - 1.2 V, ground and substrate
